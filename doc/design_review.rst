@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, from the specification and the
+plan alone, by working concrete cases through it by hand. Nothing was simulated
+in either review. The table keeps each accepted finding, its fix and the run
+that covers it. A run marked *planned* does not exist yet; its item stands in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A switched pump lets each source drain swing to its rail while off and
+       dump about 3.7 fC into vctrl at every reset pulse. The loop cancels it
+       with about 180 ps of phase error, putting the slave 36 to 46 ps off.
+     - blocks slave_quarter_period
+     - Steering pump: always-on sources switched between vctrl and a dump
+       node held at vctrl by a unity-gain buffer.
+     - ``blocks`` prints the DLL's static phase error at lock (run at tt, ss
+       and ff); slave_quarter_period.
+   * - 2
+     - Pump mismatch of 0.7 % σ per pair plus amplifier offset gives about
+       1.05 % σ, so 20 seeds all pass 2 % with probability 0.3 to 0.4.
+     - blocks cp_mismatch_samples
+     - 0.55 % σ budget: pairs ≤ 0.35 % σ with L ≥ 1 µm and large areas,
+       separate main and replica instances, amplifier offset ≤ 1 mV σ.
+     - cp_mismatch_samples (bench ``cp``, 20 seeds).
+   * - 3
+     - A 5-bit deskew spans 248 ps against a 500 ps eye and VREF 0.40 to
+       0.80 V lies inside the eye, so training finds no edge and returns mid
+       codes.
+     - costs about 0.1 UI
+     - 7-bit deskew spanning 120 to 800 ps at every corner, LSB ≤ 8 ps at
+       ss; VREF 0.15 to 1.05 V in 7 mV steps; eye_train reports a window that
+       touches a code end.
+     - ``deskew_tb`` prints the span per corner; logic bench case with a
+       clipped window (*planned*); timing_margin (*planned*, model).
+   * - 4
+     - Duty error of 30 to 45 ps from the receiver, the split, an unpaired
+       deskew cell and a split threshold shift, against 8 ps budgeted.
+     - costs 0.02 to 0.03 UI
+     - Even deskew cell count, restoring stage before the split, dqs_rx and
+       split ≤ 5 ps each, 20 ps in total, measured duty used by the model.
+     - ``dqs_rx_tb`` and ``deskew_tb`` print duty error; timing_margin
+       (*planned*, model).
+   * - 5
+     - One sharp-input cell and seven ramp-input cells in the master, one of
+       each in the slave: the slave comes out 22 to 30 ps short.
+     - blocks slave_quarter_period
+     - Lines built from one segment (two starved cells and a restoring
+       inverter, also used in the reference buffer and at the end of dqs_rx).
+     - slave_quarter_period at every corner (bench ``blocks``).
+   * - 6
+     - One configuration of kind models runs no DRC, LVS or extraction, so
+       the drawn lines would never be checked.
+     - blocks the layout requirements
+     - Second configuration ``signoff/dll_lines.toml`` of kind analog for
+       the two lines.
+     - *planned* with the layout.
+   * - 7
+     - A 4-entry read FIFO loses words about half the time against a
+       Gray-synchronised round trip of 6 to 8 cycles.
+     - blocks logic_bench
+     - Eight entries, pointers preset half apart, overflow and underflow
+       flagged.
+     - logic bench case streaming 1000 words (*planned*).
+   * - 8
+     - At ff the line's minimum delay is shorter than the PFD's blind time,
+       so the loop sticks at minimum delay and samples the neighbouring bit.
+     - blocks slave_quarter_period at ff
+     - Start clamp between 3× the blind time at ff and 0.8 T at ss;
+       dll_lockdet; phy_seq waits for lock with a time-out.
+     - DLL lock from the start voltage in ``blocks`` at tt, ss and ff; logic
+       cases "DLL never locks" and "one-UI slip" (*planned*).
+   * - 9
+     - One reset both clamps vctrl and arms the PFD, so the lane started
+       from a stored vctrl leaves the PFD in an arbitrary state (up to 55 ps
+       master error).
+     - costs margin in the lane
+     - Separate start and arm; the lane pulses arm and prints the master
+       phase error at the start of data.
+     - ``lane`` prints master_phase_error_ps at every corner.
+   * - 10
+     - Reset to trained takes about 91 µs with a sequential linear offset
+       search.
+     - blocks reset_to_trained
+     - Parallel bisection over all slicers, coarse then fine edge search,
+       VREF tree under 1.3 kΩ.
+     - reset_to_trained (*planned*, model).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - Offset calibration needs a running slicer clock and undriven DQ. The
+       slicers are clocked only by the memory's strobe, which runs only while
+       the memory drives DQ near the rails.
+     - calibration cannot work on silicon
+     - During calibration the memory's drivers stay off and the host drives
+       its own strobe legs (the strobe pads are bidirectional), so the strobe
+       path runs while DQ settles to VREF through rx_cal_sw. The model answers
+       a decision only while that clock runs and DQ is undriven.
+     - rule in phy_seq and the model (*planned*).
+   * - A2
+     - A sign-and-magnitude trim code bisected as plain binary walks to the
+       wrong end (residual up to 63 mV).
+     - slicer_offset_trimmed on silicon
+     - trim[5:0] is one monotonic offset-binary code, 32 is zero, a higher
+       code raises the trip point.
+     - ``slicer_trim_tb`` bisects against known offsets of each sign.
+   * - A3
+     - A deskew jump of 500 ps during training with the strobe running can
+       swallow a clock edge and slip a deserialiser by two bits.
+     - training fails on silicon
+     - eye_train walks the deskew code in steps of at most 8 LSB, several
+       strobe cycles apart.
+     - ``deskew_step_tb`` counts edges across 8-LSB steps and the major
+       carry; eye_train rule (*planned*).

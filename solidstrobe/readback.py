@@ -1,0 +1,36 @@
+import numpy as np
+
+from .measure import MeasureError, align_and_count, to_bits
+
+
+def crossings(time, volts, threshold, rising=True):
+    """Times where the waveform crosses threshold in one direction."""
+    above = volts > threshold
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], volts[index], volts[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def words_to_bits(wave, sample_times, threshold, first="r"):
+    """Interleave the two deserialisers' words, oldest bit first, into one bit stream."""
+    if len(sample_times) == 0:
+        raise MeasureError("no word clock edges to sample at")
+    stream = []
+    order = ("r", "f") if first == "r" else ("f", "r")
+    for t in sample_times:
+        words = {side: to_bits([np.interp(t, wave["time"], wave[f"v({side}{bit})"]) for bit in range(8)], threshold)
+                 for side in "rf"}
+        for bit in range(8):
+            stream += [words[order[0]][bit], words[order[1]][bit]]
+    return np.array(stream, dtype=np.int8)
+
+
+def read_errors(wave, sent, sample_times, threshold, max_shift):
+    """Best of the two interleavings; returns (errors, bits, shift, order)."""
+    results = []
+    for first in ("r", "f"):
+        received = words_to_bits(wave, sample_times, threshold, first)
+        shift, errors, bits = align_and_count(sent, received, max_shift)
+        results.append((errors, -bits, shift, first))
+    errors, negative_bits, shift, first = min(results)
+    return errors, -negative_bits, shift, first

@@ -1,0 +1,119 @@
+.subckt dll_pfd ref fb arm up up_b dn dn_b vdd vss
+
+* RESETTABLE FLIP-FLOP, RISING EDGE
+.subckt dll_pfd_dff d clk rst q vdd vss
+Xpc ckb clk vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+Xnc ckb clk vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+Xpr rstb rst vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+Xnr rstb rst vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+* master, open while clk low
+Xnk n1 rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1      ; fast master reset
+Xna1 n1 ckb d vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+Xpa1 n1 clk d vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+Xp21 n2 n1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1     ; n2 = nand(n1, rstb)
+Xp22 n2 rstb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+Xn21 n2 n1 x2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+Xn22 x2 rstb vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+Xp3 n3 n2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+Xn3 n3 n2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+Xnb1 n1 clk n3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+Xpb1 n1 ckb n3 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+* slave, open while clk high
+Xnc1 n4 clk n2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+Xpc1 n4 ckb n2 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+Xp51 x5 n4 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1     ; q = nor(n4, rst)
+Xp52 q rst x5 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+Xn51 q n4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+Xn52 q rst vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+Xp6 n6 q vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+Xn6 n6 q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+Xnd1 n4 ckb n6 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+Xpd1 n4 clk n6 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+.ends dll_pfd_dff
+
+
+.subckt dll_pfd_inv y a vdd vss
+Xp y a vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+Xn y a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+.ends dll_pfd_inv
+
+.subckt dll_pfd_buf y a vdd vss
+Xp y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1     ; drives two flop clocks
+Xn y a vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+.ends dll_pfd_buf
+
+* INPUTS
+Xir refb ref vdd vss dll_pfd_inv
+Xir2 refi refb vdd vss dll_pfd_buf
+Xif fbb fb vdd vss dll_pfd_inv
+Xif2 fbi fbb vdd vss dll_pfd_buf
+
+* ARM AND MASK
+* en rises on the first ref edge after arm falls. The up flop leaves reset
+* only after that edge, so the edge itself is masked.
+Xen vdd refi arm en vdd vss dll_pfd_dff
+Xie enb en vdd vss dll_pfd_inv
+* The dn flop leaves reset about 40 ps later still, so a feedback edge left
+* over from before arm (line slightly longer than a period) is not paired with
+* the next ref edge. The start-up line is never shorter than 350 ps.
+Xed1 ed1 enb vdd vss dll_pfd_inv
+Xed2 endb ed1 vdd vss dll_pfd_inv
+
+* PHASE FLIP-FLOPS
+Xfu vdd refi rstu qu vdd vss dll_pfd_dff
+Xfd vdd fbi rstd qd vdd vss dll_pfd_dff
+Xfx vdd fbi vdd qx vdd vss dll_pfd_dff      ; dummy, matches the en flop on refi
+
+* RESET
+Xpa1 bothb qu vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+Xpa2 bothb qd vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+Xna1 bothb qu xa vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+Xna2 xa qd vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+Xgu arm enb gub vdd vss dll_pfd_nor2
+Xgd arm endb gdb vdd vss dll_pfd_nor2
+Xru bothb gub rstu vdd vss dll_pfd_nand2
+Xrd bothb gdb rstd vdd vss dll_pfd_nand2
+
+.subckt dll_pfd_nand2 a b y vdd vss
+Xp1 y a vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+Xp2 y b vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+Xn1 y a x vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+Xn2 x b vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+.ends dll_pfd_nand2
+
+.subckt dll_pfd_nor2 a b y vdd vss
+Xp1 x a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+Xp2 y b x vdd sg13_lv_pmos w=3u l=0.13u ng=1
+Xn1 y a vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+Xn2 y b vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+.ends dll_pfd_nor2
+
+* OUTPUT DRIVERS
+* up and up_b (dn and dn_b) cross together: an inverter and a pass gate match
+* two inverters, and a weak cross-coupled pair aligns the crossings. The
+* steering pump loses charge while both of its switches are off.
+Xpu1 ua qu vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xnu1 ua qu vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xpu2 up ua vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xnu2 up ua vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xtun ub qu vdd vss sg13_lv_nmos w=0.5u l=0.13u ng=1     ; pass gate, always on
+Xtup ub qu vss vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xpu3 up_b ub vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xnu3 up_b ub vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xpk1 up_b up vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1   ; weak cross-coupled pair
+Xnk1 up_b up vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
+Xpk2 up up_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
+Xnk2 up up_b vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
+Xpd1 da qd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xnd1 da qd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xpd2 dn da vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xnd2 dn da vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xtdn db qd vdd vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xtdp db qd vss vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xpd3 dn_b db vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xnd3 dn_b db vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xpk3 dn_b dn vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
+Xnk3 dn_b dn vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
+Xpk4 dn dn_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
+Xnk4 dn dn_b vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
+.ends dll_pfd

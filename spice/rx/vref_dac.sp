@@ -1,0 +1,184 @@
+.subckt vref_dac code6 code5 code4 code3 code2 code1 code0 vref vdd vss
+
+* CODE COMPLEMENTS
+Xi6 code6 c6b vdd vss vref_dac_inv
+Xi5 code5 c5b vdd vss vref_dac_inv
+Xi4 code4 c4b vdd vss vref_dac_inv
+Xi3 code3 c3b vdd vss vref_dac_inv
+Xi2 code2 c2b vdd vss vref_dac_inv
+Xi1 code1 c1b vdd vss vref_dac_inv
+Xi0 code0 c0b vdd vss vref_dac_inv
+
+* ROW PREDECODE, code6:5 and code4:3
+Xpa0 code6 code5 pa0 vdd vss vref_dac_nor2
+Xpa1 code6 c5b pa1 vdd vss vref_dac_nor2
+Xpa2 c6b code5 pa2 vdd vss vref_dac_nor2
+Xpa3 c6b c5b pa3 vdd vss vref_dac_nor2
+Xpb0 code4 code3 pb0 vdd vss vref_dac_nor2
+Xpb1 code4 c3b pb1 vdd vss vref_dac_nor2
+Xpb2 c4b code3 pb2 vdd vss vref_dac_nor2
+Xpb3 c4b c3b pb3 vdd vss vref_dac_nor2
+
+* ROW SELECTS, row = code6:3
+Xs0 pa0 pb0 r0 r0b vdd vss vref_dac_and2
+Xs1 pa0 pb1 r1 r1b vdd vss vref_dac_and2
+Xs2 pa0 pb2 r2 r2b vdd vss vref_dac_and2
+Xs3 pa0 pb3 r3 r3b vdd vss vref_dac_and2
+Xs4 pa1 pb0 r4 r4b vdd vss vref_dac_and2
+Xs5 pa1 pb1 r5 r5b vdd vss vref_dac_and2
+Xs6 pa1 pb2 r6 r6b vdd vss vref_dac_and2
+Xs7 pa1 pb3 r7 r7b vdd vss vref_dac_and2
+Xs8 pa2 pb0 r8 r8b vdd vss vref_dac_and2
+Xs9 pa2 pb1 r9 r9b vdd vss vref_dac_and2
+Xs10 pa2 pb2 r10 r10b vdd vss vref_dac_and2
+Xs11 pa2 pb3 r11 r11b vdd vss vref_dac_and2
+Xs12 pa3 pb0 r12 r12b vdd vss vref_dac_and2
+Xs13 pa3 pb1 r13 r13b vdd vss vref_dac_and2
+Xs14 pa3 pb2 r14 r14b vdd vss vref_dac_and2
+Xs15 pa3 pb3 r15 r15b vdd vss vref_dac_and2
+
+* COLUMN SELECTS
+* folded string: odd rows run backwards, column = code2:0 xor code3, so a
+* one-code step never moves the column bus by more than one tap
+Xe2 code2 c2b code3 c3b e2 vdd vss vref_dac_mux2
+Xe2b c2b code2 code3 c3b e2b vdd vss vref_dac_mux2
+Xe1 code1 c1b code3 c3b e1 vdd vss vref_dac_mux2
+Xe1b c1b code1 code3 c3b e1b vdd vss vref_dac_mux2
+Xe0 code0 c0b code3 c3b e0 vdd vss vref_dac_mux2
+Xe0b c0b code0 code3 c3b e0b vdd vss vref_dac_mux2
+Xpc0 e1 e0 pc0 vdd vss vref_dac_nor2
+Xpc1 e1 e0b pc1 vdd vss vref_dac_nor2
+Xpc2 e1b e0 pc2 vdd vss vref_dac_nor2
+Xpc3 e1b e0b pc3 vdd vss vref_dac_nor2
+Xk0 e2b pc0 k0 k0b vdd vss vref_dac_and2
+Xk1 e2b pc1 k1 k1b vdd vss vref_dac_and2
+Xk2 e2b pc2 k2 k2b vdd vss vref_dac_and2
+Xk3 e2b pc3 k3 k3b vdd vss vref_dac_and2
+Xk4 e2 pc0 k4 k4b vdd vss vref_dac_and2
+Xk5 e2 pc1 k5 k5b vdd vss vref_dac_and2
+Xk6 e2 pc2 k6 k6b vdd vss vref_dac_and2
+Xk7 e2 pc3 k7 k7b vdd vss vref_dac_and2
+
+* STRING
+* vref = vdd * (21.5 + code) / 171.5, set by strip ratios alone
+* ends of 21.5 and 22 units, each four rppd of 1 um length like the units:
+* a narrower strip keeps the units' share of head resistance, so the ratio
+* holds at every corner (w from weff = 4.006 um / units a strip)
+Xrb0 n0 nb1 vss rppd w=0.7393u l=1u b=0
+Xrb1 nb1 nb2 vss rppd w=0.7393u l=1u b=0
+Xrb2 nb2 nb3 vss rppd w=0.7393u l=1u b=0
+Xrb3 nb3 vss vss rppd w=0.7393u l=1u b=0
+Xrt0 ntop nt1 vss rppd w=0.7224u l=1u b=0
+Xrt1 nt1 nt2 vss rppd w=0.7224u l=1u b=0
+Xrt2 nt2 nt3 vss rppd w=0.7224u l=1u b=0
+Xrt3 nt3 vdd vss rppd w=0.7224u l=1u b=0
+* rows of eight taps; switch width k um, wide where the string is near mid supply
+Xw0 n0 n8 col7 col6 col5 col4 col3 col2 col1 col0 r0 r0b vdd vss vref_dac_row k=3
+Xw1 n8 n16 col0 col1 col2 col3 col4 col5 col6 col7 r1 r1b vdd vss vref_dac_row k=3
+Xw2 n16 n24 col7 col6 col5 col4 col3 col2 col1 col0 r2 r2b vdd vss vref_dac_row k=3
+Xw3 n24 n32 col0 col1 col2 col3 col4 col5 col6 col7 r3 r3b vdd vss vref_dac_row k=5
+Xw4 n32 n40 col7 col6 col5 col4 col3 col2 col1 col0 r4 r4b vdd vss vref_dac_row k=8
+Xw5 n40 n48 col0 col1 col2 col3 col4 col5 col6 col7 r5 r5b vdd vss vref_dac_row k=10
+Xw6 n48 n56 col7 col6 col5 col4 col3 col2 col1 col0 r6 r6b vdd vss vref_dac_row k=10
+Xw7 n56 n64 col0 col1 col2 col3 col4 col5 col6 col7 r7 r7b vdd vss vref_dac_row k=10
+Xw8 n64 n72 col7 col6 col5 col4 col3 col2 col1 col0 r8 r8b vdd vss vref_dac_row k=10
+Xw9 n72 n80 col0 col1 col2 col3 col4 col5 col6 col7 r9 r9b vdd vss vref_dac_row k=10
+Xw10 n80 n88 col7 col6 col5 col4 col3 col2 col1 col0 r10 r10b vdd vss vref_dac_row k=10
+Xw11 n88 n96 col0 col1 col2 col3 col4 col5 col6 col7 r11 r11b vdd vss vref_dac_row k=8
+Xw12 n96 n104 col7 col6 col5 col4 col3 col2 col1 col0 r12 r12b vdd vss vref_dac_row k=5
+Xw13 n104 n112 col0 col1 col2 col3 col4 col5 col6 col7 r13 r13b vdd vss vref_dac_row k=3
+Xw14 n112 n120 col7 col6 col5 col4 col3 col2 col1 col0 r14 r14b vdd vss vref_dac_row k=3
+Xw15 n120 ntop col0 col1 col2 col3 col4 col5 col6 col7 r15 r15b vdd vss vref_dac_row k=3
+
+* COLUMN SWITCHES
+Xt0 col0 vref k0 k0b vdd vss vref_dac_tgc
+Xt1 col1 vref k1 k1b vdd vss vref_dac_tgc
+Xt2 col2 vref k2 k2b vdd vss vref_dac_tgc
+Xt3 col3 vref k3 k3b vdd vss vref_dac_tgc
+Xt4 col4 vref k4 k4b vdd vss vref_dac_tgc
+Xt5 col5 vref k5 k5b vdd vss vref_dac_tgc
+Xt6 col6 vref k6 k6b vdd vss vref_dac_tgc
+Xt7 col7 vref k7 k7b vdd vss vref_dac_tgc
+* column bus wiring, 16 taps each
+Xwc0 col0 vss cparasitic c=5f
+Xwc1 col1 vss cparasitic c=5f
+Xwc2 col2 vss cparasitic c=5f
+Xwc3 col3 vss cparasitic c=5f
+Xwc4 col4 vss cparasitic c=5f
+Xwc5 col5 vss cparasitic c=5f
+Xwc6 col6 vss cparasitic c=5f
+Xwc7 col7 vss cparasitic c=5f
+
+* HOLD CAP
+* 2 x 1.0 pF, absorbs 18 slicers' kickback
+Xc0 vref vss cap_cmim w=25.9u l=25.9u
+Xc1 vref vss cap_cmim w=25.9u l=25.9u
+* vref route to 18 slicers
+Xwv vref vss cparasitic c=30f
+.ends vref_dac
+
+* one row: eight unit rppd and eight tap switches
+.subckt vref_dac_row lo hi c7 c6 c5 c4 c3 c2 c1 c0 sel selb vdd vss k=10
+* unit 82 ohm at tt: 65 ohm body plus two 8.75 ohm heads
+Xr0 lo t1 vss rppd w=4u l=1u b=0
+Xr1 t1 t2 vss rppd w=4u l=1u b=0
+Xr2 t2 t3 vss rppd w=4u l=1u b=0
+Xr3 t3 t4 vss rppd w=4u l=1u b=0
+Xr4 t4 t5 vss rppd w=4u l=1u b=0
+Xr5 t5 t6 vss rppd w=4u l=1u b=0
+Xr6 t6 t7 vss rppd w=4u l=1u b=0
+Xr7 t7 hi vss rppd w=4u l=1u b=0
+Xg0 lo c0 sel selb vdd vss vref_dac_tgr k={k}
+Xg1 t1 c1 sel selb vdd vss vref_dac_tgr k={k}
+Xg2 t2 c2 sel selb vdd vss vref_dac_tgr k={k}
+Xg3 t3 c3 sel selb vdd vss vref_dac_tgr k={k}
+Xg4 t4 c4 sel selb vdd vss vref_dac_tgr k={k}
+Xg5 t5 c5 sel selb vdd vss vref_dac_tgr k={k}
+Xg6 t6 c6 sel selb vdd vss vref_dac_tgr k={k}
+Xg7 t7 c7 sel selb vdd vss vref_dac_tgr k={k}
+.ends vref_dac_row
+
+* tap switch, 128 of them
+* k = 10 at mid string: both devices near threshold, 0.9 kohm at ss
+.subckt vref_dac_tgr a b en enb vdd vss k=10
+Xn a en b vss sg13_lv_nmos w={k*1u} l=0.13u ng=4
+Xp a enb b vdd sg13_lv_pmos w={k*2u} l=0.13u ng=4
+.ends vref_dac_tgr
+
+* column switch, 8 of them
+* 3.2 x the tap switch: least total width for the tree's 1.3 kohm
+.subckt vref_dac_tgc a b en enb vdd vss
+Xn a en b vss sg13_lv_nmos w=32u l=0.13u ng=8
+Xp a enb b vdd sg13_lv_pmos w=64u l=0.13u ng=8
+.ends vref_dac_tgc
+
+* y = s ? b : a, sb the complement of s
+.subckt vref_dac_mux2 a b s sb y vdd vss
+Xn1 a sb y vss sg13_lv_nmos w=0.3u l=0.13u
+Xp1 a s y vdd sg13_lv_pmos w=0.3u l=0.13u
+Xn2 b s y vss sg13_lv_nmos w=0.3u l=0.13u
+Xp2 b sb y vdd sg13_lv_pmos w=0.3u l=0.13u
+.ends vref_dac_mux2
+
+.subckt vref_dac_inv a y vdd vss
+Xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+.ends vref_dac_inv
+
+.subckt vref_dac_nor2 a b y vdd vss
+Xn1 y a vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xn2 y b vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xp1 m a vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xp2 y b m vdd sg13_lv_pmos w=1u l=0.13u
+.ends vref_dac_nor2
+
+* y = a and b, yb its complement
+.subckt vref_dac_and2 a b y yb vdd vss
+Xn1 yb a m vss sg13_lv_nmos w=1u l=0.13u
+Xn2 m b vss vss sg13_lv_nmos w=1u l=0.13u
+Xp1 yb a vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xp2 yb b vdd vdd sg13_lv_pmos w=1u l=0.13u
+* drives the switch gates, up to 0.3 pF
+Xn3 y yb vss vss sg13_lv_nmos w=1u l=0.13u
+Xp3 y yb vdd vdd sg13_lv_pmos w=2u l=0.13u
+.ends vref_dac_and2
