@@ -4,6 +4,8 @@ from .prbs import prbs7
 EDGE = 50e-12
 SOURCE_OHMS = 40
 SEEDS = {"dq": 0x7F, "na": 0x35, "nb": 0x5A}
+READ_START = 2e-9
+RESET_AT = 3e-9
 
 
 def codes_block(name, value, width, supply="vdd"):
@@ -24,21 +26,25 @@ def memory_line(name, node, bits, start, vdd):
 
 # READ
 
-def read_deck(vdd, vctrl, deskew_code, trim_code, vref_code, bits, settle, stop):
-    """PRBS7 from the memory over pads and channel into the transistor read path."""
-    start = 2e-9
-    count = int((stop - start) / UI) + 1
+def read_deck(vdd, vctrl, codes, clock_delay, stop, window, offset=0):
+    """PRBS7 from the memory over pads and channel into the transistor read path.
+
+    codes: deskew, trim and vref codes; clock_delay: strobe edge to sampling
+    clock, which times the bench clocks of the other lines' slicers; offset:
+    where in the PRBS7 sequence DQ starts.
+    """
+    count = int((stop - READ_START) / UI) + 1
     pattern = {line: prbs7(count, seed) for line, seed in SEEDS.items()}
-    strobe = pwl_clock(start, stop, PERIOD, vdd, EDGE)
-    strobe_c = pwl_clock(start, stop, PERIOD, 0.0, EDGE, low=vdd)
+    pattern["dq"] = read_pattern(count, offset)
+    strobe = pwl_clock(READ_START, stop, PERIOD, vdd, EDGE)
+    strobe_c = pwl_clock(READ_START, stop, PERIOD, 0.0, EDGE, low=vdd)
     lines = ["solidstrobe read lane", ".include spice/dll/dll_master.sp", "",
              "* SUPPLIES",
              "Vrx vdd_rx 0 {vdd}", "Vvref vdd_vref 0 {vdd}", "Vdll vdd_dll 0 {vdd}", "Vstrx vdd_strx 0 {vdd}",
-             "Vio vdd_io 0 {vdd}", "Vdum vdd_dum 0 {vdd}", "Vmem vdd_mem 0 {vdd}", "Vbench vdd 0 {vdd}", "",
+             "Vio vdd_io 0 {vdd}", "Vdum vdd_dum 0 {vdd}", "Vmem vdd_mem 0 {vdd}", "",
              "* MEMORY SIDE"]
-    lines += memory_line("dq", "m_dq", pattern["dq"], start, vdd)
-    lines += memory_line("na", "m_na", pattern["na"], start, vdd)
-    lines += memory_line("nb", "m_nb", pattern["nb"], start, vdd)
+    for line, node in (("dq", "m_dq"), ("na", "m_na"), ("nb", "m_nb")):
+        lines += memory_line(line, node, pattern[line], READ_START, vdd)
     lines += [wrap(f"Vst st_src 0 PWL({strobe})"), f"Rst st_src m_dqst {SOURCE_OHMS}", "Xpm_st m_dqst vdd_mem 0 pad_esd",
               wrap(f"Vsc sc_src 0 PWL({strobe_c})"), f"Rsc sc_src m_dqsc {SOURCE_OHMS}", "Xpm_sc m_dqsc vdd_mem 0 pad_esd",
               f"Rsq m_sq 0 {SOURCE_OHMS}", "Xpm_sq m_sq vdd_mem 0 pad_esd", "",
@@ -52,7 +58,7 @@ def read_deck(vdd, vctrl, deskew_code, trim_code, vref_code, bits, settle, stop)
         lines += [f"Xpre_{pad} off_lo off_lo pu_{pad} pd_{pad} vdd_io 0 tx_predrv",
                   f"Xdrv_{pad} pu_{pad} pd_{pad} {pad} vdd_io 0 tx_drv"]
     lines += ["Roff off_lo 0 1k", "Ron vdd_rx on_hi 1k", "",
-              "* MASTER DLL",
+              "* MASTER DLL, STARTED AT THE OPEN-LOOP LOCK VOLTAGE",
               wrap(f"Vck ck_src 0 PWL({pwl_clock(0.5e-9, stop, PERIOD, vdd, EDGE)})"),
               "Rck ck_src ck800 50",
               "Rstart start 0 1k",
@@ -64,84 +70,107 @@ def read_deck(vdd, vctrl, deskew_code, trim_code, vref_code, bits, settle, stop)
               "Xdqsrx dqst dqsc on_hi clk_s vdd_strx 0 dqs_rx",
               "Xslave clk_s slave_o vctrl vbp vdd_strx 0 dll_slave_line",
               "Xfan slave_o fan_o vdd_strx 0 clk_fanout"]
-    lines += codes_block("dk", deskew_code, 7)
+    lines += codes_block("dk", codes["deskew"], 7)
     lines.append(f"Xdsk fan_o {bus('dk', 7)} vctrl vbp clk clkb vdd_rx 0 deskew")
-    lines.append("* other lines' deskews and slicers, on their own supply")
+    lines.append("* other lines' deskews: their 4/2 um input inverter into 10 fF, and their")
+    lines.append("* starving gates on the bias lines as estimated from gate area (0.3 pF, 0.7 pF each)")
     for n in range(1, 9):
-        lines.append(f"Xdsk{n} fan_o {bus('dk', 7)} vctrl vbp dclk{n} dclkb{n} vdd_dum 0 deskew")
-        for half, clock in (("r", f"dclk{n}"), ("f", f"dclkb{n}")):
+        lines += [f"Xdp{n} di{n} fan_o vdd_dum vdd_dum sg13_lv_pmos w=4u l=0.13u ng=2",
+                  f"Xdn{n} di{n} fan_o 0 0 sg13_lv_nmos w=2u l=0.13u ng=1", f"Cdi{n} di{n} 0 10f"]
+    lines += ["Cdvc vctrl 0 2.4p", "Cdvb vbp vdd_dll 5.6p", "",
+              "* OTHER LINES' SLICERS ON VREF, OWN SUPPLY, BENCH CLOCKS AT THE LIVE PHASE"]
+    first = READ_START + clock_delay
+    lines += [wrap(f"Vdclk dclk_src 0 PWL({pwl_clock(first, stop, PERIOD, vdd, EDGE)})"), "Rdclk dclk_src dclk 50",
+              wrap(f"Vdclkb dclkb_src 0 PWL({pwl_clock(first, stop, PERIOD, 0.0, EDGE, low=vdd)})"),
+              "Rdclkb dclkb_src dclkb 50"]
+    for n in range(1, 9):
+        for half, clock in (("r", "dclk"), ("f", "dclkb")):
             level = "vdd_dum" if (n + (half == "f")) % 2 else "0"
             lines += [f"Rdin{n}{half} {level} din{n}{half} 1k",
                       f"Xdsl{n}{half} {clock} din{n}{half} vref {bus('tm', 6)} dq{n}{half} dqb{n}{half} vdd_dum 0 slicer"]
     lines += ["", "* BIT RECEIVER"]
-    lines += codes_block("tm", trim_code, 6)
-    lines += codes_block("vc", vref_code, 7)
+    lines += codes_block("tm", codes["trim"], 6)
+    lines += codes_block("vc", codes["vref"], 7)
     lines += ["Xvref " + bus("vc", 7) + " vref vdd_vref 0 vref_dac",
               "Xcal dq vref off_lo vdd_rx 0 rx_cal_sw",
               f"XslR clk dq vref {bus('tm', 6)} qr qrb vdd_rx 0 slicer",
               f"XslF clkb dq vref {bus('tm', 6)} qf qfb vdd_rx 0 slicer",
-              f"Vrst rst_src 0 PWL(0 0 3n 0 3.05n {vdd})", "Rrst rst_src rst_b 1k",
+              f"Vrst rst_src 0 PWL(0 0 {RESET_AT:.4e} 0 {RESET_AT + EDGE:.4e} {vdd})", "Rrst rst_src rst_b 1k",
               f"XdsR qr clkb rst_b {bus('r', 8)} rdclk vdd_rx 0 deser8",
               f"XdsF qf clk rst_b {bus('f', 8)} rdclkf vdd_rx 0 deser8", ""]
     saved = ["v(dq)", "v(vref)", "v(clk)", "v(clkb)", "v(qr)", "v(qf)", "v(rdclk)", "v(vctrl)", "v(lock)",
-             "v(m_dqst)", "v(dqst)", "v(dqsc)", "v(ck800)"]
+             "v(dqst)", "v(dqsc)", "v(xdll.refp)", "v(xdll.fb)"]
     saved += [f"v(r{b})" for b in range(8)] + [f"v(f{b})" for b in range(8)]
     supplies = {"rx": "vrx", "vref": "vvref", "dll": "vdll", "strx": "vstrx", "io": "vio"}
-    lines += [".control", "set num_threads=1", f"tran 5p {stop:.4e} 0 5p"]
+    lines += [".control", "set num_threads=1", f"tran 5p {stop:.4e} 0 25p"]
     for name, source in supplies.items():
-        lines.append(f"meas tran q_{name} integ i({source}) from={settle:.4e} to={stop:.4e}")
+        lines.append(f"meas tran q_{name} integ i({source}) from={window[0]:.4e} to={window[1]:.4e}")
         lines.append(f'echo "read_charge_{name} = $&q_{name}"')
     lines += ["linearize " + " ".join(saved), "set wr_singlescale", "set wr_vecnames",
               "wrdata read_wave.txt " + " ".join(saved), ".endc", ".end"]
-    return "\n".join(lines) + "\n", pattern["dq"], start
+    return "\n".join(lines) + "\n"
+
+
+def read_pattern(count, offset=0):
+    return prbs7(count + offset, SEEDS["dq"])[offset:]
 
 
 # WRITE
+# ser8 counts from the first rising ck800 edge after rst_b rises, so rst_b
+# rises in the middle of a low phase; ck200 then rises on the second edge
+# after that, and the word for each ck200 edge is taken two edges later.
+CLOCK_START = 0.5e-9
+RESET_EDGE = 2
+WORD_CHANGE = 0.4e-9
+NEIGHBOUR_LAG = 0.3e-9
 
-def write_deck(vdd, words, timing, stop):
-    """Bench words into ser8 and out through the driver, pads and channel to the memory pad.
 
-    timing: rst (rst_b release), capture (first ck200 edge that takes word 0),
-    hold_after (how long after a capture edge the next word may change).
-    """
-    start = 0.5e-9
-    count = int((stop - start) / UI) + 1
+def rising(k):
+    return CLOCK_START + k * PERIOD
+
+
+def write_deck(vdd, words, stop, window):
+    """Bench words into ser8 and out through the driver, pads and channel to the memory pad."""
+    count = int(stop / UI) + 1
     neighbours = {line: prbs7(count, SEEDS[line]) for line in ("na", "nb")}
+    reset = rising(RESET_EDGE) + 0.75 * PERIOD
     lines = ["solidstrobe write lane", "",
              "* SUPPLIES",
              "Vtx vdd_tx 0 {vdd}", "Vstx vdd_stx 0 {vdd}", "Vmem vdd_mem 0 {vdd}", "Vbench vdd 0 {vdd}", "",
              "* BENCH CLOCK AND RESET",
-             wrap(f"Vck ck_src 0 PWL({pwl_clock(start, stop, PERIOD, vdd, EDGE)})"), "Rck ck_src ck800 50",
-             wrap(f"Vckb ckb_src 0 PWL({pwl_clock(start, stop, PERIOD, 0.0, EDGE, low=vdd)})"), "Rckb ckb_src ck800_b 50",
-             f"Vrst rst_src 0 PWL(0 0 {timing['rst'] - EDGE / 2:.4e} 0 {timing['rst'] + EDGE / 2:.4e} {vdd})",
+             wrap(f"Vck ck_src 0 PWL({pwl_clock(CLOCK_START, stop, PERIOD, vdd, EDGE)})"), "Rck ck_src ck800 50",
+             wrap(f"Vckb ckb_src 0 PWL({pwl_clock(CLOCK_START, stop, PERIOD, 0.0, EDGE, low=vdd)})"),
+             "Rckb ckb_src ck800_b 50",
+             f"Vrst rst_src 0 PWL(0 0 {reset - EDGE / 2:.4e} 0 {reset + EDGE / 2:.4e} {vdd})",
              "Rrst rst_src rst_b 1k", "",
-             "* WORDS, EACH CHANGING hold_after PAST ITS CAPTURE EDGE"]
-    word_period = 4 * PERIOD
+             "* WORDS, LAUNCHED AFTER EACH ck200 EDGE"]
     for bit in range(8):
         levels = [w >> bit & 1 for w in words]
-        change = timing["capture"] + timing["hold_after"]
         points = [(0.0, vdd * levels[0])]
         for k in range(1, len(levels)):
-            t = change + (k - 1) * word_period
+            t = rising(RESET_EDGE + 2 + 4 * k) + WORD_CHANGE
             points += [(t - EDGE / 2, vdd * levels[k - 1]), (t + EDGE / 2, vdd * levels[k])]
         pwl = " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
         lines += [wrap(f"Vd{bit} d{bit}_src 0 PWL({pwl})"), f"Rd{bit} d{bit}_src d{bit} 200"]
     lines += ["", "* DQ TRANSMITTER",
               f"Xser {bus('d', 8)} ck800 ck800_b rst_b dout ck200 vdd_tx 0 ser8",
+              "Cck200 ck200 0 10f",
               "Roe vdd_tx oe 1k",
               "Xpre dout oe pu pd vdd_tx 0 tx_predrv",
               "Xdrv pu pd dq vdd_tx 0 tx_drv",
               "Xph_dq dq vdd_tx 0 pad_esd", "",
               "* STROBE TRANSMITTER, CHARGED ONE EIGHTH",
-              "Xpre_st ck800 oe pu_st pd_st vdd_stx 0 tx_predrv",
+              "Roes vdd_stx oes 1k",
+              "Xpre_st ck800 oes pu_st pd_st vdd_stx 0 tx_predrv",
               "Xdrv_st pu_st pd_st dqst vdd_stx 0 tx_drv",
-              "Xpre_sc ck800_b oe pu_sc pd_sc vdd_stx 0 tx_predrv",
+              "Xpre_sc ck800_b oes pu_sc pd_sc vdd_stx 0 tx_predrv",
               "Xdrv_sc pu_sc pd_sc dqsc vdd_stx 0 tx_drv",
-              "Xph_st dqst vdd_stx 0 pad_esd", "Xph_sc dqsc vdd_stx 0 pad_esd", "Xph_sq sq vdd_stx 0 pad_esd",
-              "Rsq sq 0 1meg", "",
-              "* NEIGHBOURS, HOST-SIDE BENCH SOURCES"]
+              "Xph_st dqst vdd_stx 0 pad_esd", "Xph_sc dqsc vdd_stx 0 pad_esd",
+              "Rsq sq 0 40", "Xph_sq sq vdd_stx 0 pad_esd", "",
+              "* NEIGHBOURS, HOST-SIDE BENCH SOURCES ALIGNED WITH DQ AT THE PAD"]
+    aligned = first_write_bit() + NEIGHBOUR_LAG - UI * int((first_write_bit() + NEIGHBOUR_LAG) / UI)
     for line in ("na", "nb"):
-        lines += [wrap(f"V{line} {line}_src 0 PWL({pwl_bits(neighbours[line], start, UI, vdd, EDGE)})"),
+        lines += [wrap(f"V{line} {line}_src 0 PWL({pwl_bits(neighbours[line], aligned, UI, vdd, EDGE)})"),
                   f"R{line} {line}_src {line} {SOURCE_OHMS}", f"Xph_{line} {line} vdd 0 pad_esd"]
     lines += ["", "* CHANNEL AND MEMORY PADS",
               "Xch_dq na dq nb m_na m_dq m_nb 0 interposer_3mm",
@@ -149,10 +178,15 @@ def write_deck(vdd, words, timing, stop):
     for pad in ("dq", "na", "nb", "dqst", "dqsc", "sq"):
         lines.append(f"Xpm_{pad} m_{pad} vdd_mem 0 pad_esd")
     saved = ["v(m_dq)", "v(dq)", "v(dout)", "v(ck200)", "v(ck800)"]
-    lines += ["", ".control", "set num_threads=1", f"tran 5p {stop:.4e} 0 5p",
-              "meas tran q_tx integ i(vtx) from=$&t_from to=$&t_to",
-              "meas tran q_stx integ i(vstx) from=$&t_from to=$&t_to",
+    lines += ["", ".control", "set num_threads=1", f"tran 5p {stop:.4e} 0 25p",
+              f"meas tran q_tx integ i(vtx) from={window[0]:.4e} to={window[1]:.4e}",
+              f"meas tran q_stx integ i(vstx) from={window[0]:.4e} to={window[1]:.4e}",
               'echo "write_charge_tx = $&q_tx"', 'echo "write_charge_stx = $&q_stx"',
               "linearize " + " ".join(saved), "set wr_singlescale", "set wr_vecnames",
               "wrdata write_wave.txt " + " ".join(saved), ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def first_write_bit():
+    """Nominal time of word 0's d0 at the driver input: two edges after its ck200 edge, plus ser8's latency."""
+    return rising(RESET_EDGE + 4) + 0.8e-9

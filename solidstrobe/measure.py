@@ -133,6 +133,14 @@ def supply_energy(time, current, volts, start, stop):
     return energy
 
 
+def charge_energy(charge, volts):
+    """Energy from a supply's integrated source current (negative while it delivers)."""
+    energy = -charge * volts
+    if not np.isfinite(energy) or energy < 0:
+        raise MeasureError(f"supply charge {charge:.3e} C is not a delivered charge")
+    return energy
+
+
 def energy_per_bit(supplies, bits):
     """supplies: (energy in J, share charged to this bit) pairs."""
     if bits <= 0:

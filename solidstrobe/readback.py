@@ -34,3 +34,14 @@ def read_errors(wave, sent, sample_times, threshold, max_shift):
         results.append((errors, -bits, shift, first))
     errors, negative_bits, shift, first = min(results)
     return errors, -negative_bits, shift, first
+
+
+def combine_parts(parts):
+    """Read runs taken together: errors and bits add up, energy per bit is their mean, and the master
+    phase error is the one of largest size, sign kept."""
+    if not parts:
+        raise MeasureError("no read runs to combine")
+    return {"read_errors": sum(part["errors"] for part in parts),
+            "read_bits": sum(part["bits"] for part in parts),
+            "master_phase_error": max((part["phase_error"] for part in parts), key=abs),
+            "read_energy": sum(part["energy"] for part in parts) / len(parts)}

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from solidstrobe.measure import (MeasureError, align_and_count, edge_phase, energy_per_bit, eye,
+from solidstrobe.measure import (MeasureError, align_and_count, charge_energy, edge_phase, energy_per_bit, eye,
                                  read_wrdata, supply_energy, to_bits)
 from solidstrobe.prbs import prbs7
 
@@ -130,6 +130,14 @@ def test_supply_energy_known_answer_and_sign():
         supply_energy(time, current, 1.2, 10e-9, 200e-9)
 
 
+def test_charge_energy_sign():
+    assert charge_energy(-2e-12, 1.2) == pytest.approx(2.4e-12)
+    with pytest.raises(MeasureError):
+        charge_energy(2e-12, 1.2)
+    with pytest.raises(MeasureError):
+        charge_energy(float("nan"), 1.2)
+
+
 def test_energy_per_bit_shares():
     assert energy_per_bit([(80e-12, 1.0), (80e-12, 0.125)], 10) == pytest.approx(9e-12)
     assert energy_per_bit([(80e-12, 0.125), (80e-12, 1.0)], 10) == pytest.approx(9e-12)
@@ -198,3 +206,16 @@ def test_crossings_direction():
     falling = crossings(time, volts, 0.6, rising=False)
     assert rising[1] - rising[0] == pytest.approx(1e-9, rel=1e-3)
     assert falling[0] == pytest.approx(0.5e-9, abs=2e-12)
+
+
+def test_combine_parts_sums_and_worst_phase_both_orders():
+    from solidstrobe.readback import combine_parts
+    a = {"errors": 0, "bits": 80, "phase_error": -9e-12, "energy": 2e-12}
+    b = {"errors": 2, "bits": 80, "phase_error": 4e-12, "energy": 4e-12}
+    for parts in ([a, b], [b, a]):
+        total = combine_parts(parts)
+        assert total["read_errors"] == 2 and total["read_bits"] == 160
+        assert total["master_phase_error"] == -9e-12
+        assert total["read_energy"] == pytest.approx(3e-12)
+    with pytest.raises(MeasureError):
+        combine_parts([])

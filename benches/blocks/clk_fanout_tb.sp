@@ -52,7 +52,7 @@ let tend = tir + 1250e-12
 meas tran iav avg i(Vdd) from=$&tir to=$&tend
 let dly = ((tof - tir) + (tor - tif))/2*1e12
 let skew = ((tof - tir) - (tor - tif))*1e12
-let duty = ((tor - tof) - (tof4 - tof)/2)*1e12
+let duty = ((tof - tor) - (tof4 - tof)/2)*1e12
 let cur = -iav*1e6
 echo "clk_fanout_delay_ps = $&dly"
 echo "clk_fanout_rise_fall_skew_ps = $&skew"

@@ -9,15 +9,16 @@ Vck cksrc 0 pulse(0 {vdd} 1n 50p 50p 575p 1.25n)
 Rck cksrc clk 200
 
 * DATA, PRBS7 (x^7 + x^6 + 1, seed 7f), bit E held from 200 ps after the
-* clk falling edge before edge E to 200 ps after the one following it
-Vd dsrc 0 pwl(0 0 8.075n 0 8.125n {vdd} 9.325n {vdd} 9.375n 0 15.575n 0 15.625n {vdd} 18.075n {vdd} 
-+ 18.125n 0 23.075n 0 23.125n {vdd} 24.325n {vdd} 24.375n 0 25.575n 0 25.625n {vdd} 26.825n {vdd} 
-+ 26.875n 0 30.575n 0 30.625n {vdd} 35.575n {vdd} 35.625n 0 38.075n 0 38.125n {vdd} 39.325n {vdd} 
-+ 39.375n 0 43.075n 0 43.125n {vdd} 44.325n {vdd} 44.375n 0 45.575n 0 45.625n {vdd} 48.075n {vdd} 
-+ 48.125n 0 50.575n 0 50.625n {vdd} 54.325n {vdd} 54.375n 0 55.575n 0 55.625n {vdd} 56.825n {vdd} 
-+ 56.875n 0 58.075n 0 58.125n {vdd} 59.325n {vdd} 59.375n 0 61.825n 0 61.875n {vdd} 68.075n {vdd} 
-+ 68.125n 0 69.325n 0 69.375n {vdd} 70.575n {vdd} 70.625n 0 75.575n 0 75.625n {vdd} 79.325n {vdd} 
-+ 79.375n 0)
+* clk falling edge before edge E to 200 ps after the one following it;
+* the source and the sent list below are written by scripts/deser8_tb_pattern.py
+Vd dsrc 0 pwl(0 0 8.075n 0 8.125n {vdd} 9.325n {vdd} 9.375n 0 15.575n 0 15.625n {vdd} 18.075n
++ {vdd} 18.125n 0 23.075n 0 23.125n {vdd} 24.325n {vdd} 24.375n 0 25.575n 0 25.625n {vdd}
++ 26.825n {vdd} 26.875n 0 30.575n 0 30.625n {vdd} 35.575n {vdd} 35.625n 0 38.075n 0 38.125n
++ {vdd} 39.325n {vdd} 39.375n 0 43.075n 0 43.125n {vdd} 44.325n {vdd} 44.375n 0 45.575n 0
++ 45.625n {vdd} 48.075n {vdd} 48.125n 0 50.575n 0 50.625n {vdd} 54.325n {vdd} 54.375n 0 55.575n
++ 0 55.625n {vdd} 56.825n {vdd} 56.875n 0 58.075n 0 58.125n {vdd} 59.325n {vdd} 59.375n 0
++ 61.825n 0 61.875n {vdd} 68.075n {vdd} 68.125n 0 69.325n 0 69.375n {vdd} 70.575n {vdd} 70.625n
++ 0 75.575n 0 75.625n {vdd} 79.325n {vdd} 79.375n 0)
 Rd dsrc d 500
 Cd d 0 5f
 

@@ -20,7 +20,7 @@ Vin in_s 0 pulse(0 {vdd} 200p {tedge} {tedge} {tper/2-tedge} {tper})
 Rin in_s in 100
 
 * CODE
-* static code levels through the integrator's source resistance
+* static code levels through a source resistance, as in the lane
 Vc6 c6_s 0 dc 0
 Rc6 c6_s c6 1k
 Vc5 c5_s 0 dc 0

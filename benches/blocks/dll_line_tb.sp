@@ -40,7 +40,7 @@ Xn7 l2 refp 0 0 sg13_lv_nmos w=1u l=0.13u
 
 .control
 set num_threads=1
-tran 1p 6n
+tran 1p 12n
 meas tran lr when v(lin)=0.6 rise=1
 meas tran lf when v(lin)=0.6 fall=1
 meas tran t3r when v(tap3)=0.6 rise=1

@@ -40,16 +40,18 @@ let tstop = 600e-9
 let trel = 20e-9
 tran 50p 600n
 let tw = tstop - 6e-9
-meas tran tlock when v(lock)=0.6 rise=1
 meas tran vcl find v(vctrl) at=593n
-if length(tlock) = 0
-  echo "dll_lock = 0"
-  let tlock = tstop
-else
+* a failed measure leaves no vector, so lock is judged from the peak of lock first
+meas tran lkmax max v(lock) from=25n to=600n
+if lkmax > 0.6
+  meas tran tlock when v(lock)=0.6 rise=1 td=25n
+  let tl = (tlock - trel)*1e9
   echo "dll_lock = 1"
+  echo "dll_lock_time_ns = $&tl"
+else
+  echo "dll_lock = 0"
+  echo "lock did not rise, so dll_lock_time_ns is not printed"
 end
-let tl = (tlock - trel)*1e9
-echo "dll_lock_time_ns = $&tl"
 echo "dll_vctrl_lock_v = $&vcl"
 
 * STATIC PHASE ERROR

@@ -11,7 +11,6 @@ Rvc vc_src vctrl 2k
 Cvc vctrl 0 4p
 Xbias vctrl vbp vdd 0 dll_bias
 Ren vdd en 1k
-Rrst vdd rst_b 1k
 
 * DESKEW CODE
 Vc6 c6 0 {vdd*(floor(code/64)-2*floor(code/128))}
@@ -48,38 +47,61 @@ Xrx dqst dqsc en clk_s vdd 0 dqs_rx
 Xsl clk_s sl_o vctrl vbp vdd 0 dll_slave_line
 Xfo sl_o fo vdd 0 clk_fanout
 Xdk fo k6 k5 k4 k3 k2 k1 k0 vctrl vbp clk clkb vdd 0 deskew
-Xdd1 fo k6 k5 k4 k3 k2 k1 k0 vctrl vbp d1 d1b vdd 0 deskew
-Xdd2 fo k6 k5 k4 k3 k2 k1 k0 vctrl vbp d2 d2b vdd 0 deskew
-Xdd3 fo k6 k5 k4 k3 k2 k1 k0 vctrl vbp d3 d3b vdd 0 deskew
-Xdd4 fo k6 k5 k4 k3 k2 k1 k0 vctrl vbp d4 d4b vdd 0 deskew
-Xdd5 fo k6 k5 k4 k3 k2 k1 k0 vctrl vbp d5 d5b vdd 0 deskew
-Xdd6 fo k6 k5 k4 k3 k2 k1 k0 vctrl vbp d6 d6b vdd 0 deskew
-Xdd7 fo k6 k5 k4 k3 k2 k1 k0 vctrl vbp d7 d7b vdd 0 deskew
-Xdd8 fo k6 k5 k4 k3 k2 k1 k0 vctrl vbp d8 d8b vdd 0 deskew
+* other lines' deskew inputs: the deskew's 4/2 um input inverter, each into 10 fF
+Xdp1 di1 fo vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+Xdn1 di1 fo 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+Cdi1 di1 0 10f
+Xdp2 di2 fo vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+Xdn2 di2 fo 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+Cdi2 di2 0 10f
+Xdp3 di3 fo vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+Xdn3 di3 fo 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+Cdi3 di3 0 10f
+Xdp4 di4 fo vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+Xdn4 di4 fo 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+Cdi4 di4 0 10f
+Xdp5 di5 fo vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+Xdn5 di5 fo 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+Cdi5 di5 0 10f
+Xdp6 di6 fo vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+Xdn6 di6 fo 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+Cdi6 di6 0 10f
+Xdp7 di7 fo vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+Xdn7 di7 fo 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+Cdi7 di7 0 10f
+Xdp8 di8 fo vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+Xdn8 di8 fo 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+Cdi8 di8 0 10f
 
 * SAMPLING CLOCK LOADS
+* two slicers, and each deser8 clock pin as its gate estimate of 5 fF
 Rin vdd hin 1k
 Rref vdd half 10k
 Rref2 half 0 10k
 XsR clk hin half vdd 0 0 0 0 0 qr qrb vdd 0 slicer
 XsF clkb hin half vdd 0 0 0 0 0 qf qfb vdd 0 slicer
-XdR qr clkb rst_b r7 r6 r5 r4 r3 r2 r1 r0 rdr vdd 0 deser8
-XdF qf clk rst_b f7 f6 f5 f4 f3 f2 f1 f0 rdf vdd 0 deser8
+Cdr clkb 0 5f
+Cdf clk 0 5f
 
 .control
 set num_threads=1
 tran 1p 8n
 let vdqs = v(dqst) - v(dqsc)
+let clkn = v(clk)/half
+let clkbn = v(clkb)/half
 meas tran tdqs when vdqs=0 rise=1
-meas tran tclk when v(clk)=$&half cross=1 td=5n
-meas tran tclkb when v(clkb)=$&half cross=1 td=5n
+meas tran tclk when clkn=1 cross=1 td=5n
+meas tran tclkb when clkbn=1 cross=1 td=5n
 meas tran tdqsf when vdqs=0 fall=1
-meas tran tclkf when v(clk)=$&half cross=2 td=5n
-meas tran vafter find v(clk) at=6.4n
+meas tran tclkf when clkn=1 cross=2 td=5n
+meas tran tclkr when clkn=1 rise=1 td=5n
 let rise_ps = (tclk - tdqs)*1e12
 let fall_ps = (tclkf - tdqsf)*1e12
 let skew_ps = (tclkb - tclk)*1e12
-let clk_first_rises = vafter > half
+let clk_first_rises = 0
+if abs(tclkr - tclk) < 1e-12
+  let clk_first_rises = 1
+end
 echo "strobe_path_rise_ps = $&rise_ps"
 echo "strobe_path_fall_ps = $&fall_ps"
 echo "strobe_split_skew_ps = $&skew_ps"

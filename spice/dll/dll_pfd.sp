@@ -89,31 +89,37 @@ Xn2 y b vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 .ends dll_pfd_nor2
 
 * OUTPUT DRIVERS
-* up and up_b (dn and dn_b) cross together: an inverter and a pass gate match
-* two inverters, and a weak cross-coupled pair aligns the crossings. The
-* steering pump loses charge while both of its switches are off.
-Xpu1 ua qu vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xnu1 ua qu vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xpu2 up ua vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xnu2 up ua vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xtun ub qu vdd vss sg13_lv_nmos w=0.5u l=0.13u ng=1     ; pass gate, always on
-Xtup ub qu vss vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xpu3 up_b ub vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xnu3 up_b ub vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xpk1 up_b up vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1   ; weak cross-coupled pair
-Xnk1 up_b up vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-Xpk2 up up_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
-Xnk2 up up_b vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-Xpd1 da qd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xnd1 da qd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xpd2 dn da vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xnd2 dn da vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xtdn db qd vdd vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xtdp db qd vss vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xpd3 dn_b db vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xnd3 dn_b db vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xpk3 dn_b dn vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
-Xnk3 dn_b dn vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
-Xpk4 dn dn_b vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
-Xnk4 dn dn_b vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1
+* One driver type for both pumps. o follows q through four inverters, ob
+* through three and a pass gate; two cross-coupled pairs align their crossings.
+* The pump's charge per reset pulse depends on the edges, not only on the
+* 50 % widths (dll-static-phase-error.md).
+.subckt dll_pfd_drv q o ob vdd vss
+Xpx x q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1          ; light load on the flop
+Xnx x q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xpy y x vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+Xny y x vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xpa a y vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+Xna a y vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+Xtn b vdd y vss sg13_lv_nmos w=1u l=0.13u ng=1          ; pass gate, one inverter delay
+Xtp b vss y vdd sg13_lv_pmos w=3u l=0.13u ng=1
+Xkp1 b a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1       ; weak cross-coupled pair
+Xkn1 b a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+Xkp2 a b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+Xkn2 a b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+Xpo o a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1          ; fast edges, short steering gaps
+Xno o a vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+Xpb ob b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
+Xnb ob b vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+Xkp3 ob o vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1      ; output crossings aligned
+Xkn3 ob o vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+Xkp4 o ob vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+Xkn4 o ob vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+.ends dll_pfd_drv
+Xdu qu up up_b vdd vss dll_pfd_drv
+Xdd qd dn dn_b vdd vss dll_pfd_drv
+* each output carries both switch gates, the pump's and a dummy
+Xlu1 vss up vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+Xlu2 vss up_b vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+Xld1 vdd dn vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
+Xld2 vdd dn_b vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
 .ends dll_pfd

@@ -1,7 +1,7 @@
 * INVERTER
-.subckt ser8_inv a y vdd vss wn=0.3u wp=0.6u
+.subckt ser8_inv a y vdd vss wn=0.3u wp=0.6u ngp=1
 XMN y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
-XMP y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1
+XMP y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ngp}
 .ends ser8_inv
 
 .subckt ser8_nand2 a b y vdd vss
@@ -127,7 +127,7 @@ XMON1 od oddr vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 XMON2 mx ckm od vss sg13_lv_nmos w=3u l=0.13u ng=1
 XMOP1 op oddr vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 XMOP2 mx ckmb op vdd sg13_lv_pmos w=8u l=0.13u ng=2
-XOD mx dout vdd vss ser8_inv wn=3.5u wp=8u
+XOD mx dout vdd vss ser8_inv wn=3.5u wp=8u ngp=2
 XWX mx vss cparasitic c=2f
 XWD dout vss cparasitic c=5f
 .ends ser8

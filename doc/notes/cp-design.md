@@ -53,7 +53,7 @@ At ss the same bench gave 0.21, 0.21, 0.07 %, 0.55 mV, 0.32 %; at ff 0.35, 0.33,
 
 A sample's header loads the kit's mismatch sections (mos_tt_mismatch, res_typ_mismatch, cap_typ_mismatch, hbt_typ_mismatch) and sets `.option seed=N`, N = 1 to 20; the nominal run loads the plain sections with seed 1. In those sections each MOSFET draws delvto and factuo scaled by 1/sqrt(m·w·l) and dW, dL once per instance. One cp sample takes about 0.6 CPU s.
 
-## For the integrator
+## In the lane
 
 - up and dn are active high, DC-coupled gate loads: about 5 fF on up and up_b (PMOS switch 2.5/0.13 µm), about 2 fF on dn and dn_b (0.8/0.13 µm), estimates from gate area. up_b and dn_b must be true complements; the block takes no timing from its own edges.
 - vctrl sees about 0.35 pF inside the block (error amp and buffer inputs, switch drains), from a 1 ns up pulse at tt (scratch run). That share of the pump charge never reaches the external filter, so cp_current_ua reads about 3 % low against the source's DC current (19.8 µA at tt). Count it as part of the loop filter.
@@ -64,4 +64,4 @@ A sample's header loads the kit's mismatch sections (mos_tt_mismatch, res_typ_mi
 ## Not done
 
 - No layout; estimated wire loads (5 fF) on ps, ns and dump only.
-- The cp bench's measurement (worst |I_up − I_dn|, current guards) was checked on a stand-in cell of behavioural current sources in a scratch run (known 2 % in both orders, a mismatch that grows towards either end of the sweep, swapped sign, a quarter of the current); no test case for it exists under tests/.
+- The cp bench's measurement (worst |I_up − I_dn|, current guards) was checked on a stand-in cell of behavioural current sources in a scratch run (known 2 % in both orders, a mismatch that grows towards either end of the sweep, swapped sign, a quarter of the current); tests/test_bench_decks.py now runs the deck on such stand-ins (tests/cases/cp_standin_*.sp).

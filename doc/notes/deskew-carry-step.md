@@ -4,4 +4,4 @@ With the bank bits spread as evenly as the binary weights allow over six cells, 
 
 The restore switches on the ramp of the last cell. At 31 that cell held 3 units and at 32 it held 5, a jump far larger than the one-LSB change of the whole line, so its slope and with it the restore's delay jumped at the carry.
 
-The last pair of cells (E and F) now takes exactly one eighth of bits 3 to 6, and the first four cells take bits 0 to 2 and the rest, so the slope at the restore follows the code. The bench now takes the LSB from the delay in to clk, which is what the slicers see. After the change the largest step at tt fell from 7.5 to 5.5 ps in the short scan (codes 0, 1, 31, 32, 63, 64, 95, 96, 126, 127).
+The last pair of cells (E and F) now takes exactly one eighth of bits 3 to 6, and the first four cells take bits 0 to 2 and the rest, so the slope at the restore follows the code. The bench now takes the LSB from the delay in to clk, which is what the slicers see. With this change and the wider switches of deskew-slow-corner-current.md, the largest step from in to clk over all sampled pairs is 5.6 ps at tt and 7.5 ps at ss (deskew_tb, vctrl 0.542 and 0.614 V, schematic).

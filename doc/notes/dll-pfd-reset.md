@@ -9,3 +9,5 @@
 **Failed.** refi clocked both the phase flip-flop and the arm flip-flop, fbi only the phase flip-flop. fbi was faster, and the dn pulse came out 20 ps wider than up at zero error (tt), a standing phase error of the same size.
 
 **Fix.** A dummy flip-flop held in reset loads fbi as the arm flip-flop loads refi. The up and dn pulses now differ by 2.4 ps at zero error (tt, scratch PFD bench, schematic).
+
+The pulse widths above were measured on the first output drivers. The drivers were replaced since to match the up and dn switching windows (dll-static-phase-error.md); the new pulses are about 87 ps at ff.

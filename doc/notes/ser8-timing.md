@@ -24,7 +24,7 @@ Reset and the first ck200 edge:
 - While rst_b is low, the counter is held at 00 on every rising edge and ck200 stays low. After four rising edges with rst_b low, both shift registers hold zeros and dout is low.
 - rst_b must rise between R(k) + 100 ps and R(k+1) − 250 ps. The middle of the low phase, R(k) + 937.5 ps, is what ser8_tb uses.
 - R(k+1) is then the first counting edge, and **ck200 first rises on R(k+2)**. It rises again every fourth rising ck800 edge (R(k+6), R(k+10), ...) and falls on R(k+4), R(k+8), ...
-- rst_b was swept against the edges. A release later than R(k+1) − 150 ps (ss), − 80 ps (tt) or − 40 ps (ff) is taken one period later, and ck200 then rises on R(k+3).
+- rst_b was swept against the edges. A release at R(k+1) − 120 ps (ss), − 80 ps (tt) or − 40 ps (ff), or later, was taken one period late, and ck200 then rose on R(k+3).
 
 For each ck200 rising edge, on R(m), the word is taken on R(m+2), half a word period later. Then:
 
@@ -33,14 +33,14 @@ For each ck200 rising edge, on R(m), the word is taken on R(m+2), half a word pe
 | R(m) to ck200 rising | 311 ps | 438 ps | 228 ps |
 | same with 30 fF on ck200 | 334 ps | 470 ps | 244 ps |
 | input sampling point (see below) | R(m+2) − 65 ps | R(m+2) − 95 ps | R(m+2) − 45 ps |
-| R(m+2) to d0 at dout | 797 ps | 864 ps | 755 ps |
-| R(m) to d0 at dout | 3297 ps | 3364 ps | 3255 ps |
-| ck200 rising to d0 at dout | 2986 ps | 2926 ps | 3027 ps |
-| dout to pad (tx_predrv, tx_drv, 200 fF and line) | 312 ps | 427 ps | 237 ps |
+| R(m+2) to d0 at dout | 794 ps | 861 ps | 753 ps |
+| R(m) to d0 at dout | 3294 ps | 3361 ps | 3253 ps |
+| ck200 rising to d0 at dout | 2983 ps | 2923 ps | 3025 ps |
+| dout to pad (tx_predrv, tx_drv, 200 fF and line) | 312 ps | 426 ps | 236 ps |
 
 - d[7:0] must be stable from R(m+2) − 200 ps to R(m+2) + 50 ps. That leaves at least 95 ps on each side of the sampling point at every corner. The sampling point was found by moving every bit of one word in 10 ps steps across R(m+2).
-- In terms of ck200 at its pin, the word must be stable from ck200 rising + 1860 ps to ck200 rising + 2330 ps at all three corners. Logic that launches on ck200 rising therefore meets it with any clock-to-output delay below 1.86 ns. ser8_tb changes each word 400 ps after R(m).
-- d0 starts at dout just after F(m+2), the falling edge that follows the load. The mux delay after F(m+2) is 172 ps (tt), 239 ps (ss) and 130 ps (ff). Each further bit follows one UI (625 ps) later, so even bits occupy the low phases of ck800 and odd bits the high phases. d0 of the next word follows d7 without a gap.
+- In terms of ck200 at its pin (10 fF), the word must be stable from ck200 rising + 1860 ps to ck200 rising + 2330 ps at all three corners. Logic that launches on ck200 rising therefore meets it with any clock-to-output delay below 1.86 ns. ser8_tb changes each word 400 ps after R(m).
+- d0 starts at dout just after F(m+2), the falling edge that follows the load. The mux delay after F(m+2) is 169 ps (tt), 236 ps (ss) and 128 ps (ff). Each further bit follows one UI (625 ps) later, so even bits occupy the low phases of ck800 and odd bits the high phases. d0 of the next word follows d7 without a gap.
 
 ## Bench and results
 
@@ -56,11 +56,11 @@ benches/blocks/ser8_tb.sp drives ser8, tx_predrv and tx_drv into 200 fF of pad a
 | ser8_bit_errors / ser8_bits | 0 / 64 | 0 / 64 | 0 / 64 |
 | tx_pad_bit_errors | 0 | 0 | 0 |
 | ser8_ck200_edge (ck800 edges from rst_b rising to ck200 rising) | 2 | 2 | 2 |
-| ser8_dcd_ps | 3.1 | 2.6 | 1.7 |
-| tx_pad_dcd_ps | 5.4 | 10.5 | 5.7 |
-| tx_energy_pj_per_bit | 1.66 | 1.50 | 1.85 |
+| ser8_dcd_ps | 3.2 | 2.7 | 1.6 |
+| tx_pad_dcd_ps | 5.7 | 11.1 | 5.3 |
+| tx_energy_pj_per_bit | 1.66 | 1.49 | 1.85 |
 
-The bench pattern has 0.375 rising edges per bit, more than the 0.25 of random data. With separate supplies at tt, ser8 takes 0.22 pJ/bit whatever the data. tx_predrv takes 1.38 pJ and tx_drv with its load 2.43 pJ per rising pad edge. At 0.25 rising edges per bit that gives about 0.57 pJ/bit for ser8 and the predriver, above the 0.4 pJ/bit planned, and about 0.61 pJ/bit for the line. The line figure includes about 0.4 pJ per edge for the driver's own drain and rppd capacitance. Most of ser8's share is its clock buffers and the clock load of eleven flops.
+The bench pattern has 0.375 rising edges per bit, more than the 0.25 of random data. With separate supplies at tt, ser8 takes 0.22 pJ/bit on this pattern. tx_predrv takes 1.38 pJ and tx_drv with its load 2.43 pJ per rising pad edge. At 0.25 rising edges per bit that gives about 0.57 pJ/bit for ser8 and the predriver, above the 0.4 pJ/bit planned, and about 0.61 pJ/bit for the line. The line figure includes about 0.4 pJ per edge for the driver's own drain and rppd capacitance. From the net capacitances, about half of ser8's share is its clock buffers and the clock load of its eleven flops.
 
 The measurement was checked against three deliberate faults in scratch copies that were not kept. With d0 and d1 swapped at the ser8 input, ser8_bit_errors was 10. With the output inverter's PMOS halved, ser8_dcd_ps rose to 13.7 ps. With the predriver skew removed, tx_predrv_bbm_ps went negative.
 

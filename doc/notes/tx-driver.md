@@ -44,7 +44,7 @@ These figures come from scratch decks that were not kept, with din through 50 oh
 | predriver energy per rising pad edge | 1.38 pJ | | |
 | driver and load energy per rising pad edge | 2.43 pJ | | |
 
-At the pad the duty error from ser8_tb is 5.4 ps (tt), 10.5 ps (ss) and 5.7 ps (ff). About 0.4 pJ of the predriver's 1.38 pJ is its own stages and crossover current, and the rest charges the driver gates. At tt the driver's drain and rppd capacitance add about 0.4 pJ per edge to the 2.0 pJ of the 1.4 pF load.
+At the pad the duty error from ser8_tb is 5.7 ps (tt), 11.1 ps (ss) and 5.3 ps (ff). About 0.4 pJ of the predriver's 1.38 pJ is its own stages and crossover current, and the rest charges the driver gates. At tt the driver's drain and rppd capacitance add about 0.4 pJ per edge to the 2.0 pJ of the 1.4 pF load.
 
 ## Not covered
 
