@@ -26,8 +26,11 @@ First review
      - blocks slave_quarter_period
      - Steering pump: always-on sources switched between vctrl and a dump
        node held at vctrl by a unity-gain buffer.
-     - ``blocks`` prints the DLL's static phase error at lock (run at tt, ss
-       and ff); slave_quarter_period.
+     - ``blocks`` prints the DLL's static phase error at lock at tt, ss and
+       ff (``dll_master_tb``); slave_quarter_period. The pump itself was
+       built as planned; a remaining error of +3.6 to +13.6 ps came from the
+       PFD's output drivers and the pump's charge under real edges
+       (doc/notes/dll-static-phase-error.md).
    * - 2
      - Pump mismatch of 0.7 % σ per pair plus amplifier offset gives about
        1.05 % σ, so 20 seeds all pass 2 % with probability 0.3 to 0.4.
@@ -43,16 +46,19 @@ First review
      - 7-bit deskew spanning 120 to 800 ps at every corner, LSB ≤ 8 ps at
        ss; VREF 0.15 to 1.05 V in 7 mV steps; eye_train reports a window that
        touches a code end.
-     - ``deskew_tb`` prints the span per corner; logic bench case with a
-       clipped window (*planned*); timing_margin (*planned*, model).
+     - ``blocks`` prints the strobe path at deskew codes 0 and 127 at every
+       corner, and ``deskew_tb`` the deskew's own span (not met: 443 to
+       1017 ps at tt); logic bench case with a clipped window (*planned*);
+       timing_margin (*planned*, model).
    * - 4
      - Duty error of 30 to 45 ps from the receiver, the split, an unpaired
        deskew cell and a split threshold shift, against 8 ps budgeted.
      - costs 0.02 to 0.03 UI
      - Even deskew cell count, restoring stage before the split, dqs_rx and
        split ≤ 5 ps each, 20 ps in total, measured duty used by the model.
-     - ``dqs_rx_tb`` and ``deskew_tb`` print duty error; timing_margin
-       (*planned*, model).
+     - ``blocks`` prints the strobe path's rise and fall difference;
+       ``dqs_rx_tb`` and ``deskew_tb`` print their duty error (not met: 14
+       and 7 to 16 ps); timing_margin (*planned*, model).
    * - 5
      - One sharp-input cell and seven ramp-input cells in the master, one of
        each in the slave: the slave comes out 22 to 30 ps short.
@@ -89,7 +95,8 @@ First review
      - costs margin in the lane
      - Separate start and arm; the lane pulses arm and prints the master
        phase error at the start of data.
-     - ``lane`` prints master_phase_error_ps at every corner.
+     - ``lane`` prints the master phase error at the start of data at every
+       corner (info_master_phase_error_ps).
    * - 10
      - Reset to trained takes about 91 µs with a sequential linear offset
        search.

@@ -5,7 +5,10 @@ EDGE = 50e-12
 SOURCE_OHMS = 40
 SEEDS = {"dq": 0x7F, "na": 0x35, "nb": 0x5A}
 READ_START = 2e-9
-RESET_AT = 3e-9
+# The deserialisers reset synchronously, so rst_b is held low over several
+# sampling-clock edges and released a quarter period after a clk edge, half
+# way to the clkb edge, to meet setup and hold on both.
+RESET_CYCLES = 5
 
 
 def codes_block(name, value, width, supply="vdd"):
@@ -36,6 +39,7 @@ def read_deck(vdd, vctrl, codes, clock_delay, stop, window, offset=0):
     count = int((stop - READ_START) / UI) + 1
     pattern = {line: prbs7(count, seed) for line, seed in SEEDS.items()}
     pattern["dq"] = read_pattern(count, offset)
+    reset = READ_START + clock_delay + RESET_CYCLES * PERIOD + PERIOD / 4
     strobe = pwl_clock(READ_START, stop, PERIOD, vdd, EDGE)
     strobe_c = pwl_clock(READ_START, stop, PERIOD, 0.0, EDGE, low=vdd)
     lines = ["solidstrobe read lane", ".include spice/dll/dll_master.sp", "",
@@ -95,7 +99,7 @@ def read_deck(vdd, vctrl, codes, clock_delay, stop, window, offset=0):
               "Xcal dq vref off_lo vdd_rx 0 rx_cal_sw",
               f"XslR clk dq vref {bus('tm', 6)} qr qrb vdd_rx 0 slicer",
               f"XslF clkb dq vref {bus('tm', 6)} qf qfb vdd_rx 0 slicer",
-              f"Vrst rst_src 0 PWL(0 0 {RESET_AT:.4e} 0 {RESET_AT + EDGE:.4e} {vdd})", "Rrst rst_src rst_b 1k",
+              f"Vrst rst_src 0 PWL(0 0 {reset:.4e} 0 {reset + EDGE:.4e} {vdd})", "Rrst rst_src rst_b 1k",
               f"XdsR qr clkb rst_b {bus('r', 8)} rdclk vdd_rx 0 deser8",
               f"XdsF qf clk rst_b {bus('f', 8)} rdclkf vdd_rx 0 deser8", ""]
     saved = ["v(dq)", "v(vref)", "v(clk)", "v(clkb)", "v(qr)", "v(qf)", "v(rdclk)", "v(vctrl)", "v(lock)",
