@@ -133,12 +133,17 @@ Second review
      - slicer_offset_trimmed on silicon
      - trim[5:0] is one monotonic offset-binary code, 32 is zero, a higher
        code raises the trip point.
-     - ``slicer_trim_tb`` bisects against known offsets of each sign.
+     - Rows review_trim_bisection_pos and review_trim_bisection_neg (bench
+       ``trim``, ``slicer_trim_tb``): six-step bisection against +40 and
+       −40 mV offsets at tt, ss and ff; offset_cal's own bisection
+       (*planned*).
    * - A3
      - A deskew jump of 500 ps during training with the strobe running can
        swallow a clock edge and slip a deserialiser by two bits.
      - training fails on silicon
      - eye_train walks the deskew code in steps of at most 8 LSB, several
        strobe cycles apart.
-     - ``deskew_step_tb`` counts edges across 8-LSB steps and the major
-       carry; eye_train rule (*planned*).
+     - Row review_deskew_steps (bench ``deskew_step``, ``deskew_step_tb``):
+       no edge lost or added over 8-LSB steps across the major carry at tt,
+       ss and ff, vctrl 0.6 V; larger jumps not run; eye_train rule
+       (*planned*).
