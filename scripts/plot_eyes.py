@@ -42,7 +42,7 @@ def main():
     parser.add_argument("--vdd", type=float, default=1.2)
     args = parser.parse_args()
     try:
-        read = read_wrdata(args.run / "read" / "read_wave.txt", ["v(dq)", "v(vref)"])
+        read = read_wrdata(args.run / "read_0" / "read_wave.txt", ["v(dq)", "v(vref)"])
         write = read_wrdata(args.run / "write" / "write_wave.txt", ["v(m_dq)"])
     except MeasureError as err:
         sys.exit(f"plot_eyes: {err}")
