@@ -26,15 +26,6 @@ def pwl_clock(start, stop, period, high, edge, phase=0.0, low=0.0):
     return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
 
 
-def logic_levels(prefix, value, width, node_prefix, supply="vdd_code", ohms=1000):
-    """Static code bits as 0 or vdd through a source resistance, MSB first."""
-    lines = []
-    for bit in range(width - 1, -1, -1):
-        level = supply if value >> bit & 1 else "0"
-        lines.append(f"R{prefix}{bit} {level} {node_prefix}{bit} {ohms}")
-    return lines
-
-
 def bus(node_prefix, width):
     return " ".join(f"{node_prefix}{bit}" for bit in range(width - 1, -1, -1))
 

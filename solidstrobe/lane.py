@@ -15,7 +15,6 @@ from .readback import combine_parts, crossings, read_errors
 from .spice import ROOT, SimulationError, need
 
 PERIOD_PS = 1250.0
-QUARTER_PS = PERIOD_PS / 4
 PATH_TARGET_PS = 0.75 * PERIOD_PS
 
 
@@ -101,13 +100,13 @@ def deskew_code(corner, vctrl):
     target = reachable[0]
     slope = (ends[127] - ends[0]) / 127
     code = int(round((target - ends[0]) / slope))
+    rise, fall = strobe_path(corner, vctrl, code)
     for _ in range(2):
-        rise, fall = strobe_path(corner, vctrl, code)
         step = int(round((target - (rise + fall) / 2) / slope))
         if step == 0:
             break
         code = min(127, max(0, code + step))
-    rise, fall = strobe_path(corner, vctrl, code)
+        rise, fall = strobe_path(corner, vctrl, code)
     return {"code": code, "target": target, "rise": rise, "fall": fall, "span": ends}
 
 
@@ -143,7 +142,7 @@ SETTLE = 20e-9
 
 def read_part(corner, vctrl, codes, path, offset):
     """One read run: DQ starts at offset in the PRBS7 sequence, words after the settle are compared."""
-    first_sample = SETTLE + 12e-9
+    first_sample = SETTLE + 15e-9
     stop = first_sample + (READ_WORDS + 0.6) * 8 * PERIOD_PS * 1e-12
     window = (SETTLE, stop)
     clock_delay = 1e-12 * (path["rise"] % PERIOD_PS)
@@ -163,6 +162,9 @@ def read_part(corner, vctrl, codes, path, offset):
         raise MeasureError(f"{name}: {len(samples)} word clock edges after the settle, {READ_WORDS} wanted")
     sent = read_pattern(int((stop - READ_START) / UI) + 1, offset)
     errors, bits, shift, first = read_errors(wave, sent, samples, threshold, len(sent) - 16 * READ_WORDS)
+    if READ_START + shift * UI < SETTLE:
+        raise MeasureError(f"{name}: the first compared bit left the memory at {1e9 * (READ_START + shift * UI):.2f} ns, "
+                           f"inside the {1e9 * SETTLE:.0f} ns settle")
     refs = crossings(time, wave["v(xdll.refp)"], threshold)
     fbs = crossings(time, wave["v(xdll.fb)"], threshold)
     ref = refs[refs > SETTLE][0]
@@ -170,8 +172,8 @@ def read_part(corner, vctrl, codes, path, offset):
     shares = {"rx": 1.0, "vref": 1.0, "io": 1.0, "dll": 1 / 8, "strx": 1 / 8}
     energy = energy_per_bit([(charge_energy(q, corner.vdd), shares[supply]) for supply, q in zip(names, charges)],
                             (window[1] - window[0]) / UI)
-    say(f"{name}: {errors} errors in {bits} bits, first compared bit {shift} of the pattern, deserialiser "
-        f"{first.upper()} holds the earlier bit of each pair")
+    say(f"{name}: {errors} errors in {bits} bits, the first sent at {1e9 * (READ_START + shift * UI):.2f} ns, "
+        f"deserialiser {first.upper()} holding the earlier bit of each pair")
     return {"errors": errors, "bits": bits, "phase_error": phase_error, "energy": energy}
 
 

@@ -169,7 +169,6 @@ def test_read_wrdata_garbled_and_missing(tmp_path):
 
 def deser_wave(bits, first="r", times=None):
     """Deserialiser outputs holding each 16-bit group of bits from t = k to k + 1 ns."""
-    from solidstrobe.readback import read_errors  # noqa: F401
     groups = len(bits) // 16
     time = np.arange(0, groups + 1, 0.01) * 1e-9
     wave = {"time": time}
