@@ -34,7 +34,7 @@ Every figure below comes from a schematic simulation (no layout is drawn yet) in
 | interposer loss at 800 MHz, line alone, 50 Ω ports | 2.0 ± 0.2 dB | 2.00 dB | | | model of the channel, `channel_tb` |
 | driver impedance at mid swing, pull-up / pull-down | 32 to 48 Ω | 39.1 / 38.2 Ω | 45.7 / 44.9 Ω | 33.7 / 34.0 Ω | schematic, `tx_drv_tb` |
 
-The lane and blocks figures are from the whole `signoff run signoff/solidstrobe.toml` of 2026-12-20 on a clean clone (the tt lane figures were the same in a separate `signoff sim ... lane --corner tt`). The read lane compares 160 bits at each corner, in two runs of 80 bits that start at different places in the PRBS7 sequence, each after a 20 ns settle; a short run shows no low error rate. The deskew code, and with it the sampled edge, differs by corner: 3T/4 at ff, 5T/4 at tt and ss (doc/notes/strobe-path-sampling-edge.md). The slave, pump and slicer rows come from the same run, which samples the pump at tt only; the pump's 20-seed figures at ss and ff, the untrimmed slicer offsets per corner, the DLL's lock time and static phase error, the channel loss and the driver impedance come from `signoff sim` runs of the named bench on the same netlists. Block budgets of the architecture that are not met (strobe path timing, deskew span, receiver and fan-out delay, slicer decision at 0.4 V, VREF settling, CPU time) are listed with their figures in `signoff/pending`.
+The lane and blocks figures are from the whole `signoff run signoff/solidstrobe.toml` of 2026-12-20 on a clean clone (the tt lane figures were the same in a separate `signoff sim ... lane --corner tt`). The read lane compares 160 bits at each corner, in two runs of 80 bits that start at different places in the PRBS7 sequence; every compared bit leaves the memory after a 20 ns settle (28.25 ns in the tt run after the last change of the lane script, which met 0 errors in 160 bits again). A short run shows no low error rate. The deskew code, and with it the sampled edge, differs by corner: 3T/4 at ff, 5T/4 at tt and ss (doc/notes/strobe-path-sampling-edge.md). The slave, pump and slicer rows come from the same run, which samples the pump at tt only; the pump's 20-seed figures at ss and ff, the untrimmed slicer offsets per corner, the DLL's lock time and static phase error, the channel loss and the driver impedance come from `signoff sim` runs of the named bench on the same netlists. Block budgets of the architecture that are not met (strobe path timing, deskew span, receiver and fan-out delay, slicer decision at 0.4 V, VREF settling, CPU time) are listed with their figures in `signoff/pending`.
 
 ![read eye at the slicer input, tt](doc/img/read_eye_tt.png) ![write eye at the memory pad, tt](doc/img/write_eye_tt.png) ![interposer loss](doc/img/channel_loss.png)
 
