@@ -148,14 +148,11 @@ def write_deck(vdd, words, stop, window):
              f"Vrst rst_src 0 PWL(0 0 {reset - EDGE / 2:.4e} 0 {reset + EDGE / 2:.4e} {vdd})",
              "Rrst rst_src rst_b 1k", "",
              "* WORDS, LAUNCHED AFTER EACH ck200 EDGE"]
+    launch = rising(RESET_EDGE + 2) + WORD_CHANGE
     for bit in range(8):
         levels = [w >> bit & 1 for w in words]
-        points = [(0.0, vdd * levels[0])]
-        for k in range(1, len(levels)):
-            t = rising(RESET_EDGE + 2 + 4 * k) + WORD_CHANGE
-            points += [(t - EDGE / 2, vdd * levels[k - 1]), (t + EDGE / 2, vdd * levels[k])]
-        pwl = " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
-        lines += [wrap(f"Vd{bit} d{bit}_src 0 PWL({pwl})"), f"Rd{bit} d{bit}_src d{bit} 200"]
+        lines += [wrap(f"Vd{bit} d{bit}_src 0 PWL({pwl_bits(levels, launch, 4 * PERIOD, vdd, EDGE)})"),
+                  f"Rd{bit} d{bit}_src d{bit} 200"]
     lines += ["", "* DQ TRANSMITTER",
               f"Xser {bus('d', 8)} ck800 ck800_b rst_b dout ck200 vdd_tx 0 ser8",
               "Cck200 ck200 0 10f",
@@ -172,7 +169,7 @@ def write_deck(vdd, words, stop, window):
               "Xph_st dqst vdd_stx 0 pad_esd", "Xph_sc dqsc vdd_stx 0 pad_esd",
               "Rsq sq 0 40", "Xph_sq sq vdd_stx 0 pad_esd", "",
               "* NEIGHBOURS, HOST-SIDE BENCH SOURCES ALIGNED WITH DQ AT THE PAD"]
-    aligned = first_write_bit() + NEIGHBOUR_LAG - UI * int((first_write_bit() + NEIGHBOUR_LAG) / UI)
+    aligned = (first_write_bit() + NEIGHBOUR_LAG) % UI
     for line in ("na", "nb"):
         lines += [wrap(f"V{line} {line}_src 0 PWL({pwl_bits(neighbours[line], aligned, UI, vdd, EDGE)})"),
                   f"R{line} {line}_src {line} {SOURCE_OHMS}", f"Xph_{line} {line} vdd 0 pad_esd"]
