@@ -11,7 +11,7 @@ from .lanedecks import READ_START, first_write_bit, read_deck, read_pattern, wri
 from .measure import (MeasureError, align_and_count, charge_energy, edge_phase, energy_per_bit, eye,
                       read_wrdata, to_bits)
 from .prbs import prbs7
-from .readback import combine_parts, crossings, read_errors
+from .readback import combine_parts, crossings, prbs7_positions, read_errors
 from .spice import ROOT, SimulationError, need
 
 PERIOD_PS = 1250.0
@@ -135,7 +135,7 @@ def derive_codes(corner):
 
 # READ
 
-READ_WORDS = 5
+READ_WORDS = 4
 READ_PARTS = (0, 64)
 SETTLE = 20e-9
 
@@ -174,16 +174,18 @@ def read_part(corner, vctrl, codes, path, offset):
                             (window[1] - window[0]) / UI)
     say(f"{name}: {errors} errors in {bits} bits, the first sent at {1e9 * (READ_START + shift * UI):.2f} ns, "
         f"deserialiser {first.upper()} holding the earlier bit of each pair")
-    return {"errors": errors, "bits": bits, "phase_error": phase_error, "energy": energy}
+    return {"errors": errors, "bits": bits, "phase_error": phase_error, "energy": energy, "offset": offset,
+            "shift": shift}
 
 
 def read_lane(corner, vctrl, codes, path):
-    """PRBS7 through pads, channel and the transistor read path, in two runs that start at different
-    places in the sequence, so that together they compare every bit position of the PRBS7 period."""
+    """PRBS7 through pads, channel and the transistor read path, in two runs that start half a period
+    apart in the sequence; how many places of the period they compared between them is printed."""
     with ThreadPoolExecutor(max_workers=len(READ_PARTS)) as pool:
         parts = list(pool.map(lambda offset: read_part(corner, vctrl, codes, path, offset), READ_PARTS))
     total = combine_parts(parts)
     return {"read_errors": total["read_errors"], "read_bits": total["read_bits"],
+            "read_prbs7_positions": prbs7_positions(parts),
             "master_phase_error_ps": 1e12 * total["master_phase_error"],
             "read_energy_pj_per_bit": 1e12 * total["read_energy"]}
 
@@ -245,6 +247,7 @@ def lane(corner):
     for name in ("read_errors", "read_bits", "write_eye_height_mv", "write_eye_width_ui"):
         figure(name, (read | write)[name])
     figure("energy_pj_per_bit", read["read_energy_pj_per_bit"] + write["write_energy_pj_per_bit"])
+    figure("info_read_prbs7_positions", read["read_prbs7_positions"])
     figure("info_master_phase_error_ps", read["master_phase_error_ps"])
     figure("info_read_energy_pj_per_bit", read["read_energy_pj_per_bit"])
     figure("info_write_energy_pj_per_bit", write["write_energy_pj_per_bit"])

@@ -87,11 +87,13 @@ def read_deck(vdd, vctrl, codes, clock_delay, stop, window, offset=0):
     lines += [wrap(f"Vdclk dclk_src 0 PWL({pwl_clock(first, stop, PERIOD, vdd, EDGE)})"), "Rdclk dclk_src dclk 50",
               wrap(f"Vdclkb dclkb_src 0 PWL({pwl_clock(first, stop, PERIOD, 0.0, EDGE, low=vdd)})"),
               "Rdclkb dclkb_src dclkb 50"]
-    for n in range(1, 9):
-        for half, clock in (("r", "dclk"), ("f", "dclkb")):
-            level = "vdd_dum" if (n + (half == "f")) % 2 else "0"
-            lines += [f"Rdin{n}{half} {level} din{n}{half} 1k",
-                      f"Xdsl{n}{half} {clock} din{n}{half} vref {bus('tm', 6)} dq{n}{half} dqb{n}{half} vdd_dum 0 slicer"]
+    lines.append("* lines 1 to 8 on each clock phase, half with the input high: four groups of four")
+    lines.append("* identical slicers with identical inputs, each group one instance with m=4")
+    for half, clock in (("r", "dclk"), ("f", "dclkb")):
+        for level, node in (("h", "vdd_dum"), ("l", "0")):
+            lines += [f"Rdin{half}{level} {node} din{half}{level} 250",
+                      f"Xdsl{half}{level} {clock} din{half}{level} vref {bus('tm', 6)} dq{half}{level} dqb{half}{level} "
+                      f"vdd_dum 0 slicer m=4"]
     lines += ["", "* BIT RECEIVER"]
     lines += codes_block("tm", codes["trim"], 6)
     lines += codes_block("vc", codes["vref"], 7)
@@ -106,7 +108,7 @@ def read_deck(vdd, vctrl, codes, clock_delay, stop, window, offset=0):
              "v(dqst)", "v(dqsc)", "v(xdll.refp)", "v(xdll.fb)"]
     saved += [f"v(r{b})" for b in range(8)] + [f"v(f{b})" for b in range(8)]
     supplies = {"rx": "vrx", "vref": "vvref", "dll": "vdll", "strx": "vstrx", "io": "vio"}
-    lines += [".control", "set num_threads=1", f"tran 5p {stop:.4e} 0 25p"]
+    lines += [".options klu", ".control", "set num_threads=1", f"tran 5p {stop:.4e} 0 25p"]
     for name, source in supplies.items():
         lines.append(f"meas tran q_{name} integ i({source}) from={window[0]:.4e} to={window[1]:.4e}")
         lines.append(f'echo "read_charge_{name} = $&q_{name}"')
@@ -179,7 +181,7 @@ def write_deck(vdd, words, stop, window):
     for pad in ("dq", "na", "nb", "dqst", "dqsc", "sq"):
         lines.append(f"Xpm_{pad} m_{pad} vdd_mem 0 pad_esd")
     saved = ["v(m_dq)", "v(dq)", "v(dout)", "v(ck200)", "v(ck800)"]
-    lines += ["", ".control", "set num_threads=1", f"tran 5p {stop:.4e} 0 25p",
+    lines += ["", ".options klu", ".control", "set num_threads=1", f"tran 5p {stop:.4e} 0 25p",
               f"meas tran q_tx integ i(vtx) from={window[0]:.4e} to={window[1]:.4e}",
               f"meas tran q_stx integ i(vstx) from={window[0]:.4e} to={window[1]:.4e}",
               'echo "write_charge_tx = $&q_tx"', 'echo "write_charge_stx = $&q_stx"',

@@ -45,3 +45,16 @@ def combine_parts(parts):
             "read_bits": sum(part["bits"] for part in parts),
             "master_phase_error": max((part["phase_error"] for part in parts), key=abs),
             "read_energy": sum(part["energy"] for part in parts) / len(parts)}
+
+
+def prbs7_positions(parts, period=127):
+    """How many places of the PRBS7 period the read runs compared, each run from its offset plus shift."""
+    if not parts:
+        raise MeasureError("no read runs to cover the period")
+    seen = set()
+    for part in parts:
+        if part["bits"] <= 0:
+            raise MeasureError("a read run compared no bits")
+        start = part["offset"] + part["shift"]
+        seen.update((start + n) % period for n in range(part["bits"]))
+    return len(seen)

@@ -218,3 +218,19 @@ def test_combine_parts_sums_and_worst_phase_both_orders():
         assert total["read_energy"] == pytest.approx(3e-12)
     with pytest.raises(MeasureError):
         combine_parts([])
+
+
+def test_prbs7_positions():
+    from solidstrobe.readback import prbs7_positions
+    a = {"offset": 0, "shift": 42, "bits": 64}
+    b = {"offset": 64, "shift": 42, "bits": 64}
+    assert prbs7_positions([a, b]) == 127
+    assert prbs7_positions([b, a]) == 127
+    assert prbs7_positions([a]) == 64
+    late = {"offset": 64, "shift": 58, "bits": 64}
+    assert prbs7_positions([a, late]) == 111
+    assert prbs7_positions([a, {"offset": 0, "shift": 42, "bits": 32}]) == 64
+    with pytest.raises(MeasureError):
+        prbs7_positions([])
+    with pytest.raises(MeasureError):
+        prbs7_positions([{"offset": 0, "shift": 0, "bits": 0}])

@@ -38,9 +38,10 @@ Xn6 l1 fb 0 0 sg13_lv_nmos w=1u l=0.13u
 Xp7 l2 refp vdd vdd sg13_lv_pmos w=2u l=0.13u
 Xn7 l2 refp 0 0 sg13_lv_nmos w=1u l=0.13u
 
+* 5 ps max step: within 0.3 ps of a 1 ps step, four times faster
 .control
 set num_threads=1
-tran 1p 12n
+tran 1p 12n 0 5p
 meas tran lr when v(lin)=0.6 rise=1
 meas tran lf when v(lin)=0.6 fall=1
 meas tran t3r when v(tap3)=0.6 rise=1
