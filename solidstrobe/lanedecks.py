@@ -108,9 +108,13 @@ def read_deck(vdd, vctrl, codes, clock_delay, stop, window, offset=0):
              "v(dqst)", "v(dqsc)", "v(xdll.refp)", "v(xdll.fb)"]
     saved += [f"v(r{b})" for b in range(8)] + [f"v(f{b})" for b in range(8)]
     supplies = {"rx": "vrx", "vref": "vvref", "dll": "vdll", "strx": "vstrx", "io": "vio"}
-    lines += [".options klu", ".control", "set num_threads=1", f"tran 5p {stop:.4e} 0 25p"]
+    lines += [".control", "set num_threads=1", f"tran 5p {stop:.4e} 0 25p"]
+    # the io pads return line overshoot to vdd_io through their ESD diodes while the drivers are off,
+    # so its net charge can come out positive; only the charge it delivers is counted, none returned
+    lines.append("let i_io_out = (i(vio) - abs(i(vio))) / 2")
     for name, source in supplies.items():
-        lines.append(f"meas tran q_{name} integ i({source}) from={window[0]:.4e} to={window[1]:.4e}")
+        current = "i_io_out" if name == "io" else f"i({source})"
+        lines.append(f"meas tran q_{name} integ {current} from={window[0]:.4e} to={window[1]:.4e}")
         lines.append(f'echo "read_charge_{name} = $&q_{name}"')
     lines += ["linearize " + " ".join(saved), "set wr_singlescale", "set wr_vecnames",
               "wrdata read_wave.txt " + " ".join(saved), ".endc", ".end"]
@@ -181,7 +185,7 @@ def write_deck(vdd, words, stop, window):
     for pad in ("dq", "na", "nb", "dqst", "dqsc", "sq"):
         lines.append(f"Xpm_{pad} m_{pad} vdd_mem 0 pad_esd")
     saved = ["v(m_dq)", "v(dq)", "v(dout)", "v(ck200)", "v(ck800)"]
-    lines += ["", ".options klu", ".control", "set num_threads=1", f"tran 5p {stop:.4e} 0 25p",
+    lines += ["", ".control", "set num_threads=1", f"tran 5p {stop:.4e} 0 25p",
               f"meas tran q_tx integ i(vtx) from={window[0]:.4e} to={window[1]:.4e}",
               f"meas tran q_stx integ i(vstx) from={window[0]:.4e} to={window[1]:.4e}",
               'echo "write_charge_tx = $&q_tx"', 'echo "write_charge_stx = $&q_stx"',
