@@ -11,7 +11,7 @@ from .lanedecks import READ_START, first_write_bit, read_deck, read_pattern, wri
 from .measure import (MeasureError, align_and_count, charge_energy, edge_phase, energy_per_bit, eye,
                       read_wrdata, to_bits)
 from .prbs import prbs7
-from .readback import combine_parts, crossings, prbs7_positions, read_errors
+from .readback import combine_parts, crossings, prbs7_positions, read_after_settle
 from .spice import ROOT, SimulationError, need
 
 PERIOD_PS = 1250.0
@@ -142,8 +142,10 @@ SETTLE = 20e-9
 
 def read_part(corner, vctrl, codes, path, offset):
     """One read run: DQ starts at offset in the PRBS7 sequence, words after the settle are compared."""
-    first_sample = SETTLE + 15e-9
-    stop = first_sample + (READ_WORDS + 0.6) * 8 * PERIOD_PS * 1e-12
+    # a word sampled this early may still hold bits sent inside the settle; those words are passed over,
+    # so the run holds one word more than is compared
+    first_sample = SETTLE + 5e-9
+    stop = first_sample + (READ_WORDS + 1.6) * 8 * PERIOD_PS * 1e-12
     window = (SETTLE, stop)
     clock_delay = 1e-12 * (path["rise"] % PERIOD_PS)
     deck = read_deck(corner.vdd, vctrl, codes, clock_delay, stop, window, offset)
@@ -157,14 +159,13 @@ def read_part(corner, vctrl, codes, path, offset):
     time = wave["time"]
     threshold = corner.vdd / 2
     samples = crossings(time, wave["v(rdclk)"], threshold)
-    samples = samples[samples > first_sample][:READ_WORDS]
-    if len(samples) < READ_WORDS:
-        raise MeasureError(f"{name}: {len(samples)} word clock edges after the settle, {READ_WORDS} wanted")
+    samples = samples[samples > first_sample]
     sent = read_pattern(int((stop - READ_START) / UI) + 1, offset)
-    errors, bits, shift, first = read_errors(wave, sent, samples, threshold, len(sent) - 16 * READ_WORDS)
-    if READ_START + shift * UI < SETTLE:
-        raise MeasureError(f"{name}: the first compared bit left the memory at {1e9 * (READ_START + shift * UI):.2f} ns, "
-                           f"inside the {1e9 * SETTLE:.0f} ns settle")
+    try:
+        errors, bits, shift, first = read_after_settle(wave, sent, samples, threshold, READ_WORDS, READ_START, UI,
+                                                       SETTLE)
+    except MeasureError as err:
+        raise MeasureError(f"{name}: {err}") from None
     refs = crossings(time, wave["v(xdll.refp)"], threshold)
     fbs = crossings(time, wave["v(xdll.fb)"], threshold)
     ref = refs[refs > SETTLE][0]

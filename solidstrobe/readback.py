@@ -36,6 +36,19 @@ def read_errors(wave, sent, sample_times, threshold, max_shift):
     return errors, -negative_bits, shift, first
 
 
+def read_after_settle(wave, sent, samples, threshold, words, first_sent, unit_interval, settle):
+    """Compare the first `words` words whose bits all left the memory at or after the settle; a word
+    holding an earlier bit is passed over. first_sent: when bit 0 of sent left the memory.
+    Returns (errors, bits, shift, order) as read_errors."""
+    samples = np.asarray(samples)
+    for skip in range(len(samples) - words + 1):
+        errors, bits, shift, first = read_errors(wave, sent, samples[skip:skip + words], threshold,
+                                                 len(sent) - 16 * words)
+        if first_sent + shift * unit_interval >= settle:
+            return errors, bits, shift, first
+    raise MeasureError(f"{len(samples)} word clock edges hold fewer than {words} words sent after the settle")
+
+
 def combine_parts(parts):
     """Read runs taken together: errors and bits add up, energy per bit is their mean, and the master
     phase error is the one of largest size, sign kept."""

@@ -190,6 +190,24 @@ def test_read_errors_both_interleavings():
     assert read_errors(deser_wave(bits, "f"), sent, samples, 0.6, 127)[:3] == (1, 160, 7)
 
 
+def test_read_after_settle_passes_over_early_words():
+    from solidstrobe.readback import read_after_settle
+    sent = prbs7(300)
+    bits = sent[7:7 + 160].copy()
+    wave = deser_wave(bits)
+    samples = (np.arange(10) + 0.5) * 1e-9
+    # bit k of sent leaves at k ns: word 0 starts with bit 7, word 1 with bit 23
+    assert read_after_settle(wave, sent, samples, 0.6, 4, 0.0, 1e-9, 7e-9) == (0, 64, 7, "r")
+    assert read_after_settle(wave, sent, samples, 0.6, 4, 0.0, 1e-9, 8e-9) == (0, 64, 23, "r")
+    assert read_after_settle(wave, sent, samples, 0.6, 4, 0.0, 1e-9, 24e-9)[2] == 39
+    bits[20] ^= 1
+    assert read_after_settle(deser_wave(bits), sent, samples, 0.6, 4, 0.0, 1e-9, 0.0)[:3] == (1, 64, 7)
+    with pytest.raises(MeasureError):
+        read_after_settle(wave, sent, samples, 0.6, 4, 0.0, 1e-9, 120e-9)
+    with pytest.raises(MeasureError):
+        read_after_settle(wave, sent, samples[:3], 0.6, 4, 0.0, 1e-9, 0.0)
+
+
 def test_read_errors_no_samples():
     from solidstrobe.readback import read_errors
     sent = prbs7(300)

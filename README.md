@@ -9,7 +9,7 @@ solidstrobe is the host-side memory PHY slice of an accelerator die. It moves 1.
                                                                +-> slicer F -> deser8 F -+-> 16-bit words @100M
         memory DQS_t/c == interposer_3mm == pad_esd -> dqs_rx -> dll_slave_line -> clk_fanout -> deskew -> clk, clkb
         bench ck800 -> dll_master (reference buffer, dll_master_line, dll_pfd, dll_cp, dll_lockdet, filter, start clamp)
-        vref_dac -> VREF (18 slicer inputs: two live, sixteen on their own supply)
+        vref_dac -> VREF (18 slicer inputs: two live, sixteen on their own supply, as four m=4 groups)
 ```
 
 ## Results
