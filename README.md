@@ -18,10 +18,10 @@ Every figure below comes from a schematic simulation (no layout is drawn yet) in
 
 | row or figure | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|
-| PRBS7 read errors / bits compared | 0 / ≥ 127 | 0 / 160 | 0 / 160 | 0 / 160 | schematic, `lane` |
+| PRBS7 read errors / bits compared | 0 / ≥ 127 | 0 / 128 | 0 / 128 | 0 / 128 | schematic, `lane` |
 | write eye at the memory pad, height | ≥ 450 mV at ss | 1200 mV | 1136 mV | 1259 mV | schematic, `lane` |
 | write eye at the memory pad, width | ≥ 0.6 UI at ss | 0.969 UI | 0.938 UI | 0.969 UI | schematic, `lane` |
-| energy, write plus read of one bit | ≤ 9 pJ/bit at tt | 2.52 pJ/bit | 2.11 pJ/bit | 2.69 pJ/bit | schematic, `lane` |
+| energy, write plus read of one bit | ≤ 9 pJ/bit at tt | 2.50 pJ/bit | 2.12 pJ/bit | 2.66 pJ/bit | schematic, `lane` |
 | slave edge from the quarter period | ≤ 25 ps | 6.2 ps | 8.9 ps | 13.1 ps | schematic, `blocks` (`dll_master_tb`) |
 | pump mismatch after correction, nominal | ≤ 2 % | 0.0014 % | 0.0088 % | 0.0007 % | schematic, `cp` |
 | pump mismatch after correction, worst of 20 seeds | ≤ 2 % | 1.14 % | 0.96 % | 1.43 % | schematic, `cp` |
@@ -30,11 +30,11 @@ Every figure below comes from a schematic simulation (no layout is drawn yet) in
 | bus timing and voltage margin, reset to trained | model rows | not built | not built | not built | model |
 | DLL lock time from the start voltage | ≤ 1 µs | 247 ns | 225 ns | 219 ns | schematic, `blocks` (`dll_master_tb`) |
 | DLL static phase error at lock | budget 3 ps | +13.6 ps | +11.5 ps | +3.6 ps | schematic, `blocks` (`dll_master_tb`) |
-| master phase error at the start of data | budget 2 ps | 4.5 ps | 3.3 ps | 7.3 ps | schematic, `lane` |
+| master phase error at the start of data | budget 2 ps | 4.5 ps | 3.1 ps | 7.8 ps | schematic, `lane` |
 | interposer loss at 800 MHz, line alone, 50 Ω ports | 2.0 ± 0.2 dB | 2.00 dB | | | model of the channel, `channel_tb` |
 | driver impedance at mid swing, pull-up / pull-down | 32 to 48 Ω | 39.1 / 38.2 Ω | 45.7 / 44.9 Ω | 33.7 / 34.0 Ω | schematic, `tx_drv_tb` |
 
-The lane and blocks figures are from the whole `signoff run signoff/solidstrobe.toml` of 2026-12-20 on a clean clone (the tt lane figures were the same in a separate `signoff sim ... lane --corner tt`). The read lane compares 160 bits at each corner, in two runs of 80 bits that start at different places in the PRBS7 sequence; every compared bit leaves the memory after a 20 ns settle (28.25 ns in the tt run after the last change of the lane script, which met 0 errors in 160 bits again). A short run shows no low error rate. The deskew code, and with it the sampled edge, differs by corner: 3T/4 at ff, 5T/4 at tt and ss (doc/notes/strobe-path-sampling-edge.md). The slave, pump and slicer rows come from the same run, which samples the pump at tt only; the pump's 20-seed figures at ss and ff, the untrimmed slicer offsets per corner, the DLL's lock time and static phase error, the channel loss and the driver impedance come from `signoff sim` runs of the named bench on the same netlists. Block budgets of the architecture that are not met (strobe path timing, deskew span, receiver and fan-out delay, slicer decision at 0.4 V, VREF settling, CPU time) are listed with their figures in `signoff/pending`.
+The lane and blocks figures are from the whole `signoff run signoff/solidstrobe.toml` of 2026-12-20 on a clean clone, run by `.ci/run`. The read lane compares 128 bits at each corner, in two runs of 64 bits that start half a PRBS7 period apart and between them compare all 127 places of the period (the lane prints the count); every compared bit leaves the memory after the 20 ns settle (the first at 28.25 ns at tt and ss, 28.88 ns at ff). A short run shows no low error rate. The sixteen dummy slicers on VREF are four instances with m=4, the same circuit as sixteen without mismatch (doc/notes/lane-run-time.md). The deskew code, and with it the sampled edge, differs by corner: 3T/4 at ff, 5T/4 at tt and ss (doc/notes/strobe-path-sampling-edge.md). The slave, pump and slicer rows come from the same run, which samples the pump at tt only; the pump's 20-seed figures at ss and ff, the untrimmed slicer offsets per corner, the channel loss and the driver impedance come from `signoff sim` runs of the named bench on the same netlists. Block budgets of the architecture that are not met (strobe path timing, deskew span, receiver and fan-out delay, slicer decision at 0.4 V, VREF settling, CPU time) are listed with their figures in `signoff/pending`.
 
 ![read eye at the slicer input, tt](doc/img/read_eye_tt.png) ![write eye at the memory pad, tt](doc/img/write_eye_tt.png) ![interposer loss](doc/img/channel_loss.png)
 
