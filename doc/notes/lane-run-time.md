@@ -13,4 +13,6 @@
 
 **Met on the way.** With four words a run, the host's io supply took back 2.6 fC net in one tt read run: with the drivers off, the pads return the unterminated line's overshoot through their ESD diodes, and the energy check stopped the lane on a charge that was not delivered. The read deck now integrates only the current the io supply delivers.
 
+**Result.** In the whole sign-off run of 2026-12-20 after these changes and doc/notes/read-settle-word.md, the lane took 45.5 minutes of wall time at tt (two read runs of 41 minutes each, about 34 CPU minutes each, sharing the cores with the other corners) and blocks up to 24 minutes at ff. The time-outs are now 120 and 45 minutes. These are the benches' time-outs, not limits of the specification.
+
 **Still open.** The lane is far over its budget of about 10 CPU minutes a corner (signoff/pending, lane_cpu_time).
