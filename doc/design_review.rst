@@ -147,3 +147,130 @@ Second review
        no edge lost or added over 8-LSB steps across the major carry at tt,
        ss and ff, vctrl 0.6 V; larger jumps not run; eye_train rule
        (*planned*).
+
+Second round: the first lane
+----------------------------
+
+The landed lane was read as built: netlists, benches, notes and the whole
+sign-off run with its eye plots. Figures are the project's own, from that run
+(schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2.1
+     - The strobe path spans 1082 to 1602 ps at tt, 1349 to 2042 ps at ss and
+       912 to 1328 ps at ff, and its fixed part is three times its budget. No
+       corner holds a whole read eye with both edges inside the deskew range,
+       so the lane's codes cannot be trained.
+     - blocks trained read_prbs and timing_margin
+     - Placement modulo one UI. Each deskew gets a DLL-tracked T/4 coarse
+       segment and a fine range of at least T/4 + 200 ps. eye_train centres
+       half a UI from the failing band.
+     - ``blocks`` prints fine range and coarse step per corner
+       (``strobe_path_tb``); logic cases *band at a range end* and *band
+       across the coarse seam*; the lane on trained codes at tt, ss and ff;
+       ``make crossed``.
+   * - R2.2
+     - VREF spans 0.150 to 1.040 V at tt inside an eye of about 0.05 to
+       1.15 V, while the NMOS-input slicer makes no decision below about
+       0.5 V at ss. A model without the floor finds every VREF code open.
+     - voltage_margin, model agreement, trained read_prbs
+     - The DAC covers the receiver's window with a step to spare at each
+       end. The slicer's decision time against VREF and overdrive is a model
+       parameter.
+     - ``blocks`` prints the DAC ends, the slicer floor and the eye's top per
+       corner; logic case *slicer floor inside the eye*; voltage_margin.
+   * - R2.3
+     - The lane's bit check took the best of 126 alignments, so a wrong code,
+       a long slave or swapped slicers still gave 0 errors.
+     - read_prbs could pass on a wrong circuit
+     - One alignment, the one that the strobe path's measured delay at the
+       codes implies, with the word boundary the only freedom. Each slicer's
+       transistor sampling margin is printed beside the model's.
+     - ``lane`` at every corner; known-answer tests of the alignment and the
+       margin in ``tests/``.
+   * - R2.4
+     - The rising and falling sampling clocks differ by 78 ps at ss and 79 ps
+       at ff against 20 ps, and one code serves both slicers.
+     - costs 0.06 UI of timing_margin
+     - Fixed at its cause (doc/notes/strobe-path-duty.md).
+     - ``blocks`` prints the duty error at codes 0, 64, 127 and the trained
+       code; the model uses the measured figure.
+   * - R2.5
+     - The master bench carried 3.3 pF on vctrl and 0.49 pF on vbp, the lane
+       about 2.4 pF and 5.6 pF more, so lock time and the slave figure came
+       from a lighter loop than the lane's.
+     - lock time, slave figure, master phase error
+     - ``dll_master_tb`` and ``strobe_path_tb`` carry the lane's bias loads.
+     - ``blocks`` (lock from start, lock time, slave_quarter_period) at
+       every corner.
+   * - R2.6
+     - A 64-bit read run cost about 34 CPU minutes, and CI took 38 to 47
+       minutes on 8 cores before the model, logic and faults were added.
+     - every later landing
+     - Fewer transistors per deck, a supplied operating point, a short
+       settle, runs in parallel.
+     - ``lane`` prints its CPU seconds per compared bit; CI times in
+       doc/notes/ci-time.md.
+
+Third round: the revised plan
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3.1
+     - With coarse and fine overlapping by 100 ps, a failing band of 125 ps
+       at a range end or across the coarse seam is never seen whole. A
+       coarse step shared by the byte cannot suit nine skewed lines.
+     - trained read_prbs, reset_to_trained
+     - Coarse segment per line, inside the deskew. Fine range at least
+       T/4 + 200 ps, so a band up to 200 ps lies whole at one setting.
+     - Logic cases *band at a range end* and *across the seam*; ``blocks``
+       prints fine range and coarse step per corner.
+   * - R3.2
+     - Pulsing arm at the locked vctrl masks the first reference edge, so
+       the pump sees a whole period of error and needs 40 to 70 cycles to
+       return within 2 ps.
+     - master phase error, read_prbs, CI time
+     - The mask acts only after start is released. The lane clears the PFD
+       without a mask.
+     - ``lane`` prints the master phase error at the start of data at every
+       corner.
+   * - R3.3
+     - At 32 CPU s a read bit, three corners of 128 bits take about 205 CPU
+       minutes before anything else.
+     - CI, and every row through it
+     - A measured cut per bit first, the runs recorded.
+     - doc/notes/lane-run-time.md and doc/notes/ci-time.md; ``lane`` prints
+       its CPU seconds per compared bit.
+   * - R3.4
+     - Seven bits at 7 mV span at most 889 mV, so a slicer floor at the
+       eye's bottom leaves the lower VREF edge out of reach at ff.
+     - voltage_margin, trained read_prbs
+     - The DAC covers the receiver's window at every corner. A floor below
+       about 0.33 V at ff would need eight bits.
+     - ``blocks`` prints the DAC ends, the slicer floor and the eye's top
+       per corner.
+   * - R3.5
+     - A floor applied to the common mode (DQ + VREF)/2 marks every settled
+       zero as an error at mid VREF, so the model would find no eye at ss.
+     - trained read_prbs at ss, voltage_margin, model agreement
+     - The slicer's decision time is tabulated against VREF and overdrive.
+       A decision is an error only when it misses the deserialiser's
+       sampling edge.
+     - ``slicer_decision_tb`` in ``blocks``; the model's decision tables;
+       model_eye_height and model_eye_width.

@@ -1,0 +1,180 @@
+# Logic
+
+The logic runs on the 100 MHz core clock (clk). Read words arrive from the deserialisers on rdclk, 144 bits a cycle (16 per line), and cross into clk through rd_fifo. The PRBS7 checkers, the calibration and the training all work on the clk side of that FIFO. Write words leave on clk200 through one ser16to8 per line, after DBI encoding. phy_regs holds the control, status, codes and counters behind an 8-bit word-addressed register bus.
+
+Every flip-flop has an asynchronous active-low reset. Each module expects its reset to be released synchronously to the clock it names, so the top synchronises rst_n into clk and rdclk. ser16to8 takes the clk reset, whose release also falls on a clk200 edge. The datapath modules have no latches and no initial blocks, and every output is defined from reset onwards.
+
+## PRBS7
+
+The polynomial is x^7 + x^6 + 1 in the Fibonacci form of `solidstrobe.prbs.prbs7`, so the RTL and the Python lane agree bit for bit. The 7-bit state holds the next seven bits to be sent, the earliest at bit 6. Each step sends bit 6 and shifts in bit 6 XOR bit 5 at bit 0. A seed of 0x7F therefore starts 1111111 0000001 0000011.
+
+prbs7_gen shows the WIDTH bits of its current state on data, data[0] earliest, and steps WIDTH bits on each enabled clock. The seed is taken at reset. Because a flip-flop with a variable asynchronous load is not in the standard-cell library, the state resets to zero with a flag, and until the first clock the outputs are computed from the seed input. The seed must therefore be steady around reset release.
+
+prbs7_chk predicts each word from the previous one while align is 1, taking its state from the last seven received bits, and clears its counters. locked rises after two words in a row match their prediction and is held after align falls. A word of zeros never counts as a match, because a line stuck at 0 would otherwise lock on the all-zero state of the register. From then on the checker steps its own state once per valid word and no longer follows the data, so a slip of one UI shows up as errors (about half the bits). bits and errors are 32-bit counters that saturate. WIDTH must be at least 7.
+
+## Write path
+
+dbi_enc inverts a byte with more than four zeros and pulls dbi_n low, so at most four of the nine lines (eight DQ and DBI) are low in any UI. dbi_dec undoes it.
+
+ser16to8 registers the word on clk and a toggle that flips each clk cycle. On clk200 it compares the toggle with its own copy of the previous sample and sends word[7:0] on the first clk200 edge after the toggle changed, word[15:8] on the next. clk200 must be twice clk with rising edges together, as when clk is divided from clk200. The clk to clk200 path is then one whole clk200 period. Latency is half a clk cycle for the low byte, so a word taken at clk edge n appears as byte_out from clk200 edge 2n+1, its high byte from 2n+2.
+
+## Read FIFO
+
+rd_fifo is an asynchronous FIFO of DEPTH entries with Gray pointers and two-flop synchronisers. At reset the write pointer is preset DEPTH/2 ahead of the read pointer, so the reader finds the FIFO half full. The preset entries were never written and carry a valid bit of zero. They are read in turn like any entry but return rvalid = 0 and leave rdata unchanged, so the consumer only ever sees written words. rdata and rvalid are registered and change one rclk cycle after a read.
+
+A write into a full FIFO is dropped and sets overflow, a read of an empty FIFO sets underflow. Both flags stay set until reset. overflow is passed through a two-flop synchroniser so that both flags leave the FIFO in the rclk domain (the core clock).
+
+The margin is small, because each side sees the other's pointer two to three cycles late. With a writer and a reader that never stall, the true fill must stay between about 3 and 5 entries, so the FIFO holds about one word of drift either way from where it starts. We measured it with the unit testbench's stream at other clock ratios (Icarus, scratch runs of `fifo_run`): over 1000 words a 0.1 % frequency offset passes both ways, 0.2 % overflows with the faster writer, and 0.3 % underflows with the faster reader. rdclk and clk are meant to run at the same frequency, so only their phase differs and the fill stays put. Two rules follow for the top:
+
+- Both sides must leave reset within a cycle or two of each other, with rdclk running. A writer that starts late lets the reader drain the preset entries, and one that starts early fills the FIFO.
+- Whenever rdclk stops or jumps (a coarse change with the deserialisers in reset), the FIFO should be reset again so that it re-centres, and the flags cleared with it.
+
+## Clock domains
+
+rdclk and clk are asynchronous. Only rd_fifo crosses between them: its Gray pointers and the overflow flag pass through two-flop synchronisers, and its memory and written flags are read from clk while they cannot change, so these paths need no timing between the two clocks. clk200 and clk are related, and the clk to clk200 paths of ser16to8 are ordinary single-cycle paths of clk200.
+
+## Datapath ports
+
+| module | port | dir | width | clock | meaning |
+|---|---|---|---|---|---|
+| prbs7_gen | clk, rst_n | in | 1 | | |
+| | en | in | 1 | clk | step WIDTH bits |
+| | seed | in | 7 | | start state, nonzero, steady from reset |
+| | data | out | WIDTH | clk | data[0] earliest |
+| prbs7_chk | clk, rst_n | in | 1 | | |
+| | align | in | 1 | clk | 1: follow the data and clear the counters |
+| | valid | in | 1 | clk | data holds a word |
+| | data | in | WIDTH | clk | data[0] earliest |
+| | locked | out | 1 | clk | two clean predicted words seen during align |
+| | bits, errors | out | 32 | clk | compared and wrong bits since align fell, saturating |
+| ser16to8 | clk, clk200, rst_n | in | 1 | | rst_n released on clk, which coincides with a clk200 edge |
+| | word | in | 16 | clk | bit 0 sent first |
+| | byte_out | out | 8 | clk200 | word[7:0], then word[15:8] |
+| dbi_enc | data | in | 8 | | |
+| | dq, dbi_n | out | 8, 1 | | combinational |
+| dbi_dec | dq, dbi_n | in | 8, 1 | | |
+| | data | out | 8 | | combinational |
+| rd_fifo | wclk, wrst_n, wen, wdata | in | 1, 1, 1, WIDTH | wclk | |
+| | rclk, rrst_n, ren | in | 1 | rclk | |
+| | rdata, rvalid | out | WIDTH, 1 | rclk | registered |
+| | overflow | out | 1 | rclk | sticky, synchronised from wclk |
+| | underflow | out | 1 | rclk | sticky |
+
+## Registers
+
+phy_regs decodes an 8-bit word address. A write takes effect on the clk edge where reg_we is 1. Reads are combinational, so reg_rdata follows reg_addr in the same cycle. Unused addresses read 0 and ignore writes, as do the unused bits of every register.
+
+| address | register | field | bits | access | reset |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | start | 0 | W1P | 0 |
+| | | skip_dll | 1 | RW | 0 |
+| | | skip_cal | 2 | RW | 0 |
+| | | skip_align | 3 | RW | 0 |
+| | | skip_train | 4 | RW | 0 |
+| | | force_codes | 8 | RW | 0 |
+| | | chk_align | 9 | RW | 0 |
+| 0x01 | STATUS | state | 3:0 | RO | 0 |
+| | | ready | 4 | RO | 0 |
+| | | fifo_overflow | 5 | RO | 0 |
+| | | fifo_underflow | 6 | RO | 0 |
+| | | line_fail | 24:16 | RO | 0 |
+| 0x02 | DLL_TIMEOUT | dll_timeout | 15:0 | RW | 500 |
+| 0x03 | TRAIN | fine_step | 3:0 | RW | 8 |
+| | | train_settle | 15:8 | RW | 16 |
+| | | train_words | 23:16 | RW | 16 |
+| 0x04 | CAL | cal_votes | 7:0 | RW | 7 |
+| | | cal_settle | 15:8 | RW | 16 |
+| 0x05 | CYCLES | cycles | 31:0 | RO | 0 |
+| 0x06 | CAL_FAIL | cal_fail | 17:0 | RO | 0 |
+| 0x07 | CHK_LOCKED | chk_locked | 8:0 | RO | 0 |
+| 0x08 | VREF | vref_code | 6:0 | RO | 0 |
+| 0x09 | FORCE_VREF | force_vref | 6:0 | RW | 64 |
+| 0x10 + L | LINE_L (L = 0..8) | fine | 6:0 | RO | 0 |
+| | | coarse | 8 | RO | 0 |
+| 0x20 + L | FORCE_LINE_L | force fine | 6:0 | RW | 64 |
+| | | force coarse | 8 | RW | 0 |
+| 0x30 + S | TRIM_S (S = 0..17) | trim | 5:0 | RO | 0 |
+| 0x50 + S | FORCE_TRIM_S | force trim | 5:0 | RW | 32 |
+| 0x80 + L | BITS_L | bits | 31:0 | RO | 0 |
+| 0x90 + L | ERRORS_L | errors | 31:0 | RO | 0 |
+
+Notes on the fields:
+
+- start (W1P, write 1 to pulse) is a one-cycle pulse after a write with bit 0 set, and reads as 0. phy_regs also pulses it on the first clk cycle after reset release, so bring-up runs from reset without a register write.
+- state holds the status code (0 busy, 1 trained, 2 DLL lock time-out, 3 calibration failed, 4 eye not found, 5 alignment failed).
+- dll_timeout is in core cycles. 500 cycles (5 µs) leaves a factor of five over the 1 µs lock budget.
+- fine_step is the largest fine-code step of the trainer in LSB. A write is clamped to 1..8, because a larger step breaks the rule of at most 8 LSB per step. train_settle is the wait in core cycles after each code change before words are compared, clamped to at least 4 for the same reason. train_words is the number of words compared at each point.
+- cal_votes is the number of samples in each majority vote of offset_cal, and cal_settle the wait after each trim change.
+- cycles counts core cycles while ready is 0, from reset release or from a written start, and holds while ready is 1. It saturates.
+- RO code registers show the codes on the pins (vref_code, coarse, fine, trim) whatever drives them. The FORCE registers hold codes that the sequencer applies when force_codes is 1. Coarse codes still change only while the deserialisers are held in reset, and fine codes move in legal steps, so phy_regs only stores them.
+- chk_align holds every checker in align while 1, so software can restart the counters after bring-up.
+
+### phy_regs ports
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| clk, rst_n | in | 1 | core clock and reset |
+| addr, wdata, we, rdata | in/in/in/out | 8/32/1/32 | register bus |
+| start | out | 1 | pulse: run bring-up |
+| skip_dll, skip_cal, skip_align, skip_train | out | 1 each | skip that bring-up step |
+| force_codes | out | 1 | apply the FORCE codes |
+| chk_align | out | 1 | hold the checkers in align |
+| dll_timeout | out | 16 | DLL lock time-out, core cycles |
+| fine_step | out | 4 | 1..8 |
+| train_settle | out | 8 | 4..255 |
+| train_words | out | 8 | |
+| cal_votes, cal_settle | out | 8 each | |
+| force_vref | out | 7 | |
+| force_coarse | out | 9 | line l at bit l |
+| force_fine | out | 63 | line l at [7l+6:7l] |
+| force_trim | out | 108 | slicer s at [6s+5:6s] |
+| status | in | 4 | state code |
+| ready | in | 1 | |
+| line_fail | in | 9 | |
+| fifo_overflow, fifo_underflow | in | 1 each | from rd_fifo, clk domain |
+| cal_fail | in | 18 | slicer s at bit s, never flipped |
+| chk_locked | in | 9 | line l at bit l |
+| vref_code, coarse, fine, trim | in | 7, 9, 63, 108 | the codes on the pins, packed as at the top |
+| chk_bits, chk_errors | in | 288 each | line l at [32l+31:32l] |
+
+Every input must be in the clk domain.
+
+## Synthesis
+
+`make synth` runs `scripts/synth_logic.tcl` in Yosys on every file in rtl/, with phy_logic as top unless `TOP=module` is given. It elaborates with read_slang, checks the elaborated design, synthesises it flat to generic gates and checks again with latches included. It fails, listing what it found, on:
+
+- a latch cell of any kind,
+- a combinational loop, which is how read_slang elaborates an incomplete assignment in always_comb,
+- a net that is used and has no driver,
+- a variable that is never assigned. read_slang drives such a variable from an all-x buffer, which check cannot see, so the script searches the elaborated netlist for those buffers.
+
+Reports go to build/synth/TOP/. We checked each rule on copies of the RTL, each with one planted file added: an incomplete always_comb, an always_latch, an unassigned variable, an unassigned output, a partly assigned output, and one file holding an undriven net, an undriven output net and an open instance input. Every copy failed with the planted signals named, and the unchanged RTL passed. The planted files are not part of the repository.
+
+| top | cells | flip-flops | latches | undriven | loops |
+|---|---|---|---|---|---|
+| phy_logic | 37890 | 5996 | 0 | 0 | 0 |
+| phy_regs | 2711 | 280 | 0 | 0 | 0 |
+| rd_fifo | 2428 | 1339 | 0 | 0 | 0 |
+| prbs7_chk | 513 | 71 | 0 | 0 | 0 |
+| prbs7_gen | 39 | 8 | 0 | 0 | 0 |
+| ser16to8 | 36 | 26 | 0 | 0 | 0 |
+| dbi_enc | 31 | 0 | 0 | 0 | 0 |
+| dbi_dec | 8 | 0 | 0 | 0 | 0 |
+
+The figures come from `make synth` runs of 2026-12-20 (Yosys 0.69) on the rtl/ of that day. Cells are Yosys generic gates, not the kit's standard cells. The phy_logic run took 45 CPU seconds.
+
+## Unit testbenches
+
+Each datapath module has a self-checking testbench, tb/unit_MODULE.sv, run with `iverilog -g2012 -s unit_MODULE tb/unit_MODULE.sv rtl/*.sv` and `vvp -n`. Each prints `failures = N` and `cases = N` at the end. Reference words were computed with `solidstrobe.prbs.prbs7` and typed in.
+
+| testbench | what it checks | cases | failures | CPU |
+|---|---|---|---|---|
+| unit_prbs7_gen | first ten 16-bit words for seeds 0x7F and 0x35 and twelve 8-bit words against the Python PRBS7, hold with en low, period of 127 words | 35 | 0 | 0.02 s |
+| unit_prbs7_chk | lock on typed words after exactly two clean words, 0 errors in 2032 clean bits, 1024 errors in 2032 bits one UI late and again one UI early (64 per 127 bits), counts cleared by align, valid low, three planted bit errors, no lock on lines stuck at 0 or 1 or on random words | 26 | 0 | 0.18 s |
+| unit_ser16to8 | 76 bytes in order low byte first, first byte at the fifth clk200 edge, 5 ns latency | 80 | 0 | 0.01 s |
+| unit_dbi_enc | known bytes, all 256 bytes round trip through dbi_dec, at most four of nine lines low, 93 bytes inverted | 265 | 0 | 0.00 s |
+| unit_dbi_dec | known bytes, every byte with dbi_n at 0 and 1 | 516 | 0 | 0.00 s |
+| unit_rd_fifo | 1200 words each way with the writer 0.1 % slower and 0.1 % faster, in order and without a flag, exactly four preset entries read empty, overflow with a stalled reader (words dropped), underflow with a stalled writer (no word lost), outputs known from reset | 23 | 0 | 0.38 s |
+| unit_phy_regs | reset values, read back, clamps, every status and counter address with a distinct value per line and slicer, packing of the forced codes, start pulses, cycles | 93 | 0 | 0.01 s |
+
+The figures are from Icarus 13 runs of 2026-12-20. We also ran each testbench on copies of the RTL with one planted bug each (reversed bit order, a wrong tap, a lost seed, lock after one word, a word of zeros taken as clean, seeding off by one bit, a checker that keeps following the data, a short bit count, a DBI threshold of four, swapped decoder and byte order, a preset of three, a flag that is not sticky, no full check, an unreset output, a register address off by one, no clamp and a misplaced trim field). Each planted bug gave at least one failure. The planted copies are not part of the repository. The saturation of the 32-bit counters was not run.
