@@ -1,0 +1,271 @@
+// Bring-up sequencer: DLL lock, offset calibration, training, word alignment, ready.
+module phy_seq (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        skip_dll,
+    input  logic        skip_cal,
+    input  logic        skip_align,
+    input  logic        skip_train,
+    input  logic [15:0] dll_timeout,
+    input  logic [7:0]  settle,
+    input  logic [7:0]  words,
+    input  logic        dll_lock,          // asynchronous
+    output logic        dll_start,
+    output logic        dll_arm,
+    output logic        cal_en,
+    output logic        host_strobe_en,
+    output logic        mem_read_en,
+    output logic        deser_run,
+    output logic        cal_start,
+    input  logic        cal_done,
+    input  logic [17:0] cal_fail,
+    output logic        train_start,
+    input  logic        train_done,
+    input  logic [8:0]  line_fail,
+    input  logic        word_valid,
+    output logic        line_align,
+    output logic        line_checking,
+    output logic [8:0]  swap,
+    input  logic [8:0]  line_locked,
+    input  logic [8:0]  line_clean,
+    output logic        ready,
+    output logic [3:0]  status
+);
+
+    localparam int START_CYCLES = 16;
+    localparam int ARM_CYCLES   = 2;
+    localparam int ALIGN_WORDS  = 4;
+
+    // Step time-outs, far beyond the longest step at the largest register settings; they end a step whose
+    // words never arrive (a stopped rdclk) rather than time its normal run.
+    localparam logic [16:0] CAL_LIMIT   = 17'd8191;
+    localparam logic [16:0] TRAIN_LIMIT = 17'd131071;
+    localparam logic [16:0] ALIGN_LIMIT = 17'd4095;
+
+    localparam logic [3:0] STATUS_BUSY      = 4'd0;
+    localparam logic [3:0] STATUS_TRAINED   = 4'd1;
+    localparam logic [3:0] STATUS_DLL       = 4'd2;
+    localparam logic [3:0] STATUS_CAL       = 4'd3;
+    localparam logic [3:0] STATUS_EYE       = 4'd4;
+    localparam logic [3:0] STATUS_ALIGNMENT = 4'd5;
+
+    typedef enum logic [3:0] {
+        S_IDLE, S_START, S_LOCK, S_CAL_SETUP, S_CAL, S_CAL_END, S_TRAIN,
+        S_ALIGN_SETTLE, S_ALIGN, S_ALIGN_COUNT, S_ALIGN_CHECK, S_READY, S_FAIL
+    } state_t;
+
+    state_t      state;
+    logic [15:0] count;
+    logic [16:0] step_cycles;
+    logic        second_try;
+    logic [1:0]  lock_sync;
+    logic [7:0]  count_words;
+
+    assign count_words = (words == 8'd0) ? 8'd1 : words;
+
+    // The line checkers run from word alignment onwards.
+    assign line_checking = state == S_ALIGN || state == S_ALIGN_COUNT || state == S_ALIGN_CHECK || state == S_READY;
+
+    // LOCK SYNCHRONISER
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            lock_sync <= '0;
+        else
+            lock_sync <= {lock_sync[0], dll_lock};
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state          <= S_IDLE;
+            count          <= '0;
+            step_cycles    <= '0;
+            second_try     <= 1'b0;
+            dll_start      <= 1'b1;
+            dll_arm        <= 1'b0;
+            cal_en         <= 1'b0;
+            host_strobe_en <= 1'b0;
+            mem_read_en    <= 1'b0;
+            deser_run      <= 1'b0;
+            cal_start      <= 1'b0;
+            train_start    <= 1'b0;
+            line_align     <= 1'b0;
+            swap           <= '0;
+            ready          <= 1'b0;
+            status         <= STATUS_BUSY;
+        end else begin
+            cal_start   <= 1'b0;
+            train_start <= 1'b0;
+            step_cycles <= (step_cycles == '1) ? step_cycles : step_cycles + 17'd1;
+
+            if (start) begin
+                // DLL START: vctrl clamped, PFD armed just before release
+                state          <= S_START;
+                count          <= '0;
+                second_try     <= 1'b0;
+                dll_start      <= 1'b1;
+                dll_arm        <= 1'b0;
+                cal_en         <= 1'b0;
+                host_strobe_en <= 1'b0;
+                mem_read_en    <= 1'b0;
+                deser_run      <= 1'b0;
+                line_align     <= 1'b0;
+                swap           <= '0;
+                ready          <= 1'b0;
+                status         <= STATUS_BUSY;
+            end else begin
+                if ((state == S_ALIGN_SETTLE || state == S_ALIGN || state == S_ALIGN_COUNT)
+                    && step_cycles >= ALIGN_LIMIT) begin
+                    line_align <= 1'b0;
+                    status     <= STATUS_ALIGNMENT;
+                    state      <= S_FAIL;
+                end else case (state)
+                    S_IDLE: ;
+
+                    S_START: begin
+                        count   <= count + 16'd1;
+                        dll_arm <= count >= 16'(START_CYCLES - ARM_CYCLES - 1);
+                        if (count == 16'(START_CYCLES - 1)) begin
+                            dll_start <= 1'b0;
+                            dll_arm   <= 1'b0;
+                            count     <= '0;
+                            state     <= S_LOCK;
+                        end
+                    end
+
+                    // LOCK WAIT WITH TIME-OUT
+                    S_LOCK: begin
+                        count <= count + 16'd1;
+                        if (lock_sync[1] || skip_dll) begin
+                            host_strobe_en <= 1'b1;
+                            deser_run      <= 1'b1;
+                            count          <= '0;
+                            state          <= S_CAL_SETUP;
+                        end else if (count >= dll_timeout) begin
+                            status <= STATUS_DLL;
+                            state  <= S_FAIL;
+                        end
+                    end
+
+                    // OFFSET CALIBRATION
+                    // The memory's drivers stay off and the host's own strobe clocks the slicers, with their
+                    // inputs shorted to VREF. cal_en rises a cycle after the strobe and falls a cycle before it.
+                    S_CAL_SETUP: begin
+                        if (skip_cal) begin
+                            host_strobe_en <= 1'b0;
+                            state          <= S_CAL_END;
+                        end else begin
+                            cal_en      <= 1'b1;
+                            cal_start   <= 1'b1;
+                            step_cycles <= '0;
+                            state       <= S_CAL;
+                        end
+                    end
+
+                    S_CAL: begin
+                        if (!cal_done && step_cycles >= CAL_LIMIT) begin
+                            cal_en         <= 1'b0;
+                            host_strobe_en <= 1'b0;
+                            status         <= STATUS_CAL;
+                            state          <= S_FAIL;
+                        end else if (cal_done) begin
+                            cal_en <= 1'b0;
+                            if (cal_fail != '0) begin
+                                host_strobe_en <= 1'b0;
+                                status         <= STATUS_CAL;
+                                state          <= S_FAIL;
+                            end else begin
+                                state <= S_CAL_END;
+                            end
+                        end
+                    end
+
+                    S_CAL_END: begin
+                        host_strobe_en <= 1'b0;
+                        mem_read_en    <= 1'b1;
+                        if (skip_train) begin
+                            state <= S_ALIGN_SETTLE;
+                        end else begin
+                            train_start <= 1'b1;
+                            state       <= S_TRAIN;
+                        end
+                        count       <= '0;
+                        step_cycles <= '0;
+                    end
+
+                    // TRAINING
+                    S_TRAIN: begin
+                        if (!train_done && step_cycles >= TRAIN_LIMIT) begin
+                            status <= STATUS_EYE;
+                            state  <= S_FAIL;
+                        end else if (train_done) begin
+                            count <= '0;
+                            if (line_fail != '0) begin
+                                status <= STATUS_EYE;
+                                state  <= S_FAIL;
+                            end else if (skip_align) begin
+                                state <= S_READY;
+                            end else begin
+                                step_cycles <= '0;
+                                state       <= S_ALIGN_SETTLE;
+                            end
+                        end
+                    end
+
+                    // WORD ALIGNMENT
+                    // Each line's checker seeds on the received word; a line that does not lock clean is tried
+                    // again with the R and F bits of each pair in the other order.
+                    S_ALIGN_SETTLE: begin
+                        count <= count + 16'd1;
+                        if (count >= 16'(settle)) begin
+                            line_align <= 1'b1;
+                            count      <= '0;
+                            state      <= S_ALIGN;
+                        end
+                    end
+
+                    S_ALIGN: begin
+                        if (word_valid) begin
+                            count <= count + 16'd1;
+                            if (count == 16'(ALIGN_WORDS - 1)) begin
+                                line_align <= 1'b0;
+                                count      <= '0;
+                                state      <= S_ALIGN_COUNT;
+                            end
+                        end
+                    end
+
+                    S_ALIGN_COUNT: begin
+                        if (word_valid) begin
+                            count <= count + 16'd1;
+                            if (count + 16'd1 >= 16'(count_words))
+                                state <= S_ALIGN_CHECK;
+                        end
+                    end
+
+                    S_ALIGN_CHECK: begin
+                        count <= '0;
+                        if ((line_locked & line_clean) == '1) begin
+                            state <= S_READY;
+                        end else if (!second_try) begin
+                            second_try <= 1'b1;
+                            swap       <= ~(line_locked & line_clean);
+                            state      <= S_ALIGN_SETTLE;
+                        end else begin
+                            status <= STATUS_ALIGNMENT;
+                            state  <= S_FAIL;
+                        end
+                    end
+
+                    S_READY: begin
+                        ready  <= 1'b1;
+                        status <= STATUS_TRAINED;
+                    end
+
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+endmodule

@@ -178,3 +178,111 @@ Each datapath module has a self-checking testbench, tb/unit_MODULE.sv, run with 
 | unit_phy_regs | reset values, read back, clamps, every status and counter address with a distinct value per line and slicer, packing of the forced codes, start pulses, cycles | 93 | 0 | 0.01 s |
 
 The figures are from Icarus 13 runs of 2026-12-20. We also ran each testbench on copies of the RTL with one planted bug each (reversed bit order, a wrong tap, a lost seed, lock after one word, a word of zeros taken as clean, seeding off by one bit, a checker that keeps following the data, a short bit count, a DBI threshold of four, swapped decoder and byte order, a preset of three, a flag that is not sticky, no full check, an unreset output, a register address off by one, no clamp and a misplaced trim field). Each planted bug gave at least one failure. The planted copies are not part of the repository. The saturation of the 32-bit counters was not run.
+
+## Bring-up sequence
+
+phy_seq runs the bring-up after every reset (phy_regs pulses start on the first cycle after reset release) and again on a written start. It walks the states below in order. A step that fails ends in FAIL with its status code, and the outputs then stay as they were, apart from cal_en and host_strobe_en, which are 0.
+
+| state | outputs | leaves when | time-out and status |
+|---|---|---|---|
+| START | dll_start = 1 for 16 cycles, dll_arm = 1 in the last two | 16 cycles | |
+| LOCK | dll_start = 0, deserialisers in reset | dll_lock seen through two flops (or skip_dll) | dll_timeout cycles (500 at reset), status 2 |
+| CAL_SETUP, CAL | host_strobe_en = 1, mem_read_en = 0, then cal_en = 1 | offset_cal done (skip_cal skips) | 8191 cycles, status 3; a slicer that never flips, status 3 |
+| CAL_END | cal_en = 0, then host_strobe_en = 0 and mem_read_en = 1 | next cycle | |
+| TRAIN | eye_train owns vref_code, coarse, fine and the deserialiser reset | eye_train done (skip_train skips) | 131071 cycles, status 4; a line_fail, status 4 |
+| ALIGN | line checkers in align, then counting | every line locked and clean | 4095 cycles, status 5; no order of the pairs that locks, status 5 |
+| READY | ready = 1, status = 1 | start or reset | |
+
+cal_en rises one cycle after host_strobe_en and falls one cycle before it, so the slicers are never shorted to VREF while the memory drives the line or while they are not clocked. The three step time-outs lie far beyond the longest step at the largest register settings. They end a step whose words never arrive (a stopped rdclk) and play no part in normal timing.
+
+Word alignment comes after training, where both slicers of every line sample inside the eye. For each line the 16-bit checker seeds on the received words and must then lock and count no error over train_words words. A line that fails is tried again with the R and F bits of each pair exchanged, since the deserialiser reset leaves open which slicer of a pair samples first. After alignment the checkers free-run, so a slip of one UI is counted as errors in ERRORS_L. The line checkers only see words from alignment onwards, and the write pattern generators only step once ready is 1, so neither toggles during bring-up.
+
+## Offset calibration
+
+offset_cal trims all 18 slicers at once with their inputs shorted to VREF. The trim code is offset binary with 32 as zero, and a higher code moves the output towards 1. The search is a six-step bisection, MSB first. The first trial is 32, and each later trial adds the next lower bit to the code kept so far. A trial is kept when the slicer still reads 0 there, so the result is the highest code that reads 0, one below the flip code.
+
+Each answer is a majority vote over cal_votes words after cal_settle cycles, counting the slicer's 8 bits of each word (bit 2k of a line's word from its R slicer, bit 2k+1 from its F slicer). After the bisection every slicer is read at code 0 and at code 63. A slicer that reads the same at both ends never flips, whichever way it is stuck, and is flagged in CAL_FAIL. Calibration takes eight votes, about 200 cycles at the reset settings.
+
+## Eye training
+
+eye_train places each line's sampling point modulo one UI. The fine code of a line walks by at most fine_step (clamped to 1 to 8) and only on every fourth cycle, for every move the trainer makes. The coarse bits change only while the deserialisers are held in reset: the trainer asserts its reset request, changes coarse three cycles later and releases the reset three cycles after that.
+
+Each training point is measured by 18 checkers of 8 bits, one per slicer. Every other bit of a PRBS7 stream is again the same PRBS7 stream, so each slicer is checked on its own bits, whatever the word boundary and whichever slicer of a pair samples first. A point waits train_settle cycles, seeds the checkers on four words, then counts train_words words. A slicer passes a point when its checker locked and counted no error.
+
+Training runs these steps for all nine lines together:
+
+1. Scan. At VREF code 64 the fine code is swept from 0 to 127 in steps of fine_step, at coarse 0 and then at coarse 1. For each slicer and coarse setting the scan keeps the first whole failing band (passing, failing, passing again within the fine range). A band cut by code 0 or 127 is not whole. A band narrower than the step can fall between the scan's points, so while a line has no whole band in both slicers at one coarse setting, the scan is repeated from offsets of 4, 2, 6, 1, 5, 3 and 7 codes (those below fine_step), both coarse settings each time. With fine_step at 8 a second pass finds any band of 4 codes or more, and the last pass has seen every code.
+2. Band choice. A line needs a whole band in both its slicers at the same coarse setting. If both settings have one, the band whose middle lies nearer code 64 is taken. A line with no whole band gets line_fail and is not centred. The middle of a slicer's band is estimated from the scan as halfway between the middles of its two brackets, and the line's code is the mean of its two slicers' middles.
+3. Centre. Each line moves to that fine code with its coarse bit flipped, which is half a UI away by the DLL and therefore at the eye's centre. A line whose slicers do not both pass there gets line_fail.
+4. VREF. The VREF code is bisected upward from 64 for the last code at which every slicer of every trained line passes, then downward, and set to the middle of the two.
+5. Deskew again. At the new VREF each line goes back to its band's coarse setting. The four edges of its band (R left, F left, R right, F right) are found in turn by bisection between the band's middle, which still fails, and a code 32 away, which is taken to pass. The band may have widened or narrowed with VREF, so the scan's edges are not reused.
+6. Final point. Each line moves to the mean of its two slicers' band middles with its coarse bit flipped, and every slicer must pass there, or the line gets line_fail.
+
+At the reset settings (fine_step 8, train_settle 16, train_words 16) a point takes about 49 cycles. When the first scan pass finds every band, training takes 69 points and about 3350 cycles: 1700 for the scans, 610 for VREF, 990 for the edges and 50 for the last check. While it is idle and force_codes is 1, eye_train applies the FORCE codes with the same walk and the same coarse rule.
+
+## Status codes
+
+| status | meaning | set by |
+|---|---|---|
+| 0 | busy | reset, start |
+| 1 | trained | READY |
+| 2 | DLL lock time-out | LOCK after dll_timeout cycles |
+| 3 | calibration failed | a slicer that never flips, or the calibration time-out |
+| 4 | eye not found | a line with no whole band, or failing at its centre or its final point, or the training time-out |
+| 5 | alignment failed | a line that does not lock clean in either order of its pairs, or the alignment time-out |
+
+## Logic testbench
+
+tb/logic_tb.sv closes the loop around phy_logic. tb/afe_model.sv answers for the analog front end from the decision tables in the folder given by +tables. For each line the memory sends PRBS7 (x^7 + x^6 + 1) from a fixed seed. A bit taken by a slicer is the sent bit when decide.hex holds a 1 at the line's coarse and fine codes and the current VREF code, and a bit of a fixed-seed noise source otherwise. With cal_en, host_strobe_en and not mem_read_en every bit of slicer s is trim.hex[s] at its trim code. With neither strobe running the words hold. After each deserialiser reset the model draws a new word boundary and a new order of each pair. dll_lock rises timing.hex core cycles after dll_start falls.
+
+Monitors run through every case and count as failures any fine step larger than 8 LSB or closer than 4 cycles to the previous one, any coarse change while deser_rst_n is 1 in the cycle before or after it, any cycle with cal_en at 1 and mem_read_en at 1 or host_strobe_en at 0, and any trim change outside calibration. Every case also samples all outputs of phy_logic during reset with the clocks running and for 20 cycles after release, and counts the output bits ever seen as X or Z.
+
+The tables come from `python3 -m solidstrobe.logic_tables DIR` (solidstrobe/logic_tables.py), which builds a diamond eye per line from a few numbers: each line's crossing time, the band width, the fine LSB (4.5 ps), the R to F offset (6 ps), the VREF centre and half height, the slicer floor, each slicer's flip code and the lock time. The bringup_model case runs on the model's own tables, `python3 -m solidstrobe.model tables tests/cases/model_params_tt.json DIR`.
+
+A trained point passes when, at the trained codes, both slicers of every line pass 3 fine codes and 3 VREF codes either side; the trained fine code lies within 3 codes of the mean of the two slicers' band middles at the other coarse setting, each band whole; VREF lies within 3 codes of the middle of the common VREF window there; every trim lies within one code of its flip; and the CYCLES register shows no more than 8000 cycles (80 µs) from reset release to ready, the DLL lock included.
+
+| case | tables | what it shows |
+|---|---|---|
+| bringup | nominal: nine bands of 120 ps, whole at one or both coarse settings | reset to trained, trained point checked; after ready, 32 clk200 words of wr_word keep at most four of nine lines low in every UI and decode to PRBS7 on every DQ line |
+| bringup_model | the model's tables at tt | the same on the model's decisions |
+| cal_fail | slicer 5 never flips (trim.hex row all 0) | status 3, CAL_FAIL = 0x20, not ready |
+| dll_timeout | lock time 0xFFFFFFFF | status 2 no earlier than dll_timeout cycles after dll_start falls and at most 8 later, no calibration |
+| slip | nominal | after ready no line counts an error, then line 3 drops one UI and counts over 100 errors while the others count none |
+| band_range_end | bands cut by fine code 0 or 127 at coarse 0, or by either end at coarse 1 | each line trained on its whole band |
+| band_seam | bands on the coarse step (312.5 ps) and on the end of coarse 0 where coarse 1 continues | as above |
+| floor | floor at VREF code 40, inside the eye | VREF centred between the floor and the eye's top |
+| narrow_band | 20 ps bands; on lines 0 to 3 they miss every code of the first scan pass at both coarse settings | the second pass finds them and every line is trained |
+| fifo_stream | nominal, rdclk period 10.002 ns | bring-up, then 1010 rdclk words through rd_fifo: at least 16000 bits and no error on each line, no overflow or underflow |
+| reset_mid_training | nominal | reset 900 cycles into training, then a clean bring-up |
+| review_rules | nominal | calibration ran with the host strobe and the memory's drivers off; each slicer's trim walked 32 and then the five later trials of an MSB-first bisection against its flip; coarse and fine moved, all within the monitors' rules |
+| align_timeout | nominal, rdclk stops when training ends | status 5 after the alignment time-out |
+| reset_outputs | nominal | no output bit X or Z after reset |
+
+`make -s logic-bench` builds the tables into build/logic/tables, compiles the testbench once, runs the cases four at a time and then every tb/unit_*.sv, and prints `failures`, `cases` and `reset_x_outputs` summed over all of them (reset_x_outputs is the largest count of any case). One line per case goes to stderr and the logs stay in build/logic. `python3 -m solidstrobe.logic train TABLES OUT` runs the bring-up alone on a tables folder and writes the lane's codes; the lane script calls the same function, `solidstrobe.logic.train`.
+
+tests/faults/logic_band_edge.patch is a planted fault: eye_train centres each line on the first failing code of its band instead of the band's middle. It leaves the trained point inside the eye but half a band's width off its centre, and the centring check fails in every bring-up case.
+
+### Results
+
+`make -s logic-bench` of 2026-12-20 (Icarus 13) printed `failures = 0`, `cases = 1052` and `reset_x_outputs = 0`. The 1052 cases are the 14 below and the 1038 of the unit testbenches. The run took 70 s of wall time on a host shared with other jobs. Every table but the model's comes from solidstrobe/logic_tables.py; the model's are its estimate at tt, not a simulation of the circuit.
+
+| case | checks | failed | reset to trained |
+|---|---|---|---|
+| bringup | 27 | 0 | 3673 cycles (36.7 µs) |
+| bringup_model | 26 | 0 | 3677 cycles (36.8 µs) |
+| cal_fail | 5 | 0 | |
+| dll_timeout | 6 | 0 | |
+| slip | 28 | 0 | |
+| band_range_end | 26 | 0 | 3669 cycles (36.7 µs) |
+| band_seam | 26 | 0 | 3665 cycles (36.7 µs) |
+| floor | 26 | 0 | 3701 cycles (37.0 µs) |
+| narrow_band | 26 | 0 | 5437 cycles (54.4 µs) |
+| fifo_stream | 36 | 0 | |
+| reset_mid_training | 27 | 0 | |
+| review_rules | 8 | 0 | |
+| align_timeout | 4 | 0 | |
+| reset_outputs | 4 | 0 | |
+
+The reset-to-trained counts include the DLL lock time of the tables (30 cycles generated, 25 from the model at tt). On the model's tables the bring-up spent 44 cycles on the DLL, 203 on calibration, 3350 on training and 76 on word alignment, which needed the second order of the pairs on some lines. Training is over the architecture's share of 25 µs by about 8.5 µs, while the whole bring-up stays within the 80 µs of the specification. Nearly all of the training time is its 69 points of about 49 cycles each at the reset settings of train_settle and train_words.
+
+With tests/faults/logic_band_edge.patch applied to a copy of the tree, the same command printed `failures = 73`: the centring check failed on every line of eight of the nine cases that train, and in the floor case VREF also lay off the middle of the narrower VREF window at the misplaced point. The narrow_band case still passed, because its bands are 4 to 5 codes wide and their first failing code lies within the 3-code margin of their middle.
