@@ -103,7 +103,7 @@ module offset_cal (
                         end
                     end
 
-                    // A 1 means the trial code is at or above the slicer's flip, so its bit is cleared.
+                    // A 1 means the trial code is still below the slicer's flip, so its bit is kept.
                     DECIDE: begin
                         wait_count <= '0;
                         state      <= SETTLE;
@@ -111,7 +111,7 @@ module offset_cal (
                             BISECT: begin
                                 for (int s = 0; s < SLICERS; s++) begin
                                     logic [5:0] kept;
-                                    kept = majority[s] ? result[s] : trim[6*s +: 6];
+                                    kept = majority[s] ? trim[6*s +: 6] : result[s];
                                     result[s] <= kept;
                                     if (bit_index == 3'd0)
                                         trim[6*s +: 6] <= 6'd0;
@@ -131,9 +131,10 @@ module offset_cal (
                                     trim[6*s +: 6] <= 6'd63;
                             end
 
-                            // A slicer that reads the same at both ends of the code never flips.
+                            // A working slicer reads 1 at code 0 and 0 at code 63. Any other pair means it
+                            // is stuck or trims the wrong way.
                             default: begin
-                                fail  <= ~(low_out ^ majority);
+                                fail  <= ~(low_out & ~majority);
                                 state <= IDLE;
                                 busy  <= 1'b0;
                                 done  <= 1'b1;

@@ -25,7 +25,7 @@ class Eye:
     vref_centre: float = 64.0
     vref_half: float = 50.0             # codes from the centre to either voltage edge
     floor: int = 0                      # lowest VREF code at which a decision is ready
-    flips: tuple = (31, 34, 29, 33, 32, 36, 30, 28, 35, 33, 31, 27, 37, 32, 30, 34, 29, 33)
+    flips: tuple = (31, 34, 29, 33, 32, 36, 30, 28, 35, 33, 31, 27, 37, 32, 30, 34, 29, 33)  # first trim code reading 0
     lock_cycles: int = 30
     corner: str = "generated"
 
@@ -57,7 +57,7 @@ def trim_rows(eye):
     if len(eye.flips) != SLICERS:
         raise ValueError(f"need {SLICERS} flip codes, got {len(eye.flips)}")
     codes = np.arange(TRIM_CODES)
-    return np.array([codes >= flip for flip in eye.flips])
+    return np.array([codes < flip for flip in eye.flips])
 
 
 def hex_rows(bits):
@@ -94,6 +94,7 @@ CASES = {
     "floor": Eye(crossings_ps=NOMINAL, vref_half=60.0, floor=40),
     # 20 ps bands that fall between the scan's first points (multiples of 8) at both coarse settings on lines 0 to 3
     "narrow": Eye(crossings_ps=(276.0, 277.0, 588.0, 590.0, 150.0, 200.0, 420.0, 100.0, 480.0), band_ps=20.0),
+    # slicer 5 reads 1 at every trim code
     "stuck_slicer": Eye(crossings_ps=NOMINAL,
                         flips=(31, 34, 29, 33, 32, 64, 30, 28, 35, 33, 31, 27, 37, 32, 30, 34, 29, 33)),
     "no_lock": Eye(crossings_ps=NOMINAL, lock_cycles=NEVER),

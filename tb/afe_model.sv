@@ -74,9 +74,10 @@ module afe_model (
         return decide_table[entry][v];
     endfunction
 
+    // First trim code at which the slicer reads 0 with its inputs at VREF, 64 if none.
     function automatic int flip(input int s);
         for (int t = 0; t < 64; t++)
-            if (trim_table[s][t])
+            if (!trim_table[s][t])
                 return t;
         return 64;
     endfunction

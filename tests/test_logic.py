@@ -52,7 +52,7 @@ def test_floor_and_voltage_edges():
 
 
 def test_hex_rows_put_bit_zero_last():
-    assert logic_tables.hex_rows(logic_tables.trim_rows(logic_tables.CASES["nominal"]))[0] == "ffffffff80000000"
+    assert logic_tables.hex_rows(logic_tables.trim_rows(logic_tables.CASES["nominal"]))[0] == "000000007fffffff"
     bits = np.zeros((1, 8), dtype=bool)
     bits[0, 0] = True
     assert logic_tables.hex_rows(bits) == ["01"]

@@ -252,11 +252,24 @@ def test_tables_files(tmp_path):
 
 
 def test_trim_monotonic_and_flip():
-    # offsets 0, +10 and -10 mV at 2 mV a code: first 1 at codes 32, 37 and 27
-    outputs = Bus(Params(**hand_params())).trim_outputs()
+    # trip points 0, +10 and -10 mV at 2 mV a code: 1 below codes 32, 27 and 37, 0 from them
+    bus = Bus(Params(**hand_params()))
+    outputs = bus.trim_outputs()
     for row in outputs:
-        assert np.all(np.diff(row) >= 0)
-    assert [int(np.argmax(row)) for row in outputs[:3]] == [32, 37, 27]
+        assert np.all(np.diff(row) <= 0)
+    assert [int(np.argmin(row)) for row in outputs[:3]] == [32, 27, 37]
+    assert outputs[2, 36] == 1 and outputs[2, 37] == 0
+    assert list(bus.trim_codes()[:3]) == [32, 27, 37]
+
+
+def test_trim_follows_slicer_trim_tb():
+    # slicer_trim_tb at tt puts +40 mV in series with inp (a trip point of -40 mV) and bisects to code 49,
+    # and 12 for -40 mV. The linear model at 2.27 mV a code reads 1 up to codes 49 and 14.
+    bus = Bus(Params(**hand_params(slicer_offset_untrimmed_v=[-40e-3, 40e-3] + [0.0] * 16, trim_step_v=2.27e-3)))
+    outputs = bus.trim_outputs()
+    last_one = [int(np.flatnonzero(row)[-1]) for row in outputs[:2]]
+    assert last_one == [49, 14]
+    assert list(bus.trim_codes()[:2]) == [50, 14]
 
 
 def test_training_finds_band_and_flips():

@@ -52,15 +52,18 @@ class Bus:
     # TRIM
 
     def trim_outputs(self):
-        """Output of each slicer with both inputs at VREF, at every trim code: [slicer, code]."""
+        """Output of each slicer with both inputs at VREF, at every trim code: [slicer, code].
+
+        Each code adds one trim step to the slicer's trip point, so q stays 1 at equal inputs while the
+        trip point is still below zero."""
         p = self.params
         codes = np.arange(64)
-        offsets = np.asarray(p.slicer_offset_untrimmed_v)[:, None]
-        return ((codes[None, :] - 32) * p.trim_step_v >= offsets).astype(int)
+        trips = np.asarray(p.slicer_offset_untrimmed_v)[:, None] + (codes[None, :] - 32) * p.trim_step_v
+        return (trips < 0).astype(int)
 
     def trim_codes(self):
         p = self.params
-        codes = np.round(32 + np.asarray(p.slicer_offset_untrimmed_v) / p.trim_step_v)
+        codes = np.round(32 - np.asarray(p.slicer_offset_untrimmed_v) / p.trim_step_v)
         return np.clip(codes, 0, 63).astype(int)
 
     # TRAINING AS THE LOGIC DOES IT

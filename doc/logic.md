@@ -199,9 +199,9 @@ Word alignment comes after training, where both slicers of every line sample ins
 
 ## Offset calibration
 
-offset_cal trims all 18 slicers at once with their inputs shorted to VREF. The trim code is offset binary with 32 as zero, and a higher code moves the output towards 1. The search is a six-step bisection, MSB first. The first trial is 32, and each later trial adds the next lower bit to the code kept so far. A trial is kept when the slicer still reads 0 there, so the result is the highest code that reads 0, one below the flip code.
+offset_cal trims all 18 slicers at once with their inputs shorted to VREF. The trim code is offset binary with 32 as zero, and a higher code raises the slicer's trip point, so with both inputs at VREF a slicer reads 1 below its flip code and 0 from it. The search is a six-step bisection, MSB first. The first trial is 32, and each later trial adds the next lower bit to the code kept so far. A trial is kept when the slicer still reads 1 there, so the result is the highest code that reads 1, one below the flip code.
 
-Each answer is a majority vote over cal_votes words after cal_settle cycles, counting the slicer's 8 bits of each word (bit 2k of a line's word from its R slicer, bit 2k+1 from its F slicer). After the bisection every slicer is read at code 0 and at code 63. A slicer that reads the same at both ends never flips, whichever way it is stuck, and is flagged in CAL_FAIL. Calibration takes eight votes, about 200 cycles at the reset settings.
+Each answer is a majority vote over cal_votes words after cal_settle cycles, counting the slicer's 8 bits of each word (bit 2k of a line's word from its R slicer, bit 2k+1 from its F slicer). After the bisection every slicer is read at code 0 and at code 63. A slicer that does not read 1 at code 0 and 0 at code 63 is flagged in CAL_FAIL, whether it is stuck at either value or flips the wrong way. Calibration takes eight votes, about 200 cycles at the reset settings.
 
 ## Eye training
 
@@ -245,7 +245,7 @@ A trained point passes when, at the trained codes, both slicers of every line pa
 |---|---|---|
 | bringup | nominal: nine bands of 120 ps, whole at one or both coarse settings | reset to trained, trained point checked; after ready, 32 clk200 words of wr_word keep at most four of nine lines low in every UI and decode to PRBS7 on every DQ line |
 | bringup_model | the model's tables at tt | the same on the model's decisions |
-| cal_fail | slicer 5 never flips (trim.hex row all 0) | status 3, CAL_FAIL = 0x20, not ready |
+| cal_fail | slicer 5 never flips (trim.hex row all 1) | status 3, CAL_FAIL = 0x20, not ready |
 | dll_timeout | lock time 0xFFFFFFFF | status 2 no earlier than dll_timeout cycles after dll_start falls and at most 8 later, no calibration |
 | slip | nominal | after ready no line counts an error, then line 3 drops one UI and counts over 100 errors while the others count none |
 | band_range_end | bands cut by fine code 0 or 127 at coarse 0, or by either end at coarse 1 | each line trained on its whole band |

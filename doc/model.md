@@ -38,7 +38,7 @@ The decision time is read from the table against VREF and signed overdrive, bili
 
 ### Training and trim
 
-The model trains much as the logic does: at VREF code 64 it finds, for each slicer, the widest failing run of fine codes that touches neither end, at each coarse setting where both slicers of the line have one. Both slicers share a fine code, so the line takes the code midway between the two band middles, at the coarse setting where the middles lie closer together, and flips the coarse bit. VREF is then centred on the run of codes that passes at every slicer's point, and the bands are found again at that VREF. The trim code of a slicer is the one nearest to cancelling its untrimmed offset; the trim table follows the numbering of the interfaces (a higher code moves the output towards 1, the first 1 at the flip code).
+The model trains much as the logic does: at VREF code 64 it finds, for each slicer, the widest failing run of fine codes that touches neither end, at each coarse setting where both slicers of the line have one. Both slicers share a fine code, so the line takes the code midway between the two band middles, at the coarse setting where the middles lie closer together, and flips the coarse bit. VREF is then centred on the run of codes that passes at every slicer's point, and the bands are found again at that VREF. The trim code of a slicer is the one nearest to cancelling its untrimmed offset; the trim table follows the slicer (a higher code raises the trip point, so with both inputs at VREF the output is 1 below the flip code and 0 from it).
 
 ### Budget
 
@@ -134,6 +134,5 @@ The same benches were run at ss (mos_ss, wcs passives, 105 °C, 1.14 V, vc 0.614
 
 - The VREF DAC ends at 1.04 V at tt while the eye's top is near 1.2 V, so no VREF code finds the upper voltage edge, and training centres VREF between the slicer's lower limit and the DAC's top (code 88) rather than in the eye.
 - The slicer misses the deadline for a zero with VREF at 0.4 V or below (and for a 5 mV zero below about 0.48 V), so the lower voltage edge that training finds is the slicer's and not the eye's.
-- The slicer datasheet's trim sense (a higher code needs more input for q = 1, so q falls from 1 to 0 as the code rises) is the opposite of the interfaces' trim numbering, which the trim table follows.
 - The coarse segment is assumed to be exactly T/4 until strobe_path_tb runs the deskew with its coarse bit.
 - The blocks bench does not build the parameters at each corner yet, so the margin rows are not printed by signoff.
