@@ -51,6 +51,9 @@ Itest vref 0 dc 0
 .control
 set num_threads=1
 * STATIC: codes 0..127, unloaded, then with 10 uA drawn from vref
+* At the default reltol each swept point carries about 1 mV of solver error
+* (0.15 LSB of false DNL); the tight tolerance costs no more time here.
+option reltol=1e-6 vntol=1e-9
 dc Vcode 0 127 1
 alter @Itest[dc] = 10e-6
 dc Vcode 0 127 1
@@ -87,6 +90,7 @@ echo "vref_rth_max_ohm = $&rtotmax"
 echo "vref_current_ua = $&imax"
 
 * SETTLING with kickback, sampled 20 ps before each clk rising edge
+option reltol=1e-3 vntol=1e-6
 tran 1.25n 500n
 meas tran vref_ripple_pp pp v(vref) from=480n to=499n
 let ripmv = vref_ripple_pp*1000
