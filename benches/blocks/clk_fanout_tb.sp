@@ -27,15 +27,15 @@ Xdut in out vdd 0 clk_fanout
 * deskew of DQ7 to DQ0 and DBI at mid code, one of them with its slicer clock loads
 Vcm cm 0 {vdd}
 Vcl cl 0 0
-Xd0 out cm cl cl cl cl cl cl vctrl vbp clk0 clkb0 vddl 0 deskew
-Xd1 out cm cl cl cl cl cl cl vctrl vbp clk1 clkb1 vddl 0 deskew
-Xd2 out cm cl cl cl cl cl cl vctrl vbp clk2 clkb2 vddl 0 deskew
-Xd3 out cm cl cl cl cl cl cl vctrl vbp clk3 clkb3 vddl 0 deskew
-Xd4 out cm cl cl cl cl cl cl vctrl vbp clk4 clkb4 vddl 0 deskew
-Xd5 out cm cl cl cl cl cl cl vctrl vbp clk5 clkb5 vddl 0 deskew
-Xd6 out cm cl cl cl cl cl cl vctrl vbp clk6 clkb6 vddl 0 deskew
-Xd7 out cm cl cl cl cl cl cl vctrl vbp clk7 clkb7 vddl 0 deskew
-Xd8 out cm cl cl cl cl cl cl vctrl vbp clk8 clkb8 vddl 0 deskew
+Xd0 out cl cm cl cl cl cl cl cl vctrl vbp clk0 clkb0 vddl 0 deskew
+Xd1 out cl cm cl cl cl cl cl cl vctrl vbp clk1 clkb1 vddl 0 deskew
+Xd2 out cl cm cl cl cl cl cl cl vctrl vbp clk2 clkb2 vddl 0 deskew
+Xd3 out cl cm cl cl cl cl cl cl vctrl vbp clk3 clkb3 vddl 0 deskew
+Xd4 out cl cm cl cl cl cl cl cl vctrl vbp clk4 clkb4 vddl 0 deskew
+Xd5 out cl cm cl cl cl cl cl cl vctrl vbp clk5 clkb5 vddl 0 deskew
+Xd6 out cl cm cl cl cl cl cl cl vctrl vbp clk6 clkb6 vddl 0 deskew
+Xd7 out cl cm cl cl cl cl cl cl vctrl vbp clk7 clkb7 vddl 0 deskew
+Xd8 out cl cm cl cl cl cl cl cl vctrl vbp clk8 clkb8 vddl 0 deskew
 Cclk clk0 0 45f
 Cclkb clkb0 0 45f
 

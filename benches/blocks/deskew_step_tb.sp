@@ -35,9 +35,12 @@ Vc1 c1_s 0 pwl(0 {0*vdd})
 Rc1 c1_s c1 1k
 Vc0 c0_s 0 pwl(0 {0*vdd})
 Rc0 c0_s c0 1k
+* coarse segment bypassed
+Vcs cs_s 0 dc 0
+Rcs cs_s cs 1k
 
 * DEVICE
-Xdut in c6 c5 c4 c3 c2 c1 c0 vctrl vbp clk clkb vdd 0 deskew
+Xdut in cs c6 c5 c4 c3 c2 c1 c0 vctrl vbp clk clkb vdd 0 deskew
 
 * LOADS
 * two slicer clock pins (about 18 fF each), one deser8 clock (about 5 fF) and wire

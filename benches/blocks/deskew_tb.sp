@@ -1,4 +1,4 @@
-deskew bench: delay against code, split skew and duty at the slicer clock load
+deskew bench: delay against code, coarse step, split skew and duty at the slicer clock load
 .param vc=0.60
 .param tper=1250p
 .param tedge=50p
@@ -21,6 +21,8 @@ Rin in_s in 100
 
 * CODE
 * static code levels through a source resistance, as in the lane
+Vcs cs_s 0 dc 0
+Rcs cs_s cs 1k
 Vc6 c6_s 0 dc 0
 Rc6 c6_s c6 1k
 Vc5 c5_s 0 dc 0
@@ -37,7 +39,7 @@ Vc0 c0_s 0 dc 0
 Rc0 c0_s c0 1k
 
 * DEVICE
-Xdut in c6 c5 c4 c3 c2 c1 c0 vctrl vbp clk clkb vdd 0 deskew
+Xdut in cs c6 c5 c4 c3 c2 c1 c0 vctrl vbp clk clkb vdd 0 deskew
 
 * LOADS
 * two slicer clock pins (about 18 fF each), one deser8 clock (about 5 fF) and wire on each phase
@@ -86,12 +88,69 @@ foreach code 0 1 2 3 4 7 8 15 16 31 32 47 48 63 64 65 79 80 95 96 111 112 126 12
   set dline_$code = "$&dline"
   set sk_$code = "$&sk"
   set duty_$code = "$&duty"
+  let rd = (tcr - tir)*1e12
+  let fd = (tbr - tif)*1e12
+  set rise_$code = "$&rd"
+  set fall_$code = "$&fd"
   echo "code $code: line $&dline ps, in to clk $&dtot ps, split skew $&sk ps, duty $&duty ps"
   destroy tran1
 end
 
-* FIGURES
+* COARSE STEP
 setplot const
+let vv = const.vsup
+alter vcs dc = $&vv
+foreach code 0 64 127
+  let cc = $code
+  let b0 = (floor(cc/1) - 2*floor(cc/2))*const.vsup
+  let b1 = (floor(cc/2) - 2*floor(cc/4))*const.vsup
+  let b2 = (floor(cc/4) - 2*floor(cc/8))*const.vsup
+  let b3 = (floor(cc/8) - 2*floor(cc/16))*const.vsup
+  let b4 = (floor(cc/16) - 2*floor(cc/32))*const.vsup
+  let b5 = (floor(cc/32) - 2*floor(cc/64))*const.vsup
+  let b6 = (floor(cc/64) - 2*floor(cc/128))*const.vsup
+  alter vc0 dc = $&b0
+  alter vc1 dc = $&b1
+  alter vc2 dc = $&b2
+  alter vc3 dc = $&b3
+  alter vc4 dc = $&b4
+  alter vc5 dc = $&b5
+  alter vc6 dc = $&b6
+  tran 1p 6.6n
+  let vh = const.vsup/2
+  meas tran tir when v(in)=$&vh rise=3
+  meas tran tif when v(in)=$&vh fall=3
+  meas tran tcr when v(clk)=$&vh rise=3
+  meas tran tbr when v(clkb)=$&vh rise=3
+  let rd = (tcr - tir)*1e12
+  let fd = (tbr - tif)*1e12
+  set crise_$code = "$&rd"
+  set cfall_$code = "$&fd"
+  destroy tran1
+end
+setplot const
+let cmin = 1e9
+let cmax = -1e9
+let st = $crise_0 - $rise_0
+let cmin = min(cmin, st)
+let cmax = max(cmax, st)
+let st = $cfall_0 - $fall_0
+let cmin = min(cmin, st)
+let cmax = max(cmax, st)
+let st = $crise_64 - $rise_64
+let cmin = min(cmin, st)
+let cmax = max(cmax, st)
+let st = $cfall_64 - $fall_64
+let cmin = min(cmin, st)
+let cmax = max(cmax, st)
+let st = $crise_127 - $rise_127
+let cmin = min(cmin, st)
+let cmax = max(cmax, st)
+let st = $cfall_127 - $fall_127
+let cmin = min(cmin, st)
+let cmax = max(cmax, st)
+
+* FIGURES
 let lsb = -1e9
 let smin = 1e9
 let st = $dtot_1 - $dtot_0
@@ -198,5 +257,7 @@ echo "deskew_lsb_min_ps = $&smin"
 echo "deskew_split_skew_ps = $&skw"
 echo "deskew_duty_error_ps = $&dut"
 echo "deskew_restore_split_ps = $&fix"
+echo "deskew_coarse_step_min_ps = $&cmin"
+echo "deskew_coarse_step_max_ps = $&cmax"
 .endc
 .end

@@ -11,6 +11,6 @@ Xn2 n2 n1 vss vss sg13_lv_nmos w=1.5u l=0.13u
 * DRIVER
 * nine deskew inputs, one live and eight loads, plus the clock wire across the byte
 Xp3 out n2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3
-Xn3 out n2 vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+Xn3 out n2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2  $ 8 evens rise and fall
 Xw out vss cparasitic c=20f
 .ends clk_fanout

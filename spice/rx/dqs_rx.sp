@@ -10,7 +10,7 @@ Xne ns_en en vss vss sg13_lv_nmos w=6u l=0.13u ng=2
 Xn1 nd dqs_c ntail vss sg13_lv_nmos w=6u l=0.13u ng=2
 Xn2 amp dqs_t ntail vss sg13_lv_nmos w=6u l=0.13u ng=2
 Xpd nd nd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-Xpm amp nd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+Xpm amp nd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=3  $ 10 against the 8 um diode evens amp's rise and fall
 
 * PMOS PAIR, LOWER COMMON MODE
 Xpt ptail pd ps_en vdd sg13_lv_pmos w=24u l=0.13u ng=6
