@@ -11,11 +11,15 @@ from .lanedecks import READ_START, first_write_bit, read_deck, read_pattern, wri
 from .measure import (MeasureError, align_and_count, charge_energy, edge_phase, energy_per_bit, eye,
                       read_wrdata, to_bits)
 from .prbs import prbs7
-from .readback import combine_parts, crossings, prbs7_positions, read_after_settle
+from .readback import combine_parts, crossings, prbs7_positions, read_after_settle, read_timing, slicer_lags
+from .model.budget import assumptions, sampling_margins
+from .model.bus import Bus
+from .model.eye import pattern_eye
 from .spice import ROOT, SimulationError, need
+from .strobe import strobe_path
+from .trained import LANE_LINE, lane_codes, train
 
 PERIOD_PS = 1250.0
-PATH_TARGET_PS = 0.75 * PERIOD_PS
 
 
 class Corner:
@@ -64,89 +68,22 @@ def figure(name, value, digits=4):
     say(f"{name} = {value:.{digits}g}")
 
 
-# STROBE PATH AND DLL
-
-def locked_vctrl(corner):
-    """Bisect the open-loop master line delay to one period."""
-    low, high = 0.40, 0.95
-    for step in range(10):
-        middle = 0.5 * (low + high)
-        delay, = need(corner.bench("dll_line_tb", {"vc": f"{middle:.5f}"}, tag=f"vctrl_{step}"),
-                      ["master_line_delay_ps"], "dll_line_tb")
-        if delay > PERIOD_PS:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
-
-
-def strobe_path(corner, vctrl, code):
-    found = corner.bench("strobe_path_tb", {"vc": f"{vctrl:.5f}", "code": code}, tag=f"path_{code}")
-    rise, fall, rises = need(found, ["strobe_path_rise_ps", "strobe_path_fall_ps", "strobe_clk_rises_on_dqs_rise"],
-                             "strobe_path_tb")
-    if rises != 1:
-        raise SimulationError("strobe_path_tb: clk does not rise on a rising strobe edge")
-    return rise, fall
-
-
-def deskew_code(corner, vctrl):
-    """Deskew code that puts the sampling clock at a bit centre: 3T/4 where the path reaches it, else the
-    next bit centre, T/2 later, sampled with the other edge."""
-    ends = {code: sum(strobe_path(corner, vctrl, code)) / 2 for code in (0, 127)}
-    targets = [PATH_TARGET_PS + m * PERIOD_PS / 2 for m in range(4)]
-    reachable = [t for t in targets if ends[0] + 20 <= t <= ends[127] - 20]
-    if not reachable:
-        raise SimulationError(f"strobe path spans {ends[0]:.0f} to {ends[127]:.0f} ps and reaches no bit centre")
-    target = reachable[0]
-    slope = (ends[127] - ends[0]) / 127
-    code = int(round((target - ends[0]) / slope))
-    rise, fall = strobe_path(corner, vctrl, code)
-    for _ in range(2):
-        step = int(round((target - (rise + fall) / 2) / slope))
-        if step == 0:
-            break
-        code = min(127, max(0, code + step))
-        rise, fall = strobe_path(corner, vctrl, code)
-    return {"code": code, "target": target, "rise": rise, "fall": fall, "span": ends}
-
-
-def trim_code(corner):
-    """The slicer's own trim search, run on the nominal slicer."""
-    code, = need(corner.bench("slicer.sp", tag="trim"), ["trim_code"], "slicer trim search")
-    return int(round(code))
-
-
-def vref_code(corner):
-    """VREF at mid eye: the unterminated line settles to the rails, so mid eye is vdd/2."""
-    low, high = need(corner.bench("vref_dc_tb"), ["vref_code0_v", "vref_code127_v"], "vref_dc_tb")
-    return int(round((corner.vdd / 2 - low) / ((high - low) / 127)))
-
-
-def derive_codes(corner):
-    vctrl = locked_vctrl(corner)
-    path = deskew_code(corner, vctrl)
-    codes = {"deskew": path["code"], "trim": trim_code(corner), "vref": vref_code(corner)}
-    say(f"codes from the block benches, no training logic yet: deskew {codes['deskew']} "
-        f"(strobe path {path['rise']:.0f} ps rise, {path['fall']:.0f} ps fall, target {path['target']:.1f} ps, "
-        f"span {path['span'][0]:.0f} to {path['span'][127]:.0f} ps), trim {codes['trim']}, vref {codes['vref']}, "
-        f"start vctrl {vctrl:.4f} V")
-    return vctrl, codes, path
-
-
 # READ
 
-READ_WORDS = 4
-READ_PARTS = (0, 64)
+READ_WORDS = 8
+READ_PARTS = (0,)
 SETTLE = 20e-9
 
 
 def read_part(corner, vctrl, codes, path, offset):
-    """One read run: DQ starts at offset in the PRBS7 sequence, words after the settle are compared."""
+    """One read run: DQ starts at offset in the PRBS7 sequence, words after the settle are compared at the
+    alignment the strobe path's delays (path rise and fall, ps, at the codes in use) imply."""
     # a word sampled this early may still hold bits sent inside the settle; those words are passed over,
     # so the run holds one word more than is compared
     first_sample = SETTLE + 5e-9
     stop = first_sample + (READ_WORDS + 1.6) * 8 * PERIOD_PS * 1e-12
     window = (SETTLE, stop)
+    lags = slicer_lags(path["rise"], path["fall"], UI * 1e12)
     clock_delay = 1e-12 * (path["rise"] % PERIOD_PS)
     deck = read_deck(corner.vdd, vctrl, codes, clock_delay, stop, window, offset)
     name = f"read_{offset}"
@@ -154,16 +91,20 @@ def read_part(corner, vctrl, codes, path, offset):
     names = ["rx", "vref", "dll", "strx", "io"]
     charges = need(found, [f"read_charge_{supply}" for supply in names], name)
     wave = read_wrdata(corner.folder / name / "read_wave.txt",
-                       ["v(dq)", "v(vref)", "v(rdclk)", "v(xdll.refp)", "v(xdll.fb)"]
-                       + [f"v({side}{bit})" for side in "rf" for bit in range(8)])
+                       ["v(dq)", "v(vref)", "v(clk)", "v(clkb)", "v(dqst)", "v(dqsc)", "v(rdclk)", "v(vctrl)",
+                        "v(xdll.refp)", "v(xdll.fb)"] + [f"v({side}{bit})" for side in "rf" for bit in range(8)])
     time = wave["time"]
+    if abs(wave["v(vctrl)"][0] - vctrl) > 1e-3:
+        raise SimulationError(f"{name}: vctrl starts at {wave['v(vctrl)'][0]:.4f} V, not at {vctrl:.4f} V")
     threshold = corner.vdd / 2
     samples = crossings(time, wave["v(rdclk)"], threshold)
     samples = samples[samples > first_sample]
     sent = read_pattern(int((stop - READ_START) / UI) + 1, offset)
     try:
-        errors, bits, shift, first = read_after_settle(wave, sent, samples, threshold, READ_WORDS, READ_START, UI,
-                                                       SETTLE)
+        errors, bits, first, order = read_after_settle(wave, sent, samples, threshold, READ_WORDS, READ_START, UI,
+                                                       SETTLE, lags)
+        timing = read_timing(wave, sent, first, bits, lags, (1e-12 * path["rise"], 1e-12 * path["fall"]),
+                             READ_START, UI, threshold)
     except MeasureError as err:
         raise MeasureError(f"{name}: {err}") from None
     refs = crossings(time, wave["v(xdll.refp)"], threshold)
@@ -173,22 +114,39 @@ def read_part(corner, vctrl, codes, path, offset):
     shares = {"rx": 1.0, "vref": 1.0, "io": 1.0, "dll": 1 / 8, "strx": 1 / 8}
     energy = energy_per_bit([(charge_energy(q, corner.vdd), shares[supply]) for supply, q in zip(names, charges)],
                             (window[1] - window[0]) / UI)
-    say(f"{name}: {errors} errors in {bits} bits, the first sent at {1e9 * (READ_START + shift * UI):.2f} ns, "
-        f"deserialiser {first.upper()} holding the earlier bit of each pair")
+    say(f"{name}: {errors} errors in {bits} bits, the first sent at {1e9 * (READ_START + first * UI):.2f} ns; "
+        f"slicer R takes the bit of strobe edge j + {lags['r']}, F of edge j + {lags['f']}, "
+        f"deserialiser {order.upper()} holding the earlier bit of each pair")
     return {"errors": errors, "bits": bits, "phase_error": phase_error, "energy": energy, "offset": offset,
-            "shift": shift}
+            "shift": first, "pattern": sent[first:first + bits]} | timing
 
 
 def read_lane(corner, vctrl, codes, path):
-    """PRBS7 through pads, channel and the transistor read path, in two runs that start half a period
-    apart in the sequence; how many places of the period they compared between them is printed."""
+    """PRBS7 through pads, channel and the transistor read path; the run compares 128 bits, which cover
+    every place of the PRBS7 period (the lane prints the count)."""
     with ThreadPoolExecutor(max_workers=len(READ_PARTS)) as pool:
         parts = list(pool.map(lambda offset: read_part(corner, vctrl, codes, path, offset), READ_PARTS))
     total = combine_parts(parts)
+    worst = {name: min(part[name] for part in parts)
+             for name in ("margin_r_before", "margin_r_after", "margin_f_before", "margin_f_after", "eye_height",
+                          "eye_width")}
+    offset = max((part[f"edge_offset_{side}"] for part in parts for side in "rf"), key=abs)
+    cpu = sum(spice.CPU_SECONDS[f"read_{offset}"] for offset in READ_PARTS)
+    for side in "rf":
+        for end in ("before", "after"):
+            figure(f"info_read_margin_{side}_{end}_ps", 1e12 * worst[f"margin_{side}_{end}"])
+    figure("info_read_eye_height_mv", 1e3 * worst["eye_height"])
+    figure("info_read_eye_width_ui", worst["eye_width"])
+    figure("info_strobe_path_lane_offset_ps", 1e12 * offset)
+    figure("info_read_cpu_s", cpu)
+    figure("info_cpu_s_per_bit", cpu / total["read_bits"])
     return {"read_errors": total["read_errors"], "read_bits": total["read_bits"],
             "read_prbs7_positions": prbs7_positions(parts),
             "master_phase_error_ps": 1e12 * total["master_phase_error"],
-            "read_energy_pj_per_bit": 1e12 * total["read_energy"]}
+            "read_energy_pj_per_bit": 1e12 * total["read_energy"],
+            "read_eye_height_mv": 1e3 * worst["eye_height"], "read_eye_width_ui": worst["eye_width"],
+            "read_margin_ps": {key: 1e12 * value for key, value in worst.items() if key.startswith("margin")},
+            "pattern": np.concatenate([part["pattern"] for part in parts]), "cpu_s": cpu}
 
 
 # WRITE
@@ -224,30 +182,101 @@ def write_lane(corner):
             "write_eye_width_ui": width, "write_energy_pj_per_bit": 1e12 * energy}
 
 
-def blocks(corner):
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        master = pool.submit(corner.bench, "dll_master_tb")
-        vctrl, codes, path = derive_codes(corner)
-        found = master.result()
-    error, = need(found, ["slave_error_ps"], "dll_master_tb")
+def eye_levels(params):
+    """Top and bottom of the model's worst-case read eye at its best phase (V)."""
+    bus = Bus(params)
+    _, tau = bus.eye.height()
+    one, nought = bus.eye.levels(tau)
+    return float(one), float(nought)
+
+
+def blocks_report(corner, trained):
+    found, params, codes = trained["found"], trained["params"], trained["codes"]
+    error, = need(found["master"], ["slave_error_ps"], "dll_master_tb")
     figure("slave_error_ps", error)
+    figure("timing_margin_ui", trained["budget"]["timing_margin_ui"])
+    figure("voltage_margin_mv", trained["budget"]["voltage_margin_mv"])
+    figure("reset_to_trained_us", trained["reset_to_trained_us"])
+    for line in assumptions(params):
+        say(f"model: {line}")
+
+    # DLL
     for name in ("dll_lock_time_ns", "dll_static_phase_error_ps", "dll_vctrl_lock_v", "slave_delay_ps"):
-        if name in found:
-            figure(f"info_{name}", found[name])
-    figure("info_strobe_path_min_ps", path["span"][0])
-    figure("info_strobe_path_max_ps", path["span"][127])
-    figure("info_strobe_duty_error_ps", abs(path["rise"] - path["fall"]) / 2)
+        if name in found["master"]:
+            figure(f"info_{name}", found["master"][name])
+    figure("info_start_vctrl_v", found["vctrl"])
+
+    # STROBE PATH
+    strobe = found["strobe"]
+    for coarse in (0, 1):
+        figure(f"info_fine_range_coarse{coarse}_ps", strobe["fine_range_ps"][coarse])
+    figure("info_coarse_step_ps", strobe["coarse_step_ps"])
+    figure("info_strobe_monotonic", int(strobe["monotonic"]))
+    for code in (0, 64, 127):
+        duty = [strobe["delays"][coarse, code][1] - strobe["delays"][coarse, code][0] for coarse in (0, 1)]
+        figure(f"info_duty_error_code{code}_ps", max(duty, key=abs))
+    rise, fall = strobe_path(corner, found["vctrl"], codes["fine"][LANE_LINE], codes["coarse"][LANE_LINE])
+    figure("info_duty_error_trained_ps", fall - rise)
+
+    # VREF WINDOW
+    top, bottom = eye_levels(params)
+    figure("info_vref_code0_v", found["vref"]["code0_v"])
+    figure("info_vref_code127_v", found["vref"]["code127_v"])
+    figure("info_vref_step_max_mv", found["vref"]["step_max_mv"])
+    floor = found["slicer"]["floor_mv"]
+    if floor is None:
+        say("slicer floor: no VREF of the table decides 5 mV in time")
+    else:
+        figure("info_slicer_floor_v", 1e-3 * floor)
+    figure("info_eye_top_v", top)
+    figure("info_eye_bottom_v", bottom)
+
+    # CODES
+    figure("info_logic_cycles", trained["cycles"])
+    say("trained codes from the logic on the model's tables: vref {vref}, coarse {coarse}, fine {fine}, trim {trim}"
+        .format(**codes))
+    say("the model's own codes: vref {vref}, coarse {coarse}, fine {fine}, trim {trim}"
+        .format(**trained["model_codes"]))
+
+
+def blocks(corner):
+    blocks_report(corner, train(corner))
+
+
+def model_eye_errors(trained, read):
+    """Model against transistors on the read pattern the lane compared: eye height at the best phase and
+    width at the trained VREF, each as a percentage of the transistor figure."""
+    params = trained["params"]
+    time, rows = params.read_pulses()
+    vref = float(params.vref(trained["codes"]["vref"]))
+    height, width = pattern_eye(time, rows, params.ui_s, read["pattern"], vref, params.read_zero_v)
+    figure("info_model_eye_height_mv", 1e3 * height)
+    figure("info_model_eye_width_ui", width)
+    return (100 * abs(1e3 * height - read["read_eye_height_mv"]) / read["read_eye_height_mv"],
+            100 * abs(width - read["read_eye_width_ui"]) / read["read_eye_width_ui"])
 
 
 def lane(corner):
     with ThreadPoolExecutor(max_workers=1) as pool:
         write = pool.submit(write_lane, corner)
-        vctrl, codes, path = derive_codes(corner)
-        read = read_lane(corner, vctrl, codes, path)
+        trained = train(corner)
+        codes = lane_codes(trained)
+        vctrl = trained["found"]["vctrl"]
+        rise, fall = strobe_path(corner, vctrl, codes["deskew"], codes["coarse"])
+        say(f"lane codes, trained by the logic on the model: deskew {codes['deskew']}, coarse {codes['coarse']}, "
+            f"trim {codes['trim']}, vref {codes['vref']}; strobe path {rise:.1f} ps rise, {fall:.1f} ps fall; "
+            f"start vctrl {vctrl:.4f} V")
+        read = read_lane(corner, vctrl, codes, {"rise": rise, "fall": fall})
         write = write.result()
     for name in ("read_errors", "read_bits", "write_eye_height_mv", "write_eye_width_ui"):
         figure(name, (read | write)[name])
     figure("energy_pj_per_bit", read["read_energy_pj_per_bit"] + write["write_energy_pj_per_bit"])
+    height_error, width_error = model_eye_errors(trained, read)
+    figure("eye_height_error_pct", height_error)
+    figure("eye_width_error_pct", width_error)
+    margins = sampling_margins(trained["params"], trained["codes"])
+    for edge, side in enumerate("rf"):
+        figure(f"info_model_margin_{side}_ps", 1e12 * margins[LANE_LINE, edge])
     figure("info_read_prbs7_positions", read["read_prbs7_positions"])
     figure("info_master_phase_error_ps", read["master_phase_error_ps"])
     figure("info_read_energy_pj_per_bit", read["read_energy_pj_per_bit"])

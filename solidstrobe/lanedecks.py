@@ -1,4 +1,6 @@
-from .decks import UI, PERIOD, bus, pwl_bits, pwl_clock, wrap
+import math
+
+from .decks import UI, PERIOD, bus
 from .prbs import prbs7
 
 EDGE = 50e-12
@@ -20,9 +22,42 @@ def codes_block(name, value, width, supply="vdd"):
     return lines
 
 
+# The lane decks' bench sources have tanh edges with the 10-90 % time of the 50 ps ramps. Every
+# PWL corner is a breakpoint at which ngspice restarts with a short first-order step, and those
+# restarts took about 40 % of the read deck's time points.
+TANH_TAU = 0.8 * EDGE / (2 * math.atanh(0.8))
+
+
+def tanh_source(name, node, initial, steps):
+    """A B-source that starts at initial and changes by each (time, change) of steps in one tanh edge."""
+    terms = [f"{initial:.6g}"] + [f"{change / 2:+.6g}*(1+tanh((time-{time:.6e})/{TANH_TAU:.4e}))"
+                                  for time, change in steps]
+    lines, current = [], f"B{name} {node} 0 V="
+    for term in terms:
+        if len(current) + len(term) > 200:
+            lines.append(current)
+            current = "+ "
+        current += term
+    return "\n".join(lines + [current])
+
+
+def bit_steps(bits, start, unit, high):
+    return [(start + k * unit, high * (int(bits[k]) - int(bits[k - 1]))) for k in range(1, len(bits))
+            if bits[k] != bits[k - 1]]
+
+
+def clock_steps(start, stop, period, high, low=0.0):
+    """Rising edges (from low to high) at start + k period, falling half a period later."""
+    steps, time = [], start
+    while time < stop:
+        steps += [(time, high - low), (time + period / 2, low - high)]
+        time += period
+    return steps
+
+
 def memory_line(name, node, bits, start, vdd):
     """Memory-side driver: 40 ohm with real edges behind the memory's pad."""
-    return [wrap(f"V{name} {name}_src 0 PWL({pwl_bits(bits, start, UI, vdd, EDGE)})"),
+    return [tanh_source(name, f"{name}_src", vdd * int(bits[0]), bit_steps(bits, start, UI, vdd)),
             f"R{name} {name}_src {node} {SOURCE_OHMS}",
             f"Xpm_{name} {node} vdd_mem 0 pad_esd"]
 
@@ -32,16 +67,16 @@ def memory_line(name, node, bits, start, vdd):
 def read_deck(vdd, vctrl, codes, clock_delay, stop, window, offset=0):
     """PRBS7 from the memory over pads and channel into the transistor read path.
 
-    codes: deskew, trim and vref codes; clock_delay: strobe edge to sampling
+    codes: deskew, coarse, trim and vref codes; clock_delay: strobe edge to sampling
     clock, which times the bench clocks of the other lines' slicers; offset:
     where in the PRBS7 sequence DQ starts.
     """
+    if codes.get("coarse") not in (0, 1):
+        raise ValueError(f"coarse code must be 0 or 1, got {codes.get('coarse')}")
     count = int((stop - READ_START) / UI) + 1
     pattern = {line: prbs7(count, seed) for line, seed in SEEDS.items()}
     pattern["dq"] = read_pattern(count, offset)
     reset = READ_START + clock_delay + RESET_CYCLES * PERIOD + PERIOD / 4
-    strobe = pwl_clock(READ_START, stop, PERIOD, vdd, EDGE)
-    strobe_c = pwl_clock(READ_START, stop, PERIOD, 0.0, EDGE, low=vdd)
     lines = ["solidstrobe read lane", ".include spice/dll/dll_master.sp", "",
              "* SUPPLIES",
              "Vrx vdd_rx 0 {vdd}", "Vvref vdd_vref 0 {vdd}", "Vdll vdd_dll 0 {vdd}", "Vstrx vdd_strx 0 {vdd}",
@@ -49,8 +84,10 @@ def read_deck(vdd, vctrl, codes, clock_delay, stop, window, offset=0):
              "* MEMORY SIDE"]
     for line, node in (("dq", "m_dq"), ("na", "m_na"), ("nb", "m_nb")):
         lines += memory_line(line, node, pattern[line], READ_START, vdd)
-    lines += [wrap(f"Vst st_src 0 PWL({strobe})"), f"Rst st_src m_dqst {SOURCE_OHMS}", "Xpm_st m_dqst vdd_mem 0 pad_esd",
-              wrap(f"Vsc sc_src 0 PWL({strobe_c})"), f"Rsc sc_src m_dqsc {SOURCE_OHMS}", "Xpm_sc m_dqsc vdd_mem 0 pad_esd",
+    lines += [tanh_source("st", "st_src", 0.0, clock_steps(READ_START, stop, PERIOD, vdd)),
+              f"Rst st_src m_dqst {SOURCE_OHMS}", "Xpm_st m_dqst vdd_mem 0 pad_esd",
+              tanh_source("sc", "sc_src", vdd, clock_steps(READ_START, stop, PERIOD, 0.0, vdd)),
+              f"Rsc sc_src m_dqsc {SOURCE_OHMS}", "Xpm_sc m_dqsc vdd_mem 0 pad_esd",
               f"Rsq m_sq 0 {SOURCE_OHMS}", "Xpm_sq m_sq vdd_mem 0 pad_esd", "",
               "* CHANNEL",
               "Xch_dq na dq nb m_na m_dq m_nb 0 interposer_3mm",
@@ -63,7 +100,7 @@ def read_deck(vdd, vctrl, codes, clock_delay, stop, window, offset=0):
                   f"Xdrv_{pad} pu_{pad} pd_{pad} {pad} vdd_io 0 tx_drv"]
     lines += ["Roff off_lo 0 1k", "Ron vdd_rx on_hi 1k", "",
               "* MASTER DLL, STARTED AT THE OPEN-LOOP LOCK VOLTAGE",
-              wrap(f"Vck ck_src 0 PWL({pwl_clock(0.5e-9, stop, PERIOD, vdd, EDGE)})"),
+              tanh_source("ck", "ck_src", 0.0, clock_steps(0.5e-9, stop, PERIOD, vdd)),
               "Rck ck_src ck800 50",
               "Rstart start 0 1k",
               f"Varm arm_src 0 PWL(0 0 0.2n 0 0.25n {vdd} 1.2n {vdd} 1.25n 0)",
@@ -75,17 +112,19 @@ def read_deck(vdd, vctrl, codes, clock_delay, stop, window, offset=0):
               "Xslave clk_s slave_o vctrl vbp vdd_strx 0 dll_slave_line",
               "Xfan slave_o fan_o vdd_strx 0 clk_fanout"]
     lines += codes_block("dk", codes["deskew"], 7)
-    lines.append(f"Xdsk fan_o {bus('dk', 7)} vctrl vbp clk clkb vdd_rx 0 deskew")
-    lines.append("* other lines' deskews: their 4/2 um input inverter into 10 fF, and their")
-    lines.append("* starving gates on the bias lines as estimated from gate area (0.3 pF, 0.7 pF each)")
+    lines += [f"Vcoarse coarse_s 0 {'{vdd}' if codes['coarse'] else '0'}", "Rcoarse coarse_s coarse 1k"]
+    lines.append(f"Xdsk fan_o coarse {bus('dk', 7)} vctrl vbp clk clkb vdd_rx 0 deskew")
+    lines.append("* other lines' deskews: their 4/2 um input inverter into 10 fF, and their starving gates")
+    lines.append("* on the bias lines as estimated from gate area: 0.307 pF and 0.717 pF each, six fine cells")
+    lines.append("* of fourteen starving devices a side and the coarse segment's two dll_cell copies")
     for n in range(1, 9):
         lines += [f"Xdp{n} di{n} fan_o vdd_dum vdd_dum sg13_lv_pmos w=4u l=0.13u ng=2",
                   f"Xdn{n} di{n} fan_o 0 0 sg13_lv_nmos w=2u l=0.13u ng=1", f"Cdi{n} di{n} 0 10f"]
-    lines += ["Cdvc vctrl 0 2.4p", "Cdvb vbp vdd_dll 5.6p", "",
+    lines += ["Cdvc vctrl 0 2.46p", "Cdvb vbp vdd_dll 5.73p", "",
               "* OTHER LINES' SLICERS ON VREF, OWN SUPPLY, BENCH CLOCKS AT THE LIVE PHASE"]
     first = READ_START + clock_delay
-    lines += [wrap(f"Vdclk dclk_src 0 PWL({pwl_clock(first, stop, PERIOD, vdd, EDGE)})"), "Rdclk dclk_src dclk 50",
-              wrap(f"Vdclkb dclkb_src 0 PWL({pwl_clock(first, stop, PERIOD, 0.0, EDGE, low=vdd)})"),
+    lines += [tanh_source("dclk", "dclk_src", 0.0, clock_steps(first, stop, PERIOD, vdd)), "Rdclk dclk_src dclk 50",
+              tanh_source("dclkb", "dclkb_src", vdd, clock_steps(first, stop, PERIOD, 0.0, vdd)),
               "Rdclkb dclkb_src dclkb 50"]
     lines.append("* lines 1 to 8 on each clock phase, half with the input high: four groups of four")
     lines.append("* identical slicers with identical inputs, each group one instance with m=4")
@@ -108,6 +147,9 @@ def read_deck(vdd, vctrl, codes, clock_delay, stop, window, offset=0):
              "v(dqst)", "v(dqsc)", "v(xdll.refp)", "v(xdll.fb)"]
     saved += [f"v(r{b})" for b in range(8)] + [f"v(f{b})" for b in range(8)]
     supplies = {"rx": "vrx", "vref": "vvref", "dll": "vdll", "strx": "vstrx", "io": "vio"}
+    # 1 Gohm from every node to ground (at most 1.2 nA) helps the operating point converge. One that fails
+    # over to a transient start drops the .ic on vctrl, and the lane stops on that.
+    lines += [".option rshunt=1e9", ""]
     lines += [".control", "set num_threads=1", f"tran 5p {stop:.4e} 0 25p"]
     # the io pads return line overshoot to vdd_io through their ESD diodes while the drivers are off,
     # so its net charge can come out positive; only the charge it delivers is counted, none returned
@@ -148,8 +190,8 @@ def write_deck(vdd, words, stop, window):
              "* SUPPLIES",
              "Vtx vdd_tx 0 {vdd}", "Vstx vdd_stx 0 {vdd}", "Vmem vdd_mem 0 {vdd}", "Vbench vdd 0 {vdd}", "",
              "* BENCH CLOCK AND RESET",
-             wrap(f"Vck ck_src 0 PWL({pwl_clock(CLOCK_START, stop, PERIOD, vdd, EDGE)})"), "Rck ck_src ck800 50",
-             wrap(f"Vckb ckb_src 0 PWL({pwl_clock(CLOCK_START, stop, PERIOD, 0.0, EDGE, low=vdd)})"),
+             tanh_source("ck", "ck_src", 0.0, clock_steps(CLOCK_START, stop, PERIOD, vdd)), "Rck ck_src ck800 50",
+             tanh_source("ckb", "ckb_src", vdd, clock_steps(CLOCK_START, stop, PERIOD, 0.0, vdd)),
              "Rckb ckb_src ck800_b 50",
              f"Vrst rst_src 0 PWL(0 0 {reset - EDGE / 2:.4e} 0 {reset + EDGE / 2:.4e} {vdd})",
              "Rrst rst_src rst_b 1k", "",
@@ -157,7 +199,7 @@ def write_deck(vdd, words, stop, window):
     launch = rising(RESET_EDGE + 2) + WORD_CHANGE
     for bit in range(8):
         levels = [w >> bit & 1 for w in words]
-        lines += [wrap(f"Vd{bit} d{bit}_src 0 PWL({pwl_bits(levels, launch, 4 * PERIOD, vdd, EDGE)})"),
+        lines += [tanh_source(f"d{bit}", f"d{bit}_src", vdd * levels[0], bit_steps(levels, launch, 4 * PERIOD, vdd)),
                   f"Rd{bit} d{bit}_src d{bit} 200"]
     lines += ["", "* DQ TRANSMITTER",
               f"Xser {bus('d', 8)} ck800 ck800_b rst_b dout ck200 vdd_tx 0 ser8",
@@ -177,7 +219,8 @@ def write_deck(vdd, words, stop, window):
               "* NEIGHBOURS, HOST-SIDE BENCH SOURCES ALIGNED WITH DQ AT THE PAD"]
     aligned = (first_write_bit() + NEIGHBOUR_LAG) % UI
     for line in ("na", "nb"):
-        lines += [wrap(f"V{line} {line}_src 0 PWL({pwl_bits(neighbours[line], aligned, UI, vdd, EDGE)})"),
+        lines += [tanh_source(line, f"{line}_src", vdd * int(neighbours[line][0]),
+                              bit_steps(neighbours[line], aligned, UI, vdd)),
                   f"R{line} {line}_src {line} {SOURCE_OHMS}", f"Xph_{line} {line} vdd 0 pad_esd"]
     lines += ["", "* CHANNEL AND MEMORY PADS",
               "Xch_dq na dq nb m_na m_dq m_nb 0 interposer_3mm",

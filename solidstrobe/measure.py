@@ -117,6 +117,45 @@ def eye(time, volts, bits, first_bit_start, unit_interval, threshold, steps=64):
     return max(heights.max(), 0.0), width, phases[int(np.argmax(heights))]
 
 
+# SAMPLING MARGIN
+
+def threshold_crossings(time, volts, reference):
+    """Times where volts crosses reference (a number or a waveform on the same time points), either way."""
+    time = np.asarray(time, dtype=float)
+    difference = np.asarray(volts, dtype=float) - reference
+    if time.size < 2 or difference.shape != time.shape or not np.all(np.isfinite(difference)):
+        raise MeasureError("waveform missing, of unequal length or not finite")
+    above = difference > 0
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    d0, d1 = difference[index], difference[index + 1]
+    return time[index] - d0 * (time[index + 1] - time[index]) / (d1 - d0)
+
+
+def sampling_margin(time, volts, reference, edges):
+    """Worst distance from each sampling edge back to the last crossing of volts through reference before
+    it, and forward to the first crossing after it. Returns (before, after)."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise MeasureError("no sampling edges, or edges not finite")
+    crossings = threshold_crossings(time, volts, reference)
+    later = np.searchsorted(crossings, edges)
+    if np.any(later == 0) or np.any(later == crossings.size):
+        raise MeasureError("a sampling edge has no crossing before or after it in the waveform")
+    return float(np.min(edges - crossings[later - 1])), float(np.min(crossings[later] - edges))
+
+
+def height_at_instants(time, volts, bits, instants):
+    """Eye height at the instants where each bit was sampled: lowest one minus highest zero, 0 if closed."""
+    bits = np.asarray(bits)
+    instants = np.asarray(instants, dtype=float)
+    if bits.size != instants.size or bits.size < 2 or np.all(bits == bits[0]):
+        raise MeasureError("eye height needs one instant a bit and bits of both values")
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasureError("a sampling instant lies outside the waveform")
+    samples = np.interp(instants, time, volts)
+    return max(float(samples[bits == 1].min() - samples[bits == 0].max()), 0.0)
+
+
 # ENERGY
 
 def supply_energy(time, current, volts, start, stop):

@@ -1,6 +1,10 @@
 import numpy as np
 
-from .measure import MeasureError, align_and_count, to_bits
+from .measure import (MeasureError, edge_phase, eye, height_at_instants, sampling_margin, threshold_crossings,
+                      to_bits)
+
+
+PRBS7_PERIOD = 127
 
 
 def crossings(time, volts, threshold, rising=True):
@@ -11,42 +15,144 @@ def crossings(time, volts, threshold, rising=True):
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
-def words_to_bits(wave, sample_times, threshold, first="r"):
-    """Interleave the two deserialisers' words, oldest bit first, into one bit stream."""
+def slicer_lags(rise, fall, unit_interval):
+    """Which sent bit each slicer takes, from the strobe path's delays (host pads to the sampling clocks).
+
+    Slicer R decides on clk rising after strobe edge j (j even, a rising edge) and takes the bit sent
+    with edge j + floor(rise / UI); slicer F decides on clkb rising after the falling edge j + 1 and
+    takes bit j + 1 + floor(fall / UI). DQ and the strobe leave the memory edge-aligned and cross equal
+    channels.
+    """
+    for name, delay in (("rise", rise), ("fall", fall)):
+        if not np.isfinite(delay) or delay <= 0:
+            raise MeasureError(f"strobe path {name} delay {delay} is not a delay")
+    if not unit_interval > 0:
+        raise MeasureError("unit interval must be positive")
+    return {"r": int(rise // unit_interval), "f": int(fall // unit_interval)}
+
+
+def deserialiser_bits(wave, sample_times, threshold):
+    """Each deserialiser's words, read at the word clock edges, as one bit stream per slicer, oldest first."""
     if len(sample_times) == 0:
         raise MeasureError("no word clock edges to sample at")
-    stream = []
-    order = ("r", "f") if first == "r" else ("f", "r")
-    for t in sample_times:
-        words = {side: to_bits([np.interp(t, wave["time"], wave[f"v({side}{bit})"]) for bit in range(8)], threshold)
-                 for side in "rf"}
-        for bit in range(8):
-            stream += [words[order[0]][bit], words[order[1]][bit]]
-    return np.array(stream, dtype=np.int8)
+    missing = [f"v({side}{bit})" for side in "rf" for bit in range(8) if f"v({side}{bit})" not in wave]
+    if "time" not in wave or missing:
+        raise MeasureError(f"deserialiser outputs missing: {', '.join(missing) or 'time'}")
+    streams = {}
+    for side in "rf":
+        bits = []
+        for t in sample_times:
+            bits += list(to_bits([np.interp(t, wave["time"], wave[f"v({side}{bit})"]) for bit in range(8)],
+                                 threshold))
+        streams[side] = np.array(bits, dtype=np.int8)
+    return streams
 
 
-def read_errors(wave, sent, sample_times, threshold, max_shift):
-    """Best of the two interleavings; returns (errors, bits, shift, order)."""
-    results = []
-    for first in ("r", "f"):
-        received = words_to_bits(wave, sample_times, threshold, first)
-        shift, errors, bits = align_and_count(sent, received, max_shift)
-        results.append((errors, -bits, shift, first))
-    errors, negative_bits, shift, first = min(results)
-    return errors, -negative_bits, shift, first
+def read_errors(wave, sent, sample_times, threshold, max_shift, lags):
+    """Compare the deserialisers' words with the sent bits at the alignment the strobe path implies.
+
+    lags: slicer_lags of the codes in use. Slicer R's bits are sent[s], sent[s + 2], ... with s of the
+    parity lags give, and slicer F's follow each of them by 1 + lags f - lags r bits, or come one clock
+    period before that. Only s and that one period, the deserialisers' word boundaries, are searched, so a
+    sampling clock on the wrong bit or swapped slicers count as errors.
+    Returns (errors, bits, first, order): first is the earliest sent bit compared, order the slicer that
+    holds the earlier bit of each pair.
+    """
+    # PRBS7 repeats after an odd number of bits, so alignments a period apart hold bits of the other
+    # parity; the search must stay inside one period to keep the slicers' bits fixed.
+    if max_shift >= PRBS7_PERIOD - 1:
+        raise MeasureError(f"alignment search over {max_shift + 1} places reaches a whole PRBS7 period")
+    sent = np.asarray(sent)
+    if sent.size == 0 or not np.all((sent == 0) | (sent == 1)):
+        raise MeasureError("sent bits missing or not all 0 or 1")
+    streams = deserialiser_bits(wave, sample_times, threshold)
+    count = streams["r"].size
+    span = 2 * (count - 1)
+    step = 1 + lags["f"] - lags["r"]
+    best = None
+    for start in range(lags["r"] % 2, max_shift + 1, 2):
+        for lead in (0, 2):
+            other = start + step - lead
+            if min(start, other) < 0 or max(start, other) + span >= sent.size:
+                continue
+            errors = int(np.count_nonzero(streams["r"] != sent[start:start + span + 1:2])
+                         + np.count_nonzero(streams["f"] != sent[other:other + span + 1:2]))
+            key = (errors, min(start, other))
+            if best is None or key < best[0]:
+                best = (key, "r" if start < other else "f")
+    if best is None:
+        raise MeasureError("received bits longer than any alignment allows")
+    (errors, first), order = best
+    return errors, 2 * count, first, order
 
 
-def read_after_settle(wave, sent, samples, threshold, words, first_sent, unit_interval, settle):
+def read_after_settle(wave, sent, samples, threshold, words, first_sent, unit_interval, settle, lags):
     """Compare the first `words` words whose bits all left the memory at or after the settle; a word
     holding an earlier bit is passed over. first_sent: when bit 0 of sent left the memory.
-    Returns (errors, bits, shift, order) as read_errors."""
+    Returns (errors, bits, first, order) as read_errors."""
     samples = np.asarray(samples)
     for skip in range(len(samples) - words + 1):
-        errors, bits, shift, first = read_errors(wave, sent, samples[skip:skip + words], threshold,
-                                                 len(sent) - 16 * words)
-        if first_sent + shift * unit_interval >= settle:
-            return errors, bits, shift, first
+        errors, bits, first, order = read_errors(wave, sent, samples[skip:skip + words], threshold,
+                                                 min(len(sent) - 16 * words, PRBS7_PERIOD - 2), lags)
+        if first_sent + first * unit_interval >= settle:
+            return errors, bits, first, order
     raise MeasureError(f"{len(samples)} word clock edges hold fewer than {words} words sent after the settle")
+
+
+def sampling_instants(strobe_edges, clock_edges, first, bits, lag, parity, delay):
+    """Clock edges that sampled sent bits first .. first + bits - 1 of one slicer.
+
+    strobe_edges: the strobe's crossings at the host pads, edge j launched with bit j; the slicer takes
+    bit j + lag from edge j of the given parity, and its clock edge is the one nearest edge j + delay.
+    Returns the edges and the largest distance between them and where the delay puts them.
+    """
+    strobe_edges = np.asarray(strobe_edges)
+    clock_edges = np.asarray(clock_edges)
+    if clock_edges.size == 0:
+        raise MeasureError("no sampling clock edges")
+    instants, worst = [], 0.0
+    for n in range(first, first + bits):
+        edge = n - lag
+        if edge % 2 != parity:
+            continue
+        if not 0 <= edge < strobe_edges.size:
+            raise MeasureError(f"no strobe edge {edge} for sent bit {n}")
+        expected = strobe_edges[edge] + delay
+        nearest = clock_edges[np.argmin(np.abs(clock_edges - expected))]
+        instants.append(nearest)
+        worst = max(worst, abs(nearest - expected))
+    if not instants:
+        raise MeasureError("no compared bit for this slicer")
+    return np.array(instants), worst
+
+
+def read_timing(wave, sent, first, bits, lags, delays, first_sent, unit_interval, threshold):
+    """Where the compared bits sent[first:first + bits] were sampled: each slicer's margin to the crossings
+    of DQ through VREF before and after its sampling edges, the eye at DQ at those instants, its width at
+    VREF, and how far the lane's sampling edges lie from where the strobe path's delays (rise, fall) put
+    them. first_sent: when the first strobe edge left the memory."""
+    time, dq, vref = wave["time"], wave["v(dq)"], wave["v(vref)"]
+    strobe = threshold_crossings(time, wave["v(dqst)"], wave["v(dqsc)"])
+    if strobe.size == 0 or not first_sent < strobe[0] < first_sent + unit_interval:
+        raise MeasureError("the first strobe crossing at the host pads is not the first strobe edge")
+    result, instants, values = {}, [], []
+    for side, clock, parity, delay in (("r", "v(clk)", 0, delays[0]), ("f", "v(clkb)", 1, delays[1])):
+        edges, offset = sampling_instants(strobe, crossings(time, wave[clock], threshold), first, bits, lags[side],
+                                          parity, delay)
+        before, after = sampling_margin(time, dq, vref, edges)
+        result |= {f"margin_{side}_before": before, f"margin_{side}_after": after, f"edge_offset_{side}": offset}
+        instants += list(edges)
+        values += [sent[n] for n in range(first, first + bits) if (n - lags[side]) % 2 == parity]
+
+    # eye at DQ on the compared bits, bit boundaries at the mean phase of its VREF crossings
+    inside = (time >= min(instants) - 2 * unit_interval) & (time <= max(instants) + 2 * unit_interval)
+    level = float(np.mean(vref[inside]))
+    phase = edge_phase(time[inside], dq[inside], level, unit_interval)
+    start = phase + unit_interval * round((strobe[first] - phase) / unit_interval)
+    _, width, _ = eye(time, dq, sent[first:first + bits], start, unit_interval, level)
+    result["eye_height"] = height_at_instants(time, dq, values, instants)
+    result["eye_width"] = width
+    return result
 
 
 def combine_parts(parts):

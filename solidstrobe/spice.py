@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -9,6 +10,11 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d
 
 class SimulationError(RuntimeError):
     pass
+
+
+# CPU seconds of every ngspice run of this process, by run name
+CPU_SECONDS = {}
+_CPU_LOCK = threading.Lock()
 
 
 def spiceinit(folder):
@@ -39,8 +45,12 @@ def run(deck_text, folder, name):
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
-        code = subprocess.call(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                               stdin=subprocess.DEVNULL)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = code = os.waitstatus_to_exitcode(status)
+    with _CPU_LOCK:
+        CPU_SECONDS[name] = CPU_SECONDS.get(name, 0.0) + usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
     fatal = [line for line in text.splitlines()
              if re.search(r"\b(error|fatal|aborted|timestep too small)\b", line, re.I)

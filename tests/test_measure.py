@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from solidstrobe.measure import (MeasureError, align_and_count, charge_energy, edge_phase, energy_per_bit, eye,
-                                 read_wrdata, supply_energy, to_bits)
+                                 height_at_instants, read_wrdata, sampling_margin, supply_energy, threshold_crossings,
+                                 to_bits)
 from solidstrobe.prbs import prbs7
 
 UI = 625e-12
@@ -165,90 +166,55 @@ def test_read_wrdata_garbled_and_missing(tmp_path):
         read_wrdata(good, ["v(zz)"])
 
 
-# READBACK
+# SAMPLING MARGIN
 
-def deser_wave(bits, first="r", times=None):
-    """Deserialiser outputs holding each 16-bit group of bits from t = k to k + 1 ns."""
-    groups = len(bits) // 16
-    time = np.arange(0, groups + 1, 0.01) * 1e-9
-    wave = {"time": time}
-    for side, offset in (("r", 0 if first == "r" else 1), ("f", 1 if first == "r" else 0)):
-        for bit in range(8):
-            levels = [bits[16 * g + 2 * bit + offset] for g in range(groups)] + [0]
-            wave[f"v({side}{bit})"] = 1.2 * np.array(levels, dtype=float)[np.minimum((time * 1e9).astype(int), groups)]
-    return wave
-
-
-def test_read_errors_both_interleavings():
-    from solidstrobe.readback import read_errors
-    sent = prbs7(300)
-    bits = sent[7:7 + 160].copy()
-    samples = (np.arange(10) + 0.5) * 1e-9
-    for first in ("r", "f"):
-        assert read_errors(deser_wave(bits, first), sent, samples, 0.6, 127) == (0, 160, 7, first)
-    bits[33] ^= 1
-    assert read_errors(deser_wave(bits, "f"), sent, samples, 0.6, 127)[:3] == (1, 160, 7)
-
-
-def test_read_after_settle_passes_over_early_words():
-    from solidstrobe.readback import read_after_settle
-    sent = prbs7(300)
-    bits = sent[7:7 + 160].copy()
-    wave = deser_wave(bits)
-    samples = (np.arange(10) + 0.5) * 1e-9
-    # bit k of sent leaves at k ns: word 0 starts with bit 7, word 1 with bit 23
-    assert read_after_settle(wave, sent, samples, 0.6, 4, 0.0, 1e-9, 7e-9) == (0, 64, 7, "r")
-    assert read_after_settle(wave, sent, samples, 0.6, 4, 0.0, 1e-9, 8e-9) == (0, 64, 23, "r")
-    assert read_after_settle(wave, sent, samples, 0.6, 4, 0.0, 1e-9, 24e-9)[2] == 39
-    bits[20] ^= 1
-    assert read_after_settle(deser_wave(bits), sent, samples, 0.6, 4, 0.0, 1e-9, 0.0)[:3] == (1, 64, 7)
+def test_threshold_crossings_against_waveform_reference():
+    bits = np.array([0, 1, 1, 0, 1, 0, 0, 1])
+    time, volts = nrz(bits, rise=20e-12)
+    found = threshold_crossings(time, volts, np.full_like(time, 0.6))
+    assert np.allclose(found, np.array([1, 3, 4, 5, 7]) * UI + 10e-12, atol=1e-12)
+    assert np.allclose(threshold_crossings(time, volts, 0.6), found)
     with pytest.raises(MeasureError):
-        read_after_settle(wave, sent, samples, 0.6, 4, 0.0, 1e-9, 120e-9)
+        threshold_crossings(time, volts[:-5], 0.6)
+
+
+def test_sampling_margin_known_answer_both_orders():
+    bits = np.array([0, 1, 1, 0, 1, 0, 0, 1, 0, 1])
+    time, volts = nrz(bits, rise=20e-12)
+    # DQ crosses at 1, 3, 4, 5, 7, 8 and 9 UI, 10 ps into the ramp
+    early = 1 * UI + 10e-12 + 200e-12
+    late = 4 * UI + 10e-12 + 450e-12
+    for edges in ([early, late], [late, early]):
+        before, after = sampling_margin(time, volts, 0.6, edges)
+        assert before == pytest.approx(200e-12, abs=1e-12)
+        assert after == pytest.approx(175e-12, abs=1e-12)
+    before, after = sampling_margin(time, volts, 0.6, [early])
+    assert (before, after) == (pytest.approx(200e-12, abs=1e-12), pytest.approx(1050e-12, abs=1e-12))
+
+
+def test_sampling_margin_missing_and_garbled():
+    bits = np.array([0, 1, 1, 0, 1, 0, 0, 1])
+    time, volts = nrz(bits, rise=20e-12)
     with pytest.raises(MeasureError):
-        read_after_settle(wave, sent, samples[:3], 0.6, 4, 0.0, 1e-9, 0.0)
-
-
-def test_read_errors_no_samples():
-    from solidstrobe.readback import read_errors
-    sent = prbs7(300)
+        sampling_margin(time, volts, 0.6, [])
     with pytest.raises(MeasureError):
-        read_errors(deser_wave(sent[:160]), sent, [], 0.6, 127)
-
-
-def test_crossings_direction():
-    from solidstrobe.readback import crossings
-    time = np.linspace(0, 4e-9, 4001)
-    volts = 0.6 + 0.6 * np.sin(2 * np.pi * time / 1e-9)
-    rising = crossings(time, volts, 0.6, rising=True)
-    falling = crossings(time, volts, 0.6, rising=False)
-    assert rising[1] - rising[0] == pytest.approx(1e-9, rel=1e-3)
-    assert falling[0] == pytest.approx(0.5e-9, abs=2e-12)
-
-
-def test_combine_parts_sums_and_worst_phase_both_orders():
-    from solidstrobe.readback import combine_parts
-    a = {"errors": 0, "bits": 80, "phase_error": -9e-12, "energy": 2e-12}
-    b = {"errors": 2, "bits": 80, "phase_error": 4e-12, "energy": 4e-12}
-    for parts in ([a, b], [b, a]):
-        total = combine_parts(parts)
-        assert total["read_errors"] == 2 and total["read_bits"] == 160
-        assert total["master_phase_error"] == -9e-12
-        assert total["read_energy"] == pytest.approx(3e-12)
+        sampling_margin(time, volts, 0.6, [0.5 * UI])
     with pytest.raises(MeasureError):
-        combine_parts([])
+        sampling_margin(time, volts, 0.6, [7.5 * UI])
+    with pytest.raises(MeasureError):
+        sampling_margin(time, np.where(time > 3e-9, np.nan, volts), 0.6, [2 * UI])
 
 
-def test_prbs7_positions():
-    from solidstrobe.readback import prbs7_positions
-    a = {"offset": 0, "shift": 42, "bits": 64}
-    b = {"offset": 64, "shift": 42, "bits": 64}
-    assert prbs7_positions([a, b]) == 127
-    assert prbs7_positions([b, a]) == 127
-    assert prbs7_positions([a]) == 64
-    late = {"offset": 64, "shift": 58, "bits": 64}
-    assert prbs7_positions([a, late]) == 111
-    assert prbs7_positions([a, {"offset": 0, "shift": 42, "bits": 32}]) == 64
+def test_height_at_instants():
+    bits = prbs7(64)
+    time, volts = nrz(bits, rise=20e-12, droop=0.3)
+    centres = (np.arange(64) + 0.5) * UI
+    assert height_at_instants(time, volts, bits, centres) == pytest.approx(0.9, abs=1e-6)
+    assert height_at_instants(time, volts, bits[::-1], centres[::-1]) == pytest.approx(0.9, abs=1e-6)
+    assert height_at_instants(time, volts, 1 - bits, centres) == 0.0
     with pytest.raises(MeasureError):
-        prbs7_positions([])
+        height_at_instants(time, volts, bits, centres[:-1])
     with pytest.raises(MeasureError):
-        prbs7_positions([{"offset": 0, "shift": 0, "bits": 0}])
+        height_at_instants(time, volts, np.ones(64), centres)
+    with pytest.raises(MeasureError):
+        height_at_instants(time, volts, bits, centres + 10e-9)

@@ -1,18 +1,51 @@
-# Lane: over its time-out on a slower host
+# Lane: run time
 
-**Failed.** On a clean clone on a 2.0 GHz host, the whole sign-off run stopped the lane at its 60-minute time-out at every corner, and blocks at ff at its 20-minute time-out, so the lane rows gave no value and signoff ended FAIL. Each read run had used about 45 CPU minutes for 94 ns of simulated time, and the codes about 14 minutes of wall time before the read runs started.
+The lane's CPU time is nearly all ngspice evaluating the PSP models of the read deck. The read deck is one run of 121 ns at each corner: a 20 ns settle from the open-loop lock voltage, then eight words (128 bits) compared, which cover every place of the PRBS7 period. The bench sources of the read and write decks have tanh edges, and the operating point is computed once, in that run.
 
-**Cause.** The read deck held 3303 transistors, 1152 of them in eighteen slicers, and ngspice spends nearly all its time loading the PSP models: about 45 ms a Newton iteration, 140 time points a nanosecond, 3.5 iterations a point (read deck at tt, first 15 ns, `rusage all`). The line and path benches that set the codes had no maximum step, so ngspice took their 1 ps print step as the step: 34 000 iterations for a 12 ns line run.
+## Profile of the tt read deck
 
-**Fix.**
-- The sixteen dummy slicers are four instances with m=4: on each clock phase, four with the input high and four low. They have no mismatch in the lane, so each group is the same circuit, evaluated once. This took 768 transistors out, 18 % of the time an iteration (first 8 ns, tt).
-- Two read runs of four words, 128 bits in all, half a PRBS7 period apart; the lane prints how many places of the period they compared between them.
+Plain ngspice runs of 15 ns of the tt read deck (deskew 117, trim 32, vref 64, vctrl 0.542 V), built by `lanedecks.read_deck` behind the tt header and cell netlist that `signoff sim` wrote for the lane on 2026-12-20 (before the VREF DAC and deskew reworks), one thread each, `rusage all` in the deck. The machine's 8 cores were shared with other runs (load 8 to 17), so CPU seconds vary by about 10 % between like runs; iteration counts do not. CPU a simulated ns is the run's user time times the transient's share of the Newton iterations, over 15 ns.
+
+| run | change | transistors | CPU s | CPU s a ns | time points a ns | iterations, operating point / transient |
+|---|---|---|---|---|---|---|
+| base15 | read deck as it was | 2423 | 352 | 19.2 | 133 | 1839 / 8114 |
+| static15 | deserialisers of 260 transistors (withdrawn) | 2163 | 280 | 17.1 | 133 | 724 / 7873 |
+| tmax50 | as static15, maximum step 50 ps instead of 25 ps | 2163 | 271 | 16.5 | 129 | 724 / 7739 |
+| smooth15 | as static15, bench sources with tanh edges | 2163 | 257 | 13.4 | 78 | 1626 / 5839 |
+| final15 | as smooth15, from the lane code | 2163 | 293 | 15.3 | 78 | 1626 / 5868 |
+
+The transistor count is of the read deck's netlist as instantiated (the sixteen dummy slicers counted as four instances). In base15 the two deserialisers held 780 transistors, the master DLL 575, the VREF DAC 502 and the six slicer instances 384.
+
+Half of base15's time points lay within 30 ps after a corner of a PWL bench source (701 of 1432 points between 5 and 15 ns). ngspice treats every corner as a breakpoint and restarts there with a short first-order step. With tanh edges of the same 10-90 % time there are no breakpoints, and the step follows the circuit. The sampling clocks moved by at most 1.3 ps and the strobe at the host pads by at most 2.5 ps against static15 (smooth15 against static15, tt).
+
+## Levers
+
+- Bench sources with tanh edges: 41 % fewer time points and 26 % fewer transient iterations in the read deck. The write deck's tt run took 209 CPU s against 247 s with PWL sources, with the same eye at the memory pad (1199.5 mV, 0.969 UI, 0 errors in 150 bits) and the same energy (1.606 pJ/bit) (plain runs of `write_lane` on the lane's tt netlist, scratch).
+- One read run of eight words in place of two runs of four: 121 ns simulated in place of 162 ns, and one operating point in place of two. The two runs gave the wall time of one 81 ns run; the single run takes longer on the wall clock.
+- Lighter deserialisers (260 transistors each) took 11 % off the CPU a simulated ns, but the read deck's operating point then failed at ss and ff, so they were withdrawn (deser8-energy.md, lane-operating-point.md).
+- A larger maximum step did little (tmax50), so the deck keeps 25 ps.
+- The read deck's operating point can fail over to a transient start, which took about 4 minutes of wall time in one tt run and lost the start voltage (lane-operating-point.md, still open). Where it converges it took 900 to 2400 iterations (about 35 to 85 CPU s).
+- A supplied operating point (.nodeset from a first run) pays only where a deck is run more than once, and the read deck now runs once a corner.
+- A short settle waits for the PFD that the arm pulse clears without a mask. Until then the settle stays at 20 ns, because the master phase error at the start of data is already 3 to 8 ps after it (master_phase_error in signoff/pending).
+
+## Results
+
+Plain runs of `read_lane` at tt on the netlist `signoff sim` wrote for the lane at 10:35 on 2026-12-20 (coarse deskew, reworked VREF DAC), deskew 107, coarse 0, trim 32, vref 35, vctrl 0.54797 V, strobe path 2189.8 ps rise and 2199.0 ps fall (strobe_path_tb at those codes, same netlist), schematic:
+
+| run | deserialisers | read CPU | CPU s a read bit | wall time |
+|---|---|---|---|---|
+| verify | 260 transistors (withdrawn) | 1547 s | 12.1 | 27.7 min |
+| verify2 | as committed | 1883 s | 14.7 | 31.8 min |
+
+Both read 0 errors in 128 bits covering all 127 places of the PRBS7 period, and verify2 gave a master phase error of 3.9 ps at the start of data and 1.09 pJ/bit of read energy. Before these changes the tt read cost about 68 CPU minutes in two runs (about 32 CPU s a read bit). The budget of about 10 CPU minutes a corner for the read and the write together is still missed by about three times. The lane prints `info_read_cpu_s` and `info_cpu_s_per_bit`, the CPU of its read run over the compared read bits, from the CPU time of each ngspice run.
+
+## Earlier: over its time-out on a slower host
+
+On a clean clone on a 2.0 GHz host, the whole sign-off run of 2026-12-20 (before the changes above) stopped the lane at its 60-minute time-out at every corner, and blocks at ff at its 20-minute time-out. Each read run had used about 45 CPU minutes for 94 ns, and the codes about 14 minutes of wall time before the read runs started. The read deck then held 3303 transistors, 1152 of them in eighteen slicers, and the line and path benches that set the codes had no maximum step, so ngspice took their 1 ps print step as the step.
+
+- The sixteen dummy slicers became four instances with m=4: on each clock phase, four with the input high and four low. They have no mismatch in the lane, so each group is the same circuit, evaluated once. This took 768 transistors out, 18 % of the time an iteration (first 8 ns, tt).
 - dll_line_tb and strobe_path_tb run at a 5 ps maximum step: four times faster, within 0.3 ps of the 1 ps step (tt).
+- KLU cut the factor and solve time from 110 s to 26 s, and the whole analysis from 608 s to 507 s, in the first 15 ns at tt, but a 3 ns read deck at tt then failed its first time step at an ESD diode, which the default solver passed. The lane keeps the default solver.
+- With the drivers off, the host pads return the unterminated line's overshoot to the io supply through their ESD diodes, so its net charge came out positive in one tt run and the energy check stopped the lane. The read deck integrates only the current the io supply delivers.
 
-**Not used.** KLU cut the factor and solve time from 110 s to 26 s, and the whole analysis from 608 s to 507 s, in the first 15 ns at tt, but a 3 ns read deck at tt then failed its first time step at an ESD diode, which the default solver passed. The lane keeps the default solver.
-
-**Met on the way.** With four words a run, the host's io supply took back 2.6 fC net in one tt read run: with the drivers off, the pads return the unterminated line's overshoot through their ESD diodes, and the energy check stopped the lane on a charge that was not delivered. The read deck now integrates only the current the io supply delivers.
-
-**Result.** In the whole sign-off run of 2026-12-20 after these changes and doc/notes/read-settle-word.md, the lane took 45.5 minutes of wall time at tt (two read runs of 41 minutes each, about 34 CPU minutes each, sharing the cores with the other corners) and blocks up to 24 minutes at ff. The time-outs are now 120 and 45 minutes. These are the benches' time-outs, not limits of the specification.
-
-**Still open.** The lane is far over its budget of about 10 CPU minutes a corner (signoff/pending, lane_cpu_time).
+In the whole sign-off run of 2026-12-20 after those changes the lane took 45.5 minutes of wall time at tt (two read runs of 41 minutes each, about 34 CPU minutes each, sharing the cores with the other corners) and blocks up to 24 minutes at ff. The time-outs are now 120 and 45 minutes. These are the benches' time-outs, not limits of the specification.
