@@ -20,6 +20,13 @@ lane: setup
 blocks: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim signoff/solidstrobe.toml blocks --corner tt
 
+# CROSSED CORNERS
+# Outside CI: its configuration sits in benches/crossed, so the signoff target never reads it.
+.PHONY: crossed
+crossed: setup
+	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests/test_crossed_derived.py
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH SIGNOFF=$(SIGNOFF) $(VENV)/bin/python scripts/crossed.py
+
 # CHECKS
 test: setup
 	$(VENV)/bin/python -m pytest -q tests
@@ -35,12 +42,26 @@ pending:
 
 check: setup
 	@$(MAKE) --no-print-directory pending
-	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	@status=0; $(MAKE) --no-print-directory synth || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory test || status=1; exit $$status
 
-# NOT BUILT YET
+# LOGIC SYNTHESIS
+YOSYS ?= yosys
+TOP ?= phy_logic
+
+.PHONY: synth
+synth:
+	@mkdir -p build/synth
+	@TOP=$(TOP) $(YOSYS) -q -l build/synth/$(TOP).log -c scripts/synth_logic.tcl \
+	  || { grep -E "^(ERROR|Error|error)|: error:" build/synth/$(TOP).log | head -20; exit 1; }
+
+# LOGIC BENCH
+# Figures on stdout, one line per case on stderr, logs under build/logic.
 logic-bench:
-	@echo "logic bench: the SystemVerilog logic and its Icarus bench are not built yet" >&2; exit 1
+	@$(PYTHON) -m solidstrobe.logic bench build/logic
+
+# NOT BUILT YET
 
 flow:
 	@echo "flow: the logic's OpenROAD flow script is not built yet" >&2; exit 1
