@@ -1,5 +1,16 @@
-dll master, closed loop from the start voltage, with a slave line
+dll master, closed loop from the start voltage, with a slave line and the lane's bias loads
 .include spice/dll/dll_master.sp
+* vstart = 0 locks from the start voltage. vstart > 0 starts at that vctrl
+* with start low and pulses arm, as the lane does.
+.param vstart=0
+.param starving=66                   ; starving devices a side in one deskew
+* 20 ps keeps every figure within 0.5 ps of a 10 ps step; 30 and 50 ps steps
+* move the PFD input error by 3 to 4 ps.
+.param maxstep=20p
+.param stlevel={vstart > 0 ? 0 : vdd}
+.param armlevel={vstart > 0 ? vdd : 0}
+.csparam vstart={vstart}
+.csparam maxstep={maxstep}
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -9,15 +20,26 @@ Vck ckr 0 pulse(0 {vdd} 0.5n 30p 30p 595p 1250p)
 Rck ckr ck800 50
 
 * START AND ARM
-* start held for 20 ns, arm pulsed 1 ns after release
-Vst str 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
+* The operating point holds vctrl at the clamp, so start is released after
+* 3 ns. In the open-loop start the lane's arm pulse is used.
+Vst str 0 pwl(0 {stlevel} 3n {stlevel} 3.05n 0)
 Rst str start 1k
-Var arr 0 pwl(0 0 21n 0 21.05n {vdd} 23n {vdd} 23.05n 0)
+Var arr 0 pwl(0 0 0.2n 0 0.25n {armlevel} 1.2n {armlevel} 1.25n 0)
 Rar arr arm 1k
 
 * MASTER
 Xdll ck800 start arm vctrl vbp lock vdd 0 dll_master
 Clk lock 0 5f
+* The preset node is vctrl itself in the open-loop start and cut off from it
+* otherwise, so the operating point then finds the clamp's own voltage.
+Rpre vctrl preset {vstart > 0 ? 1 : 1e12}
+.ic v(preset)={vstart}
+
+* LANE BIAS LOADS
+* Starving gates of the nine deskews, as transistors with drain at source,
+* where an idle starved cell leaves them.
+Xlvc 0 vctrl 0 0 sg13_lv_nmos w=1.5u l=0.26u m={9*starving}
+Xlvb vdd vbp vdd vdd sg13_lv_pmos w=3.5u l=0.26u m={9*starving}
 
 * SLAVE
 * Driven like the master line, through a cell and the segment inverter, and
@@ -36,57 +58,111 @@ Xsn3 sl2 sl 0 0 sg13_lv_nmos w=1u l=0.13u
 .control
 set num_threads=1
 save v(vctrl) v(lock) v(xdll.lin) v(xdll.tap3) v(xdll.refp) v(xdll.fb) v(sin) v(sout)
-let tstop = 600e-9
-let trel = 20e-9
-tran 50p 600n
-let tw = tstop - 6e-9
-meas tran vcl find v(vctrl) at=593n
-* a failed measure leaves no vector, so lock is judged from the peak of lock first
-meas tran lkmax max v(lock) from=25n to=600n
-if lkmax > 0.6
-  meas tran tlock when v(lock)=0.6 rise=1 td=25n
-  let tl = (tlock - trel)*1e9
-  echo "dll_lock = 1"
-  echo "dll_lock_time_ns = $&tl"
+let trel = 3.05e-9
+let period = 1250e-12
+
+if vstart > 0
+
+* OPEN-LOOP START
+* fb minus ref at the PFD inputs, rising edges, at the first ref edge after
+* each instant, as the lane reads it at the start of data
+  tran 50p 40n 0 $&maxstep
+  foreach at 5 10 15 20 25 30 35
+    let tat = $at*1e-9
+    meas tran pr when v(xdll.refp)=0.6 rise=1 td=$&tat
+    let tf = pr - 0.6e-9
+    meas tran pf when v(xdll.fb)=0.6 rise=1 td=$&tf
+    let pe = (pf - pr)*1e12
+    echo "dll_arm_phase_error_ps_t$at = $&pe"
+  end
+
 else
-  echo "dll_lock = 0"
-  echo "lock did not rise, so dll_lock_time_ns is not printed"
-end
-echo "dll_vctrl_lock_v = $&vcl"
+
+* CLOSED LOOP FROM THE START VOLTAGE
+* The run stops 24 periods after lock rises, or at 1 us without lock.
+  stop when v(lock) > 0.6
+  tran 50p 1u 0 $&maxstep
+  let tl = time[length(time) - 1]
+  if tl < 0.99e-6
+    let tend = tl + 24*period
+    delete all
+    stop when time > $&tend
+    resume
+  end
+  let tw = time[length(time) - 1] - 3*period
+
+* LOCK
+  meas tran lkmax max v(lock) from=5n
+  if lkmax > 0.6
+    meas tran tlock when v(lock)=0.6 rise=1 td=5n
+    let tln = (tlock - trel)*1e9
+    echo "dll_lock = 1"
+    echo "dll_lock_time_ns = $&tln"
+  else
+    echo "dll_lock = 0"
+    echo "lock did not rise, so dll_lock_time_ns is not printed"
+  end
+  meas tran vcl avg v(vctrl) from=$&tw
+  echo "dll_vctrl_lock_v = $&vcl"
 
 * STATIC PHASE ERROR
 * signed, tap3 edge minus the line-input edge one period earlier, minus 1250 ps
-meas tran la when v(xdll.lin)=0.6 rise=1 td=$&tw
-let tb = la + 0.6e-9
-meas tran lb when v(xdll.tap3)=0.6 rise=1 td=$&tb
-meas tran lc when v(xdll.lin)=0.6 fall=1 td=$&tw
-let td2 = lc + 0.6e-9
-meas tran ld when v(xdll.tap3)=0.6 fall=1 td=$&td2
-let spe = ((lb - la) + (ld - lc))*0.5e12 - 1250
-echo "dll_static_phase_error_ps = $&spe"
-meas tran ra when v(xdll.refp)=0.6 rise=1 td=$&tw
-let tr2 = ra + 0.6e-9
-meas tran rb when v(xdll.fb)=0.6 rise=1 td=$&tr2
-let pfe = (rb - ra)*1e12 - 1250
-echo "dll_pfd_input_error_ps = $&pfe"
+  meas tran la when v(xdll.lin)=0.6 rise=1 td=$&tw
+  let tb = la + 0.6e-9
+  meas tran lb when v(xdll.tap3)=0.6 rise=1 td=$&tb
+  meas tran lc when v(xdll.lin)=0.6 fall=1 td=$&tw
+  let td2 = lc + 0.6e-9
+  meas tran ld when v(xdll.tap3)=0.6 fall=1 td=$&td2
+  let spe = ((lb - la) + (ld - lc))*0.5e12 - 1250
+  echo "dll_static_phase_error_ps = $&spe"
+  meas tran ra when v(xdll.refp)=0.6 rise=1 td=$&tw
+  let tr2 = ra + 0.6e-9
+  meas tran rb when v(xdll.fb)=0.6 rise=1 td=$&tr2
+  let pfe = (rb - ra)*1e12 - 1250
+  echo "dll_pfd_input_error_ps = $&pfe"
+
+* SETTLING AFTER LOCK
+* spread of the PFD input error over the periods from lock to the end
+  if lkmax > 0.6
+    let emax = pfe
+    let emin = pfe
+    let tk = tlock
+    while tk < tw
+      meas tran rk when v(xdll.refp)=0.6 rise=1 td=$&tk
+      let tf = rk + 0.6e-9
+      meas tran fk when v(xdll.fb)=0.6 rise=1 td=$&tf
+      let ek = (fk - rk)*1e12 - 1250
+      if ek > emax
+        let emax = ek
+      end
+      if ek < emin
+        let emin = ek
+      end
+      let tk = rk + 0.1e-9
+    end
+    let ring = emax - emin
+    echo "dll_error_spread_after_lock_ps = $&ring"
+  end
 
 * SLAVE
-meas tran sa when v(sin)=0.6 rise=1 td=$&tw
-meas tran sb when v(sout)=0.6 fall=1 td=$&sa
-meas tran sc when v(sin)=0.6 fall=1 td=$&tw
-meas tran sd when v(sout)=0.6 rise=1 td=$&sc
-let sr = (sb - sa)*1e12
-let sf = (sd - sc)*1e12
-let sdel = (sr + sf)/2
-let er = abs(sr - 312.5)
-let ef = abs(sf - 312.5)
-let serr = er
-if ef > er
-  let serr = ef
+  meas tran sa when v(sin)=0.6 rise=1 td=$&tw
+  meas tran sb when v(sout)=0.6 fall=1 td=$&sa
+  meas tran sc when v(sin)=0.6 fall=1 td=$&tw
+  meas tran sd when v(sout)=0.6 rise=1 td=$&sc
+  let sr = (sb - sa)*1e12
+  let sf = (sd - sc)*1e12
+  let sdel = (sr + sf)/2
+  let er = abs(sr - 312.5)
+  let ef = abs(sf - 312.5)
+  let serr = er
+  if ef > er
+    let serr = ef
+  end
+  echo "slave_delay_rise_input_ps = $&sr"
+  echo "slave_delay_fall_input_ps = $&sf"
+  echo "slave_delay_ps = $&sdel"
+  echo "slave_error_ps = $&serr"
+
 end
-echo "slave_delay_rise_input_ps = $&sr"
-echo "slave_delay_fall_input_ps = $&sf"
-echo "slave_delay_ps = $&sdel"
-echo "slave_error_ps = $&serr"
 .endc
 .end

@@ -22,9 +22,10 @@ Vf fr 0 pulse(0 {vdd} {2n+off} 40p 40p 585p 1250p)
 Rf fr fb 100
 Va ar 0 pwl(0 {vdd} 3.0n {vdd} 3.05n 0)
 Ra ar arm 100
+Rs start 0 100
 
 * PFD AND PUMP
-Xpfd ref fb arm up up_b dn dn_b vdd 0 dll_pfd
+Xpfd ref fb start arm up up_b dn dn_b vdd 0 dll_pfd
 Xcp up up_b dn dn_b vp vdd 0 dll_cp
 Vm vp vh 0
 Vh vh 0 {vch}

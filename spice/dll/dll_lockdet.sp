@@ -43,7 +43,7 @@ Xn1 y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xn2 y b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends dll_lockdet_nor2
 
-* WINDOW DELAY, ABOUT 40 PS
+* WINDOW DELAY
 .subckt dll_lockdet_win y a vdd vss
 Xp1 m a vdd vdd sg13_lv_pmos w=0.6u l=0.2u ng=1
 Xn1 m a vss vss sg13_lv_nmos w=0.3u l=0.2u ng=1
@@ -58,13 +58,17 @@ Xif1 fbb fb vdd vss dll_lockdet_inv
 Xif2 fbi fbb vdd vss dll_lockdet_inv
 Xwr refd refi vdd vss dll_lockdet_win
 Xwf fbd fbi vdd vss dll_lockdet_win
+Xfx fbi vss fbx vdd vss dll_lockdet_nor2      ; dummy, matches the counter gate on refi
 
 * WINDOW CHECK
-* late: fb still low one window after ref. early: fb already high one window before ref.
+* late: fb still low one window after ref. early: ref still low one window
+* after fb. Each flop takes a plain data input and a delayed clock, so its
+* setup time narrows both sides of the window alike.
 Xlate fbi refd arm ontime vdd vss dll_lockdet_dff
-Xearly fbd refi arm early vdd vss dll_lockdet_dff
+Xearly refi fbd arm intime vdd vss dll_lockdet_dff
 Xclr1 ontimeb ontime vdd vss dll_lockdet_inv
-Xclr2 ontimeb early ok vdd vss dll_lockdet_nor2
+Xclr1e intimeb intime vdd vss dll_lockdet_inv
+Xclr2 ontimeb intimeb ok vdd vss dll_lockdet_nor2
 Xclr3 okb ok vdd vss dll_lockdet_inv
 Xclr4 okb arm clrb vdd vss dll_lockdet_nor2
 Xclr5 clr clrb vdd vss dll_lockdet_inv

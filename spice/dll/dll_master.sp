@@ -22,13 +22,13 @@ Xn4 refp ra vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * LINE AND BIAS
 Xline lin fb tap3 tap2 tap1 tap0 vctrl vbp vdd vss dll_master_line
-Xbias vctrl vbp vdd vss dll_bias
+Xbias vctrl vbp vdd vss dll_bias m=5                    ; vbp pole near 4 ns under nine deskews
 Xcbp vbp vdd cap_cmim w=18u l=18u                       ; 0.49 pF, cell kickback
 
 * START AND ARM
 Xps startb start vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xns startb start vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xpo1 ao1 start vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; armx = arm or start
+Xpo1 ao1 start vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; armx = arm or start, clears lock
 Xpo2 armxb arm ao1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
 Xno1 armxb start vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xno2 armxb arm vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -36,7 +36,7 @@ Xpo3 armx armxb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xno3 armx armxb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * PFD, PUMP AND LOOP FILTER
-Xpfd refp fb armx up up_b dn dn_b vdd vss dll_pfd
+Xpfd refp fb start arm up up_b dn dn_b vdd vss dll_pfd
 Xcp up up_b dn dn_b vctrl vdd vss dll_cp
 Xcf vctrl vss cap_cmim w=44u l=50u                      ; 3.3 pF, gain per cycle below 0.1 at ff
 

@@ -1,4 +1,4 @@
-.subckt dll_pfd ref fb arm up up_b dn dn_b vdd vss
+.subckt dll_pfd ref fb start arm up up_b dn dn_b vdd vss
 
 * RESETTABLE FLIP-FLOP, RISING EDGE
 .subckt dll_pfd_dff d clk rst q vdd vss
@@ -48,16 +48,29 @@ Xir2 refi refb vdd vss dll_pfd_buf
 Xif fbb fb vdd vss dll_pfd_inv
 Xif2 fbi fbb vdd vss dll_pfd_buf
 
-* ARM AND MASK
-* en rises on the first ref edge after arm falls. The up flop leaves reset
-* only after that edge, so the edge itself is masked.
-Xen vdd refi arm en vdd vss dll_pfd_dff
-Xie enb en vdd vss dll_pfd_inv
+* START MASK
+* en rises on the first ref edge after start falls. The up flop leaves reset
+* only after that edge, so the edge itself is masked and the loop can only
+* lengthen the line from the start voltage.
+Xen vdd refi start en vdd vss dll_pfd_dff
+* armed is set by arm and cleared by start. It lifts the mask, so a PFD
+* cleared near lock by arm pairs the very next edges.
+Xsr1 start armedb armed vdd vss dll_pfd_nor2
+Xsr2 arm armed armedb vdd vss dll_pfd_nor2
+Xie en armed enb vdd vss dll_pfd_nor2
 * The dn flop leaves reset about 40 ps later still, so a feedback edge left
-* over from before arm (line slightly longer than a period) is not paired with
-* the next ref edge. The start-up line is never shorter than 350 ps.
+* over from before the mask (line slightly longer than a period) is not paired
+* with the next ref edge. The start-up line is never shorter than 350 ps.
 Xed1 ed1 enb vdd vss dll_pfd_inv
 Xed2 endb ed1 vdd vss dll_pfd_inv
+
+* ARM
+* arm holds both flops in reset, and they leave it on the falling ref edge
+* after arm falls. Near lock that is half a period from every ref and fb
+* edge, so the first pair after arm is a true pair whenever arm falls.
+Xar vdd refb arm armq vdd vss dll_pfd_dff
+Xiq armqb armq vdd vss dll_pfd_inv
+Xax vdd fbb vdd qax vdd vss dll_pfd_dff      ; dummy, matches the arm flop on fbb
 
 * PHASE FLIP-FLOPS
 Xfu vdd refi rstu qu vdd vss dll_pfd_dff
@@ -69,8 +82,8 @@ Xpa1 bothb qu vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 Xpa2 bothb qd vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 Xna1 bothb qu xa vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 Xna2 xa qd vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-Xgu arm enb gub vdd vss dll_pfd_nor2
-Xgd arm endb gdb vdd vss dll_pfd_nor2
+Xgu armqb enb gub vdd vss dll_pfd_nor2
+Xgd armqb endb gdb vdd vss dll_pfd_nor2
 Xru bothb gub rstu vdd vss dll_pfd_nand2
 Xrd bothb gdb rstd vdd vss dll_pfd_nand2
 

@@ -46,4 +46,21 @@ The closed-loop error is about 6 ps above the held-vctrl bench's. Not yet split 
 
 At ff the rising-edge error at the PFD inputs (dll_pfd_input_error_ps) is 16.3 ps while the rise/fall average is 3.6 ps, so the line's rising and falling delays differ there by about 25 ps; at tt and ss the two figures agree within 1 ps. Not yet looked into.
 
-Status: static phase error still 4 times its budget at tt and ss; three attempts are recorded above, the row stays open. The master bench was not shortened (270 to 392 CPU s).
+Status at the time: static phase error still 4 times its budget at tt and ss; the master bench was not shortened (270 to 392 CPU s).
+
+## Fourth look: step size, bias loads and correction lag
+
+The master bench now carries the deskews' gates, the bias is five dll_bias legs (dll-bias-loads.md), the lock detector's early side works (dll-lockdet-window.md), and the bench stops 24 periods after lock.
+
+The earlier figures (+13.6 / +11.5 / +3.6 ps) were taken with the simulator's default maximum step of 50 ps, and that step alone moves the answer by several ps. On the loaded bench at tt with one bias leg, a 50 ps step gave +18.3 ps, a 20 ps step +22.5 ps and a 10 ps step +22.6 ps; with five legs a 30 ps step moved the PFD input error by 3 ps against 20 ps. The bench now runs at 20 ps.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| dll_static_phase_error_ps | +9.4 | +2.7 | +7.8 |
+| dll_pfd_input_error_ps | +9.8 | +2.5 | +10.0 |
+
+dll_master_tb, runs of 2026-12-20 on the schematic, 20 ps step, read 24 periods after lock; 66 starving devices a side per deskew (dll-design.md).
+
+The PFD and pump alone at held vctrl still put their zero charge at +7.4 ps at tt with the new PFD (dll_pfd_cp_tb, scratch run, schematic), as before (+7.3 ps), so at tt and ff most of what remains is the pump's own charge per reset pulse under real edges. At ss the error is still moving at the end of the run (it moved 4 ps over the 24 periods after lock), so the small ss figure is partly the moment of reading. The correction loop's lag adds to all three: it has not followed vctrl from the start voltage by the time of lock.
+
+Status: the static phase error is still above its 3 ps budget at tt and ff; four looks are recorded here, and the row stays open.
