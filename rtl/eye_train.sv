@@ -258,6 +258,16 @@ module eye_train (
         return middle(middle(pass_before[s][c], first_fail[s][c]), middle(final_fail[s][c], pass_after[s][c]));
     endfunction
 
+    // Lines of the set whose two slicers both passed
+    function automatic logic [8:0] both_passing(input logic [8:0] lines, input logic [SLICERS-1:0] pass);
+        logic [8:0] kept;
+        kept = lines;
+        for (int l = 0; l < LINES; l++)
+            if (!(pass[2*l] && pass[2*l+1]))
+                kept[l] = 1'b0;
+        return kept;
+    endfunction
+
     function automatic logic [6:0] add_clip(input logic [6:0] code, input logic [6:0] delta);
         logic [7:0] sum;
         sum = {1'b0, code} + {1'b0, delta};
@@ -431,10 +441,7 @@ module eye_train (
                             // A line that fails at its centre has no eye there.
                             P_VMID: begin
                                 logic [8:0] still;
-                                still = good;
-                                for (int l = 0; l < LINES; l++)
-                                    if (!(meas_pass[2*l] && meas_pass[2*l+1]))
-                                        still[l] = 1'b0;
+                                still = both_passing(good, meas_pass);
                                 good      <= still;
                                 line_fail <= line_fail | (good & ~still);
                                 if (still == '0) begin
@@ -467,10 +474,7 @@ module eye_train (
                             // P_VERIFY
                             default: begin
                                 logic [8:0] still;
-                                still = good;
-                                for (int l = 0; l < LINES; l++)
-                                    if (!(meas_pass[2*l] && meas_pass[2*l+1]))
-                                        still[l] = 1'b0;
+                                still = both_passing(good, meas_pass);
                                 good      <= still;
                                 line_fail <= line_fail | (good & ~still);
                                 state     <= T_IDLE;

@@ -47,7 +47,7 @@ def rtl_sources():
 
 def compile_bench(top, sources, output):
     output.parent.mkdir(parents=True, exist_ok=True)
-    command = ["iverilog", "-g2012", "-o", str(output), "-s", top, *sources]
+    command = ["iverilog", "-g2012", "-I", "tb", "-o", str(output), "-s", top, *sources]
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     except FileNotFoundError as error:

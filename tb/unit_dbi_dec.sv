@@ -2,16 +2,7 @@
 `timescale 1ns / 1ps
 module unit_dbi_dec;
 
-    int failures = 0;
-    int cases = 0;
-
-    task automatic check(input string what, input logic [31:0] got, input logic [31:0] want);
-        cases++;
-        if (got !== want) begin
-            failures++;
-            $display("FAIL %s: got %h, want %h", what, got, want);
-        end
-    endtask
+    `include "checks.svh"
 
     logic [7:0] dq;
     logic       dbi_n;
@@ -35,9 +26,7 @@ module unit_dbi_dec;
             check($sformatf("plain %02h", value), data, dq);
         end
 
-        $display("failures = %0d", failures);
-        $display("cases = %0d", cases);
-        $finish;
+        report_and_finish();
     end
 
 endmodule

@@ -2,16 +2,7 @@
 `timescale 1ns / 1ps
 module unit_dbi_enc;
 
-    int failures = 0;
-    int cases = 0;
-
-    task automatic check(input string what, input logic [31:0] got, input logic [31:0] want);
-        cases++;
-        if (got !== want) begin
-            failures++;
-            $display("FAIL %s: got %h, want %h", what, got, want);
-        end
-    endtask
+    `include "checks.svh"
 
     logic [7:0] data;
     logic [7:0] dq;
@@ -53,9 +44,7 @@ module unit_dbi_enc;
         // Bytes with five or more zeros: C(8,5) + C(8,6) + C(8,7) + C(8,8) = 56 + 28 + 8 + 1.
         check("bytes inverted", inverted, 93);
 
-        $display("failures = %0d", failures);
-        $display("cases = %0d", cases);
-        $finish;
+        report_and_finish();
     end
 
 endmodule

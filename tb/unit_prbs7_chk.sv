@@ -2,16 +2,7 @@
 `timescale 1ns / 1ps
 module unit_prbs7_chk;
 
-    int failures = 0;
-    int cases = 0;
-
-    task automatic check(input string what, input logic [31:0] got, input logic [31:0] want);
-        cases++;
-        if (got !== want) begin
-            failures++;
-            $display("FAIL %s: got %0d (%h), want %0d (%h)", what, got, got, want, want);
-        end
-    endtask
+    `include "checks.svh"
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -62,8 +53,8 @@ module unit_prbs7_chk;
         // KNOWN WORDS
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
-        check("bits after reset", bits, 0);
-        check("locked after reset", locked, 0);
+        check_count("bits after reset", bits, 0);
+        check_count("locked after reset", locked, 0);
 
         align = 1'b1;
         valid = 1'b1;
@@ -72,14 +63,14 @@ module unit_prbs7_chk;
             @(posedge clk);
             #1;
             if (k == 1)
-                check("locked after one clean word", locked, 0);
+                check_count("locked after one clean word", locked, 0);
             if (k == 2)
-                check("locked after two clean words", locked, 1);
+                check_count("locked after two clean words", locked, 1);
             if (k == 2)
                 align = 1'b0;
         end
-        check("bits over 7 typed words", bits, 112);
-        check("errors over 7 typed words", errors, 0);
+        check_count("bits over 7 typed words", bits, 112);
+        check_count("errors over 7 typed words", errors, 0);
         valid = 1'b0;
 
         // STREAM
@@ -90,37 +81,37 @@ module unit_prbs7_chk;
 
         align = 1'b1;
         send(2);
-        check("locked after seed and one word", locked, 0);
+        check_count("locked after seed and one word", locked, 0);
         send(1);
-        check("locked after seed and two words", locked, 1);
-        check("bits during align", bits, 0);
+        check_count("locked after seed and two words", locked, 1);
+        check_count("bits during align", bits, 0);
         align = 1'b0;
         send(127);
-        check("bits over 127 clean words", bits, 2032);
-        check("errors over 127 clean words", errors, 0);
+        check_count("bits over 127 clean words", bits, 2032);
+        check_count("errors over 127 clean words", errors, 0);
 
         // ONE UI LATE
         position -= 1;
         send(127);
-        check("bits after late slip", bits, 4064);
-        check("errors over 127 words one UI late", errors, 1024);
-        check("locked held after align", locked, 1);
+        check_count("bits after late slip", bits, 4064);
+        check_count("errors over 127 words one UI late", errors, 1024);
+        check_count("locked held after align", locked, 1);
 
         // REALIGN
         align = 1'b1;
         send(1);
-        check("bits cleared by align", bits, 0);
-        check("errors cleared by align", errors, 0);
+        check_count("bits cleared by align", bits, 0);
+        check_count("errors cleared by align", errors, 0);
         send(2);
-        check("locked after realign", locked, 1);
+        check_count("locked after realign", locked, 1);
         align = 1'b0;
         send(127);
-        check("errors after realign", errors, 0);
+        check_count("errors after realign", errors, 0);
 
         // ONE UI EARLY
         position += 1;
         send(127);
-        check("errors over 127 words one UI early", errors, 1024);
+        check_count("errors over 127 words one UI early", errors, 1024);
 
         // VALID LOW
         align = 1'b1;
@@ -129,9 +120,9 @@ module unit_prbs7_chk;
         send(10);
         data = 16'h5a5a;
         repeat (5) @(negedge clk);
-        check("bits with valid low", bits, 160);
+        check_count("bits with valid low", bits, 160);
         send(10);
-        check("errors after valid low", errors, 0);
+        check_count("errors after valid low", errors, 0);
 
         // THREE BIT ERRORS IN ONE WORD
         for (int k = 0; k < 16; k++)
@@ -141,18 +132,18 @@ module unit_prbs7_chk;
         position += 16;
         @(negedge clk);
         send(5);
-        check("bits with three errors", bits, 16 * 26);
-        check("errors with three errors", errors, 3);
+        check_count("bits with three errors", bits, 16 * 26);
+        check_count("errors with three errors", errors, 3);
 
         // NO LOCK ON A LINE STUCK AT 0 OR 1
         align = 1'b1;
         valid = 1'b1;
         data = 16'h0000;
         repeat (6) @(negedge clk);
-        check("locked on words of zeros", locked, 0);
+        check_count("locked on words of zeros", locked, 0);
         data = 16'hffff;
         repeat (6) @(negedge clk);
-        check("locked on words of ones", locked, 0);
+        check_count("locked on words of ones", locked, 0);
 
         // NO LOCK ON RANDOM DATA
         align = 1'b1;
@@ -168,14 +159,12 @@ module unit_prbs7_chk;
                 @(negedge clk);
                 locked_seen += locked;
             end
-            check("locked words on random data", locked_seen, 0);
+            check_count("locked words on random data", locked_seen, 0);
         end
         align = 1'b0;
         valid = 1'b0;
 
-        $display("failures = %0d", failures);
-        $display("cases = %0d", cases);
-        $finish;
+        report_and_finish();
     end
 
 endmodule

@@ -2,16 +2,7 @@
 `timescale 1ns / 1ps
 module unit_prbs7_gen;
 
-    int failures = 0;
-    int cases = 0;
-
-    task automatic check(input string what, input logic [31:0] got, input logic [31:0] want);
-        cases++;
-        if (got !== want) begin
-            failures++;
-            $display("FAIL %s: got %h, want %h", what, got, want);
-        end
-    endtask
+    `include "checks.svh"
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
@@ -80,9 +71,7 @@ module unit_prbs7_gen;
             check($sformatf("8-bit byte %0d", k), byte_7f, bytes_7f[k]);
         end
 
-        $display("failures = %0d", failures);
-        $display("cases = %0d", cases);
-        $finish;
+        report_and_finish();
     end
 
 endmodule

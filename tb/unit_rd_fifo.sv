@@ -103,16 +103,7 @@ endmodule
 
 module unit_rd_fifo;
 
-    int failures = 0;
-    int cases = 0;
-
-    task automatic check(input string what, input logic [31:0] got, input logic [31:0] want);
-        cases++;
-        if (got !== want) begin
-            failures++;
-            $display("FAIL %s: got %0d, want %0d", what, got, want);
-        end
-    endtask
+    `include "checks.svh"
 
     task automatic check_least(input string what, input int got, input int least);
         cases++;
@@ -133,46 +124,44 @@ module unit_rd_fifo;
         // OUTPUTS DEFINED FROM RESET
         // Each side has seen a clock edge in reset by 12 ns, and the preset entries are being read by 60 ns.
         #12;
-        check("outputs known in reset", $isunknown({slow_writer.rdata, slow_writer.rvalid,
-              slow_writer.overflow, slow_writer.underflow}), 0);
+        check_count("outputs known in reset", $isunknown({slow_writer.rdata, slow_writer.rvalid,
+                    slow_writer.overflow, slow_writer.underflow}), 0);
         #48;
-        check("outputs known after reset", $isunknown({slow_writer.rdata, slow_writer.rvalid,
-              slow_writer.overflow, slow_writer.underflow}), 0);
+        check_count("outputs known after reset", $isunknown({slow_writer.rdata, slow_writer.rvalid,
+                    slow_writer.overflow, slow_writer.underflow}), 0);
         #12940;
 
         // STREAMS
         check_least("slow writer: words received", slow_writer.received, 1200);
-        check("slow writer: wrong words", slow_writer.wrong, 0);
-        check("slow writer: gaps", slow_writer.gaps, 0);
-        check("slow writer: preset entries read empty", slow_writer.empty_reads, 4);
-        check("slow writer: overflow", slow_writer.overflow_seen, 0);
-        check("slow writer: underflow", slow_writer.underflow_seen, 0);
+        check_count("slow writer: wrong words", slow_writer.wrong, 0);
+        check_count("slow writer: gaps", slow_writer.gaps, 0);
+        check_count("slow writer: preset entries read empty", slow_writer.empty_reads, 4);
+        check_count("slow writer: overflow", slow_writer.overflow_seen, 0);
+        check_count("slow writer: underflow", slow_writer.underflow_seen, 0);
 
         check_least("fast writer: words received", fast_writer.received, 1200);
-        check("fast writer: wrong words", fast_writer.wrong, 0);
-        check("fast writer: gaps", fast_writer.gaps, 0);
-        check("fast writer: preset entries read empty", fast_writer.empty_reads, 4);
-        check("fast writer: overflow", fast_writer.overflow_seen, 0);
-        check("fast writer: underflow", fast_writer.underflow_seen, 0);
+        check_count("fast writer: wrong words", fast_writer.wrong, 0);
+        check_count("fast writer: gaps", fast_writer.gaps, 0);
+        check_count("fast writer: preset entries read empty", fast_writer.empty_reads, 4);
+        check_count("fast writer: overflow", fast_writer.overflow_seen, 0);
+        check_count("fast writer: underflow", fast_writer.underflow_seen, 0);
 
         // FORCED OVERFLOW
         // Twelve reads missed against four free entries must drop writes, seen as a gap.
-        check("stalled reader: overflow", stalled_reader.overflow_seen, 1);
-        check("stalled reader: underflow", stalled_reader.underflow_seen, 0);
-        check("stalled reader: wrong words", stalled_reader.wrong, 0);
+        check_count("stalled reader: overflow", stalled_reader.overflow_seen, 1);
+        check_count("stalled reader: underflow", stalled_reader.underflow_seen, 0);
+        check_count("stalled reader: wrong words", stalled_reader.wrong, 0);
         check_least("stalled reader: gaps", stalled_reader.gaps, 1);
 
         // FORCED UNDERFLOW
         // A writer pause only delays words, so none is lost.
-        check("stalled writer: underflow", stalled_writer.underflow_seen, 1);
-        check("stalled writer: overflow", stalled_writer.overflow_seen, 0);
-        check("stalled writer: wrong words", stalled_writer.wrong, 0);
-        check("stalled writer: gaps", stalled_writer.gaps, 0);
+        check_count("stalled writer: underflow", stalled_writer.underflow_seen, 1);
+        check_count("stalled writer: overflow", stalled_writer.overflow_seen, 0);
+        check_count("stalled writer: wrong words", stalled_writer.wrong, 0);
+        check_count("stalled writer: gaps", stalled_writer.gaps, 0);
         check_least("stalled writer: words received", stalled_writer.received, 1200);
 
-        $display("failures = %0d", failures);
-        $display("cases = %0d", cases);
-        $finish;
+        report_and_finish();
     end
 
 endmodule

@@ -2,16 +2,7 @@
 `timescale 1ns / 1ps
 module unit_ser16to8;
 
-    int failures = 0;
-    int cases = 0;
-
-    task automatic check(input string what, input logic [31:0] got, input logic [31:0] want);
-        cases++;
-        if (got !== want) begin
-            failures++;
-            $display("FAIL %s: got %h, want %h", what, got, want);
-        end
-    endtask
+    `include "checks.svh"
 
     logic        clk200 = 1'b0;
     logic        clk = 1'b0;
@@ -73,9 +64,7 @@ module unit_ser16to8;
         // Latency: the low byte leaves one clk200 period after clk takes the word.
         check("low byte latency in ps", $rtoi((time_low - time_taken) * 1000.0), 5000);
 
-        $display("failures = %0d", failures);
-        $display("cases = %0d", cases);
-        $finish;
+        report_and_finish();
     end
 
 endmodule

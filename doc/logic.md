@@ -165,7 +165,7 @@ The figures come from `make synth` runs of 2026-12-20 (Yosys 0.69) on the rtl/ o
 
 ## Unit testbenches
 
-Each datapath module has a self-checking testbench, tb/unit_MODULE.sv, run with `iverilog -g2012 -s unit_MODULE tb/unit_MODULE.sv rtl/*.sv` and `vvp -n`. Each prints `failures = N` and `cases = N` at the end. Reference words were computed with `solidstrobe.prbs.prbs7` and typed in.
+Each datapath module has a self-checking testbench, tb/unit_MODULE.sv, run with `iverilog -g2012 -I tb -s unit_MODULE tb/unit_MODULE.sv rtl/*.sv` and `vvp -n`. Each prints `failures = N` and `cases = N` at the end. Reference words were computed with `solidstrobe.prbs.prbs7` and typed in.
 
 | testbench | what it checks | cases | failures | CPU |
 |---|---|---|---|---|
