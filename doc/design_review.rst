@@ -3,9 +3,8 @@ Design review
 
 The plan was reviewed twice before design work, from the specification and the
 plan alone, by working concrete cases through it by hand. Nothing was simulated
-in either review. The table keeps each accepted finding, its fix and the run
-that covers it. A run marked *planned* does not exist yet; its item stands in
-``signoff/pending``.
+in those reviews. The table keeps each accepted finding, its fix and the run
+that covers it. An item not yet covered stands in ``signoff/pending``.
 
 First review
 ------------
@@ -46,10 +45,10 @@ First review
      - 7-bit deskew spanning 120 to 800 ps at every corner, LSB ≤ 8 ps at
        ss; VREF 0.15 to 1.05 V in 7 mV steps; eye_train reports a window that
        touches a code end.
-     - ``blocks`` prints the strobe path at deskew codes 0 and 127 at every
-       corner, and ``deskew_tb`` the deskew's own span (not met: 443 to
-       1017 ps at tt); logic bench case with a clipped window (*planned*);
-       timing_margin (*planned*, model).
+     - Superseded by placement modulo one UI (R2.1): ``blocks`` prints the
+       fine range and coarse step per corner; logic bench cases
+       ``band_range_end`` and ``band_seam``; timing_margin (model, at ss).
+       VREF: ``blocks`` prints the DAC ends and the slicer floor (R2.2).
    * - 4
      - Duty error of 30 to 45 ps from the receiver, the split, an unpaired
        deskew cell and a split threshold shift, against 8 ps budgeted.
@@ -58,7 +57,9 @@ First review
        split ≤ 5 ps each, 20 ps in total, measured duty used by the model.
      - ``blocks`` prints the strobe path's rise and fall difference;
        ``dqs_rx_tb`` and ``deskew_tb`` print their duty error (not met: 14
-       and 7 to 16 ps); timing_margin (*planned*, model).
+       and 7 to 16 ps in the first cut); ``blocks`` prints the sampling
+       clocks' duty error at codes 0, 64, 127 and the trained code (R2.4);
+       timing_margin (model, at ss).
    * - 5
      - One sharp-input cell and seven ramp-input cells in the master, one of
        each in the slave: the slave comes out 22 to 30 ps short.
@@ -72,14 +73,16 @@ First review
      - blocks the layout requirements
      - Second configuration ``signoff/dll_lines.toml`` of kind analog for
        the two lines.
-     - *planned* with the layout.
+     - Not built: dll_lines.toml comes with the layout, listed in
+       ``signoff/pending`` (dll_lines_config).
    * - 7
      - A 4-entry read FIFO loses words about half the time against a
        Gray-synchronised round trip of 6 to 8 cycles.
      - blocks logic_bench
      - Eight entries, pointers preset half apart, overflow and underflow
        flagged.
-     - logic bench case streaming 1000 words (*planned*).
+     - Logic bench case ``fifo_stream`` (1010 words, rdclk 0.02 % off
+       clk).
    * - 8
      - At ff the line's minimum delay is shorter than the PFD's blind time,
        so the loop sticks at minimum delay and samples the neighbouring bit.
@@ -87,7 +90,7 @@ First review
      - Start clamp between 3× the blind time at ff and 0.8 T at ss;
        dll_lockdet; phy_seq waits for lock with a time-out.
      - DLL lock from the start voltage in ``blocks`` at tt, ss and ff; logic
-       cases "DLL never locks" and "one-UI slip" (*planned*).
+       cases ``dll_timeout`` and ``slip``.
    * - 9
      - One reset both clamps vctrl and arms the PFD, so the lane started
        from a stored vctrl leaves the PFD in an arbitrary state (up to 55 ps
@@ -103,7 +106,9 @@ First review
      - blocks reset_to_trained
      - Parallel bisection over all slicers, coarse then fine edge search,
        VREF tree under 1.3 kΩ.
-     - reset_to_trained (*planned*, model).
+     - reset_to_trained at tt, ss and ff (``blocks``: the logic's cycle
+       count on the model's tables of that corner, with the master bench's
+       lock time).
 
 Second review
 -------------
@@ -126,7 +131,10 @@ Second review
        its own strobe legs (the strobe pads are bidirectional), so the strobe
        path runs while DQ settles to VREF through rx_cal_sw. The model answers
        a decision only while that clock runs and DQ is undriven.
-     - rule in phy_seq and the model (*planned*).
+     - Logic bench case ``review_rules``: the bench counts a failure if
+       calibration runs with the memory's drivers on or the host strobe off;
+       the model's trim table is the slicer's output with both inputs at
+       VREF.
    * - A2
      - A sign-and-magnitude trim code bisected as plain binary walks to the
        wrong end (residual up to 63 mV).
@@ -135,8 +143,9 @@ Second review
        code raises the trip point.
      - Rows review_trim_bisection_pos and review_trim_bisection_neg (bench
        ``trim``, ``slicer_trim_tb``): six-step bisection against +40 and
-       −40 mV offsets at tt, ss and ff; offset_cal's own bisection
-       (*planned*).
+       −40 mV offsets at tt, ss and ff; offset_cal's own bisection in the
+       logic bench case ``review_rules`` (six steps, MSB first, each trim
+       within one code of its slicer's flip); doc/notes/trim-polarity.md.
    * - A3
      - A deskew jump of 500 ps during training with the strobe running can
        swallow a clock edge and slip a deserialiser by two bits.
@@ -145,8 +154,9 @@ Second review
        strobe cycles apart.
      - Row review_deskew_steps (bench ``deskew_step``, ``deskew_step_tb``):
        no edge lost or added over 8-LSB steps across the major carry at tt,
-       ss and ff, vctrl 0.6 V; larger jumps not run; eye_train rule
-       (*planned*).
+       ss and ff, vctrl 0.6 V; larger jumps not run; eye_train's steps are
+       checked in every logic bench case (no step over 8 LSB, none closer
+       than 4 core cycles, coarse changes only in deserialiser reset).
 
 Second round: the first lane
 ----------------------------

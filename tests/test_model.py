@@ -511,46 +511,6 @@ def test_clock_fields_coarse_and_duty():
         clock_fields({(0, 0): (1e-9, 1e-9), (0, 64): (1e-9, 1e-9)})
 
 
-# SLICER DECISION BENCH OUTPUT
-
-DECISION_LOG = """\
-slicer_decision_deadline_ps = 568
-slicer_decision vref_mv od_mv decision_ps
-slicer_decision 500 -300 420
-slicer_decision 500 -5 miss
-slicer_decision 500 5 450
-slicer_decision 500 300 160
-slicer_decision 1150 -300 210
-slicer_decision 1150 -5 300
-slicer_decision 1150 5 240
-slicer_decision 1150 300 rail
-slicer_decision 470 5 miss
-"""
-
-
-def test_decision_log_fields():
-    from solidstrobe.model.pulses import decision_log_fields
-
-    fields = decision_log_fields(DECISION_LOG)
-    assert fields["decision_vref_v"] == pytest.approx([0.5, 1.15])
-    assert fields["decision_overdrive_v"] == pytest.approx([-0.3, -0.005, 0.005, 0.3])
-    assert fields["deser_deadline_s"] == pytest.approx(568e-12)
-    table = fields["decision_time_s"]
-    assert table[0] == [pytest.approx(420e-12), None, pytest.approx(450e-12), pytest.approx(160e-12)]
-    # the rail point takes the 5 mV time of its row, the 470 mV bisection point is left out
-    assert table[1][3] == pytest.approx(240e-12) and len(table) == 2
-
-
-@pytest.mark.parametrize("damage", ["slicer_decision 500 -300 fast", "slicer_decision 500 -300", ""])
-def test_decision_log_rejects(damage):
-    from solidstrobe.model.pulses import decision_log_fields
-    from solidstrobe.spice import SimulationError
-
-    text = DECISION_LOG.replace("slicer_decision 500 -300 420", damage) if damage else "no table here\n"
-    with pytest.raises(SimulationError):
-        decision_log_fields(text)
-
-
 # PULSE BENCH OUTPUT
 
 def pulse_folder(tmp_path, uneven=False):

@@ -1,7 +1,6 @@
 import numpy as np
 
-from . import pulses
-from .params import CODES, SLICERS, Params
+from .params import CODES, SLICERS
 
 UI = 625e-12
 
@@ -35,18 +34,3 @@ def clock_fields(delays):
             table[1, coarse, n] = fall + shift
     duty = float(np.max(np.abs(table[0] - table[1]))) / 2
     return {"clock_fine_codes": codes, "clock_delay_s": table.tolist(), "duty_error_s": duty}
-
-
-def corner_params(corner, delays, vref_ends, vref_step_v, fine_step_s, offset_residual_v, trim_step_v, dll_lock_ns,
-                  source):
-    """Run the pulse benches and slicer_decision_tb at the corner and put every figure together.
-
-    delays: strobe_path_tb as in clock_fields; vref_ends: VREF at codes 0 and 127 (vref_dc_tb)."""
-    fields = {"corner": corner.name, "vdd_v": corner.vdd, "ui_s": UI, "source": source}
-    fields |= pulses.read_pulses(corner) | pulses.write_pulses(corner) | pulses.decision_bench(corner, UI)
-    fields |= clock_fields(delays)
-    fields |= {"line_skew_s": list(LINE_SKEW_S), "fine_step_s": fine_step_s,
-               "vref_codes": [0, CODES - 1], "vref_v": list(vref_ends), "vref_step_v": vref_step_v,
-               "slicer_offset_untrimmed_v": assumed_offsets(), "slicer_offset_residual_v": offset_residual_v,
-               "trim_step_v": trim_step_v, "dll_lock_ns": dll_lock_ns}
-    return Params(**fields)
