@@ -7,7 +7,7 @@ import numpy as np
 
 from . import spice
 from .decks import UI
-from .lanedecks import READ_START, first_write_bit, read_deck, read_pattern, write_deck
+from .lanedecks import READ_START, SEEDS, first_write_bit, read_deck, read_pattern, write_deck
 from .measure import (MeasureError, align_and_count, charge_energy, edge_phase, energy_per_bit, eye,
                       read_wrdata, to_bits)
 from .prbs import prbs7
@@ -71,6 +71,7 @@ def figure(name, value, digits=4):
 # READ
 
 READ_WORDS = 8
+TRANSIENT_START = "Transient op started"
 READ_PARTS = (0,)
 SETTLE = 20e-9
 
@@ -85,9 +86,20 @@ def read_part(corner, vctrl, codes, path, offset):
     window = (SETTLE, stop)
     lags = slicer_lags(path["rise"], path["fall"], UI * 1e12)
     clock_delay = 1e-12 * (path["rise"] % PERIOD_PS)
-    deck = read_deck(corner.vdd, vctrl, codes, clock_delay, stop, window, offset)
-    name = f"read_{offset}"
-    found, _ = spice.run(spice.compose(deck, corner.header, corner.netlist), corner.folder / name, name)
+    # A transient start drops the .ic on vctrl, so it counts as no operating point. With 1 Gohm shunts the
+    # tt and ff decks converged and the ss deck did not, without them the other way round (2026-12-20),
+    # so a deck that finds none with them is run again without.
+    for shunts in (True, False):
+        name = f"read_{offset}" if shunts else f"read_{offset}_plain"
+        deck = read_deck(corner.vdd, vctrl, codes, clock_delay, stop, window, offset, shunts)
+        try:
+            found, _ = spice.run(spice.compose(deck, corner.header, corner.netlist), corner.folder / name, name,
+                                 stop_on=TRANSIENT_START)
+            break
+        except SimulationError as err:
+            if not shunts or not any(sign in str(err) for sign in (TRANSIENT_START, "operating point")):
+                raise
+            say(f"{name}: no operating point with shunts, run again without them")
     names = ["rx", "vref", "dll", "strx", "io"]
     charges = need(found, [f"read_charge_{supply}" for supply in names], name)
     wave = read_wrdata(corner.folder / name / "read_wave.txt",
@@ -118,7 +130,15 @@ def read_part(corner, vctrl, codes, path, offset):
         f"slicer R takes the bit of strobe edge j + {lags['r']}, F of edge j + {lags['f']}, "
         f"deserialiser {order.upper()} holding the earlier bit of each pair")
     return {"errors": errors, "bits": bits, "phase_error": phase_error, "energy": energy, "offset": offset,
-            "shift": first, "pattern": sent[first:first + bits]} | timing
+            "shift": first, "pattern": (sent_rows(sent[:first + bits]), first)} | timing
+
+
+def sent_rows(victim):
+    """What the memory sent on DQ and on the neighbours na and nb, bit k launched at READ_START + k UI, as
+    the model's pulse rows are ordered (victim, then the pulses from a and b). The read deck starts the
+    neighbours at the head of their sequences whatever DQ's offset."""
+    count = len(victim)
+    return np.vstack([victim, prbs7(count, SEEDS["na"]), prbs7(count, SEEDS["nb"])]).astype(int)
 
 
 def read_lane(corner, vctrl, codes, path):
@@ -131,7 +151,7 @@ def read_lane(corner, vctrl, codes, path):
              for name in ("margin_r_before", "margin_r_after", "margin_f_before", "margin_f_after", "eye_height",
                           "eye_width")}
     offset = max((part[f"edge_offset_{side}"] for part in parts for side in "rf"), key=abs)
-    cpu = sum(spice.CPU_SECONDS[f"read_{offset}"] for offset in READ_PARTS)
+    cpu = sum(seconds for name, seconds in spice.CPU_SECONDS.items() if name.startswith("read_"))
     for side in "rf":
         for end in ("before", "after"):
             figure(f"info_read_margin_{side}_{end}_ps", 1e12 * worst[f"margin_{side}_{end}"])
@@ -146,7 +166,7 @@ def read_lane(corner, vctrl, codes, path):
             "read_energy_pj_per_bit": 1e12 * total["read_energy"],
             "read_eye_height_mv": 1e3 * worst["eye_height"], "read_eye_width_ui": worst["eye_width"],
             "read_margin_ps": {key: 1e12 * value for key, value in worst.items() if key.startswith("margin")},
-            "pattern": np.concatenate([part["pattern"] for part in parts]), "cpu_s": cpu}
+            "patterns": [part["pattern"] for part in parts], "cpu_s": cpu}
 
 
 # WRITE
@@ -244,12 +264,15 @@ def blocks(corner):
 
 
 def model_eye_errors(trained, read):
-    """Model against transistors on the read pattern the lane compared: eye height at the best phase and
-    width at the trained VREF, each as a percentage of the transistor figure."""
+    """Model against transistors on the read pattern the lane compared, victim and neighbours: eye height
+    at the best phase and width at the trained VREF, each the worst over the read runs, as a percentage of
+    the transistor figure."""
     params = trained["params"]
     time, rows = params.read_pulses()
     vref = float(params.vref(trained["codes"]["vref"]))
-    height, width = pattern_eye(time, rows, params.ui_s, read["pattern"], vref, params.read_zero_v)
+    eyes = [pattern_eye(time, rows, params.ui_s, bits, vref, params.read_zero_v, skip=first)
+            for bits, first in read["patterns"]]
+    height, width = min(eye[0] for eye in eyes), min(eye[1] for eye in eyes)
     figure("info_model_eye_height_mv", 1e3 * height)
     figure("info_model_eye_width_ui", width)
     return (100 * abs(1e3 * height - read["read_eye_height_mv"]) / read["read_eye_height_mv"],

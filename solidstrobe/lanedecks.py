@@ -64,7 +64,7 @@ def memory_line(name, node, bits, start, vdd):
 
 # READ
 
-def read_deck(vdd, vctrl, codes, clock_delay, stop, window, offset=0):
+def read_deck(vdd, vctrl, codes, clock_delay, stop, window, offset=0, shunts=True):
     """PRBS7 from the memory over pads and channel into the transistor read path.
 
     codes: deskew, coarse, trim and vref codes; clock_delay: strobe edge to sampling
@@ -147,9 +147,10 @@ def read_deck(vdd, vctrl, codes, clock_delay, stop, window, offset=0):
              "v(dqst)", "v(dqsc)", "v(xdll.refp)", "v(xdll.fb)"]
     saved += [f"v(r{b})" for b in range(8)] + [f"v(f{b})" for b in range(8)]
     supplies = {"rx": "vrx", "vref": "vvref", "dll": "vdll", "strx": "vstrx", "io": "vio"}
-    # 1 Gohm from every node to ground (at most 1.2 nA) helps the operating point converge. One that fails
-    # over to a transient start drops the .ic on vctrl, and the lane stops on that.
-    lines += [".option rshunt=1e9", ""]
+    # 1 Gohm from every node to ground (at most 1.2 nA) lets some decks' operating point converge and stops
+    # others' (ss, 2026-12-20); read_part runs a deck again without it when it finds none
+    if shunts:
+        lines += [".option rshunt=1e9", ""]
     lines += [".control", "set num_threads=1", f"tran 5p {stop:.4e} 0 25p"]
     # the io pads return line overshoot to vdd_io through their ESD diodes while the drivers are off,
     # so its net charge can come out positive; only the charge it delivers is counted, none returned

@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import threading
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,21 +37,34 @@ def compose(deck_text, header, netlist, extra=()):
     return "\n".join([title] + includes + [body])
 
 
-def run(deck_text, folder, name):
-    """Run one deck in batch mode; returns its 'name = number' figures and its log."""
+def run(deck_text, folder, name, stop_on=None):
+    """Run one deck in batch mode; returns its 'name = number' figures and its log. With stop_on, the run
+    is ended as soon as that text appears in its log, and fails."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
+    stopped = False
     with open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                                    stdin=subprocess.DEVNULL)
-        _, status, usage = os.wait4(process.pid, 0)
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG if stop_on else 0)
+            if pid:
+                break
+            if stop_on in log.read_text(errors="replace"):
+                process.kill()
+                _, status, usage = os.wait4(process.pid, 0)
+                stopped = True
+                break
+            time.sleep(2)
         process.returncode = code = os.waitstatus_to_exitcode(status)
     with _CPU_LOCK:
         CPU_SECONDS[name] = CPU_SECONDS.get(name, 0.0) + usage.ru_utime + usage.ru_stime
+    if stopped:
+        raise SimulationError(f"{deck}: stopped at '{stop_on}'")
     text = log.read_text(errors="replace")
     fatal = [line for line in text.splitlines()
              if re.search(r"\b(error|fatal|aborted|timestep too small)\b", line, re.I)
