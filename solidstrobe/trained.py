@@ -132,7 +132,8 @@ def train(corner):
     found = block_figures(corner)
     params = corner_params(corner, found)
     params.save(corner.folder / "model_params.json")
-    model_codes = write_tables(params, corner.folder / "tables")
+    model_codes = {name: int(value) if name == "vref" else [int(code) for code in value]
+                   for name, value in write_tables(params, corner.folder / "tables").items()}
     result = logic.train(corner.folder / "tables", corner.folder / "logic")
     codes = {"vref": int(result["vref"]),
              "coarse": [int(result[f"coarse_{line}"]) for line in range(9)],

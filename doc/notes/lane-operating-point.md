@@ -23,3 +23,17 @@ The deserialiser matters. The failed run used the 260-transistor deserialiser tr
 - The lane checks that vctrl starts within 1 mV of the voltage it was given and stops with an error otherwise, so a lost start voltage is never read as a lane result.
 
 **Open.** The operating point of the read deck is not robust. Candidates are a `.nodeset` for the latches, whose state the transient sets anyway, or a bench that finds which block's operating point fails.
+
+## With and without shunts, by corner
+
+**Failed.** In the `.ci/run` of commit 682081f on 2026-12-20 the ss read deck (deskew 55, coarse 0, trim 32, vref 74, the new DLL and deskew) found no operating point: gmin and source stepping failed, then the transient start, at the memory-side ESD diode of DQ. The tt and ff decks of the same run converged with their 1 GΩ shunts.
+
+Scratch runs of the first 20 ps of those decks, schematic:
+
+| deck | with `rshunt=1e9` | without |
+|---|---|---|
+| ss | no operating point (the run itself) | dynamic gmin stepping converged |
+| tt | converged (the run itself) | dynamic gmin stepping failed, true gmin stepping still going after several minutes |
+| ff | converged (the run itself) | dynamic and true gmin stepping failed |
+
+**Fix.** `read_part` runs a deck with the shunts first and, where ngspice finds no operating point or starts the transient without one, runs it again without them. A transient start is caught in the log as it happens and the run is stopped, so a lost start voltage costs minutes, not a whole read run. The operating point is still not robust, so lane_operating_point stays in signoff/pending.

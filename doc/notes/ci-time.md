@@ -1,0 +1,28 @@
+# CI time
+
+CI runs `make check`: the pending list, `make synth`, `signoff run` on signoff/solidstrobe.toml (blocks and lane at tt, ss and ff, the slicer's 30 seeds and the pump's 20 at each corner, trim, deskew_step, logic, flow and the three faults), then the Python tests. The lane and blocks benches are one script, and the lane repeats the block benches because benches share no results.
+
+## Whole runs
+
+| run | commit | wall | CPU | result |
+|---|---|---|---|---|
+| `.ci/run`, clean clone, empty HOME, 8 cores | 682081f | 48 min, stopped | 137 CPU min up to the stop | blocks met every row at tt, ss and ff; the ss lane stopped at its read deck's operating point, and the tt and ff lanes would have stopped at the model comparison, so the run was stopped while the tt and ff reads were still running |
+
+The run's blocks phase took about 26 to 30 minutes of wall time under the full load of the three lanes and the three blocks benches, and the reads started 26 to 30 minutes after the run. A read run takes about 33 CPU minutes, so a whole run on 8 cores comes to about 65 minutes for the lanes plus the deskew fault's blocks run at ss (about 25 CPU minutes), of the order of 90 minutes in all. That is inside CI's 120 minutes on this machine but not on a 2-core host: the CPU of a whole run is estimated at about 270 CPU minutes against the 200 that a 2-core host can give in 120 minutes (blocks_cpu_time and lane_cpu_time in signoff/pending).
+
+## CPU of each bench, one corner
+
+CPU seconds of each ngspice run, from `spice.CPU_SECONDS`, in the lane run at tt of 2026-12-20 (11:47, plain `python3 -m solidstrobe.lane lane`, machine shared with other runs):
+
+| run | CPU s |
+|---|---|
+| read deck, 121 ns, 128 bits | 1996 |
+| dll_master_tb, 20 ps step, lane's bias loads | 886 |
+| write deck | 197 |
+| strobe_path_tb, eight runs (codes 0, 63, 64, 127 at both coarse settings) and one at the trained code | 272 |
+| pulse_read_tb and pulse_write_tb | 63 |
+| slicer_decision_tb, deadline and table | 72 |
+| dll_line_tb, ten runs of the start-voltage bisection | 56 |
+| slicer_trim_tb, slicer.sp trip point, vref_dc_tb | 31 |
+
+A blocks run is the same less the read and write decks, about 20 to 26 CPU minutes a corner (26 at ss in a plain blocks run of 11:29, dll_master_tb 1074 CPU s of it) (deskew_tb, 645 CPU s, was dropped from it: the largest fine step is taken at the major carry from strobe_path_tb). The Icarus bring-up on the model's tables takes about 20 CPU s, `make -s logic-bench` about 70 s of wall time on four workers, and `make synth` 45 CPU s.
