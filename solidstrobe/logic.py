@@ -69,9 +69,9 @@ def simulate(vvp_file, plusargs, log):
     return result.stdout
 
 
-def figures_of(text, source):
+def figures_of(text, source, names=FIGURES):
     found = {}
-    for name in FIGURES:
+    for name in names:
         match = re.search(rf"^{name} = (\d+)\s*$", text, re.MULTILINE)
         if not match:
             raise LogicError(f"{source} printed no '{name} = N' line")
@@ -132,13 +132,7 @@ def _run_unit(path, build):
     top = path.stem
     vvp_file = compile_bench(top, [str(path.relative_to(ROOT)), *rtl_sources()], build / f"{top}.vvp")
     text = simulate(vvp_file, [], build / f"{top}.log")
-    found = {}
-    for name in ("failures", "cases"):
-        match = re.search(rf"^{name} = (\d+)\s*$", text, re.MULTILINE)
-        if not match:
-            raise LogicError(f"{top} printed no '{name} = N' line")
-        found[name] = int(match.group(1))
-    return found
+    return figures_of(text, top, ("failures", "cases"))
 
 
 def bench(build):
