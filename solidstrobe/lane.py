@@ -261,6 +261,7 @@ def blocks_report(corner, trained):
 
 def blocks(corner):
     blocks_report(corner, train(corner))
+    figure("info_blocks_cpu_s", sum(spice.CPU_SECONDS.values()))
 
 
 def model_eye_errors(trained, read):
@@ -306,6 +307,7 @@ def lane(corner):
     figure("info_write_energy_pj_per_bit", write["write_energy_pj_per_bit"])
     figure("info_write_errors", write["write_errors"])
     figure("info_write_bits", write["write_bits"])
+    figure("info_lane_cpu_s", sum(spice.CPU_SECONDS.values()))
 
 
 def main(argv):
