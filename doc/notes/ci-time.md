@@ -10,6 +10,14 @@ CI runs `make check`: the pending list, `make synth`, `signoff run` on signoff/s
 
 The run's blocks phase took about 26 to 30 minutes of wall time under the full load of the three lanes and the three blocks benches, and the reads started 26 to 30 minutes after the run. A read run takes about 33 CPU minutes, so a whole run on 8 cores comes to about 65 minutes for the lanes plus the deskew fault's blocks run at ss (about 25 CPU minutes), of the order of 90 minutes in all. That is inside CI's 120 minutes on this machine but not on a 2-core host: the CPU of a whole run is estimated at about 270 CPU minutes against the 200 that a 2-core host can give in 120 minutes (blocks_cpu_time and lane_cpu_time in signoff/pending).
 
+## Read runs
+
+| run | corner | read CPU | CPU s a compared bit |
+|---|---|---|---|
+| lane at tt from 11:47, plain run | tt | 1996 s | 15.6 |
+| lane at ss on run A's block results | ss | 1744 s, 148 of them in the deck that found no operating point with shunts | 13.6 |
+| lane at ff on run A's block results | ff | 1886 s | 14.7 |
+
 ## CPU of each bench, one corner
 
 CPU seconds of each ngspice run, from `spice.CPU_SECONDS`, in the lane run at tt of 2026-12-20 (11:47, plain `python3 -m solidstrobe.lane lane`, machine shared with other runs):
