@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 VENV := .venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup lane blocks check test signoff pending logic-bench flow
+.PHONY: setup lane blocks check test signoff pending logic-bench flow layout layout-png
 
 # SETUP
 $(VENV)/ready: requirements.txt
@@ -13,17 +13,31 @@ $(VENV)/ready: requirements.txt
 
 setup: $(VENV)/ready
 
+# LAYOUT
+# The drawn DLL lines; GDS in build/layout, never committed.
+KLAYOUT ?= klayout
+layout:
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/dll_lines.py -rd out=build/layout
+
+# Layout pictures for the docs (doc/img), from the GDS
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/render.py \
+	  -rd gds=build/layout/dll_master_line.gds -rd png=doc/img/dll_master_line.png -rd width=900
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/render.py \
+	  -rd gds=build/layout/dll_slave_line.gds -rd png=doc/img/dll_slave_line.png -rd width=400
+
 # LANE
-lane: setup
+lane: setup layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim signoff/solidstrobe.toml lane --corner tt
 
-blocks: setup
+blocks: setup layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim signoff/solidstrobe.toml blocks --corner tt
 
 # CROSSED CORNERS
 # Outside CI: its configuration sits in benches/crossed, so the signoff target never reads it.
 .PHONY: crossed
-crossed: setup
+crossed: setup layout
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests/test_crossed_derived.py
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH SIGNOFF=$(SIGNOFF) $(VENV)/bin/python scripts/crossed.py
 
@@ -31,7 +45,7 @@ crossed: setup
 test: setup
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@status=0; for config in $(CONFIGS); do \
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

@@ -73,8 +73,10 @@ First review
      - blocks the layout requirements
      - Second configuration ``signoff/dll_lines.toml`` of kind analog for
        the two lines.
-     - Not built: dll_lines.toml comes with the layout, listed in
-       ``signoff/pending`` (dll_lines_config).
+     - ``signoff run signoff/dll_lines.toml`` in CI: DRC, LVS and
+       extraction of both drawn lines, the row
+       slave_quarter_period_extracted at tt, ss and ff, and the layout
+       fault ``output_stage_apart``, which LVS catches (doc/dll_lines.md).
    * - 7
      - A 4-entry read FIFO loses words about half the time against a
        Gray-synchronised round trip of 6 to 8 cycles.

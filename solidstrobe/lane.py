@@ -38,6 +38,14 @@ class Corner:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SimulationError(f"{path} missing")
+        self.extracted = extracted_cells(self.netlist.read_text())
+
+    def source(self):
+        """Which cells of this run are extracted layouts and which are schematics."""
+        if not self.extracted:
+            return "every block is simulated from its schematic"
+        names = " and ".join(self.extracted)
+        return f"{names} are simulated from their extracted layouts, every other block from its schematic"
 
     def bench(self, deck, params=None, tag=None):
         """A bench deck (benches/blocks/NAME, or a path under benches/), with .param lines overridden."""
@@ -48,6 +56,15 @@ class Corner:
         name = tag or Path(deck).stem
         found, _ = spice.run(spice.compose(text, self.header, self.netlist), self.folder / name, name)
         return found
+
+
+def extracted_cells(netlist):
+    """Cells that signoff took from a layout: it heads each with '* NAME, extracted by ...'."""
+    cells = []
+    for line in netlist.splitlines():
+        if line.startswith("* ") and ", extracted by " in line:
+            cells.append(line[2:].split(",")[0].strip())
+    return cells
 
 
 def set_param(text, name, value, deck):
@@ -316,7 +333,8 @@ def main(argv):
         return 2
     try:
         corner = Corner(os.environ)
-        say(f"corner {corner.name}, vdd {corner.vdd} V; every figure comes from schematic simulations of this run")
+        say(f"corner {corner.name}, vdd {corner.vdd} V; every figure comes from simulations of this run, "
+            f"where {corner.source()}")
         blocks(corner) if argv[1] == "blocks" else lane(corner)
     except (SimulationError, MeasureError, OSError, ValueError) as err:
         sys.stderr.write(f"lane: {err}\n")

@@ -19,15 +19,15 @@ Xp1 c1 ck800 vdd vdd sg13_lv_pmos w=1u l=0.13u
 Xn1 c1 ck800 0 0 sg13_lv_nmos w=0.5u l=0.13u
 Xcs1 c1 c2a vctrl vbp vdd 0 dll_cell
 Xcs2 c1 c2b vctrl vbp vdd 0 dll_cell
+Xwa c2a 0 cparasitic c=1f
+Xwb c2b 0 cparasitic c=1f
 Xp3 lin c2a vdd vdd sg13_lv_pmos w=2u l=0.13u
 Xn3 lin c2a 0 0 sg13_lv_nmos w=1u l=0.13u
 Xp4 rin c2b vdd vdd sg13_lv_pmos w=2u l=0.13u
 Xn4 rin c2b 0 0 sg13_lv_nmos w=1u l=0.13u
 Xw4 lin 0 cparasitic c=2f
 Xw5 rin 0 cparasitic c=2f
-Xca rin ra vctrl vbp vdd 0 dll_cell
-Xp5 refp ra vdd vdd sg13_lv_pmos w=2u l=0.13u
-Xn5 refp ra 0 0 sg13_lv_nmos w=1u l=0.13u
+Xref rin refp vctrl vbp vdd 0 dll_slave_line
 
 * LINE UNDER TEST
 Xline lin fb tap3 tap2 tap1 tap0 vctrl vbp vdd 0 dll_master_line

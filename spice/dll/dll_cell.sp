@@ -4,7 +4,4 @@ Xps sp vbp vdd vdd sg13_lv_pmos w=3.5u l=0.26u ng=1   ; pmos starve, 3.5:3 to re
 Xpi out in sp vdd sg13_lv_pmos w=1u l=0.13u ng=1      ; switch
 Xni out in sn vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; switch
 Xns sn vctrl vss vss sg13_lv_nmos w=1.5u l=0.26u ng=1   ; nmos starve, long for rout
-
-* WIRE
-Xw out vss cparasitic c=1f
 .ends dll_cell

@@ -7,6 +7,8 @@ Xp1 c1 ck800 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xn1 c1 ck800 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xcs1 c1 c2a vctrl vbp vdd vss dll_cell
 Xcs2 c1 c2b vctrl vbp vdd vss dll_cell
+Xwa c2a vss cparasitic c=1f                             ; cell output wire
+Xwb c2b vss cparasitic c=1f
 Xp2 lin c2a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1     ; segment inverter
 Xn2 lin c2a vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xw2 lin vss cparasitic c=2f
@@ -15,10 +17,9 @@ Xn3 rin c2b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xw3 rin vss cparasitic c=2f
 
 * REFERENCE PATH
-* Same stage as the line's output stage, so the PFD compares tap3 with lin.
-Xca rin ra vctrl vbp vdd vss dll_cell
-Xp4 refp ra vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xn4 refp ra vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* The drawn segment, as the line's output stage, so the PFD compares tap3 with lin. A schematic copy
+* here was 57 ps slower than the extracted stage at lock (doc/notes/dll-lines-extracted.md).
+Xref rin refp vctrl vbp vdd vss dll_slave_line
 
 * LINE AND BIAS
 Xline lin fb tap3 tap2 tap1 tap0 vctrl vbp vdd vss dll_master_line

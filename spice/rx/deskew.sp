@@ -35,19 +35,8 @@ Xnq q rq2 vss vss sg13_lv_nmos w=1u l=0.13u
 Xwq q vss cparasitic c=2f
 
 * COARSE SEGMENT
-* one master segment, T/4 tap to tap: two dll_cell copies and the segment inverter
-Xpsg1 sg1 vbp vdd vdd sg13_lv_pmos w=3.5u l=0.26u
-Xpig1 g1 p sg1 vdd sg13_lv_pmos w=1u l=0.13u
-Xnig1 g1 p sn1 vss sg13_lv_nmos w=0.5u l=0.13u
-Xnsg1 sn1 vctrl vss vss sg13_lv_nmos w=1.5u l=0.26u
-Xwg1 g1 vss cparasitic c=1f
-Xpsg2 sg2 vbp vdd vdd sg13_lv_pmos w=3.5u l=0.26u
-Xpig2 g2 g1 sg2 vdd sg13_lv_pmos w=1u l=0.13u
-Xnig2 g2 g1 sn2 vss sg13_lv_nmos w=0.5u l=0.13u
-Xnsg2 sn2 vctrl vss vss sg13_lv_nmos w=1.5u l=0.26u
-Xwg2 g2 vss cparasitic c=1f
-Xpgs s g2 vdd vdd sg13_lv_pmos w=2u l=0.13u
-Xngs s g2 vss vss sg13_lv_nmos w=1u l=0.13u
+* the drawn master segment (dll_slave_line), T/4 tap to tap at lock
+Xseg p s vctrl vbp vdd vss dll_slave_line
 Xwgs s vss cparasitic c=2f
 
 * COARSE SELECT

@@ -14,44 +14,55 @@ solidstrobe is the host-side memory PHY slice of an accelerator die. It moves 1.
 
 ## Results
 
-Every figure below comes from a schematic simulation (no layout is drawn yet) or from the model, in the run named beside it. `lane` and `blocks` are the two modes of `python3 -m solidstrobe.lane`, run by signoff; the block benches are under `benches/blocks/`.
+The master and slave delay lines are drawn (`layout/dll_lines.py`, doc/dll_lines.md) and simulated from their extracted layouts wherever they appear: in the lane, in the blocks bench, as dll_master's reference path and as the deskew's coarse segment. Every other block is simulated from its schematic. Each figure below names its source and the run that made it. `lane` and `blocks` are the two modes of `python3 -m solidstrobe.lane`, run by signoff; the block benches are under `benches/blocks/`.
 
 | row or figure | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|
-| PRBS7 read errors / bits compared, trained codes | 0 / ≥ 127 | 0 / 128 | 0 / 128 | 0 / 128 | schematic, `lane` (runs B and C) |
-| model eye against transistors, height / width | ≤ 20 % | 1.1 / 0.1 % | 1.2 / 1.0 % | 1.2 / 0.7 % | model and schematic, `lane` (runs B and C) |
-| write eye at the memory pad, height | ≥ 450 mV at ss | 1199 mV | 1134 mV | 1259 mV | schematic, `lane` (runs B and A) |
-| write eye at the memory pad, width | ≥ 0.6 UI at ss | 0.969 UI | 0.938 UI | 0.969 UI | schematic, `lane` (runs B and A) |
-| energy, write plus read of one bit | ≤ 9 pJ/bit at tt | 2.64 pJ/bit | 2.34 pJ/bit | 3.07 pJ/bit | schematic, `lane` (runs B and C) |
-| bus timing margin, smaller side, 1e-12 estimate | ≥ 0.2 UI at ss (stretch 0.3) | 0.386 UI | 0.377 UI | 0.388 UI | model, `blocks` (run A) |
-| bus voltage margin, 1e-12 estimate | ≥ 100 mV at ss | 328 mV | 297 mV | 358 mV | model, `blocks` (run A) |
-| reset to trained | ≤ 80 µs | 36.9 µs | 36.9 µs | 36.6 µs | model and logic, `blocks` (run A) |
-| slave edge from the quarter period | ≤ 25 ps | 4.3 ps | 3.9 ps | 8.3 ps | schematic, `blocks` (`dll_master_tb`, run A) |
-| pump mismatch after correction, nominal | ≤ 2 % | 0.0014 % | 0.0088 % | 0.0007 % | schematic, `cp` (run of 2026-12-20 before this change; dll_cp unchanged) |
+| PRBS7 read errors / bits compared, trained codes | 0 / ≥ 127 | 0 / 128 | 0 / 128 | 0 / 128 | extracted lines and schematic, `lane` (run D) |
+| model eye against transistors, height / width | ≤ 20 % | 0.9 / 0.1 % | 0.8 / 1.0 % | 0.8 / 0.7 % | model, extracted lines and schematic, `lane` (run D) |
+| write eye at the memory pad, height | ≥ 450 mV at ss | 1199 mV | 1134 mV | 1259 mV | schematic, `lane` (run D) |
+| write eye at the memory pad, width | ≥ 0.6 UI at ss | 0.969 UI | 0.938 UI | 0.969 UI | schematic, `lane` (run D) |
+| energy, write plus read of one bit | ≤ 9 pJ/bit at tt | 2.64 pJ/bit | 2.35 pJ/bit | 2.99 pJ/bit | extracted lines and schematic, `lane` (run D) |
+| bus timing margin, smaller side, 1e-12 estimate | ≥ 0.2 UI at ss (stretch 0.3) | 0.355 UI | 0.335 UI | 0.353 UI | model, `blocks` (run E) |
+| bus voltage margin, 1e-12 estimate | ≥ 100 mV at ss | 323 mV | 293 mV | 353 mV | model, `blocks` (run E) |
+| reset to trained | ≤ 80 µs | 36.7 µs | 36.9 µs | 36.8 µs | model and logic, `blocks` (run E) |
+| slave edge from the quarter period, closed DLL | ≤ 25 ps | 4.6 ps | 9.3 ps | 12.9 ps | extracted lines, `blocks` (`dll_master_tb`, run E) |
+| slave line from a quarter of the master line, open loop | ≤ 25 ps | 0.40 ps | 0.08 ps | 0.84 ps | extracted lines, `slave` of dll_lines.toml (run F) |
+| pump mismatch after correction, nominal | ≤ 2 % | 0.0014 % | 0.0088 % | 0.0007 % | schematic, `cp` (run of 2026-12-20 before the layout; dll_cp unchanged) |
 | pump mismatch after correction, worst of 20 seeds | ≤ 2 % | 1.14 % | 0.96 % | 1.43 % | schematic, `cp` (as above) |
 | slicer offset after trim, worst of 30 seeds | ≤ 10 mV (stretch 5) | 2.03 mV | 2.03 mV | 2.66 mV | schematic, `slicer` (as above; slicer unchanged) |
 | slicer offset before trim, worst of 30 seeds | reported | 42.0 mV | 39.3 mV | 49.0 mV | schematic, `slicer` (as above) |
 | logic bench failures / cases / unknown outputs after reset | 0 / ≥ 3 / 0 | 0 / 1052 / 0 | | | Icarus, `logic` (`make -s logic-bench`) |
-| DLL lock time from the start voltage, lane's bias loads | ≤ 1 µs | 423 ns | 527 ns | 362 ns | schematic, `blocks` (`dll_master_tb`, run A) |
-| DLL static phase error at lock | budget 3 ps | +9.4 ps | +2.7 ps | +7.8 ps | schematic, `blocks` (`dll_master_tb`, run A) |
-| fine deskew range, coarse 0 / 1 | ≥ 512 ps | 599 / 600 ps | 655 / 653 ps | 555 / 552 ps | schematic, `blocks` (`strobe_path_tb`, run A) |
-| coarse step, farthest from T/4 | 312.5 ± 10 ps | 316.0 ps | 317.4 ps | 308.6 ps | schematic, `blocks` (`strobe_path_tb`, run A) |
-| sampling clocks' spacing from T/2, codes 0 / 64 / 127 / trained | ≤ 20 ps | 5.5 / 6.0 / 5.7 / 6.4 ps | 3.8 / 5.2 / 8.8 / 1.1 ps | 6.5 / 6.4 / 6.2 / 1.7 ps | schematic, `blocks` (`strobe_path_tb`, run A) |
-| VREF DAC code 0 / code 127, largest step | window, ≤ 7 mV | 0.371 / 1.200 V, 6.54 mV | 0.352 / 1.140 V, 6.21 mV | 0.389 / 1.260 V, 6.86 mV | schematic, `blocks` (`vref_dc_tb`, run A) |
-| slicer floor (5 mV ready in time) / eye's top | reported | 0.469 / 1.199 V | 0.516 / 1.139 V | 0.422 / 1.259 V | schematic / model, `blocks` (run A) |
+| DLL lock time from the start voltage, lane's bias loads | ≤ 1 µs | 396 ns | 480 ns | 345 ns | extracted lines, `blocks` (`dll_master_tb`, run E) |
+| DLL static phase error at lock | budget 3 ps | +15.4 ps | +12.0 ps | +24.0 ps | extracted lines, `blocks` (`dll_master_tb`, run E) |
+| vctrl at lock | 0.45 to 0.80 V | 0.505 V | 0.556 V | 0.456 V | extracted lines, `blocks` (`dll_master_tb`, run E) |
+| fine deskew range, coarse 0 / 1 | ≥ 512 ps | 752 / 767 ps | 789 / 809 ps | 697 / 708 ps | schematic deskew, `blocks` (`strobe_path_tb`, run E) |
+| coarse step, farthest from T/4 | 312.5 ± 10 ps | 323.6 ps | 338.7 ps | 303.6 ps | drawn segment in the deskew, `blocks` (`strobe_path_tb`, run E) |
+| sampling clocks' spacing from T/2, codes 0 / 64 / 127 / trained | ≤ 20 ps | 19.1 / 20.7 / 35.4 / 5.6 ps | 11.7 / 13.5 / 47.7 / 13.4 ps | 14.2 / 18.1 / 28.6 / 16.7 ps | `blocks` (`strobe_path_tb`, run E) |
+| VREF DAC largest step | ≤ 7 mV | 6.54 mV | 6.21 mV | 6.86 mV | schematic, `blocks` (`vref_dc_tb`, run E) |
+| slicer floor (5 mV ready in time) / eye's top | reported | 0.469 / 1.199 V | 0.516 / 1.139 V | 0.422 / 1.259 V | schematic / model, `blocks` (run E) |
 | interposer loss at 800 MHz, line alone, 50 Ω ports | 2.0 ± 0.2 dB | 2.00 dB | | | model of the channel, `channel_tb` |
 
-The runs, all of 2026-12-20:
+The drawn lines, from `signoff run signoff/dll_lines.toml` (run F, extracted layout, capacitance only):
 
-- Run A: `.ci/run` on a clean clone of commit 682081f. Its `blocks` bench finished at every corner; its lanes reached the read runs, and the run was stopped when the ss read deck found no operating point (doc/notes/lane-operating-point.md, doc/notes/ci-time.md). The write figures at ss and ff are its write runs.
-- Run B: `python3 -m solidstrobe.lane lane` at tt from 11:47, on the circuits as committed in c054820, with the corner header and cell netlist built as signoff builds them. The read compared 128 bits with 0 errors; the script then stopped in its model comparison, which was mended and recomputed on the run's saved parameters and the pattern it sent.
-- Run C: the lane at ss and ff with the code of commit 7e804ff, on run A's block results (its run folders copied), training again and running the read decks again. At ss the read deck found its operating point only without the shunts, as `read_part` now arranges.
+| line | size | area | extracted wiring | DRC | LVS |
+|---|---|---|---|---|---|
+| dll_master_line | 29.37 x 8.91 um | 261.7 um² | 35.2 fF | 0 | 50 devices, 10 ports |
+| dll_slave_line | 6.13 x 8.91 um | 54.6 um² | 7.18 fF | 0 | 10 devices, 6 ports |
 
-The master phase error at the start of data was 4.0 ps at ss and 4.8 ps at ff (run C) against its 2 ps budget, and each slicer sat 297 to 308 ps before and 247 to 258 ps after its sampling edge from the nearest DQ crossing of VREF (runs B and C), against 261 to 272 ps from the model at the same codes.
+The runs, all of 2026-12-20 and on the circuits as committed with this README:
+
+- Run D: `signoff sim signoff/solidstrobe.toml lane --corner C` at tt, ss and ff, run side by side from 15:52. The read CPU was 2111 / 1996 / 2348 s and each whole lane about 3900 CPU s.
+- Run E: `signoff sim signoff/solidstrobe.toml blocks --corner C` at tt, ss and ff, from 16:57, about 1500 to 1700 CPU s a corner.
+- Run F: `signoff run signoff/dll_lines.toml` at 16:21, which ended in `SIGNOFF PASS`.
+
+With the lines extracted, the DLL locks 42 / 73 / 36 mV lower at tt / ss / ff than with their schematics (0.547 / 0.629 / 0.492 V, doc/notes/dll-design.md), because the extracted devices carry the drawn junctions and no pre-layout estimate. The deskew's fine cells are still schematic and see the same vctrl, so its range has grown and the sampling clocks' spacing at the top fine codes is over its 20 ps budget. At the trained codes it is within budget at every corner, and the coarse step is over its ±10 ps band at tt and ss. Both are listed in `signoff/pending` (doc/notes/dll-lines-extracted.md). The master phase error at the start of data was 2.42 / 0.15 / 0.80 ps at tt / ss / ff (run D) against its 2 ps budget.
 
 ![read eye at the slicer input, tt](doc/img/read_eye_tt.png) ![write eye at the memory pad, tt](doc/img/write_eye_tt.png) ![interposer loss](doc/img/channel_loss.png)
 
-The eye plots are generated by `python3 scripts/plot_eyes.py RUN_FOLDER` from run B's waveforms (trained codes, VREF code 72 at 0.83 V), and the loss plot by `scripts/fit_interposer.py`.
+![dll_master_line](doc/img/dll_master_line.png)
+
+The eye plots are generated by `python3 scripts/plot_eyes.py RUN_FOLDER` from the waveforms of an earlier tt lane run with the schematic lines (commit c054820, trained codes, VREF code 72 at 0.83 V). The loss plot is made by `scripts/fit_interposer.py`, and the layout pictures by `make layout-png` from the GDS.
 
 The lane's codes are trained. At each corner `blocks` runs the block benches (the loaded master DLL, the open-loop line for the start voltage, the strobe path at both coarse settings, the read and write pulse responses, the slicer's decision-time table and trim, the VREF DAC's transfer), builds the bus model's parameters from them, and has the model write its decision tables. The logic (`rtl/`) then brings the byte up on those tables in Icarus, from reset through DLL lock, offset calibration, training and word alignment, and its codes go into the transistor decks. The lane compares the bits at the one alignment that the strobe path's measured delay at those codes implies, with only the deserialisers' word boundary free, and prints each slicer's transistor sampling margin beside the model's and the model's eye on the same pattern. A short run shows no low error rate; the model's margins are estimates at 1e-12 with 2 ps rms of clock jitter and 1.5 mV rms of input noise assumed (doc/model.md).
 
@@ -63,14 +74,15 @@ The logic, its registers and its bench are described in doc/logic.md, the model 
 - `make logic-bench` runs the logic's self-checking Icarus bench and prints `failures`, `cases` and `reset_x_outputs`.
 - `make synth` synthesises the whole logic with Yosys and fails on a latch, an undriven net or a loop.
 - `make crossed` runs each block's shortest bench at the crossed corners (ss at −20 °C, ff at 105 °C and 1.14 V, passives against transistors). It is not part of CI; its results are in doc/notes/crossed-corners.md.
-- `make check` is what CI runs: it prints `signoff/pending`, synthesises the logic, runs `signoff run` on every configuration in `signoff/`, then the Python tests.
+- `make layout` draws dll_master_line and dll_slave_line into `build/layout/` (GDS, never committed); `make layout-png` renders the pictures in `doc/img`.
+- `make check` is what CI runs: it prints `signoff/pending`, synthesises the logic, draws the layout, runs `signoff run` on every configuration in `signoff/` (`solidstrobe.toml`, then `dll_lines.toml`), then the Python tests.
 - `python3 -m solidstrobe.model eye FILE.csv [--vref V] [--ui S]` gives the worst-case eye of a channel of one's own from its pulse responses (format in doc/model.md).
 
 The make targets create a virtual environment in `.venv` from `requirements.txt` (numpy, pytest, matplotlib, scikit-rf). The channel plot is made by `python3 scripts/fit_interposer.py`, which also writes `spice/io/interposer_3mm.sp`.
 
 ## Tools
 
-The project needs ngspice 45 with the kit's OSDI models, IHP SG13G2 under `$PDK_ROOT`, Icarus Verilog 13 (`iverilog`, `vvp`), Yosys with read_slang, Python 3 with numpy and scikit-rf, and `signoff`, the sign-off command installed on these machines. signoff judges the benches against the limits in `signoff/solidstrobe.limits.toml`, an unchanged copy of the locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs ngspice 45 with the kit's OSDI models, IHP SG13G2 under `$PDK_ROOT`, KLayout 0.30 with the kit's PCells, Icarus Verilog 13 (`iverilog`, `vvp`), Yosys with read_slang, Python 3 with numpy and scikit-rf, and `signoff`, the sign-off command installed on these machines. signoff judges the benches against the limits in `signoff/solidstrobe.limits.toml` and `signoff/dll_lines.limits.toml`, unchanged copies of the locked limits, and runs DRC, LVS and extraction (Magic, netgen and the kit's KLayout deck) on the drawn lines. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Layout of the repository
 
@@ -82,6 +94,8 @@ The project needs ngspice 45 with the kit's OSDI models, IHP SG13G2 under `$PDK_
 | `solidstrobe/` | lane script, deck writers, block-figure collection, measurement code |
 | `solidstrobe/model/` | bus model: pulse responses, worst-case eye, budget, decision tables |
 | `rtl/`, `tb/` | SystemVerilog logic and its Icarus testbenches |
+| `layout/` | klayout.db script of the two DLL lines, and the script that renders layout pictures |
+| `benches/dll_lines` | the slave bench of the drawn lines (signoff/dll_lines.toml) |
 | `benches/crossed` | configuration of the crossed corners, outside CI |
 | `signoff/` | configuration, locked limits, pending list |
 | `scripts/` | channel fit, plots, Yosys script, crossed-corner driver |
