@@ -15,9 +15,11 @@ Cvc vctrl 0 3p
 Xbias vctrl vbp vddb 0 dll_bias
 
 * CLOCK
-* 800 MHz for 72 cycles, then held low so every edge in flight can leave
+* 800 MHz for 72 cycles, then held low so every edge in flight can leave; through the drawn slave
+* segment, as in the lane, so the deskew sees a tap's edge
 Vin in_s 0 pulse(0 {vdd} 200p {tedge} {tedge} {tper/2-tedge} {tper} 72)
-Rin in_s in 100
+Rin in_s sin 100
+Xslave sin in vctrl vbp vdd 0 dll_slave_line
 
 * CODE
 * steps of 8 LSB every 8 cycles, each at a different phase of the clock (137 ps later each time)

@@ -1,10 +1,15 @@
 #!/usr/bin/env python3
 """Writes tests/cases/channel_interposer_3mm.s2p: S21 of the middle line of scripts/fit_interposer.py's
 ladder, the outer lines and every other port in 50 ohm."""
+import os
 import sys
 from pathlib import Path
 
-import numpy as np
+# one BLAS thread: a threaded solve under load changed the ninth digit
+for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ[name] = "1"
+
+import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "scripts"))

@@ -33,3 +33,5 @@ After the fix (blocks and lane runs of 2026-12-20, lines extracted, all else sch
 | model timing margin | 0.355 UI | 0.335 UI | 0.353 UI |
 
 The DLL now locks 36 to 73 mV lower than with the schematic lines. The deskew's fine cells are still schematic at that vctrl, so they are slower: the fine range grew from 552 to 655 ps to 697 to 809 ps, the coarse step at fine code 127 is 323.6 ps at tt and 338.7 ps at ss, and the sampling clocks' spacing from T/2 at code 127 is 29 to 48 ps. Both are listed in signoff/pending. A re-centred deskew (wider starving devices in its fine cells) was not tried here.
+
+The deskew now contains dll_slave_line, and signoff requires a deck bench to instantiate every cell it lists. deskew_step_tb therefore drives the deskew through the drawn slave segment, as the lane does, instead of from its 100 Ω source alone. The row review_deskew_steps stayed at 0 lost edges in 72 at tt, ss and ff (`signoff sim signoff/solidstrobe.toml deskew_step`, 2026-12-20), with the narrowest clock pulse 566 / 530 / 574 ps.
