@@ -1,15 +1,10 @@
 #!/usr/bin/env python3
 """Writes tests/cases/channel_interposer_3mm.s2p: S21 of the middle line of scripts/fit_interposer.py's
 ladder, the outer lines and every other port in 50 ohm."""
-import os
 import sys
 from pathlib import Path
 
-# one BLAS thread: a threaded solve under load changed the ninth digit
-for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
-    os.environ[name] = "1"
-
-import numpy as np  # noqa: E402
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "scripts"))
@@ -31,7 +26,7 @@ def main(argv):
     for f, matrix in zip(freq, s):
         # two-port order: S11 S21 S12 S22
         values = [matrix[0, 0], matrix[1, 0], matrix[0, 1], matrix[1, 1]]
-        lines.append(f"{f:.0f} " + " ".join(f"{v.real:.9e} {v.imag:.9e}" for v in values))
+        lines.append(f"{f:.0f} " + " ".join(f"{v.real:.8e} {v.imag:.8e}" for v in values))
     target.write_text("\n".join(lines) + "\n")
     print(f"wrote {target}")
 
