@@ -16,16 +16,15 @@ setup: $(VENV)/ready
 # LAYOUT
 # The drawn DLL lines; GDS in build/layout, never committed.
 KLAYOUT ?= klayout
+KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
 layout:
 	@mkdir -p build/layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/dll_lines.py -rd out=build/layout
+	$(KLAYOUT_RUN) layout/dll_lines.py -rd out=build/layout
 
 # Layout pictures for the docs (doc/img), from the GDS
 layout-png: layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/render.py \
-	  -rd gds=build/layout/dll_master_line.gds -rd png=doc/img/dll_master_line.png -rd width=900
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/render.py \
-	  -rd gds=build/layout/dll_slave_line.gds -rd png=doc/img/dll_slave_line.png -rd width=400
+	$(KLAYOUT_RUN) layout/render.py -rd gds=build/layout/dll_master_line.gds -rd png=doc/img/dll_master_line.png -rd width=900
+	$(KLAYOUT_RUN) layout/render.py -rd gds=build/layout/dll_slave_line.gds -rd png=doc/img/dll_slave_line.png -rd width=400
 
 # LANE
 lane: setup layout

@@ -182,14 +182,11 @@ def build(out):
     for top in (m, s):
         path = os.path.join(out, top.name + ".gds")
         tmp = path[:-4] + ".tmp.gds"
-        lay = db.Layout()
-        lay.dbu = ly.dbu
-        lay.technology_name = ly.technology_name
-        copy = lay.create_cell(top.name)
-        copy.copy_tree(top)
-        lay.write(tmp)
+        options = db.SaveLayoutOptions()
+        options.select_cell(top.cell_index())
+        ly.write(tmp, options)
         os.replace(tmp, path)
-        print("%s: %.2f x %.2f um" % (path, copy.dbbox().width(), copy.dbbox().height()))
+        print("%s: %.2f x %.2f um" % (path, top.dbbox().width(), top.dbbox().height()))
 
 
 build(OUT)
