@@ -33,6 +33,18 @@ lane: setup layout
 blocks: setup layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim signoff/solidstrobe.toml blocks --corner tt
 
+# DOCS
+# Tables and plots of doc/, from the lane and blocks runs that `signoff sim ... --corner C --out build/lane_C`
+# and `... blocks --corner C --out build/blocks_C` leave
+.PHONY: budget plots
+budget: setup
+	$(VENV)/bin/python scripts/budget_tables.py
+
+plots: setup
+	$(VENV)/bin/python scripts/plot_eyes.py build/lane_tt/spec/lane/tt
+	$(VENV)/bin/python scripts/plot_margin_scan.py build/lane_tt/spec/lane/tt
+	$(VENV)/bin/python scripts/plot_training.py build/lane_tt/spec/lane/tt
+
 # CROSSED CORNERS
 # Outside CI: its configuration sits in benches/crossed, so the signoff target never reads it.
 .PHONY: crossed
@@ -74,7 +86,7 @@ synth:
 logic-bench:
 	@$(PYTHON) -m solidstrobe.logic bench build/logic
 
-# NOT BUILT YET
-
+# LOGIC FLOW
+# OpenROAD-flow-scripts in $(FLOW_HOME); figures on stdout, the run under build/flow
 flow:
-	@echo "flow: the logic's OpenROAD flow script is not built yet" >&2; exit 1
+	@flow/flow.sh

@@ -3,6 +3,7 @@ module eye_train (
     input  logic         clk,
     input  logic         rst_n,
     input  logic         start,
+    input  logic         abort,        // back to idle, codes held
     input  logic [3:0]   fine_step,
     input  logic [7:0]   settle,       // cycles after a code change before words count
     input  logic [7:0]   words,        // words compared at each point
@@ -41,7 +42,7 @@ module eye_train (
     // and training does not depend on the word alignment or on which slicer of a pair samples first.
     logic                   meas_align;
     logic [SLICERS-1:0]     chk_locked;
-    logic [32*SLICERS-1:0]  chk_errors;
+    logic [SLICERS-1:0]     chk_errors;            // sticky: any error since the last align
     logic [8*SLICERS-1:0]   slicer_word;
 
     // The checkers see words only inside a measurement, so they hold still between points.
@@ -55,7 +56,7 @@ module eye_train (
         assign slicer_word[8*s +: 8] = checking ? {word[B+14], word[B+12], word[B+10], word[B+8],
                                                    word[B+6], word[B+4], word[B+2], word[B]} : 8'd0;
 
-        prbs7_chk #(.WIDTH(8)) u_chk (
+        prbs7_chk #(.WIDTH(8), .COUNT(1)) u_chk (
             .clk    (clk),
             .rst_n  (rst_n),
             .align  (meas_align),
@@ -63,7 +64,7 @@ module eye_train (
             .data   (slicer_word[8*s +: 8]),
             .locked (chk_locked[s]),
             .bits   (),
-            .errors (chk_errors[32*s +: 32])
+            .errors (chk_errors[s])
         );
     end
 
@@ -83,6 +84,10 @@ module eye_train (
             meas_done  <= 1'b0;
             meas_count <= '0;
             meas_pass  <= '0;
+        end else if (abort) begin
+            meas_state <= M_IDLE;
+            meas_align <= 1'b0;
+            meas_done  <= 1'b0;
         end else begin
             meas_done <= 1'b0;
             case (meas_state)
@@ -123,7 +128,7 @@ module eye_train (
 
                 default: begin
                     for (int s = 0; s < SLICERS; s++)
-                        meas_pass[s] <= chk_locked[s] && chk_errors[32*s +: 32] == 32'd0;
+                        meas_pass[s] <= chk_locked[s] && !chk_errors[s];
                     meas_done  <= 1'b1;
                     meas_state <= M_IDLE;
                 end
@@ -347,6 +352,12 @@ module eye_train (
                     for (int c = 0; c < 2; c++)
                         whole[s][c] <= 1'b0;
                 end
+            end else if (abort) begin
+                state     <= T_IDLE;
+                busy      <= 1'b0;
+                deser_rst <= 1'b0;
+                for (int l = 0; l < LINES; l++)
+                    fine_target[l] <= fine[7*l +: 7];
             end else begin
                 case (state)
                     // FORCED CODES WHILE IDLE

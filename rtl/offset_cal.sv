@@ -3,6 +3,7 @@ module offset_cal (
     input  logic         clk,
     input  logic         rst_n,
     input  logic         start,
+    input  logic         abort,       // back to idle, trims held
     input  logic [7:0]   votes,       // words in each majority vote
     input  logic [7:0]   settle,      // cycles after each trim change
     input  logic         word_valid,
@@ -74,6 +75,9 @@ module offset_cal (
                     result[s]      <= '0;
                     trim[6*s +: 6] <= TRIM_ZERO;
                 end
+            end else if (abort) begin
+                state <= IDLE;
+                busy  <= 1'b0;
             end else begin
                 case (state)
                     IDLE: ;

@@ -34,8 +34,10 @@ module phy_logic (
     // RESET SYNCHRONISERS
     logic [1:0] core_sync;
     logic [1:0] read_sync;
+    logic [1:0] write_sync;
     logic       core_rst_n;
     logic       read_rst_n;
+    logic       write_rst_n;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
@@ -51,8 +53,16 @@ module phy_logic (
             read_sync <= {read_sync[0], 1'b1};
     end
 
-    assign core_rst_n = core_sync[1];
-    assign read_rst_n = read_sync[1];
+    always_ff @(posedge clk200 or negedge rst_n) begin
+        if (!rst_n)
+            write_sync <= '0;
+        else
+            write_sync <= {write_sync[0], 1'b1};
+    end
+
+    assign core_rst_n  = core_sync[1];
+    assign read_rst_n  = read_sync[1];
+    assign write_rst_n = write_sync[1];
 
     // REGISTERS
     logic         start;
@@ -131,6 +141,7 @@ module phy_logic (
 
     // SEQUENCER
     logic        cal_start, cal_done, cal_busy;
+    logic        step_abort;
     logic        train_start, train_done, train_busy;
     logic        deser_run, train_deser_rst;
     logic        line_align;
@@ -158,6 +169,7 @@ module phy_logic (
         .mem_read_en    (mem_read_en),
         .deser_run      (deser_run),
         .cal_start      (cal_start),
+        .abort          (step_abort),
         .cal_done       (cal_done),
         .cal_fail       (cal_fail),
         .train_start    (train_start),
@@ -180,6 +192,7 @@ module phy_logic (
         .clk        (clk),
         .rst_n      (core_rst_n),
         .start      (cal_start),
+        .abort      (step_abort),
         .votes      (cal_votes),
         .settle     (cal_settle),
         .word_valid (word_valid),
@@ -197,6 +210,7 @@ module phy_logic (
         .clk          (clk),
         .rst_n        (core_rst_n),
         .start        (train_start),
+        .abort        (step_abort),
         .fine_step    (fine_step),
         .settle       (train_settle),
         .words        (train_words),
@@ -241,7 +255,7 @@ module phy_logic (
         assign line_clean[l] = line_errors[32*l +: 32] == 32'd0 && line_bits[32*l +: 32] != 32'd0;
     end
 
-    // WRITE PATH: PRBS7 PER DQ LINE, DBI OVER EACH UI, 16:8 SERIALISERS
+    // WRITE PATH: PRBS7 PER DQ LINE, DBI OVER EACH UI, 16:8 SERIALISER
     // The write pattern runs once the read side is trained and holds still during bring-up.
     logic [127:0] write_data;
     logic [143:0] write_line;
@@ -272,14 +286,13 @@ module phy_logic (
         end
     end
 
-    for (genvar l = 0; l < LINES; l++) begin : g_write_ser
-        ser16to8 u_ser (
-            .clk      (clk),
-            .clk200   (clk200),
-            .rst_n    (core_rst_n),
-            .word     (write_line[16*l +: 16]),
-            .byte_out (wr_word[8*l +: 8])
-        );
-    end
+    ser16to8 #(.LINES(LINES)) u_ser (
+        .clk      (clk),
+        .rst_n    (core_rst_n),
+        .word     (write_line),
+        .clk200   (clk200),
+        .rst200_n (write_rst_n),
+        .byte_out (wr_word)
+    );
 
 endmodule

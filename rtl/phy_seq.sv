@@ -18,6 +18,7 @@ module phy_seq (
     output logic        mem_read_en,
     output logic        deser_run,
     output logic        cal_start,
+    output logic        abort,             // ends calibration or training after a time-out
     input  logic        cal_done,
     input  logic [17:0] cal_fail,
     output logic        train_start,
@@ -89,6 +90,7 @@ module phy_seq (
             deser_run      <= 1'b0;
             cal_start      <= 1'b0;
             train_start    <= 1'b0;
+            abort          <= 1'b0;
             line_align     <= 1'b0;
             swap           <= '0;
             ready          <= 1'b0;
@@ -96,6 +98,7 @@ module phy_seq (
         end else begin
             cal_start   <= 1'b0;
             train_start <= 1'b0;
+            abort       <= 1'b0;
             step_cycles <= (step_cycles == '1) ? step_cycles : step_cycles + 17'd1;
 
             if (start) begin
@@ -164,6 +167,7 @@ module phy_seq (
 
                     S_CAL: begin
                         if (!cal_done && step_cycles >= CAL_LIMIT) begin
+                            abort          <= 1'b1;
                             cal_en         <= 1'b0;
                             host_strobe_en <= 1'b0;
                             status         <= STATUS_CAL;
@@ -183,7 +187,9 @@ module phy_seq (
                     S_CAL_END: begin
                         host_strobe_en <= 1'b0;
                         mem_read_en    <= 1'b1;
-                        if (skip_train) begin
+                        if (skip_train && skip_align) begin
+                            state <= S_READY;
+                        end else if (skip_train) begin
                             state <= S_ALIGN_SETTLE;
                         end else begin
                             train_start <= 1'b1;
@@ -196,6 +202,7 @@ module phy_seq (
                     // TRAINING
                     S_TRAIN: begin
                         if (!train_done && step_cycles >= TRAIN_LIMIT) begin
+                            abort  <= 1'b1;
                             status <= STATUS_EYE;
                             state  <= S_FAIL;
                         end else if (train_done) begin

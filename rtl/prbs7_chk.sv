@@ -1,6 +1,7 @@
 // PRBS7 checker that aligns on received data and then counts bits and errors.
 module prbs7_chk #(
-    parameter int WIDTH = 16
+    parameter int WIDTH = 16,
+    parameter int COUNT = 32          // counter width; both counters saturate
 ) (
     input  logic             clk,
     input  logic             rst_n,
@@ -8,8 +9,8 @@ module prbs7_chk #(
     input  logic             valid,
     input  logic [WIDTH-1:0] data,
     output logic             locked,
-    output logic [31:0]      bits,
-    output logic [31:0]      errors
+    output logic [COUNT-1:0] bits,
+    output logic [COUNT-1:0] errors
 );
 
     // Seeding from one word needs seven received bits.
@@ -18,6 +19,8 @@ module prbs7_chk #(
     end
 
     localparam int COUNT_WIDTH = $clog2(WIDTH + 1);
+    localparam int SUM = (COUNT > COUNT_WIDTH ? COUNT : COUNT_WIDTH) + 1;
+    localparam logic [SUM-1:0] FULL = SUM'({COUNT{1'b1}});
 
     logic [6:0]       state;          // next seven expected bits, earliest at bit 6
     logic [1:0]       clean;
@@ -27,7 +30,8 @@ module prbs7_chk #(
     logic [WIDTH-1:0] mismatch;
     logic             word_clean;
     logic [COUNT_WIDTH-1:0] wrong;
-    logic [32:0]      errors_sum;
+    logic [SUM-1:0]   bits_sum;
+    logic [SUM-1:0]   errors_sum;
 
     function automatic logic [WIDTH+6:0] run(input logic [6:0] start);
         logic [6:0]       walk;
@@ -63,7 +67,8 @@ module prbs7_chk #(
         wrong    = '0;
         for (int k = 0; k < WIDTH; k++)
             wrong = wrong + COUNT_WIDTH'(mismatch[k]);
-        errors_sum = {1'b0, errors} + 33'(wrong);
+        bits_sum   = SUM'(bits) + SUM'(WIDTH);
+        errors_sum = SUM'(errors) + SUM'(wrong);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -86,8 +91,8 @@ module prbs7_chk #(
             end
         end else if (valid) begin
             state  <= advanced;
-            bits   <= (bits > 32'hFFFF_FFFF - 32'(WIDTH)) ? '1 : bits + 32'(WIDTH);
-            errors <= errors_sum[32] ? '1 : errors_sum[31:0];
+            bits   <= bits_sum > FULL ? '1 : bits_sum[COUNT-1:0];
+            errors <= errors_sum > FULL ? '1 : errors_sum[COUNT-1:0];
         end
     end
 

@@ -19,6 +19,8 @@ CONFIG = "benches/crossed/crossed.toml"
 OUT = ROOT / "build/crossed"
 SIGNOFF = os.environ.get("SIGNOFF", "signoff")
 PERIOD_PS = 1250.0
+# open-loop bisection of vctrl; ff_hot locks near 0.40 V with the lines extracted
+VCTRL_LOW, VCTRL_HIGH, VCTRL_STEPS = 0.30, 0.95, 11
 
 # benches that bias their starved cells from a vctrl source, run at the corner's locked vctrl
 BIASED = ("dqs_rx_tb", "dll_line_tb", "strobe_path_tb", "deskew_tb", "clk_fanout_tb")
@@ -133,10 +135,10 @@ class Lock:
 
     def bisect(self, corner):
         started, text = time.time(), stamp()
-        low, high = 0.40, 0.95
+        low, high = VCTRL_LOW, VCTRL_HIGH
         notes = []
         cpu = 0.0
-        for step in range(10):
+        for step in range(VCTRL_STEPS):
             middle = 0.5 * (low + high)
             folder = OUT / corner / "vctrl" / f"step_{step}"
             _, seconds, _ = simulate("dll_line_tb", corner, folder, middle)
@@ -156,8 +158,9 @@ class Lock:
         self.cpu[corner] = cpu
         vctrl = 0.5 * (low + high)
         print(f"{corner}: locked vctrl {vctrl:.4f} V by open-loop bisection ({'; '.join(notes)})", flush=True)
-        if high >= 0.95 or low <= 0.40:
-            raise RuntimeError(f"{corner}: the master line reaches one period nowhere in 0.40 to 0.95 V")
+        if high >= VCTRL_HIGH or low <= VCTRL_LOW:
+            raise RuntimeError(f"{corner}: the master line reaches one period nowhere in "
+                               f"{VCTRL_LOW:.2f} to {VCTRL_HIGH:.2f} V")
         (OUT / corner / "vctrl" / "vctrl.json").write_text(json.dumps(
             {"vctrl": vctrl, "started_s": started, "started": text, "steps": notes}, indent=1) + "\n")
         return vctrl
@@ -255,8 +258,9 @@ def describe(corner):
 
 def table(config):
     lines = ["# Crossed corners", "",
-             "Schematic figures from `signoff sim` runs of the block benches, judged by the rows of "
-             f"{CONFIG}. FAIL includes a figure that was not measured.", ""]
+             "Figures from `signoff sim` runs of the block benches, with the drawn lines extracted and every "
+             f"other block schematic, judged by the rows of {CONFIG}. FAIL includes a figure that was not "
+             "measured.", ""]
     for corner in config["corner"]:
         name = corner["name"]
         lines += [f"## {name}: {describe(corner)}", ""]

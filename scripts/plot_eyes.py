@@ -39,6 +39,8 @@ def main():
     parser.add_argument("run", type=Path, help="the lane's run folder, e.g. build/signoff/solidstrobe.sim.lane/spec/lane/tt")
     parser.add_argument("--out", type=Path, default=Path("doc/img"))
     parser.add_argument("--vdd", type=float, default=1.2)
+    parser.add_argument("--read-source", default="DLL lines extracted, other blocks schematic",
+                        help="what the read path was built from, for the title")
     args = parser.parse_args()
     try:
         read = read_wrdata(args.run / "read_0" / "read_wave.txt", ["v(dq)", "v(vref)"])
@@ -47,7 +49,7 @@ def main():
         sys.exit(f"plot_eyes: {err}")
     diff = read["v(dq)"] - read["v(vref)"]
     x, y = fold(read["time"], diff, 0.0, 32e-9, read["time"][-1] - 1e-9)
-    plot(x, 1e3 * y, "read eye at the slicer input (DQ - VREF), tt, schematic", "mV", args.out / "read_eye_tt.png")
+    plot(x, 1e3 * y, f"read eye at the slicer input (DQ - VREF), tt\n{args.read_source}", "mV", args.out / "read_eye_tt.png")
     x, y = fold(write["time"], write["v(m_dq)"], args.vdd / 2, 10e-9, write["time"][-1] - 3e-9)
     plot(x, y, "write eye at the memory pad, tt, schematic", "V", args.out / "write_eye_tt.png")
 

@@ -31,7 +31,23 @@ CASES = {
     "review_rules": "nominal",
     "align_timeout": "nominal",
     "reset_outputs": "nominal",
+    "force_codes": "nominal",
+    "skip_dll": "no_lock",
+    "skip_cal": "nominal",
+    "skip_align": "nominal",
+    "skip_train": "nominal",
+    "skip_train_align": "nominal",
+    "cal_timeout": "nominal",
+    "cal_timeout_resume": "nominal",
+    "train_timeout": "nominal",
+    "train_timeout_resume": "nominal",
+    "slicer_stuck_low": "nominal",
+    "slicer_reversed": "nominal",
 }
+
+# Cases in which the RTL falls short of doc/logic.md. They run and are printed, but their failures are not
+# counted. A listed case that passes counts as one failure, so the list is kept up to date.
+MISSES = {}
 
 
 class LogicError(RuntimeError):
@@ -123,6 +139,15 @@ def train(tables_dir, out_dir):
 
 
 # BENCH
+def judge(name, found, verdict, misses=MISSES):
+    """Failures that a case adds to the total, and its report line."""
+    if name not in misses:
+        return found["failures"], verdict
+    if found["failures"] == 0:
+        return 1, f"case {name}: passes but is listed as a miss; take it off the list"
+    return 0, f"case {name}: listed miss, not counted: {verdict.split(': ', 1)[-1]}; {misses[name]}"
+
+
 def _run_case(vvp_file, name, tables, build):
     text = simulate(vvp_file, [f"+case={name}", f"+tables={tables}"], build / f"{name}.log")
     return figures_of(text, f"case {name}"), text
@@ -136,6 +161,9 @@ def _run_unit(path, build):
 
 
 def bench(build):
+    unknown = sorted(set(MISSES) - set(CASES))
+    if unknown:
+        raise LogicError(f"listed misses name no case: {', '.join(unknown)}")
     build = Path(build).resolve()
     build.mkdir(parents=True, exist_ok=True)
     tables_root = build / "tables"
@@ -170,11 +198,12 @@ def bench(build):
                               f"{build / 'model_tables.log'})")
                 continue
             found, text = jobs[name].result()
-            totals["failures"] += found["failures"]
+            verdict = re.search(rf"^case {name}: .*$", text, re.MULTILINE)
+            counted, line = judge(name, found, verdict.group(0) if verdict else f"case {name}: no verdict line")
+            totals["failures"] += counted
             totals["cases"] += found["cases"]
             totals["reset_x_outputs"] = max(totals["reset_x_outputs"], found["reset_x_outputs"])
-            verdict = re.search(rf"^case {name}: .*$", text, re.MULTILINE)
-            report.append(verdict.group(0) if verdict else f"case {name}: no verdict line")
+            report.append(line)
             cycles = re.search(r"reset to trained: .*$", text, re.MULTILINE)
             if cycles:
                 report.append(f"    {cycles.group(0)}")

@@ -8,6 +8,19 @@ module logic_tb;
     localparam int MARGIN  = 3;                  // codes kept from every edge of the passing region
     localparam int RESET_TO_TRAINED = 8000;      // 80 us in core cycles
     localparam int BRINGUP_LIMIT    = 20000;
+    localparam int CAL_TIMEOUT      = 8191;      // step time-outs of phy_seq, core cycles
+    localparam int TRAIN_TIMEOUT    = 131071;
+    localparam int STEP_SHORT       = 1000;      // cycles left to a time-out when the bench moves the counter on
+
+    // CTRL bits
+    localparam logic [31:0] SKIP_DLL    = 32'h002;
+    localparam logic [31:0] SKIP_CAL    = 32'h004;
+    localparam logic [31:0] SKIP_ALIGN  = 32'h008;
+    localparam logic [31:0] SKIP_TRAIN  = 32'h010;
+    localparam logic [31:0] FORCE_CODES = 32'h100;
+
+    // TRAIN with 4 words a point (reset settings otherwise), for cases that only need training to finish
+    localparam logic [31:0] TRAIN_FOUR_WORDS = 32'h0004_1008;
 
     // CLOCKS
     // clk200 and clk rise together; rdclk has its own phase and may run slightly off.
@@ -105,6 +118,7 @@ module logic_tb;
     logic         deser_before;
     logic [107:0] trim_before;
     logic         monitor_on = 1'b0;
+    logic         lock_seen = 1'b0, align_seen = 1'b0, train_seen = 1'b0;
 
     // Trim codes each slicer visits during calibration, in order.
     int   trim_trail [SLICERS][16];
@@ -151,8 +165,13 @@ module logic_tb;
                 end
             end
 
+            if (dll_lock) lock_seen = 1'b1;
+            if (dut.line_align) align_seen = 1'b1;
+            if (dut.u_train.busy) train_seen = 1'b1;
+
+            // Forced trims are applied whenever software sets them.
             if (trim !== trim_before) begin
-                if (!(cal_en && host_strobe_en && !mem_read_en)) begin
+                if (!(cal_en && host_strobe_en && !mem_read_en) && !(dut.force_codes && trim === dut.force_trim)) begin
                     cal_violations++;
                     $display("  rule: trim changed outside calibration at %0t", $time);
                 end
@@ -199,8 +218,44 @@ module logic_tb;
             #1 sample_unknown();
         end
         monitor_on = 1'b1;
+        clear_trails();
+    endtask
+
+    // Written start with further CTRL bits, returning once phy_seq has taken it
+    task automatic restart(input logic [31:0] control);
+        reg_write(8'h00, control | 32'h1);
+        repeat (2) @(posedge clk);
+    endtask
+
+    task automatic clear_trails();
         for (int s = 0; s < SLICERS; s++)
             trail_length[s] = 0;
+    endtask
+
+    // Cycles from the fall of dll_start to the host strobe, which starts calibration once LOCK is left
+    task automatic lock_wait(output int count);
+        while (dll_start) @(posedge clk);
+        count = 0;
+        while (!host_strobe_en && count < 1000) begin
+            @(posedge clk);
+            count++;
+        end
+    endtask
+
+    task automatic check_lock_waited();
+        int count;
+        lock_wait(count);
+        check($sformatf("LOCK left %0d cycles after dll_start fell, lock at %0d", count, afe.lock_cycles()),
+              count >= afe.lock_cycles() && count <= afe.lock_cycles() + 4);
+    endtask
+
+    // Cycles until status leaves 0, at most limit
+    task automatic cycles_to_status(input int limit, output int count);
+        count = 0;
+        while (status == 4'd0 && count < limit) begin
+            @(posedge clk);
+            count++;
+        end
     endtask
 
     // Cycles from reset release to ready, as counted by the CYCLES register.
@@ -228,6 +283,28 @@ module logic_tb;
         return afe.flip(s);
     endfunction
 
+    // Both slicers of a line pass MARGIN codes either side in fine and in VREF.
+    function automatic logic open_point(input int line, input int c, input int f, input int v);
+        logic open_region;
+        open_region = 1'b1;
+        for (int e = 0; e < 2; e++)
+            for (int d = -MARGIN; d <= MARGIN; d++)
+                open_region &= passes(line, e, c, f + d, v) && passes(line, e, c, f, v + d);
+        return open_region;
+    endfunction
+
+    // Trial n of the trim bisection (n = 0 is the first trial, 32) for a slicer flipping at flip
+    function automatic int bisection_trial(input int flip, input int n);
+        int result, trial;
+        result = 0;
+        for (int b = 5; b >= 5 - n; b--) begin
+            trial = result | (1 << b);
+            if (trial < flip)
+                result = trial;
+        end
+        return trial;
+    endfunction
+
     // Trained point of every line inside the passing region, MARGIN codes from its edges, at the middle of
     // the failing band half a UI away (the other coarse setting), and VREF at the middle of its window.
     task automatic check_trained_point();
@@ -241,10 +318,7 @@ module logic_tb;
             string bands;
             c = coarse[l];
             f = fine[7*l +: 7];
-            open_region = 1'b1;
-            for (int e = 0; e < 2; e++)
-                for (int d = -MARGIN; d <= MARGIN; d++)
-                    open_region &= passes(l, e, c, f + d, v) && passes(l, e, c, f, v + d);
+            open_region = open_point(l, c, f, v);
             check($sformatf("line %0d at coarse %0d fine %0d vref %0d passes with %0d codes to spare", l, c, f, v,
                             MARGIN), open_region);
 
@@ -485,6 +559,232 @@ module logic_tb;
             end
             $display("  status %0d %0d cycles after training", status, timeout_at);
             check("status 5 (alignment failed) after the step time-out", status == 4'd5 && !ready);
+        end else if (case_name == "force_codes") begin
+            logic [6:0]   forced_vref;
+            logic [8:0]   forced_coarse;
+            logic [62:0]  forced_fine;
+            logic [107:0] forced_trim;
+            logic         ok;
+
+            // Forced point inside every line's eye, so word alignment can pass there
+            forced_vref   = 7'd70;
+            forced_coarse = 9'b1_0110_0101;
+            ok = 1'b1;
+            for (int l = 0; l < LINES; l++) begin
+                int f, tried;
+                f     = 9 + 13*l;
+                tried = 0;
+                while (tried < 128 && !open_point(l, forced_coarse[l], f, forced_vref)) begin
+                    f = (f + 1) % 128;
+                    tried++;
+                end
+                forced_fine[7*l +: 7] = f;
+                ok &= tried < 128;
+            end
+            check("an open forced point on every line", ok);
+            for (int s = 0; s < SLICERS; s++)
+                forced_trim[6*s +: 6] = (7*s + 3) % 64;
+
+            // FIRST RUN WITHOUT TRAINING, FORCED CODES WRITTEN BUT OFF
+            reg_write(8'h00, SKIP_TRAIN);
+            reg_write(8'h09, forced_vref);
+            for (int l = 0; l < LINES; l++) reg_write(8'h20 + l, {forced_coarse[l], 1'b0, forced_fine[7*l +: 7]});
+            for (int s = 0; s < SLICERS; s++) reg_write(8'h50 + s, forced_trim[6*s +: 6]);
+            bring_up(cycles);
+            check($sformatf("first run: status %0d is 1, vref %0d and every fine code 0 as at reset", status,
+                            vref_code), status == 4'd1 && vref_code == 7'd64 && fine == '0 && coarse == '0);
+
+            // FORCED CODES ON THE PINS
+            reg_write(8'h00, FORCE_CODES | SKIP_TRAIN);
+            repeat (100) @(posedge clk);
+            check($sformatf("vref %0d is the forced %0d", vref_code, forced_vref), vref_code == forced_vref);
+            check($sformatf("coarse %b is the forced %b", coarse, forced_coarse), coarse == forced_coarse);
+            ok = 1'b1;
+            for (int l = 0; l < LINES; l++) begin
+                reg_read(8'h10 + l, value);
+                if (fine[7*l +: 7] != forced_fine[7*l +: 7]
+                    || value[8:0] != {forced_coarse[l], 1'b0, forced_fine[7*l +: 7]})
+                    ok = 1'b0;
+                $display("  line %0d forced fine %0d coarse %0d, pins %0d %0d, LINE %03x", l, forced_fine[7*l +: 7],
+                         forced_coarse[l], fine[7*l +: 7], coarse[l], value[8:0]);
+            end
+            check("every line's fine and coarse code forced, on the pins and in LINE_L", ok);
+            ok = 1'b1;
+            for (int s = 0; s < SLICERS; s++) begin
+                reg_read(8'h30 + s, value);
+                if (trim[6*s +: 6] != forced_trim[6*s +: 6] || value[5:0] != forced_trim[6*s +: 6])
+                    ok = 1'b0;
+            end
+            check("every trim forced, on the pins and in TRIM_S", ok);
+            reg_read(8'h08, value);
+            check($sformatf("VREF register %0d", value), value == 32'(forced_vref));
+
+            // BRING-UP WITH THE CODES FORCED: CALIBRATION STILL DRIVES THE TRIMS WHILE IT RUNS
+            clear_trails();
+            restart(FORCE_CODES | SKIP_TRAIN);
+            bring_up(cycles);
+            check($sformatf("status %0d is 1 at the forced point", status), status == 4'd1 && ready);
+            reg_read(8'h07, value);
+            check($sformatf("CHK_LOCKED %03x: every line aligned at the forced point", value), value == 32'h1FF);
+            ok = 1'b1;
+            for (int s = 0; s < SLICERS; s++) begin
+                int   want [9];
+                logic same;
+                want[0] = 32;
+                for (int n = 1; n < 6; n++) want[n] = bisection_trial(flip_of(s), n);
+                want[6] = 0;
+                want[7] = 63;
+                want[8] = forced_trim[6*s +: 6];
+                same = trail_length[s] == 9;
+                for (int i = 0; i < 9 && i < trail_length[s]; i++)
+                    if (trim_trail[s][i] != want[i]) same = 1'b0;
+                ok &= same;
+                if (!same) begin
+                    $write("  slicer %0d flip %0d trail:", s, flip_of(s));
+                    for (int i = 0; i < trail_length[s]; i++) $write(" %0d", trim_trail[s][i]);
+                    $write("\n");
+                end
+            end
+            check("trims: 32, five bisection trials, 0, 63, then the forced code", ok);
+            ok = 1'b1;
+            for (int s = 0; s < SLICERS; s++) begin
+                int diff;
+                diff = dut.u_cal.trim[6*s +: 6] - flip_of(s);
+                if (diff < -1 || diff > 1) ok = 1'b0;
+            end
+            check("calibration's own result within one code of every flip", ok);
+            check("codes still forced after the bring-up", vref_code == forced_vref && coarse == forced_coarse
+                  && fine == forced_fine && trim == forced_trim);
+        end else if (case_name == "skip_dll") begin
+            // The tables never lock, so only skip_dll gets past LOCK.
+            reg_write(8'h03, TRAIN_FOUR_WORDS);
+            restart(SKIP_DLL);
+            lock_wait(timeout_at);
+            check($sformatf("LOCK left %0d cycles after dll_start fell", timeout_at), timeout_at <= 2);
+            bring_up(cycles);
+            check_trained(cycles);
+            check("dll_lock never rose", !lock_seen);
+            check("calibration, training and alignment ran", cal_cycles > 0 && train_seen && align_seen);
+        end else if (case_name == "skip_cal") begin
+            reg_write(8'h03, TRAIN_FOUR_WORDS);
+            restart(SKIP_CAL);
+            check_lock_waited();
+            bring_up(cycles);
+            check($sformatf("status %0d is 1 and ready", status), status == 4'd1 && ready && line_fail == '0);
+            check($sformatf("no calibration (cal_en high %0d cycles)", cal_cycles), cal_cycles == 0);
+            check("every trim still 32", trim == {SLICERS{6'd32}});
+            check("training and alignment ran", train_seen && align_seen);
+            check_trained_point();
+        end else if (case_name == "skip_align") begin
+            reg_write(8'h03, TRAIN_FOUR_WORDS);
+            restart(SKIP_ALIGN);
+            check_lock_waited();
+            @(posedge dut.u_train.done);
+            timeout_at = 0;
+            while (!ready && timeout_at < 100) begin
+                @(posedge clk);
+                timeout_at++;
+            end
+            check($sformatf("ready %0d cycles after training", timeout_at), timeout_at <= 3);
+            bring_up(cycles);
+            check_trained(cycles);
+            reg_read(8'h07, value);
+            check($sformatf("no alignment (CHK_LOCKED %03x)", value), !align_seen && value == 32'h0);
+        end else if (case_name == "skip_train" || case_name == "skip_train_align") begin
+            restart(case_name == "skip_train" ? SKIP_TRAIN : SKIP_TRAIN | SKIP_ALIGN);
+            check_lock_waited();
+            bring_up(cycles);
+            check($sformatf("status %0d is 1 and ready", status), status == 4'd1 && ready);
+            check("no training: codes as at reset, never moved", !train_seen && vref_code == 7'd64 && coarse == '0
+                  && fine == '0 && fine_changes == 0 && coarse_changes == 0);
+            check_trims();
+            reg_read(8'h07, value);
+            if (case_name == "skip_train")
+                check($sformatf("alignment at the reset codes (CHK_LOCKED %03x)", value), align_seen
+                      && value == 32'h1FF);
+            else
+                check($sformatf("no alignment (CHK_LOCKED %03x)", value), !align_seen && value == 32'h0);
+        end else if (case_name == "cal_timeout" || case_name == "cal_timeout_resume") begin
+            logic [107:0] trim_held;
+
+            // Read words stop once calibration starts, so its votes never complete.
+            @(posedge cal_en);
+            rdclk_run = 1'b0;
+            if (case_name == "cal_timeout") begin
+                cycles_to_status(CAL_TIMEOUT + 100, timeout_at);
+                $display("  status %0d %0d cycles after cal_en rose", status, timeout_at);
+                check($sformatf("time-out %0d cycles after cal_en rose, %0d set", timeout_at, CAL_TIMEOUT),
+                      timeout_at >= CAL_TIMEOUT && timeout_at <= CAL_TIMEOUT + 8);
+            end else begin
+                // cal_timeout times the whole wait, so here the step counter is moved on as in train_timeout.
+                repeat (100) @(posedge clk);
+                @(negedge clk);
+                dut.u_seq.step_cycles = CAL_TIMEOUT - STEP_SHORT;
+                cycles_to_status(STEP_SHORT + 100, timeout_at);
+            end
+            check($sformatf("status %0d is 3 (calibration failed)", status), status == 4'd3 && !ready);
+            reg_read(8'h06, value);
+            check($sformatf("CAL_FAIL %05x flags no slicer", value), value == 32'h0);
+            check("cal_en, host strobe and memory drivers off, no training", !cal_en && !host_strobe_en
+                  && !mem_read_en && !train_seen);
+            if (case_name == "cal_timeout_resume") begin
+                // After the failure the outputs must hold, even when words come again.
+                trim_held = trim;
+                rdclk_run = 1'b1;
+                repeat (300) @(posedge clk);
+                check($sformatf("status %0d still 3 with words flowing again", status), status == 4'd3);
+                check("trims unchanged after the time-out", trim == trim_held);
+            end
+        end else if (case_name == "train_timeout" || case_name == "train_timeout_resume") begin
+            logic [6:0]  vref_held;
+            logic [8:0]  coarse_held;
+            logic [62:0] fine_held;
+
+            // Read words stop once training starts, so its first point never completes. After 100 cycles the
+            // bench moves phy_seq's step counter on to STEP_SHORT cycles before the limit, which saves about
+            // 130000 idle cycles of simulation.
+            @(posedge dut.u_train.busy);
+            rdclk_run = 1'b0;
+            repeat (100) @(posedge clk);
+            @(negedge clk);
+            check($sformatf("step counter at %0d, 101 cycles after training started", dut.u_seq.step_cycles),
+                  dut.u_seq.step_cycles == 101);
+            dut.u_seq.step_cycles = TRAIN_TIMEOUT - STEP_SHORT;
+            cycles_to_status(STEP_SHORT + 100, timeout_at);
+            $display("  status %0d %0d cycles after the counter was moved on", status, timeout_at);
+            check($sformatf("status %0d is 4 (eye not found)", status), status == 4'd4 && !ready);
+            check($sformatf("time-out %0d cycles after the counter was set %0d short of its limit", timeout_at,
+                            STEP_SHORT), timeout_at >= STEP_SHORT && timeout_at <= STEP_SHORT + 8);
+            check($sformatf("line_fail %03x: no line failed", line_fail), line_fail == '0);
+            check("cal_en and host strobe off", !cal_en && !host_strobe_en);
+            if (case_name == "train_timeout_resume") begin
+                vref_held   = vref_code;
+                coarse_held = coarse;
+                fine_held   = fine;
+                rdclk_run   = 1'b1;
+                repeat (300) @(posedge clk);
+                check($sformatf("status %0d still 4 with words flowing again", status), status == 4'd4);
+                check($sformatf("codes unchanged after the time-out (VREF %0d to %0d, line 0 fine %0d to %0d)",
+                                vref_held, vref_code, fine_held[6:0], fine[6:0]),
+                      vref_code == vref_held && coarse == coarse_held && fine == fine_held);
+            end
+        end else if (case_name == "slicer_stuck_low" || case_name == "slicer_reversed") begin
+            int bad;
+
+            // The fault goes into the front end's trim table before calibration starts.
+            if (case_name == "slicer_stuck_low") begin
+                bad = 12;
+                afe.trim_table[bad] = '0;
+            end else begin
+                bad = 7;
+                afe.trim_table[bad] = ~afe.trim_table[bad];
+            end
+            bring_up(cycles);
+            check($sformatf("status %0d is 3 (calibration failed)", status), status == 4'd3 && !ready);
+            reg_read(8'h06, value);
+            check($sformatf("CAL_FAIL %05x flags slicer %0d alone", value, bad), value == 32'h1 << bad);
+            check("cal_en, host strobe and memory drivers off, no training", !cal_en && !host_strobe_en
+                  && !mem_read_en && !train_seen);
         end else if (case_name == "reset_outputs") begin
             repeat (50) @(posedge clk);
         end else begin

@@ -76,3 +76,38 @@ def test_missing_figure_line_fails():
         logic.figures_of("failures = 0\ncases = 1\n", "case bringup")
     assert logic.figures_of("failures = 2\ncases = 1\nreset_x_outputs = 3\n", "x") == {
         "failures": 2, "cases": 1, "reset_x_outputs": 3}
+
+
+# CASE LIST AND LISTED MISSES
+def test_case_list_names_known_tables():
+    for name, tables in logic.CASES.items():
+        assert tables == "model" or tables in logic_tables.CASES, name
+    assert set(logic.MISSES) <= set(logic.CASES)
+
+
+def test_listed_miss_is_printed_and_not_counted():
+    found = {"failures": 2, "cases": 1, "reset_x_outputs": 0}
+    counted, line = logic.judge("skip_x", found, "case skip_x: fail (2 of 9 checks failed)", {"skip_x": "the reason"})
+    assert counted == 0
+    assert line == "case skip_x: listed miss, not counted: fail (2 of 9 checks failed); the reason"
+
+
+def test_listed_miss_that_passes_counts_as_a_failure():
+    found = {"failures": 0, "cases": 1, "reset_x_outputs": 0}
+    counted, line = logic.judge("skip_x", found, "case skip_x: pass (0 of 9 checks failed)", {"skip_x": "reason"})
+    assert counted == 1
+    assert "take it off the list" in line
+
+
+def test_unlisted_case_counts_its_own_failures():
+    for failures in (3, 0):
+        found = {"failures": failures, "cases": 1, "reset_x_outputs": 0}
+        counted, line = logic.judge("bringup", found, "case bringup: verdict", {"skip_x": "reason"})
+        assert counted == failures
+        assert line == "case bringup: verdict"
+
+
+def test_bench_refuses_a_miss_that_names_no_case(monkeypatch, tmp_path):
+    monkeypatch.setitem(logic.MISSES, "no_such_case", "reason")
+    with pytest.raises(logic.LogicError, match="no_such_case"):
+        logic.bench(tmp_path)

@@ -14,11 +14,10 @@ Cvc vctrl 0 3p
 Xbias vctrl vbp vddl 0 dll_bias
 
 * DRIVE
-* the slave line ends in a segment inverter, so the bench drives through one
+* the drawn slave segment itself, as in the lane
 Vin in_s 0 pulse(0 {vdd} 200p {tedge} {tedge} {tper/2-tedge} {tper})
 Rin in_s in_b 100
-Xpd in in_b vddl vddl sg13_lv_pmos w=2u l=0.13u
-Xnd in in_b 0 0 sg13_lv_nmos w=1u l=0.13u
+Xslave in_b in vctrl vbp vddl 0 dll_slave_line
 
 * DEVICE
 Xdut in out vdd 0 clk_fanout
@@ -53,10 +52,13 @@ meas tran iav avg i(Vdd) from=$&tir to=$&tend
 let dly = ((tof - tir) + (tor - tif))/2*1e12
 let skew = ((tof - tir) - (tor - tif))*1e12
 let duty = ((tof - tor) - (tof4 - tof)/2)*1e12
+* the slave segment's own share of the duty error, so the fan-out's is duty less this
+let induty = ((tir - tif) - (tof4 - tof)/2)*1e12
 let cur = -iav*1e6
 echo "clk_fanout_delay_ps = $&dly"
 echo "clk_fanout_rise_fall_skew_ps = $&skew"
 echo "clk_fanout_duty_error_ps = $&duty"
+echo "clk_fanout_input_duty_error_ps = $&induty"
 echo "clk_fanout_current_ua = $&cur"
 .endc
 .end

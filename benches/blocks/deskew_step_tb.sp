@@ -79,9 +79,17 @@ while i <= ncross
 end
 let lost = abs(nclk - nin)
 let pminps = pmin*1e12
-echo "deskew_step_in_edges = $&nin"
-echo "deskew_step_clk_edges = $&nclk"
-echo "deskew_step_lost_edges = $&lost"
-echo "deskew_step_min_pulse_ps = $&pminps"
+
+* REPORT
+* Every figure needs the 72 edges the source sends and a clk that switches, because with neither
+* the count of lost edges would be 0.
+if nin <> 72 | ncross < 2
+  echo "deskew_step_tb error: $&nin input rising edges, 72 sent, and $&ncross clk crossings, so no figure"
+else
+  echo "deskew_step_in_edges = $&nin"
+  echo "deskew_step_clk_edges = $&nclk"
+  echo "deskew_step_lost_edges = $&lost"
+  echo "deskew_step_min_pulse_ps = $&pminps"
+end
 .endc
 .end

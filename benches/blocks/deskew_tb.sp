@@ -15,9 +15,11 @@ Cvc vctrl 0 3p
 Xbias vctrl vbp vddb 0 dll_bias
 
 * CLOCK
-* clk_fanout output edge, through its source resistance
-Vin in_s 0 pulse(0 {vdd} 200p {tedge} {tedge} {tper/2-tedge} {tper})
-Rin in_s in 100
+* Through the drawn slave segment, as in the lane, so the deskew sees a tap's edge (the lane has
+* clk_fanout between the two). The segment inverts, so the source starts high and in rises first.
+Vin in_s 0 pulse({vdd} 0 200p {tedge} {tedge} {tper/2-tedge} {tper})
+Rin in_s sin 100
+Xslave sin in vctrl vbp vdd 0 dll_slave_line
 
 * CODE
 * static code levels through a source resistance, as in the lane
@@ -52,6 +54,11 @@ op
 let vsup = v(vdd)
 setplot const
 let vsup = op1.vsup
+set lost = 0
+set skw = "0"
+set skw_code = -1
+set dut = "0"
+set dut_code = -1
 foreach code 0 1 2 3 4 7 8 15 16 31 32 47 48 63 64 65 79 80 95 96 111 112 126 127
   let cc = $code
   let b0 = (floor(cc/1) - 2*floor(cc/2))*const.vsup
@@ -68,8 +75,16 @@ foreach code 0 1 2 3 4 7 8 15 16 31 32 47 48 63 64 65 79 80 95 96 111 112 126 12
   alter vc4 dc = $&b4
   alter vc5 dc = $&b5
   alter vc6 dc = $&b6
-  tran 1p 6.6n
+  tran 1p 7n
   let vh = const.vsup/2
+  let tir = 0
+  let tif = 0
+  let tlr = 0
+  let tlf = 0
+  let tcr = 0
+  let tcf = 0
+  let tbf = 0
+  let tbr = 0
 * every stage starts settled, so the third edge of each net belongs to the third input edge
   meas tran tir when v(in)=$&vh rise=3
   meas tran tif when v(in)=$&vh fall=3
@@ -77,23 +92,48 @@ foreach code 0 1 2 3 4 7 8 15 16 31 32 47 48 63 64 65 79 80 95 96 111 112 126 12
   meas tran tlf when v(xdut.lf)=$&vh fall=3
   meas tran tcr when v(clk)=$&vh rise=3
   meas tran tcf when v(clk)=$&vh fall=3
-  meas tran tcr4 when v(clk)=$&vh rise=4
   meas tran tbf when v(clkb)=$&vh fall=3
   meas tran tbr when v(clkb)=$&vh rise=3
+  let found = tir*tif*tlr*tlf*tcr*tcf*tbf*tbr
+  if found = 0
+    echo "deskew bench: an edge of in, lf, clk or clkb was not found at code $code"
+    set lost = 1
+  end
   let dtot = ((tcr - tir) + (tcf - tif))/2*1e12
   let dline = ((tlr - tir) + (tlf - tif))/2*1e12
-  let sk = max(abs(tcr - tbf), abs(tcf - tbr))*1e12
-  let duty = ((tcf - tcr) - (tcr4 - tcr)/2)*1e12
+* clkb less clk on each edge, the one larger in size kept with its sign
+  let sk = (tbf - tcr)*1e12
+  let skf = (tbr - tcf)*1e12
+  if abs(skf) > abs(sk)
+    let sk = skf
+  end
+* fall less rise through the deskew, so the slave segment's own duty error is not counted
+  let duty = ((tcf - tif) - (tcr - tir))*1e12
   set dtot_$code = "$&dtot"
   set dline_$code = "$&dline"
-  set sk_$code = "$&sk"
-  set duty_$code = "$&duty"
+  set skv = "$&sk"
+  set dutyv = "$&duty"
   let rd = (tcr - tir)*1e12
   let fd = (tbr - tif)*1e12
   set rise_$code = "$&rd"
   set fall_$code = "$&fd"
   echo "code $code: line $&dline ps, in to clk $&dtot ps, split skew $&sk ps, duty $&duty ps"
   destroy tran1
+
+* WORST SO FAR
+  setplot const
+  let st = $skv
+  let worst = $skw
+  if abs(st) > abs(worst)
+    set skw = "$skv"
+    set skw_code = $code
+  end
+  let st = $dutyv
+  let worst = $dut
+  if abs(st) > abs(worst)
+    set dut = "$dutyv"
+    set dut_code = $code
+  end
 end
 
 * COARSE STEP
@@ -116,12 +156,21 @@ foreach code 0 64 127
   alter vc4 dc = $&b4
   alter vc5 dc = $&b5
   alter vc6 dc = $&b6
-  tran 1p 6.6n
+  tran 1p 7n
   let vh = const.vsup/2
+  let tir = 0
+  let tif = 0
+  let tcr = 0
+  let tbr = 0
   meas tran tir when v(in)=$&vh rise=3
   meas tran tif when v(in)=$&vh fall=3
   meas tran tcr when v(clk)=$&vh rise=3
   meas tran tbr when v(clkb)=$&vh rise=3
+  let found = tir*tif*tcr*tbr
+  if found = 0
+    echo "deskew bench: an edge of in, clk or clkb was not found at coarse 1, code $code"
+    set lost = 1
+  end
   let rd = (tcr - tir)*1e12
   let fd = (tbr - tif)*1e12
   set crise_$code = "$&rd"
@@ -151,6 +200,11 @@ let cmin = min(cmin, st)
 let cmax = max(cmax, st)
 
 * FIGURES
+* a missing edge leaves its code's figures at nonsense, so none is printed
+if $lost = 1
+  echo "deskew bench: no figures, an edge was not found"
+  quit 1
+end
 let lsb = -1e9
 let smin = 1e9
 let st = $dtot_1 - $dtot_0
@@ -195,56 +249,6 @@ let smin = min(smin, st)
 let st = $dtot_127 - $dtot_126
 let lsb = max(lsb, st)
 let smin = min(smin, st)
-let skw = 0
-let dut = 0
-let skw = max(skw, $sk_0)
-let dut = max(dut, abs($duty_0))
-let skw = max(skw, $sk_1)
-let dut = max(dut, abs($duty_1))
-let skw = max(skw, $sk_2)
-let dut = max(dut, abs($duty_2))
-let skw = max(skw, $sk_3)
-let dut = max(dut, abs($duty_3))
-let skw = max(skw, $sk_4)
-let dut = max(dut, abs($duty_4))
-let skw = max(skw, $sk_7)
-let dut = max(dut, abs($duty_7))
-let skw = max(skw, $sk_8)
-let dut = max(dut, abs($duty_8))
-let skw = max(skw, $sk_15)
-let dut = max(dut, abs($duty_15))
-let skw = max(skw, $sk_16)
-let dut = max(dut, abs($duty_16))
-let skw = max(skw, $sk_31)
-let dut = max(dut, abs($duty_31))
-let skw = max(skw, $sk_32)
-let dut = max(dut, abs($duty_32))
-let skw = max(skw, $sk_47)
-let dut = max(dut, abs($duty_47))
-let skw = max(skw, $sk_48)
-let dut = max(dut, abs($duty_48))
-let skw = max(skw, $sk_63)
-let dut = max(dut, abs($duty_63))
-let skw = max(skw, $sk_64)
-let dut = max(dut, abs($duty_64))
-let skw = max(skw, $sk_65)
-let dut = max(dut, abs($duty_65))
-let skw = max(skw, $sk_79)
-let dut = max(dut, abs($duty_79))
-let skw = max(skw, $sk_80)
-let dut = max(dut, abs($duty_80))
-let skw = max(skw, $sk_95)
-let dut = max(dut, abs($duty_95))
-let skw = max(skw, $sk_96)
-let dut = max(dut, abs($duty_96))
-let skw = max(skw, $sk_111)
-let dut = max(dut, abs($duty_111))
-let skw = max(skw, $sk_112)
-let dut = max(dut, abs($duty_112))
-let skw = max(skw, $sk_126)
-let dut = max(dut, abs($duty_126))
-let skw = max(skw, $sk_127)
-let dut = max(dut, abs($duty_127))
 let dmin = $dtot_0
 let dmax = $dtot_127
 let fmin = $dtot_0 - $dline_0
@@ -254,8 +258,16 @@ echo "deskew_min_ps = $&dmin"
 echo "deskew_max_ps = $&dmax"
 echo "deskew_lsb_max_ps = $&lsb"
 echo "deskew_lsb_min_ps = $&smin"
-echo "deskew_split_skew_ps = $&skw"
-echo "deskew_duty_error_ps = $&dut"
+let skew = $skw
+let skew_size = abs(skew)
+let duty = $dut
+let duty_size = abs(duty)
+echo "deskew_split_skew_ps = $&skew_size"
+echo "deskew_split_skew_signed_ps = $&skew"
+echo "deskew_split_skew_code = $skw_code"
+echo "deskew_duty_error_ps = $&duty_size"
+echo "deskew_duty_error_signed_ps = $&duty"
+echo "deskew_duty_error_code = $dut_code"
 echo "deskew_restore_split_ps = $&fix"
 echo "deskew_coarse_step_min_ps = $&cmin"
 echo "deskew_coarse_step_max_ps = $&cmax"

@@ -98,6 +98,7 @@ echo "vref_ripple_mv = $&ripmv"
 linearize v(vref)
 let vs = v(vref)
 let worst = 0
+let unsettled = 0
 compose tsv values 2.5 100 200 300 400
 let j = 0
 foreach nm vref_settle_0_127_ns vref_settle_127_0_ns vref_settle_0_64_ns vref_settle_64_63_ns vref_settle_63_64_ns
@@ -105,6 +106,20 @@ foreach nm vref_settle_0_127_ns vref_settle_127_0_ns vref_settle_0_64_ns vref_se
   let i0 = ts/1.25
   let idx = 80*j + 79
   let fin = vs[idx]
+
+* The last sample stands for the final value only if the 16 samples before it
+* (20 ns) lie within half the tolerance of it. For a first-order settling this
+* keeps it within about a tenth of the tolerance of the final value, and the
+* time within about one sample. Otherwise vref is still moving at the end of
+* the window, and a time against that sample would be too short.
+  let quiet = 1
+  let m = idx - 16
+  while m < idx
+    if abs(vs[m] - fin) > dc2.tol/2
+      let quiet = 0
+    end
+    let m = m + 1
+  end
   let last = i0
   while idx > i0
     if abs(vs[idx] - fin) > dc2.tol
@@ -114,12 +129,21 @@ foreach nm vref_settle_0_127_ns vref_settle_127_0_ns vref_settle_0_64_ns vref_se
     let idx = idx - 1
   end
   let st = (last - i0 + 1)*1.25
-  if st > worst
-    let worst = st
+  if quiet > 0
+    if st > worst
+      let worst = st
+    end
+    echo "$nm = $&st"
+  else
+    let unsettled = unsettled + 1
+    echo "$nm: vref still moving at the end of its window, so no figure"
   end
-  echo "$nm = $&st"
   let j = j + 1
 end
-echo "vref_settle_ns = $&worst"
+if unsettled = 0
+  echo "vref_settle_ns = $&worst"
+else
+  echo "vref_settle_ns: no figure, as vref was still moving at the end of $&unsettled step windows"
+end
 .endc
 .end

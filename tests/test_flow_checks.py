@@ -1,0 +1,158 @@
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CHECKS = ROOT / "flow" / "checks.tcl"
+NETLIST = ROOT / "tests" / "cases" / "flow_tiny.v"
+LIBERTY = (Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+           / "platforms" / "ihp-sg13g2" / "lib" / "sg13g2_stdcell_slow_1p08V_125C.lib")
+
+
+def openroad(tmp_path, body, constraints=""):
+    """Runs checks.tcl's procedures on the two-clock netlist in OpenSTA; returns the lines printed with 'result'."""
+    script = tmp_path / "run.tcl"
+    script.write_text(f"""source {{{CHECKS}}}
+read_liberty {{{LIBERTY}}}
+read_verilog {{{NETLIST}}}
+link_design flow_tiny
+create_clock -name a -period 10 [get_ports clk_a]
+create_clock -name b -period 10 [get_ports clk_b]
+{constraints}
+{body}
+""")
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return [line.split(" ", 1)[1] for line in done.stdout.splitlines() if line.startswith("result ")]
+
+
+def derate(tmp_path, constraints):
+    printed = openroad(tmp_path, "puts \"result [measured_derate]\"", constraints)
+    late, early = (float(value) for value in printed[0].split())
+    return late, early
+
+
+# DERATE
+def test_derate_of_five_percent(tmp_path):
+    late, early = derate(tmp_path, "set_timing_derate -early 0.95\nset_timing_derate -late 1.05")
+    assert late == pytest.approx(5.0, abs=0.01)
+    assert early == pytest.approx(5.0, abs=0.01)
+
+
+def test_derate_of_ten_percent_is_not_five(tmp_path):
+    late, early = derate(tmp_path, "set_timing_derate -early 0.90\nset_timing_derate -late 1.10")
+    assert late == pytest.approx(10.0, abs=0.01)
+    assert early == pytest.approx(10.0, abs=0.01)
+
+
+def test_no_derate_measures_zero(tmp_path):
+    late, early = derate(tmp_path, "")
+    assert late == pytest.approx(0.0, abs=0.01)
+    assert early == pytest.approx(0.0, abs=0.01)
+
+
+def test_swapped_derate_is_negative(tmp_path):
+    late, early = derate(tmp_path, "set_timing_derate -early 1.05\nset_timing_derate -late 0.95")
+    assert late == pytest.approx(-5.0, abs=0.01)
+    assert early == pytest.approx(-5.0, abs=0.01)
+
+
+def test_late_derate_alone_leaves_early_at_zero(tmp_path):
+    late, early = derate(tmp_path, "set_timing_derate -late 1.05")
+    assert late == pytest.approx(5.0, abs=0.01)
+    assert early == pytest.approx(0.0, abs=0.01)
+
+
+# CROSSINGS
+def crossings(tmp_path, named):
+    return openroad(tmp_path, f"foreach path [unnamed_crossings {{a b}} {{{named}}}] {{ puts \"result $path\" }}")
+
+
+def test_named_crossing_leaves_no_path(tmp_path):
+    assert crossings(tmp_path, "a b {b1_meta}") == []
+
+
+def test_unnamed_crossing_is_found(tmp_path):
+    assert crossings(tmp_path, "a b {b2}") == ["a b b1_meta/D"]
+
+
+def test_crossing_named_the_wrong_way_is_found(tmp_path):
+    assert crossings(tmp_path, "b a {b1_meta}") == ["a b b1_meta/D"]
+
+
+# ROUTING VIOLATIONS
+def violations(tmp_path, text):
+    log = tmp_path / "route.log"
+    if text is not None:
+        log.write_text(text)
+    return openroad(tmp_path, f"""if {{[catch {{route_violations {{{log}}}}} count]}} {{
+    puts "result error $count"
+}} else {{
+    puts "result $count"
+}}""")[0]
+
+
+def test_last_iteration_count_is_taken(tmp_path):
+    text = ("[INFO DRT-0199]   Number of violations = 2688.\n"
+            "[INFO DRT-0199]   Number of violations = 12.\n"
+            "[INFO DRT-0199]   Number of violations = 0.\n")
+    assert violations(tmp_path, text) == "0"
+    text = ("[INFO DRT-0199]   Number of violations = 0.\n"
+            "[INFO DRT-0199]   Number of violations = 7.\n")
+    assert violations(tmp_path, text) == "7"
+
+
+def test_log_without_count_fails(tmp_path):
+    assert violations(tmp_path, "[INFO DRT-0194] Start detail routing.\n").startswith("error no violation count")
+
+
+def test_missing_log_fails(tmp_path):
+    assert violations(tmp_path, None).startswith("error ")
+
+
+# FIGURES OF flow.sh
+SLOW = """setup_slack_slow_ns = 1.234
+hold_slack_slow_ns = 0.061
+drc_violations = 0
+derate_pct = 5.00
+"""
+FAST = """setup_slack_fast_ns = 4.500
+hold_slack_fast_ns = -0.020
+"""
+
+
+def figures(tmp_path, slow, fast):
+    for corner, text in (("slow", slow), ("fast", fast)):
+        if text is not None:
+            (tmp_path / f"report_{corner}.log").write_text(text)
+    done = subprocess.run(["sh", str(ROOT / "flow" / "flow.sh"), "figures", str(tmp_path)],
+                          capture_output=True, text=True, timeout=60)
+    return done.returncode, done.stdout, done.stderr
+
+
+def test_figures_printed_once_each(tmp_path):
+    code, out, _ = figures(tmp_path, SLOW, FAST)
+    assert code == 0
+    assert out.splitlines() == ["drc_violations = 0", "setup_slack_slow_ns = 1.234", "hold_slack_slow_ns = 0.061",
+                                "setup_slack_fast_ns = 4.500", "hold_slack_fast_ns = -0.020", "derate_pct = 5.00"]
+
+
+def test_missing_corner_fails(tmp_path):
+    code, out, err = figures(tmp_path, SLOW, None)
+    assert code != 0
+    assert "setup_slack_fast_ns printed 0 times" in err
+
+
+def test_figure_printed_twice_fails(tmp_path):
+    code, _, err = figures(tmp_path, SLOW, FAST + "setup_slack_fast_ns = 4.600\n")
+    assert code != 0
+    assert "setup_slack_fast_ns printed 2 times" in err
+
+
+def test_garbled_figure_fails(tmp_path):
+    code, _, err = figures(tmp_path, SLOW.replace("derate_pct = 5.00", "derate_pct = nan"), FAST)
+    assert code != 0
+    assert "derate_pct" in err

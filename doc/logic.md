@@ -1,8 +1,8 @@
 # Logic
 
-The logic runs on the 100 MHz core clock (clk). Read words arrive from the deserialisers on rdclk, 144 bits a cycle (16 per line), and cross into clk through rd_fifo. The PRBS7 checkers, the calibration and the training all work on the clk side of that FIFO. Write words leave on clk200 through one ser16to8 per line, after DBI encoding. phy_regs holds the control, status, codes and counters behind an 8-bit word-addressed register bus.
+The logic runs on the 100 MHz core clock (clk). Read words arrive from the deserialisers on rdclk, 144 bits a cycle (16 per line), and cross into clk through rd_fifo. The PRBS7 checkers, the calibration and the training all work on the clk side of that FIFO. Write words leave on clk200 through ser16to8, after DBI encoding. phy_regs holds the control, status, codes and counters behind an 8-bit word-addressed register bus.
 
-Every flip-flop has an asynchronous active-low reset. Each module expects its reset to be released synchronously to the clock it names, so the top synchronises rst_n into clk and rdclk. ser16to8 takes the clk reset, whose release also falls on a clk200 edge. The datapath modules have no latches and no initial blocks, and every output is defined from reset onwards.
+Every flip-flop has an asynchronous active-low reset. Each module expects its reset to be released synchronously to the clock it names, so the top synchronises rst_n into clk, rdclk and clk200. ser16to8 takes the clk reset on its write side and the clk200 reset on its read side. The datapath modules have no latches and no initial blocks, and every output is defined from reset onwards.
 
 ## PRBS7
 
@@ -10,13 +10,13 @@ The polynomial is x^7 + x^6 + 1 in the Fibonacci form of `solidstrobe.prbs.prbs7
 
 prbs7_gen shows the WIDTH bits of its current state on data, data[0] earliest, and steps WIDTH bits on each enabled clock. The seed is taken at reset. Because a flip-flop with a variable asynchronous load is not in the standard-cell library, the state resets to zero with a flag, and until the first clock the outputs are computed from the seed input. The seed must therefore be steady around reset release.
 
-prbs7_chk predicts each word from the previous one while align is 1, taking its state from the last seven received bits, and clears its counters. locked rises after two words in a row match their prediction and is held after align falls. A word of zeros never counts as a match, because a line stuck at 0 would otherwise lock on the all-zero state of the register. From then on the checker steps its own state once per valid word and no longer follows the data, so a slip of one UI shows up as errors (about half the bits). bits and errors are 32-bit counters that saturate. WIDTH must be at least 7.
+prbs7_chk predicts each word from the previous one while align is 1, taking its state from the last seven received bits, and clears its counters. locked rises after two words in a row match their prediction and is held after align falls. A word of zeros never counts as a match, because a line stuck at 0 would otherwise lock on the all-zero state of the register. From then on the checker steps its own state once per valid word and no longer follows the data, so a slip of one UI shows up as errors (about half the bits). bits and errors are counters of COUNT bits (32 by default) that saturate. eye_train's eighteen checkers use COUNT = 1, a sticky error flag, because training only asks whether a point passed. WIDTH must be at least 7.
 
 ## Write path
 
 dbi_enc inverts a byte with more than four zeros and pulls dbi_n low, so at most four of the nine lines (eight DQ and DBI) are low in any UI. dbi_dec undoes it.
 
-ser16to8 registers the word on clk and a toggle that flips each clk cycle. On clk200 it compares the toggle with its own copy of the previous sample and sends word[7:0] on the first clk200 edge after the toggle changed, word[15:8] on the next. clk200 must be twice clk with rising edges together, as when clk is divided from clk200. The clk to clk200 path is then one whole clk200 period. Latency is half a clk cycle for the low byte, so a word taken at clk edge n appears as byte_out from clk200 edge 2n+1, its high byte from 2n+2.
+ser16to8 carries the nine lines' 16-bit words from clk into clk200 as bytes, low byte first. clk200 runs at exactly twice clk, from the same source, but at a phase that is not known (it returns from ser8). The writer puts each word into a ring of four slots on clk and advances a Gray-coded write pointer. The reader synchronises the pointer through two flip-flops on clk200, starts on slot 0 when it first sees the pointer at 1, and then takes one slot every two clk200 cycles, low byte then high byte. Because the two clocks run at the same rate, the distance stays where it started: a slot is read 15 to 30 ns after it was written and at least 10 ns before it is written again, whatever the phase. The bytes of the first words after reset are zeros. A phase that drifts by more than about 10 ns after reset would need a reset of the crossing.
 
 ## Read FIFO
 
@@ -31,7 +31,7 @@ The margin is small, because each side sees the other's pointer two to three cyc
 
 ## Clock domains
 
-rdclk and clk are asynchronous. Only rd_fifo crosses between them: its Gray pointers and the overflow flag pass through two-flop synchronisers, and its memory and written flags are read from clk while they cannot change, so these paths need no timing between the two clocks. clk200 and clk are related, and the clk to clk200 paths of ser16to8 are ordinary single-cycle paths of clk200.
+The three clocks are treated as asynchronous to each other. Only rd_fifo crosses between rdclk and clk: its Gray pointers and the overflow flag pass through two-flop synchronisers, and its memory and written flags are read from clk while they cannot change. Only ser16to8 crosses from clk into clk200, with its write pointer through a two-flop synchroniser and its ring read while it cannot change. flow/constraint.sdc names each of these crossings, and the flow's timing script fails if any other path runs between two clocks (doc/flow.md).
 
 ## Datapath ports
 
@@ -46,10 +46,11 @@ rdclk and clk are asynchronous. Only rd_fifo crosses between them: its Gray poin
 | | valid | in | 1 | clk | data holds a word |
 | | data | in | WIDTH | clk | data[0] earliest |
 | | locked | out | 1 | clk | two clean predicted words seen during align |
-| | bits, errors | out | 32 | clk | compared and wrong bits since align fell, saturating |
-| ser16to8 | clk, clk200, rst_n | in | 1 | | rst_n released on clk, which coincides with a clk200 edge |
-| | word | in | 16 | clk | bit 0 sent first |
-| | byte_out | out | 8 | clk200 | word[7:0], then word[15:8] |
+| | bits, errors | out | COUNT | clk | compared and wrong bits since align fell, saturating |
+| ser16to8 | clk, rst_n | in | 1 | | write side, rst_n released on clk |
+| | clk200, rst200_n | in | 1 | | read side, rst200_n released on clk200 |
+| | word | in | 16 LINES | clk | line l at [16l+15:16l], bit 0 sent first |
+| | byte_out | out | 8 LINES | clk200 | line l at [8l+7:8l], word[7:0] of the line, then word[15:8] |
 | dbi_enc | data | in | 8 | | |
 | | dq, dbi_n | out | 8, 1 | | combinational |
 | dbi_dec | dq, dbi_n | in | 8, 1 | | |
@@ -171,7 +172,7 @@ Each datapath module has a self-checking testbench, tb/unit_MODULE.sv, run with 
 |---|---|---|---|---|
 | unit_prbs7_gen | first ten 16-bit words for seeds 0x7F and 0x35 and twelve 8-bit words against the Python PRBS7, hold with en low, period of 127 words | 35 | 0 | 0.02 s |
 | unit_prbs7_chk | lock on typed words after exactly two clean words, 0 errors in 2032 clean bits, 1024 errors in 2032 bits one UI late and again one UI early (64 per 127 bits), counts cleared by align, valid low, three planted bit errors, no lock on lines stuck at 0 or 1 or on random words | 26 | 0 | 0.18 s |
-| unit_ser16to8 | 76 bytes in order low byte first, first byte at the fifth clk200 edge, 5 ns latency | 80 | 0 | 0.01 s |
+| unit_ser16to8 | five serialisers on clk200 phases 0, 1.225, 2.45, 3.675 and 4.9 ns from clk: bytes of two lines in order, low byte first, none lost or repeated over 110 or more bytes, first byte 15 to 25 ns after the word was taken | 16 | 0 | 0.01 s |
 | unit_dbi_enc | known bytes, all 256 bytes round trip through dbi_dec, at most four of nine lines low, 93 bytes inverted | 265 | 0 | 0.00 s |
 | unit_dbi_dec | known bytes, every byte with dbi_n at 0 and 1 | 516 | 0 | 0.00 s |
 | unit_rd_fifo | 1200 words each way with the writer 0.1 % slower and 0.1 % faster, in order and without a flag, exactly four preset entries read empty, overflow with a stalled reader (words dropped), underflow with a stalled writer (no word lost), outputs known from reset | 23 | 0 | 0.38 s |
@@ -190,10 +191,10 @@ phy_seq runs the bring-up after every reset (phy_regs pulses start on the first 
 | CAL_SETUP, CAL | host_strobe_en = 1, mem_read_en = 0, then cal_en = 1 | offset_cal done (skip_cal skips) | 8191 cycles, status 3; a slicer that never flips, status 3 |
 | CAL_END | cal_en = 0, then host_strobe_en = 0 and mem_read_en = 1 | next cycle | |
 | TRAIN | eye_train owns vref_code, coarse, fine and the deserialiser reset | eye_train done (skip_train skips) | 131071 cycles, status 4; a line_fail, status 4 |
-| ALIGN | line checkers in align, then counting | every line locked and clean | 4095 cycles, status 5; no order of the pairs that locks, status 5 |
+| ALIGN | line checkers in align, then counting | every line locked and clean (skip_align skips) | 4095 cycles, status 5; no order of the pairs that locks, status 5 |
 | READY | ready = 1, status = 1 | start or reset | |
 
-cal_en rises one cycle after host_strobe_en and falls one cycle before it, so the slicers are never shorted to VREF while the memory drives the line or while they are not clocked. The three step time-outs lie far beyond the longest step at the largest register settings. They end a step whose words never arrive (a stopped rdclk) and play no part in normal timing.
+cal_en rises one cycle after host_strobe_en and falls one cycle before it, so the slicers are never shorted to VREF while the memory drives the line or while they are not clocked. The three step time-outs lie far beyond the longest step at the largest register settings. They end a step whose words never arrive (a stopped rdclk) and play no part in normal timing. On the calibration or training time-out phy_seq also pulses abort for one cycle, which returns offset_cal or eye_train to idle with its codes held.
 
 Word alignment comes after training, where both slicers of every line sample inside the eye. For each line the 16-bit checker seeds on the received words and must then lock and count no error over train_words words. A line that fails is tried again with the R and F bits of each pair exchanged, since the deserialiser reset leaves open which slicer of a pair samples first. After alignment the checkers free-run, so a slip of one UI is counted as errors in ERRORS_L. The line checkers only see words from alignment onwards, and the write pattern generators only step once ready is 1, so neither toggles during bring-up.
 
@@ -235,7 +236,7 @@ At the reset settings (fine_step 8, train_settle 16, train_words 16) a point tak
 
 tb/logic_tb.sv closes the loop around phy_logic. tb/afe_model.sv answers for the analog front end from the decision tables in the folder given by +tables. For each line the memory sends PRBS7 (x^7 + x^6 + 1) from a fixed seed. A bit taken by a slicer is the sent bit when decide.hex holds a 1 at the line's coarse and fine codes and the current VREF code, and a bit of a fixed-seed noise source otherwise. With cal_en, host_strobe_en and not mem_read_en every bit of slicer s is trim.hex[s] at its trim code. With neither strobe running the words hold. After each deserialiser reset the model draws a new word boundary and a new order of each pair. dll_lock rises timing.hex core cycles after dll_start falls.
 
-Monitors run through every case and count as failures any fine step larger than 8 LSB or closer than 4 cycles to the previous one, any coarse change while deser_rst_n is 1 in the cycle before or after it, any cycle with cal_en at 1 and mem_read_en at 1 or host_strobe_en at 0, and any trim change outside calibration. Every case also samples all outputs of phy_logic during reset with the clocks running and for 20 cycles after release, and counts the output bits ever seen as X or Z.
+Monitors run through every case and count as failures any fine step larger than 8 LSB or closer than 4 cycles to the previous one, any coarse change while deser_rst_n is 1 in the cycle before or after it, any cycle with cal_en at 1 and mem_read_en at 1 or host_strobe_en at 0, and any trim change outside calibration other than to the FORCE codes while force_codes is 1. Every case also samples all outputs of phy_logic during reset with the clocks running and for 20 cycles after release, and counts the output bits ever seen as X or Z.
 
 The tables come from `python3 -m solidstrobe.logic_tables DIR` (solidstrobe/logic_tables.py), which builds a diamond eye per line from a few numbers: each line's crossing time, the band width, the fine LSB (4.5 ps), the R to F offset (6 ps), the VREF centre and half height, the slicer floor, each slicer's flip code and the lock time. The bringup_model case runs on the model's own tables, `python3 -m solidstrobe.model tables tests/cases/model_params_tt.json DIR`.
 
@@ -257,6 +258,24 @@ A trained point passes when, at the trained codes, both slicers of every line pa
 | review_rules | nominal | calibration ran with the host strobe and the memory's drivers off; each slicer's trim walked 32 and then the five later trials of an MSB-first bisection against its flip; coarse and fine moved, all within the monitors' rules |
 | align_timeout | nominal, rdclk stops when training ends | status 5 after the alignment time-out |
 | reset_outputs | nominal | no output bit X or Z after reset |
+| force_codes | nominal | a first run with skip_train, then force_codes with VREF 70, a coarse bit and fine code per line inside that line's eye and a distinct trim per slicer: each code on the pins and in the VREF, LINE_L and TRIM_S registers. Then a written start with the codes still forced: every trim goes 32, the five later bisection trials, 0, 63 and back to its forced code, calibration's own result lies within one code of each flip, and word alignment passes at the forced point (status 1, CHK_LOCKED 0x1FF) |
+| skip_dll | lock time 0xFFFFFFFF | skip_dll: LOCK left at most 2 cycles after dll_start falls, dll_lock never rises, status 1 and the trained point checked as in bringup |
+| skip_cal | nominal | skip_cal: LOCK waits for the lock, cal_en never rises, every trim stays 32, training and alignment run, status 1 and the trained point checked |
+| skip_align | nominal | skip_align: LOCK waits, ready at most 3 cycles after training ends, no alignment (CHK_LOCKED 0), trims and trained point checked |
+| skip_train | nominal | skip_train: no training, so VREF 64, coarse 0 and fine 0 never move, calibration runs, alignment passes at those codes (CHK_LOCKED 0x1FF), status 1 |
+| skip_train_align | nominal | skip_train and skip_align: status 1 with neither training nor alignment |
+| cal_timeout | nominal, rdclk stops when cal_en rises | status 3 no earlier than 8191 cycles after cal_en rises and at most 8 later, CAL_FAIL 0, cal_en, host strobe and memory drivers off, no training |
+| cal_timeout_resume | as cal_timeout, with the step counter moved on as in train_timeout; rdclk runs again after the time-out | status stays 3 and the trims hold for 300 cycles |
+| train_timeout | nominal, rdclk stops when training starts | phy_seq's step counter restarted with training; set 1000 cycles short of the limit, it ends in status 4 1000 to 1008 cycles later, with no line_fail and cal_en and the host strobe off |
+| train_timeout_resume | as train_timeout, then rdclk runs again | status stays 4 and VREF, coarse and fine hold for 300 cycles |
+| slicer_stuck_low | nominal, slicer 12 reads 0 at every trim code | status 3, CAL_FAIL = 0x01000, no training |
+| slicer_reversed | nominal, slicer 7 reads 0 below its flip code and 1 from it | status 3, CAL_FAIL = 0x00080, no training |
+
+The skip cases and the second run of force_codes start with a write of CTRL with start set, 20 cycles after reset release, which restarts the bring-up before it reaches calibration. skip_dll, skip_cal and skip_align set train_words to 4, which brings their bring-up from about 3670 cycles to about 2800. Each skip case also checks that the steps it does not skip ran, so a bit that acts on the wrong step fails it. The testbench plants the two slicer faults in afe_model's trim table after reset, before calibration starts.
+
+The training time-out lies 131071 cycles after training starts, a long simulation in which little but the counters moves. train_timeout therefore checks that phy_seq's step counter restarted with training (it reads 101 after 101 cycles) and then writes it to 130071. The counter's run through the cycles in between is not simulated in the bench. An earlier form of the case that simulated the whole wait ended in status 4 131072 cycles after training started (Icarus 13, 33.5 CPU s, 2026-12-20). The calibration time-out (8191 cycles) is simulated in full in cal_timeout, and cal_timeout_resume reaches it by a write 1000 cycles short of it.
+
+A case in which the RTL falls short of this document stays in the bench as a listed miss, with its reason, in MISSES of solidstrobe/logic.py. It runs and its verdict is printed with the reason, but its failures are not added to `failures`. A listed case that passes adds one failure, so that the list is kept current. The list is empty. skip_train_align, cal_timeout_resume and train_timeout_resume were listed when they were written and pass since phy_seq was mended (doc/notes/phy_seq-skip-align.md, doc/notes/phy_seq-step-timeout.md): after a skipped training skip_align is obeyed, and a step time-out pulses abort into offset_cal and eye_train, which return to idle with their codes held.
 
 `make -s logic-bench` builds the tables into build/logic/tables, compiles the testbench once, runs the cases four at a time and then every tb/unit_*.sv, and prints `failures`, `cases` and `reset_x_outputs` summed over all of them (reset_x_outputs is the largest count of any case). One line per case goes to stderr and the logs stay in build/logic. `python3 -m solidstrobe.logic train TABLES OUT` runs the bring-up alone on a tables folder and writes the lane's codes; the lane script calls the same function, `solidstrobe.logic.train`.
 
@@ -286,3 +305,24 @@ tests/faults/logic_band_edge.patch is a planted fault: eye_train centres each li
 The reset-to-trained counts include the DLL lock time of the tables (30 cycles generated, 25 from the model at tt). On the model's tables the bring-up spent 44 cycles on the DLL, 203 on calibration, 3350 on training and 76 on word alignment, which needed the second order of the pairs on some lines. Training is over the architecture's share of 25 µs by about 8.5 µs, while the whole bring-up stays within the 80 µs of the specification. Nearly all of the training time is its 69 points of about 49 cycles each at the reset settings of train_settle and train_words.
 
 With tests/faults/logic_band_edge.patch applied to a copy of the tree, the same command printed `failures = 73`: the centring check failed on every line of eight of the nine cases that train, and in the floor case VREF also lay off the middle of the narrower VREF window at the misplaced point. The narrow_band case still passed, because its bands are 4 to 5 codes wide and their first failing code lies within the 3-code margin of their middle.
+
+The twelve cases for the register bits, the step time-outs and the slicer faults were added later the same day. We ran the bench with them as the make target runs it (`python3 -m solidstrobe.logic bench`), from a scratch copy of the tree on the rtl/ of that evening, pinned to two cores of the shared host. It printed `failures = 0`, `cases = 1000` and `reset_x_outputs = 0`, with skip_train_align, cal_timeout_resume and train_timeout_resume as listed misses before phy_seq was mended; 974 of the cases came from the unit testbenches. Two such runs took 46 and 54 s of wall time (87 and 103 CPU s), and four earlier runs without train_timeout_resume 51 to 55 s. Six runs of the fourteen earlier cases alone on the same rtl/, in turn with them, took 34 to 47 s (66 to 87 CPU s), so the new cases add about a fifth to the median wall time on a host this loaded. With tests/faults/logic_band_edge.patch applied, the same command printed `failures = 100`, because skip_dll, skip_cal and skip_align now fail the centring check too.
+
+On the final RTL of the day (phy_seq mended, ser16to8 reworked, eye_train's checkers on COUNT = 1), `python3 -m solidstrobe.logic bench` printed `failures = 0`, `cases = 1000` and `reset_x_outputs = 0`, with all 26 cases passing and no listed miss, in 66 s of wall time and 121 CPU s on a loaded host (2026-12-20, 22:35). The reset-to-trained counts are those of the first table.
+
+| case | checks | failed | CPU |
+|---|---|---|---|
+| force_codes | 15 | 0 | 1.7 s |
+| skip_dll | 29 | 0 | 3.8 s |
+| skip_cal | 27 | 0 | 2.4 s |
+| skip_align | 29 | 0 | 2.8 s |
+| skip_train | 8 | 0 | 0.4 s |
+| skip_train_align | 8 | 0 (1 before phy_seq was mended) | 0.5 s |
+| cal_timeout | 7 | 0 | 1.6 s |
+| cal_timeout_resume | 8 | 0 (2 before phy_seq was mended) | 0.6 s |
+| train_timeout | 8 | 0 | 0.7 s |
+| train_timeout_resume | 10 | 0 (1 before phy_seq was mended) | 1.3 s |
+| slicer_stuck_low | 6 | 0 | 0.5 s |
+| slicer_reversed | 6 | 0 | 0.4 s |
+
+The CPU column is each case's own vvp run of the same build, timed on its own (bringup takes 5.8 s there). We also ran the new cases on copies of the RTL with one planted bug each: skip_cal and skip_align exchanged, skip_dll and skip_train exchanged, skip_dll and skip_cal exchanged, the wrong status on either time-out, a calibration limit of 8100 and of 8300, a training limit of 131000, a step counter not restarted for training, the wrong-way check lost, the stuck-at-0 check lost, CAL_FAIL shifted by one slicer, R and F exchanged in offset_cal's vote, forced trims applied during calibration, the forced VREF or the forced coarse bits ignored, force_fine written to the next line, and force_trim written in reverse slicer order. Each failed the case aimed at it. The planted copies are not part of the repository.

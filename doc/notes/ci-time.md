@@ -9,6 +9,7 @@ CI runs `make check`: the pending list, `make synth`, `make layout`, `signoff ru
 | `.ci/run`, clean clone, empty HOME, 8 cores | 682081f | 48 min, stopped | 137 CPU min up to the stop | blocks met every row at tt, ss and ff; the ss lane stopped at its read deck's operating point, and the tt and ff lanes would have stopped at the model comparison, so the run was stopped while the tt and ff reads were still running |
 | landing CI | 6471a76 | 4956 s (83 min) | not recorded | passed |
 | `.ci/run`, clean clone, empty HOME, 8 cores, lines drawn | 594a220 | 4943 s (82 min) | not recorded | dll_lines.toml SIGNOFF PASS; solidstrobe.toml failed only review_deskew_steps (its deck did not instantiate dll_slave_line), with the flow rows open and the three faults caught; one Python test failed on a last digit (doc/notes/touchstone-generator-digits.md); both were mended after the run |
+| landing CI | f4dad98 | 5796 s (97 min) | not recorded | passed, with the flow rows open |
 
 The run's blocks phase took about 26 to 30 minutes of wall time under the full load of the three lanes and the three blocks benches, and the reads started 26 to 30 minutes after the run. A read run takes about 33 CPU minutes, so a whole run on 8 cores comes to about 65 minutes for the lanes plus the deskew fault's blocks run at ss (about 25 CPU minutes), of the order of 90 minutes in all. That is inside CI's 120 minutes on this machine but not on a 2-core host: the CPU of a whole run is estimated at about 270 CPU minutes against the 200 that a 2-core host can give in 120 minutes (blocks_cpu_time and lane_cpu_time in signoff/pending).
 

@@ -12,7 +12,7 @@ clk_fanout takes the slave line's output and drives the nine deskew inputs of th
 
 ## Results
 
-All figures come from benches/blocks/clk_fanout_tb.sp (schematic, signoff sim), driven through a segment inverter and loaded by nine deskew instances at code 64 (one with 45 fF on each clock), at each corner's locked vctrl.
+All figures come from benches/blocks/clk_fanout_tb.sp (schematic, signoff sim), driven through a segment inverter and loaded by nine deskew instances at code 64 (one with 45 fF on each clock), at each corner's locked vctrl. The bench now drives clk_fanout through the drawn slave segment (doc/notes/crossed-drawn-lines-benches.md); the figures below were not rerun with it at tt, ss and ff.
 
 | figure | tt | ss | ff | budget |
 |---|---|---|---|---|

@@ -56,7 +56,7 @@ The split's skew (clkb rising against clk falling) is the largest over the ten p
 
 ## Block results
 
-These figures come from benches/blocks/deskew_tb.sp (schematic, the same headers and vctrl) with `in` driven through 100 Ω with 50 ps edges and 45 fF on each of clk and clkb. Delays are from in to clk at coarse 0, the mean of the rising and falling edges. The LSB is the largest step between adjacent codes over the sampled pairs 0/1, 1/2, 2/3, 3/4, 7/8, 15/16, 31/32, 47/48, 63/64, 64/65, 79/80, 95/96, 111/112 and 126/127.
+These figures come from benches/blocks/deskew_tb.sp (schematic, the same headers and vctrl) with `in` driven through 100 Ω with 50 ps edges and 45 fF on each of clk and clkb. The bench has since been changed to drive `in` through the drawn slave segment, and its duty figure is now the fall delay less the rise delay from `in` (doc/notes/crossed-drawn-lines-benches.md); the figures below were not rerun with it at tt, ss and ff. Delays are from in to clk at coarse 0, the mean of the rising and falling edges. The LSB is the largest step between adjacent codes over the sampled pairs 0/1, 1/2, 2/3, 3/4, 7/8, 15/16, 31/32, 47/48, 63/64, 64/65, 79/80, 95/96, 111/112 and 126/127.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|

@@ -1,0 +1,70 @@
+# Link budget against the transistors
+
+The model's read budget (doc/model.md) takes the worst-case eye over every byte DBI allows and subtracts, at 1e-12, 2 ps rms of clock jitter and 1.5 mV rms of input noise, plus the residual offset, half a VREF step, half a fine step and the measured duty error. The transistor lane reads 128 PRBS7 bits through the same circuits at the codes the logic trained on the model's tables, and prints its eye, each slicer's sampling margin and the master DLL's phase error beside the model's figures on the same pattern.
+
+[budget_tables.md](budget_tables.md) sets the two side by side at tt, ss and ff. It is written by `python3 scripts/budget_tables.py` from the lane runs of run D (build/lane_C) and the blocks runs of run E (build/blocks_C), both of 2026-12-20. The lane's read path has dll_master_line and dll_slave_line as extracted layouts and every other block as its schematic, and the write path is all schematic. A difference is the model less the transistor figure, in percent of the transistor figure. Where the model has no term the difference is −100 %.
+
+What agrees:
+
+- The read eye on the compared bits, height within 0.9 % and width within 1.0 % at every corner.
+- The write eye at the memory pad, height within 2.6 % and width within 2.6 %.
+- The trained codes of the lane's line. The logic and the model's own training agree on line 0 at tt and ff, and differ by one code on VREF and fine at ss.
+
+Every difference over 10 % is explained below.
+
+## Sampling margins
+
+| corner | slicer | model | lane, before / after | lane, moved by the edge offset | model against moved |
+|---|---|---|---|---|---|
+| tt | R | 266.2 ps | 319.3 / 234.9 ps | 276.9 / 277.3 ps | −3.9 % |
+| tt | F | 268.8 ps | 322.2 / 233.4 ps | 279.8 / 275.8 ps | −2.5 % |
+| ss | R | 266.7 ps | 324.1 / 224.9 ps | 279.9 / 269.1 ps | −0.9 % |
+| ss | F | 253.3 ps | 329.8 / 216.6 ps | 285.6 / 260.8 ps | −2.9 % |
+| ff | R | 260.1 ps | 326.9 / 231.2 ps | 268.5 / 289.6 ps | −3.1 % |
+| ff | F | 270.3 ps | 343.4 / 214.7 ps | 285.0 / 273.1 ps | −1.0 % |
+
+The model's smaller side is 12 to 26 % larger than the lane's. The sum of the lane's two sides is its eye width, so the width agrees and the difference is where the edge sits in the eye. The model puts each sampling edge at the strobe path's delay as strobe_path_tb measured it at the same codes, which lies within 15 ps of the middle of its worst-case eye. In the lane the sampling edges lie 42.4 / 44.2 / 58.4 ps (tt / ss / ff) from that delay (info_strobe_path_lane_offset_ps). The lane prints the size of this offset only. Its side follows from the margins, which are larger before the edge than after it at every corner, so the lane's edges are late. Moved back by the offset, the lane's smaller sides come within 4 % of the model's (table above, a hand calculation from the figures of run D).
+
+The cause of the offset was not looked for (doc/notes/read-alignment.md). It matters little in use, because eye_train centres each line on the slicers' own decisions, so an offset between the circuit and the model is trained out. In the lane the codes come from the model, and the offset comes off the smaller side in full. If the model's margin had to carry it, the worst byte margin at ss (0.335 UI, run E) would fall by 44 ps to about 0.26 UI, above the 0.2 UI of the specification and below the 0.3 UI stretch row.
+
+The row "sampling edge from the strobe path bench's delay" is the same offset, for which the model has no term.
+
+## Duty error
+
+The model's duty allowance is half the largest spacing error of the two sampling clocks from T/2 over the fine codes measured (0, 63, 64 and 127 at both coarse settings). At every corner that is code 127, with 35.4 / 47.7 / 28.6 ps of spacing error, so the allowance is 17.7 / 23.9 / 14.3 ps. At the lane's trained codes the strobe path shows 5.6 / 13.5 / 16.7 ps, half of which is 2.8 / 6.75 / 8.35 ps. The model is 71 to 533 % above the lane for that reason, and it is meant as a bound for any trained code, since the codes differ by line and corner. It costs the model's timing margin 6 to 17 ps more than the lane's codes need. The spacing error at the top codes is listed in signoff/pending (strobe_duty_top_codes).
+
+## DLL phase error
+
+The model has no term for the DLL. Its sampling instants come from strobe_path_tb, which runs the strobe path at the vctrl that the lane starts from. The lane shows what that leaves out:
+
+- The master phase error at the start of data was 2.42 / 0.15 / 0.80 ps. This is the error the lane's read actually had, 0.4 % of a UI at most.
+- The loaded closed-loop bench (dll_master_tb) settles with a static phase error of 15.4 / 12.0 / 24.0 ps. A locked DLL would sit there, and the slave, one segment of the master's four, would carry about a quarter of it. The slave edge's error from the quarter period in the same bench was 4.6 / 9.3 / 12.9 ps (run E). That is 0.02 UI at ff, and would come off the model's timing margin, which has 0.353 UI at ff and 0.335 UI at ss (run E).
+
+Both figures are over their 2 ps and 3 ps budgets and are listed in signoff/pending (master_phase_error, dll_static_phase_error).
+
+## Residual offset
+
+The model's allowance is the worst residual of slicer_trim_tb, which trims test offsets of +10 and −10 mV on the schematic slicer: 2.03 / 2.03 / 2.34 mV, about one trim LSB of 2.16 mV. The lane's slicers are the same schematic with no mismatch, and at trim code 32 they trip at −0.195 mV (trip bench of run D), so the lane has about a tenth of the allowance. The slicer mismatch run of 30 seeds (signoff `slicer`, earlier run, slicer unchanged) gives 2.03 / 2.03 / 2.66 mV after trim, in line with the allowance at tt and ss and 0.32 mV above it at ff, which is small against the model's 353 mV of voltage margin at ff.
+
+## Trained codes
+
+The logic and the model's own training agree on line 0 within one code. Elsewhere in the byte:
+
+- Trim codes differ by one on 8 to 11 slicers at each corner. The model rounds each slicer's trim to the nearest code, while offset_cal keeps the highest code that still reads 1, one below the flip code.
+- At ss the model's own training puts lines 4, 5 and 7 at coarse 0 with fine codes 116, 114 and 112, and the logic at coarse 1 with 66, 64 and 62. Both are centred half a UI from a whole failing band. The model prefers the coarse setting where the two slicers' band middles lie closer together, the logic the band whose middle lies nearer code 64.
+
+No code row of the lane's line is over 10 %.
+
+## Energy per bit
+
+Energy is charged from the lane's split supplies (run D, schematic write path, extracted lines in the read path), with the strobe driver, the strobe receiver and the DLL charged one eighth to the bit. The estimate in the table is the one made before design, for tt, of 1.75 pJ/bit in its parts. The lane takes 2.64 pJ/bit at tt, 51 % above it and well within the 9 pJ/bit of the specification.
+
+- ser8, pre-driver, driver and line, 1.12 pJ/bit against 0.8 (+40 %). At 0.25 rising pad edges a bit, ser8 and the pre-driver take about 0.57 pJ/bit and the driver with its line about 0.61 pJ/bit (doc/notes/ser8-timing.md), against 0.4 pJ/bit each.
+- Slicers and deserialisers, 0.734 pJ/bit against 0.3 (+145 %). One slicer decision alone takes 345 fJ at tt (doc/notes/slicer-energy.md, open and listed as slicer_energy), and each deser8 about 123 fJ a bit (doc/notes/deser8-energy.md).
+- VREF DAC, 0.064 pJ/bit against 0.15 (−57 %). The string draws 85.3 µA at tt (doc/notes/vref_dac-design.md), below what the estimate allowed.
+- Strobe path and DLL, one eighth, 0.646 pJ/bit against 0.5 (+29 %). The write strobe driver's share is 0.48 pJ/bit of it, because both strobe legs drive the interposer on every UI.
+- The host's pads return line overshoot through their ESD diodes while the drivers are off, 0.076 pJ/bit, which the estimate did not count.
+
+## Not run or read
+
+No new simulation was made for this reconciliation. The tables use the logs, decks and parameter files that runs D and E left in build/, and the model at run D's parameters (Python, seconds). The model's 1e-12 margins are estimates from the stated noise and jitter, and a 128-bit transistor run shows no low error rate.
