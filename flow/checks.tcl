@@ -58,3 +58,35 @@ proc measured_derate {} {
     return [list [expr {100.0 * ($late / [worst_arrival max] - 1.0)}] \
                  [expr {100.0 * (1.0 - $early / [worst_arrival min])}]]
 }
+
+# SIZE
+# Edge-triggered cells of the Liberty and leaf cells of the linked netlist.
+proc netlist_counts {} {
+    set cells [get_cells -hierarchical -quiet -filter {is_hierarchical == 0} *]
+    if {[llength $cells] == 0} {
+        error "the netlist has no cells"
+    }
+    return [list [llength [all_registers -edge_triggered -cells]] [llength $cells]]
+}
+
+# Instances of a saved database, read into a database of its own beside the session's design.
+proc database_instances {path} {
+    if {![file exists $path]} {
+        error "$path is missing"
+    }
+    set db [odb::dbDatabase_create]
+    if {[catch {odb::read_db $db $path} message]} {
+        odb::dbDatabase_destroy $db
+        error "$path: $message"
+    }
+    set chip [$db getChip]
+    set count 0
+    if {$chip ne "NULL"} {
+        set count [llength [[$chip getBlock] getInsts]]
+    }
+    odb::dbDatabase_destroy $db
+    if {$count == 0} {
+        error "$path holds no instances"
+    }
+    return $count
+}

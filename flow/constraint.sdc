@@ -20,7 +20,10 @@ set core_outputs [get_ports {reg_rdata* dll_start dll_arm vref_code* coarse* fin
                              mem_read_en deser_rst_n ready status* line_fail*}]
 set_input_delay  2.0 -clock core  $core_inputs
 set_output_delay 2.0 -clock core  $core_outputs
-set_input_delay  2.0 -clock rdclk [get_ports rdq*]
+# deser8 changes q 4.757 to 4.868 ns after rdclk rises (ss to ff, schematic), and the opposite clock's deser8
+# 0.625 ns earlier or later, so the window is taken from both.
+set_input_delay -max 5.493 -clock rdclk [get_ports rdq*]
+set_input_delay -min 4.132 -clock rdclk [get_ports rdq*]
 set_output_delay 1.5 -clock ck200 [get_ports wr_word*]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs -no_clocks]
 set_load 0.02 [all_outputs]
@@ -41,8 +44,9 @@ set crossings {
 }
 foreach {from to patterns} $crossings {
     foreach pattern $patterns {
-        if {[llength [get_cells $pattern]] == 0} {
-            error "crossing $from to $to: no cell matches $pattern"
+        if {[llength [get_cells -quiet $pattern]] == 0} {
+            error "crossing $from to $to: no cell matches $pattern. The crossings in constraint.sdc must name the\
+                   synchroniser stages and ring slots of the RTL being built; update the list for the renamed registers."
         }
     }
     set_max_delay 5.0 -ignore_clock_latency -from [get_clocks $from] -to [get_cells $patterns]

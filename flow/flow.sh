@@ -9,7 +9,8 @@ work=$root/build/flow
 # Each must be printed exactly once, as a number, in the reports; anything else fails.
 figures() {
     status=0
-    for name in drc_violations setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns derate_pct; do
+    for name in drc_violations setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns derate_pct \
+                synth_flip_flops synth_cells cts_instances; do
         lines=$(cat "$1"/report_*.log | grep -E "^$name = " || true)
         count=$(printf '%s' "$lines" | grep -c . || true)
         value=${lines#* = }
@@ -39,14 +40,25 @@ rm -rf "$work"
 mkdir -p "$work"
 # Up to the final report, which writes 6_final.odb and the extracted 6_final.spef; the GDS is not needed.
 # The flow runs at the lowest priority, so that it takes the cores the simulations leave idle.
+# signoff sets OMP_NUM_THREADS=1 and GNU nproc honours it, so the thread count comes from nproc --all.
+cores=${NUM_CORES:-$(nproc --all)}
 results=$work/results/ihp-sg13g2/solidstrobe/base
 logs=$work/logs/ihp-sg13g2/solidstrobe/base
 if ! nice -n 19 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" PROJECT_ROOT="$root" WORK_HOME="$work" \
-        "$logs/6_report.log" > "$work/flow.log" 2>&1; then
+        NUM_CORES="$cores" "$logs/6_report.log" > "$work/flow.log" 2>&1; then
     tail -n 30 "$work/flow.log" >&2
     echo "flow: OpenROAD-flow-scripts stopped, see $work/flow.log" >&2
     exit 1
 fi
+
+# SIZE
+top=$(sed -n 's/^export DESIGN_NAME *= *//p' "$root/flow/config.mk")
+FLOW_RESULTS=$results FLOW_TOP=$top PLATFORM_DIR="$FLOW_HOME/platforms/ihp-sg13g2" \
+    openroad -no_init -no_splash -exit -threads 1 "$root/flow/counts.tcl" > "$work/report_counts.log" 2>&1 || {
+        tail -n 20 "$work/report_counts.log" >&2
+        echo "flow: the size counts stopped" >&2
+        exit 1
+    }
 
 # SIGN-OFF TIMING AND ROUTING CHECKS
 for corner in slow fast; do

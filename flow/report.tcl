@@ -52,7 +52,11 @@ puts "drc_violations = [expr {$route + $antenna}]"
 if {![info exists crossings]} {
     fail "the constraints name no crossings"
 }
-set left [unnamed_crossings {core rdclk ck200} $crossings]
+set clocks {}
+foreach clock [all_clocks] {
+    lappend clocks [get_name $clock]
+}
+set left [unnamed_crossings $clocks $crossings]
 foreach path $left {
     puts "unnamed crossing: $path"
 }

@@ -122,10 +122,14 @@ derate_pct = 5.00
 FAST = """setup_slack_fast_ns = 4.500
 hold_slack_fast_ns = -0.020
 """
+COUNTS = """synth_flip_flops = 2410
+synth_cells = 11873
+cts_instances = 17562
+"""
 
 
-def figures(tmp_path, slow, fast):
-    for corner, text in (("slow", slow), ("fast", fast)):
+def figures(tmp_path, slow, fast, counts=COUNTS):
+    for corner, text in (("slow", slow), ("fast", fast), ("counts", counts)):
         if text is not None:
             (tmp_path / f"report_{corner}.log").write_text(text)
     done = subprocess.run(["sh", str(ROOT / "flow" / "flow.sh"), "figures", str(tmp_path)],
@@ -137,7 +141,15 @@ def test_figures_printed_once_each(tmp_path):
     code, out, _ = figures(tmp_path, SLOW, FAST)
     assert code == 0
     assert out.splitlines() == ["drc_violations = 0", "setup_slack_slow_ns = 1.234", "hold_slack_slow_ns = 0.061",
-                                "setup_slack_fast_ns = 4.500", "hold_slack_fast_ns = -0.020", "derate_pct = 5.00"]
+                                "setup_slack_fast_ns = 4.500", "hold_slack_fast_ns = -0.020", "derate_pct = 5.00",
+                                "synth_flip_flops = 2410", "synth_cells = 11873", "cts_instances = 17562"]
+
+
+def test_missing_counts_fail(tmp_path):
+    code, _, err = figures(tmp_path, SLOW, FAST, None)
+    assert code != 0
+    assert "synth_flip_flops printed 0 times" in err
+    assert "cts_instances printed 0 times" in err
 
 
 def test_missing_corner_fails(tmp_path):
@@ -156,3 +168,93 @@ def test_garbled_figure_fails(tmp_path):
     code, _, err = figures(tmp_path, SLOW.replace("derate_pct = 5.00", "derate_pct = nan"), FAST)
     assert code != 0
     assert "derate_pct" in err
+
+
+# SIZE
+PLATFORM = LIBERTY.parent.parent
+COUNTS_NETLIST = ROOT / "tests" / "cases" / "flow_counts.v"
+
+
+def database(tmp_path, netlist, top):
+    """Writes a database of the netlist, as the flow's stages write theirs."""
+    path = tmp_path / f"{top}.odb"
+    script = tmp_path / "write.tcl"
+    script.write_text(f"""read_lef {{{PLATFORM / 'lef' / 'sg13g2_tech.lef'}}}
+read_lef {{{PLATFORM / 'lef' / 'sg13g2_stdcell.lef'}}}
+read_liberty {{{LIBERTY}}}
+read_verilog {{{netlist}}}
+link_design {top}
+write_db {{{path}}}
+""")
+    done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1", str(script)],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return path
+
+
+def counts(tmp_path, netlist, top, cts_database):
+    """Runs counts.tcl on a results folder holding the netlist as 1_2_yosys.v and the database as 4_cts.odb."""
+    results = tmp_path / "results"
+    results.mkdir(exist_ok=True)
+    if netlist is not None:
+        (results / "1_2_yosys.v").write_text(netlist.read_text() if isinstance(netlist, Path) else netlist)
+    if cts_database is not None:
+        (results / "4_cts.odb").write_bytes(cts_database.read_bytes() if isinstance(cts_database, Path)
+                                            else cts_database)
+    env = dict(os.environ, FLOW_RESULTS=str(results), FLOW_TOP=top, PLATFORM_DIR=str(PLATFORM))
+    done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1",
+                           str(ROOT / "flow" / "counts.tcl")], capture_output=True, text=True, timeout=120, env=env)
+    printed = [line for line in done.stdout.splitlines() if " = " in line]
+    return done.returncode, printed, done.stdout + done.stderr
+
+
+def test_counts_of_known_netlist_and_tree(tmp_path):
+    # flow_counts: five flip-flops (one in a submodule, one with scan), a latch and a delay cell, eleven leaf cells
+    tree = database(tmp_path, NETLIST, "flow_tiny")
+    code, printed, log = counts(tmp_path, COUNTS_NETLIST, "flow_counts", tree)
+    assert code == 0, log
+    assert printed == ["synth_flip_flops = 5", "synth_cells = 11", "cts_instances = 6"]
+
+
+def test_counts_in_the_other_order(tmp_path):
+    tree = database(tmp_path, COUNTS_NETLIST, "flow_counts")
+    code, printed, log = counts(tmp_path, NETLIST, "flow_tiny", tree)
+    assert code == 0, log
+    assert printed == ["synth_flip_flops = 4", "synth_cells = 6", "cts_instances = 11"]
+
+
+def test_missing_tree_database_fails(tmp_path):
+    code, _, log = counts(tmp_path, NETLIST, "flow_tiny", None)
+    assert code != 0
+    assert "4_cts.odb is missing" in log
+    assert "cts_instances =" not in log
+
+
+def test_garbled_tree_database_fails(tmp_path):
+    code, _, log = counts(tmp_path, NETLIST, "flow_tiny", b"not a database\n")
+    assert code != 0
+    assert "not an OpenDB Database" in log
+    assert "cts_instances =" not in log
+
+
+def test_missing_netlist_fails(tmp_path):
+    tree = database(tmp_path, NETLIST, "flow_tiny")
+    code, _, log = counts(tmp_path, None, "flow_tiny", tree)
+    assert code != 0
+    assert "1_2_yosys.v is missing" in log
+
+
+def test_garbled_netlist_fails(tmp_path):
+    tree = database(tmp_path, NETLIST, "flow_tiny")
+    garbled = NETLIST.read_text().replace("sg13g2_buf_1 u2", "sg13g2_buf_1 u2 u3")
+    code, _, log = counts(tmp_path, garbled, "flow_tiny", tree)
+    assert code != 0
+    assert "syntax error" in log
+    assert "synth_flip_flops =" not in log
+
+
+def test_empty_netlist_fails(tmp_path):
+    tree = database(tmp_path, NETLIST, "flow_tiny")
+    code, _, log = counts(tmp_path, "module flow_tiny (input clk_a);\nendmodule\n", "flow_tiny", tree)
+    assert code != 0
+    assert "no cells" in log

@@ -1,14 +1,44 @@
 # Logic flow
 
-The control logic (rtl/, top phy_logic) is taken through the stock OpenROAD-flow-scripts flow of the kit's ihp-sg13g2 platform by `make -s flow`, which runs flow/flow.sh. The script runs the flow from synthesis to the final routed database in build/flow, then times the routed design at the slow and the fast corner, one corner loaded at a time, and prints the figures that signoff judges as `name = number`.
+The control logic (rtl/, top phy_logic) is taken through the stock OpenROAD-flow-scripts flow of the kit's ihp-sg13g2 platform by `make -s flow`, which runs flow/flow.sh. The script runs the flow from synthesis to the final routed database in build/flow, counts the logic's size, then times the routed design at the slow and the fast corner, one corner loaded at a time, and prints the figures that signoff judges as `name = number`.
 
 | file | job |
 |---|---|
-| flow/flow.sh | runs the flow, then flow/report.tcl once per corner, and prints the figures |
+| flow/flow.sh | runs the flow, flow/counts.tcl, and flow/report.tcl once per corner, and prints the figures |
 | flow/config.mk | the design's flow settings |
 | flow/constraint.sdc | clocks, derate, port budgets and the named crossings |
+| flow/counts.tcl | flip-flops and cells out of synthesis, instances after the clock tree |
 | flow/report.tcl | sign-off timing of the routed design at one corner, the routing checks, the crossing check and the derate check |
+| flow/checks.tcl | the procedures that make the figures, shared with their tests |
 | flow/make_tracks.tcl, flow/fastroute.tcl | routing tracks on the cells' grid and the global router's layer adjustment |
+
+## Threads and priority
+
+signoff starts a command bench with OMP_NUM_THREADS=1. GNU nproc honours that variable, and the platform takes NUM_CORES from nproc, so under signoff openroad would run with `-threads 1`. flow.sh therefore passes NUM_CORES itself, from `nproc --all` unless NUM_CORES is already set in the environment, and runs the flow at nice 19 so that the router takes only the cores the simulations leave idle. On the 8-core host with OMP_NUM_THREADS=1 set, the platform's own default is NUM_CORES = 1, and with NUM_CORES from `nproc --all` its OPENROAD_ARGS carry `-threads 8` (`make print-NUM_CORES`, `make print-OPENROAD_ARGS`).
+
+## Settings
+
+| setting | value | reason |
+|---|---|---|
+| ABC_AREA | 1 | ABC's speed script gave 92,306 cells on the first logic, about 48,000 of them buffers |
+| REMOVE_ABC_BUFFERS | 1 | the floorplan removes ABC's buffers, and the resizer rebuilds only the buffering that Liberty's limits need |
+| CORE_UTILIZATION | 42 | the core is sized from the synthesised area (ABC's buffers included), with the platform's margin for the rings; no DIE_AREA or CORE_AREA |
+| GPL_ROUTABILITY_DRIVEN | 1 | the platform's default |
+| GPL_TIMING_DRIVEN | 0 | kept off as in the earlier attempts, because 100 MHz leaves setup slack; its run time was not measured on its own |
+| CORNERS | slow fast | repair at both corners at once |
+| SETUP_SLACK_MARGIN | 0.05 ns | setup is repaired a little past zero |
+| HOLD_SLACK_MARGIN | 0.02 ns | see below |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 µm | Liberty's fan-out limit of 8 binds the clock tree |
+| MAKE_TRACKS, FASTROUTE_TCL | flow/ | tracks on the cells' grid and a layer adjustment of 0.3 |
+| DETAILED_ROUTE_ARGS | not set | the stock arguments, so the detailed router finds its own pin access |
+| SKIP_INCREMENTAL_REPAIR | not set | the repair after global routing runs |
+| FILL_CELLS, USE_FILL, PWR_NETS_VOLTAGES, SKIP_REPORT_METRICS | fillers without decaps, no metal fill, no IR-drop analysis, no metrics | none of them feeds a figure |
+
+The stock detailed-route script repairs antennas by inserting diodes and then routes again with the same DETAILED_ROUTE_ARGS. With `-no_pin_access` in them, that second route aborted on an assertion in GuideProcessor::coverPins, most likely because the new diodes had no pin access, so DETAILED_ROUTE_ARGS is left unset.
+
+A hold margin of 0.05 ns costs one buffer for nearly every enabled register. ABC maps each enable to a NAND and O21AI loop from the flip-flop's own Q to its D, 0.165 ns at fast, against the SDC's 0.15 ns of clock uncertainty. In rd_fifo (below) such a loop has +0.037 ns of hold slack at fast after the clock tree, with the platform's wire estimates and the derate. On the same placement, the clock-tree step inserted 1,310 hold buffers with a margin of 0.05 ns and 9 with 0.02 ns.
+
+With the platform's own clustering (no CTS_CLUSTER_SIZE or CTS_BUF_DISTANCE), run 1 below had 72 leaf buffers with a fan-out of 13 to 20 and both roots with 16, each against Liberty's limit of 8. Run 2, with the settings above, had none over the limit.
 
 ## Clocks and crossings
 
@@ -18,7 +48,7 @@ The control logic (rtl/, top phy_logic) is taken through the stock OpenROAD-flow
 | rdclk | rdclk | 10 ns | the deserialisers' word clock, from the read strobe |
 | ck200 | clk200 | 5 ns | returned by ser8, from the same source as core at an unknown phase |
 
-No exception groups the three clocks. Instead every path between two of them must end at one of the crossings below, each held to 5 ns of data path with no clock latency and with no hold check. report.tcl cuts the named crossings and then looks for any path left between two clocks, and if it finds one the flow fails.
+No exception groups the three clocks. Instead every path between two of them must end at one of the crossings below, each held to 5 ns of data path with no clock latency and with no hold check. report.tcl cuts the named crossings and then looks for any path left between two clocks, and if it finds one the flow fails. A pattern that matches no cell stops the flow where OpenROAD first reads the SDC (1_synth), with a message that names the crossing and the pattern. The list follows the RTL's register names and must be updated whenever they change.
 
 | from | to | end points | scheme |
 |---|---|---|---|
@@ -29,17 +59,66 @@ No exception groups the three clocks. Instead every path between two of them mus
 | core | ck200 | u_ser.byte_out | ring slots, read 15 to 30 ns after they were written |
 | rst_n, dll_lock | all | reset synchronisers, u_seq.lock_sync | asynchronous inputs |
 
+## Ports
+
+| ports | clock | input or output delay |
+|---|---|---|
+| reg_addr, reg_wdata, reg_we | core | 2.0 ns |
+| reg_rdata and the other core outputs | core | 2.0 ns |
+| rdq | rdclk | 5.493 ns max, 4.132 ns min |
+| wr_word | ck200 | 1.5 ns |
+
+The core budgets are set against the ideal clock. rdq's window comes from the deser8 bench (doc/notes/deser8-design.md, schematic, runs of 2026-12-19): q changes 4.757 ns (ss) to 4.868 ns (ff) after rdclk rises, and the deser8 on the opposite sampling clock changes its q 0.625 ns earlier or later against the same rdclk, so the window is 4.757 − 0.625 to 4.868 + 0.625 ns.
+
 ## Corners and derate
 
 The flow repairs at both corners at once (CORNERS = slow fast), with the platform's Liberty at 1.08 V and 125 °C (slow) and 1.32 V and −40 °C (fast). The SDC applies an on-chip-variation derate of 5 % (late delays ×1.05, early ×0.95) to cells and wires, so the flow repairs with it in place. report.tcl reads the routed database with the wiring that OpenRCX extracted, loads one corner's Liberty, and reports the worst setup and hold slack. It prints derate_pct as measured, not as set: the arrival time of the worst register-to-register path with the derate, against the same with the derate removed, the smaller of the late and early figure.
 
-drc_violations is the detailed router's violation count after its last iteration (from its log) plus the antenna violations that check_antennas finds in the final database. A missing database, log, Liberty or count stops the script with an error, and so does any figure that is not printed exactly once as a number. The procedures that make these figures are in flow/checks.tcl, with known-answer tests in tests/test_flow_checks.py on a two-clock netlist in OpenSTA (a 5 % derate reads 5.00 and a 10 % one 10.00, no derate 0, a swapped one −5; an unnamed crossing is found; the last of several violation counts is taken; a missing log or count fails).
+## Figures
+
+| figure | source |
+|---|---|
+| drc_violations | the detailed router's violation count after its last iteration (from its log), plus the antenna violations that check_antennas finds in the final database |
+| setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns | worst slack of the routed design with extracted wiring, one corner loaded |
+| derate_pct | the derate measured as above |
+| synth_flip_flops | edge-triggered cells (by the typical Liberty) in Yosys's netlist 1_2_yosys.v |
+| synth_cells | leaf cells in 1_2_yosys.v, mapped to the typical Liberty, ABC's buffers included |
+| cts_instances | instances in 4_cts.odb, after the clock tree and its hold repair |
+
+A missing database, netlist, log, Liberty or count stops the script with an error, and so does any figure that is not printed exactly once as a number. The logic's budgets are 2,500 flip-flops, 12,000 mapped cells and 18,000 instances after the clock tree. The flow prints the counts and judges none of them.
+
+The procedures that make the figures are in flow/checks.tcl, with known-answer tests in tests/test_flow_checks.py:
+- derate on a two-clock netlist in OpenSTA: 5 % reads 5.00 and 10 % reads 10.00, no derate 0, a swapped one −5, a late derate alone leaves early at 0;
+- crossings: an unnamed crossing is found, and so is one named the wrong way;
+- routing violations: the last of several counts is taken, and a missing log or count fails;
+- counts on two netlists in both roles: tests/cases/flow_counts.v (five flip-flops, one of them in a submodule and one a scan flip-flop, beside a latch, a delay cell and a tie cell, eleven leaf cells) and tests/cases/flow_tiny.v (four and six); a missing or garbled netlist or database and a netlist with no cells fail;
+- flow.sh's figures: each printed once, and a missing corner or count, a figure printed twice or a garbled one fails.
 
 ## Results
 
-The whole logic is about 55,000 instances after the clock tree and hold repair, and the flow takes far longer than CI has. Synthesis to global routing takes about 25 minutes of wall time on 8 cores, and detailed routing then needs one to two CPU hours for each full iteration (doc/notes/flow-run-time.md, with three recorded attempts). In CI the flow bench is stopped by its 45-minute limit, so the six flow rows stay in signoff/pending.
+### rd_fifo alone, routed
 
-Attempt 3 (`flow/flow.sh`, 2026-12-20 from 22:40, this commit's RTL and settings) reached detailed routing. On its global-routing database, with wiring estimated from placement (not extracted) and the SDC's derate, the same timing procedure as report.tcl gave:
+The flow was proved from synthesis to both report.tcl corners on rtl/rd_fifo.sv alone (WIDTH 144, DEPTH 8), with a scratch copy of flow/ in which config.mk names rd_fifo and the SDC names its two clocks (core on rclk, rdclk on wclk), its ports and its crossings with the same budgets. The copy also set SKIP_ANTENNA_REPAIR = 1, so that antennas were left to the repair after detailed routing and the second detailed route ran. The run was `flow/flow.sh` with OMP_NUM_THREADS=1 and NUM_CORES=3 on 2026-12-21 from 05:43 (run 2 in doc/notes/flow-run-time.md), on the settings of this commit. The figures are from the routed layout with OpenRCX-extracted wiring.
+
+| figure | run 1 | run 2 |
+|---|---|---|
+| clock tree, hold margin | platform's clustering, 0.05 ns | this commit's, 0.02 ns |
+| drc_violations | 0 | 0 |
+| setup_slack_slow_ns | 0.778 | 0.791 |
+| hold_slack_slow_ns | 0.352 | 0.275 |
+| setup_slack_fast_ns | 3.112 | 3.229 |
+| hold_slack_fast_ns | 0.057 | 0.029 |
+| derate_pct | 5.00 | 5.00 |
+| synth_flip_flops | 1339 | 1339 |
+| synth_cells | 7038 | 7038 |
+| cts_instances | 10346 | 9266 |
+| paths between clocks outside the named crossings | none | none |
+
+Run 1's counts were made afterwards by counts.tcl on its build, because its copy of the script predates them. synth_cells agrees with Yosys's own statistics (synth_stat.txt), and synth_flip_flops with its count of sg13g2_dfrbpq_1. The worst setup path at slow is the crossing from the written flags to rdata, and both routes ended with zero violations and no antenna violations left. Run 2 took 10.8 minutes of wall time and 27.4 CPU minutes, 8.7 minutes of it in detailed routing (doc/notes/flow-run-time.md).
+
+### The first logic
+
+The first logic (about 55,000 instances) never finished the flow (doc/notes/flow-run-time.md). Its attempt 3 (`flow/flow.sh`, 2026-12-20 from 22:40) reached detailed routing. On its global-routing database, with wiring estimated from placement (not extracted) and the SDC's derate, the same timing procedure as report.tcl gave:
 
 | figure | slow | fast |
 |---|---|---|
@@ -48,4 +127,4 @@ Attempt 3 (`flow/flow.sh`, 2026-12-20 from 22:40, this commit's RTL and settings
 | derate in effect, late / early | 5.00 / 5.00 % | 5.00 / 5.00 % |
 | paths between clocks outside the named crossings | none | none |
 
-The one failing path group at the slow corner is the register read: from a register such as force_codes through the 8-bit address decode and read multiplexer to reg_rdata, 6.5 ns of logic after a core clock tree of 1.69 ns, against an output budget of 2 ns at the port. The constraint counts the launching flip-flop's tree but not the tree of the core's flip-flop that takes reg_rdata, so it is pessimistic by about that tree. A registered read, or a port budget set against a virtual clock that carries the core's tree, is the next step. Global routing used 50 % of Metal2 and 42 % of Metal3 with no overflow, 2.78 m of wire. Detailed routing was still in its first iteration when these figures were written, and no sign-off figure of the routed design exists yet.
+The one failing path group at the slow corner was the register read, from a register such as force_codes through the 8-bit address decode and read multiplexer to reg_rdata, 6.5 ns of logic after a core clock tree of 1.69 ns against an output budget of 2 ns at the port. Global routing used 50 % of Metal2 and 42 % of Metal3 with no overflow, 2.78 m of wire.
