@@ -4,8 +4,9 @@ dll master, closed loop from the start voltage, with a slave line and the lane's
 * with start low and pulses arm, as the lane does.
 .param vstart=0
 .param starving=66                   ; starving devices a side in one deskew
-* 20 ps keeps every figure within 0.5 ps of a 10 ps step; 30 and 50 ps steps
-* move the PFD input error by 3 to 4 ps.
+* At 20 ps the phase figures are within 1.3 ps, and the lock time within one
+* period, of a 10 ps step at tt and ff. A 50 ps step moves the static phase
+* error by 9 ps at tt (doc/notes/dll-master-bench-time.md).
 .param maxstep=20p
 .param stlevel={vstart > 0 ? 0 : vdd}
 .param armlevel={vstart > 0 ? vdd : 0}

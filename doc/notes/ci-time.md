@@ -28,7 +28,7 @@ CPU seconds of each ngspice run, from `spice.CPU_SECONDS`, in the lane run at tt
 | run | CPU s |
 |---|---|
 | read deck, 121 ns, 128 bits | 1996 |
-| dll_master_tb, 20 ps step, lane's bias loads | 886 |
+| dll_master_tb, 20 ps step, lane's bias loads (its levers in dll-master-bench-time.md) | 886 |
 | write deck | 197 |
 | strobe_path_tb, eight runs (codes 0, 63, 64, 127 at both coarse settings) and one at the trained code | 272 |
 | pulse_read_tb and pulse_write_tb | 63 |
