@@ -286,3 +286,80 @@ Third round: the revised plan
        sampling edge.
      - ``slicer_decision_tb`` in ``blocks``; the model's decision tables;
        model_eye_height and model_eye_width.
+
+Fourth round: the logic and its flow, read as built
+---------------------------------------------------
+
+The landed logic, its bench and its OpenROAD flow were read as built, with
+Yosys and Icarus run on copies and the flow's CI run beside them. The cases
+below are the ones that changed the logic and the flow. The round's strobe
+path, model and document cases are covered with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4.1
+     - The logic was 5,855 flip-flops and about 32,600 mapped cells (about
+       55,000 instances after the clock tree), half of it eye_train's
+       per-slicer storage and arithmetic. Under signoff the flow also ran on
+       one thread, because nproc follows OMP_NUM_THREADS=1, and the route
+       after the antenna repair aborted with -no_pin_access.
+     - every flow row
+     - eye_train keeps a band state and two band middles per slicer, with
+       one serial engine and one walker; nine line checkers shared with
+       training; offset_cal bisects in place; four-slot rings for rd_fifo
+       and ser16to8; registered register read. flow.sh takes its thread
+       count from ``nproc --all``; core at 42 %; the detailed router finds
+       its own pin access.
+     - The flow bench's figures synth_flip_flops, synth_cells and
+       cts_instances against their budgets (rows logic_flip_flops,
+       logic_cells and logic_instances of signoff/solidstrobe.toml; the
+       last two stand in signoff/pending); the six flow rows in CI.
+   * - R4.2
+     - rd_fifo's write side was never reset with rdclk, which runs only
+       while a strobe toggles and stops at every deserialiser reset. With
+       such an rdclk, underflow set during bring-up and stayed set.
+     - logic_bench on a real rdclk
+     - Write side held in reset with the deserialisers and while the strobe
+       is off, released through an rdclk synchroniser; the reader restarts
+       by itself after the writer starts.
+     - The logic bench's rdclk runs only while a strobe toggles and stops in
+       deserialiser reset, with rst_n low from time 0, in every case;
+       ``fifo_stream`` streams after ready with no flag; ``unit_rd_fifo``.
+   * - R4.3
+     - The register read was combinational through the address decode and
+       the forced-code muxes, −0.335 ns of setup slack at slow before
+       routing.
+     - flow_setup_slow
+     - Registered read data, one cycle of read latency. Forced codes are
+       written into the live code registers.
+     - ``reg_read_latency`` and ``force_codes`` in the logic bench;
+       flow_setup_slow.
+   * - R4.4
+     - Training's time-out of 131,071 cycles was shorter than training at
+       legal settings (fine step 1, settle and words 255).
+     - bring-up fails at legal settings
+     - The time-out counts from the last measurement point.
+     - ``train_slowest`` in the logic bench ends trained;
+       ``train_timeout`` still times out with rdclk stopped.
+   * - R4.5
+     - rdq's input delay was 2.0 ns after rdclk, but deser8 changes its
+       output about 4.8 ns after rdclk rises.
+     - flow timing optimistic
+     - Input delay from the deser8 bench as a max and a min.
+     - The flow rows, with flow/constraint.sdc's rdq window.
+   * - R4.12
+     - VREF settles through the string's Thevenin resistance into the
+       slicer inputs, so a large code jump takes about 100 ns against
+       training's settle time.
+     - training reads an unsettled VREF
+     - Training moves VREF at most 8 codes a step.
+     - A monitor in every logic bench case fails any VREF step over 8
+       codes; vref_dac_tb's settling stands in signoff/pending
+       (vref_settle).

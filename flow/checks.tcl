@@ -16,10 +16,14 @@ proc route_violations {log} {
 }
 
 # CROSSINGS
-# Cuts every named crossing and returns the end points of paths still left between two clocks.
-proc unnamed_crossings {clocks crossings} {
+# Cuts every named crossing and returns the end points of paths still left between two clocks. A crossing
+# names its launching clock and capturing cells; held data names its launching cells and capturing clock.
+proc unnamed_crossings {clocks crossings {held {}}} {
     foreach {from to patterns} $crossings {
         set_false_path -from [get_clocks $from] -to [get_cells $patterns]
+    }
+    foreach {patterns to} $held {
+        set_false_path -from [get_cells $patterns] -to [get_clocks $to]
     }
     set found {}
     foreach from $clocks {
@@ -37,26 +41,51 @@ proc unnamed_crossings {clocks crossings} {
 }
 
 # DERATE IN EFFECT
-# Arrival at the worst register-to-register path with the derate, against the same without it.
-# Returns the late and the early figure in percent, and leaves the derate removed.
-proc worst_arrival {delay} {
+# Arrival at the worst register path with the derate, against the same path without it (the worst path
+# without the derate can be another one). Returns the late and the early figure in percent, and leaves the
+# derate removed.
+proc worst_path {delay} {
     set ends [find_timing_paths -path_delay $delay -from [all_registers -clock_pins] -group_path_count 1 -sort_by_slack]
     if {[llength $ends] == 0} {
         error "no $delay path from a register"
     }
-    set arrival [[lindex $ends 0] data_arrival_time]
-    if {$arrival <= 0} {
-        error "the worst $delay path has no arrival time"
+    set end [lindex $ends 0]
+    set clock_pins {}
+    foreach pin [all_registers -clock_pins] {
+        dict set clock_pins [get_full_name $pin] 1
     }
-    return $arrival
+    foreach pin [[$end path] pins] {
+        if {[dict exists $clock_pins [get_full_name $pin]]} {
+            return [list $pin [$end pin] [$end data_arrival_time]]
+        }
+    }
+    error "the worst $delay path has no launching register"
+}
+
+proc path_arrival {delay from to} {
+    set ends [find_timing_paths -path_delay $delay -from $from -to $to -group_path_count 1]
+    if {[llength $ends] == 0} {
+        error "no $delay path from [get_full_name $from] to [get_full_name $to]"
+    }
+    return [[lindex $ends 0] data_arrival_time]
 }
 
 proc measured_derate {} {
-    set late  [worst_arrival max]
-    set early [worst_arrival min]
+    set figures {}
+    foreach delay {max min} {
+        dict set figures $delay [worst_path $delay]
+    }
     unset_timing_derate
-    return [list [expr {100.0 * ($late / [worst_arrival max] - 1.0)}] \
-                 [expr {100.0 * (1.0 - $early / [worst_arrival min])}]]
+    set result {}
+    foreach delay {max min} sign {1.0 -1.0} {
+        lassign [dict get $figures $delay] from to derated
+        set plain [path_arrival $delay $from $to]
+        if {$derated <= 0 || $plain <= 0} {
+            error "the worst $delay path has no arrival time"
+        }
+        lappend result [expr {$sign * 100.0 * ($derated / $plain - 1.0)}]
+    }
+    return $result
 }
 
 # SIZE

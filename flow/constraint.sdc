@@ -35,12 +35,13 @@ set_false_path -from [get_ports rst_n]
 set_false_path -from [get_ports dll_lock] -to [get_cells {u_seq.lock_sync[0]*}]
 
 # CROSSINGS
-# Each is a synchroniser's first stage, or data that a synchronised pointer holds still while it is
-# read. Their paths are held to one ck200 period with no clock latency, and have no hold check.
+# Each is a synchroniser's first stage, a read FIFO reset (the writer's, and the ring's, which is released
+# before the writer can run), or the serialiser's held byte, which reads a ring slot that the synchronised
+# pointer holds still. Their paths are held to one ck200 period with no clock latency, and have no hold check.
 set crossings {
-    rdclk core  {u_fifo.wgray_meta* u_fifo.overflow_meta* u_fifo.rdata* u_fifo.rvalid*}
-    core  rdclk {u_fifo.rgray_meta*}
-    core  ck200 {u_ser.wgray_meta* u_ser.byte_out*}
+    rdclk core  {u_fifo.run_meta* u_fifo.wgray_meta*}
+    core  rdclk {u_fifo.release_meta* u_fifo.write_run* u_fifo.ring*}
+    core  ck200 {u_ser.wgray_meta* u_ser.lines_held*}
 }
 foreach {from to patterns} $crossings {
     foreach pattern $patterns {
@@ -51,4 +52,18 @@ foreach {from to patterns} $crossings {
     }
     set_max_delay 5.0 -ignore_clock_latency -from [get_clocks $from] -to [get_cells $patterns]
     set_false_path -hold -from [get_clocks $from] -to [get_cells $patterns]
+}
+
+# HELD DATA
+# The core reads a read ring slot through a mux straight into its own registers. A slot is read 20 to 30 ns
+# after it was written and is not written again before it has been read, so its paths get one core period.
+set held {
+    u_fifo.ring* core
+}
+foreach {pattern to} $held {
+    if {[llength [get_cells -quiet $pattern]] == 0} {
+        error "held data into $to: no cell matches $pattern; update the list for the renamed registers."
+    }
+    set_max_delay 10.0 -ignore_clock_latency -from [get_cells $pattern] -to [get_clocks $to]
+    set_false_path -hold -from [get_cells $pattern] -to [get_clocks $to]
 }

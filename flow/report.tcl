@@ -56,7 +56,10 @@ set clocks {}
 foreach clock [all_clocks] {
     lappend clocks [get_name $clock]
 }
-set left [unnamed_crossings $clocks $crossings]
+if {![info exists held]} {
+    fail "the constraints name no held data"
+}
+set left [unnamed_crossings $clocks $crossings $held]
 foreach path $left {
     puts "unnamed crossing: $path"
 }

@@ -1,13 +1,15 @@
-// Offset calibration of the eighteen slicers by bisection of their trim codes.
+// Offset calibration of the eighteen slicers by bisection of their trim codes in place.
 module offset_cal (
     input  logic         clk,
     input  logic         rst_n,
     input  logic         start,
-    input  logic         abort,       // back to idle, trims held
-    input  logic [7:0]   votes,       // words in each majority vote
-    input  logic [7:0]   settle,      // cycles after each trim change
+    input  logic         abort,
+    input  logic [7:0]   votes,
+    input  logic [7:0]   settle,
     input  logic         word_valid,
     input  logic [143:0] word,
+    input  logic [17:0]  load,
+    input  logic [5:0]   load_code,
     output logic         busy,
     output logic         done,
     output logic [107:0] trim,
@@ -17,135 +19,116 @@ module offset_cal (
     localparam int SLICERS = 18;
     localparam logic [5:0] TRIM_ZERO = 6'd32;
 
-    typedef enum logic [2:0] {
-        IDLE, SETTLE, VOTE, DECIDE
+    typedef enum logic [1:0] {
+        IDLE, SETTLE, VOTE
     } state_t;
 
-    typedef enum logic [1:0] {
-        BISECT, LOW_END, HIGH_END
-    } pass_t;
+    // Steps: code 0, code 63, then the six trials from bit 5 down to bit 0.
+    localparam logic [2:0] LOW_END   = 3'd0;
+    localparam logic [2:0] HIGH_END  = 3'd1;
+    localparam logic [2:0] LAST_STEP = 3'd7;
 
     state_t      state;
-    pass_t       pass;
-    logic [2:0]  bit_index;
-    logic [7:0]  wait_count;
-    logic [7:0]  word_count;
-    logic [7:0]  vote_words;
-    logic [10:0] ones [SLICERS];
-    logic [5:0]  result [SLICERS];
-    logic [SLICERS-1:0] low_out;
+    logic [2:0]  step;
+    logic [7:0]  count;                   // settle cycles, then words of the vote
+    logic [2:0]  tally [SLICERS];         // signed, saturating at -4 and +3
+    logic [2:0]  tally_next [SLICERS];
     logic [SLICERS-1:0] majority;
+    logic [5:0]  trial;                   // bit decided by this vote, none at the two end checks
+    logic [5:0]  kept [SLICERS];
+    logic        last_word;
 
-    assign vote_words = (votes == 8'd0) ? 8'd1 : votes;
+    assign busy      = state != IDLE;
+    assign last_word = word_valid && {1'b0, count} + 9'd1 >= {1'b0, (votes == 8'd0) ? 8'd1 : votes};
 
-    // MAJORITY OF EACH SLICER
-    // Bit 2k of a line's word comes from its R slicer, bit 2k+1 from its F slicer.
-    always_comb begin
-        for (int s = 0; s < SLICERS; s++)
-            majority[s] = ones[s] > {vote_words, 2'b00};
+    // VOTE OF EACH SLICER
+    // Each word moves the tally one step towards the slicer's first bit in it (bit 0 of a line's word from
+    // its R slicer, bit 1 from its F slicer).
+    for (genvar s = 0; s < SLICERS; s++) begin : g_slicer
+        logic up, down;
+
+        assign up   = word[16*(s/2) + (s%2)] && tally[s] != 3'b011;
+        assign down = !word[16*(s/2) + (s%2)] && tally[s] != 3'b100;
+
+        assign tally_next[s] = up ? tally[s] + 3'd1 : down ? tally[s] - 3'd1 : tally[s];
+        assign majority[s]   = !tally_next[s][2] && tally_next[s] != 3'd0;
+
+        assign kept[s] = majority[s] ? trim[6*s +: 6] : trim[6*s +: 6] & ~trial;
     end
+
+    assign trial = 6'h20 >> (step - 3'd2);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state      <= IDLE;
-            pass       <= BISECT;
-            bit_index  <= '0;
-            wait_count <= '0;
-            word_count <= '0;
-            busy       <= 1'b0;
-            done       <= 1'b0;
-            fail       <= '0;
-            low_out    <= '0;
+            state <= IDLE;
+            step  <= '0;
+            count <= '0;
+            done  <= 1'b0;
+            fail  <= '0;
             for (int s = 0; s < SLICERS; s++) begin
-                ones[s]         <= '0;
-                result[s]       <= '0;
-                trim[6*s +: 6]  <= TRIM_ZERO;
+                tally[s]       <= '0;
+                trim[6*s +: 6] <= TRIM_ZERO;
             end
         end else begin
             done <= 1'b0;
 
             if (start) begin
-                state      <= SETTLE;
-                pass       <= BISECT;
-                bit_index  <= 3'd5;
-                wait_count <= '0;
-                busy       <= 1'b1;
-                fail       <= '0;
-                for (int s = 0; s < SLICERS; s++) begin
-                    result[s]      <= '0;
-                    trim[6*s +: 6] <= TRIM_ZERO;
-                end
+                state <= SETTLE;
+                step  <= LOW_END;
+                count <= '0;
+                fail  <= '0;
+                for (int s = 0; s < SLICERS; s++)
+                    trim[6*s +: 6] <= 6'd0;
             end else if (abort) begin
                 state <= IDLE;
-                busy  <= 1'b0;
             end else begin
                 case (state)
-                    IDLE: ;
+                    IDLE: begin
+                        for (int s = 0; s < SLICERS; s++)
+                            if (load[s])
+                                trim[6*s +: 6] <= load_code;
+                    end
 
                     SETTLE: begin
-                        wait_count <= wait_count + 8'd1;
-                        if (wait_count >= settle) begin
-                            state      <= VOTE;
-                            word_count <= '0;
+                        count <= count + 8'd1;
+                        if (count >= settle) begin
+                            state <= VOTE;
+                            count <= '0;
                             for (int s = 0; s < SLICERS; s++)
-                                ones[s] <= '0;
+                                tally[s] <= '0;
                         end
                     end
 
+                    // A majority of 1s means the trial code is still below the slicer's flip, so its bit
+                    // is kept. Code 0 must read 1 and code 63 must read 0, or the slicer is flagged.
                     VOTE: begin
                         if (word_valid) begin
-                            for (int s = 0; s < SLICERS; s++) begin
-                                logic [3:0] count;
-                                count = '0;
-                                for (int k = 0; k < 8; k++)
-                                    count = count + 4'(word[16*(s/2) + 2*k + (s%2)]);
-                                ones[s] <= ones[s] + 11'(count);
-                            end
-                            word_count <= word_count + 8'd1;
-                            if (word_count + 8'd1 >= vote_words)
-                                state <= DECIDE;
+                            count <= count + 8'd1;
+                            for (int s = 0; s < SLICERS; s++)
+                                tally[s] <= tally_next[s];
                         end
-                    end
-
-                    // A 1 means the trial code is still below the slicer's flip, so its bit is kept.
-                    DECIDE: begin
-                        wait_count <= '0;
-                        state      <= SETTLE;
-                        case (pass)
-                            BISECT: begin
-                                for (int s = 0; s < SLICERS; s++) begin
-                                    logic [5:0] kept;
-                                    kept = majority[s] ? trim[6*s +: 6] : result[s];
-                                    result[s] <= kept;
-                                    if (bit_index == 3'd0)
-                                        trim[6*s +: 6] <= 6'd0;
-                                    else
-                                        trim[6*s +: 6] <= kept | (6'd1 << (bit_index - 3'd1));
-                                end
-                                if (bit_index == 3'd0)
-                                    pass <= LOW_END;
-                                else
-                                    bit_index <= bit_index - 3'd1;
+                        if (last_word) begin
+                            state <= SETTLE;
+                            count <= '0;
+                            step  <= step + 3'd1;
+                            for (int s = 0; s < SLICERS; s++) begin
+                                case (step)
+                                    LOW_END: begin
+                                        fail[s]        <= !majority[s];
+                                        trim[6*s +: 6] <= 6'd63;
+                                    end
+                                    HIGH_END: begin
+                                        fail[s]        <= fail[s] || majority[s];
+                                        trim[6*s +: 6] <= TRIM_ZERO;
+                                    end
+                                    default: trim[6*s +: 6] <= kept[s] | (trial >> 1);
+                                endcase
                             end
-
-                            LOW_END: begin
-                                low_out <= majority;
-                                pass    <= HIGH_END;
-                                for (int s = 0; s < SLICERS; s++)
-                                    trim[6*s +: 6] <= 6'd63;
-                            end
-
-                            // A working slicer reads 1 at code 0 and 0 at code 63. Any other pair means it
-                            // is stuck or trims the wrong way.
-                            default: begin
-                                fail  <= ~(low_out & ~majority);
+                            if (step == LAST_STEP) begin
                                 state <= IDLE;
-                                busy  <= 1'b0;
                                 done  <= 1'b1;
-                                for (int s = 0; s < SLICERS; s++)
-                                    trim[6*s +: 6] <= result[s];
                             end
-                        endcase
+                        end
                     end
 
                     default: state <= IDLE;

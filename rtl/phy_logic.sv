@@ -28,59 +28,33 @@ module phy_logic (
 
     localparam int LINES = 9;
 
-    // Write seeds of the eight DQ lines; DBI is computed from them.
+    // Write seeds of the eight DQ lines
     localparam logic [55:0] WRITE_SEEDS = {7'h2D, 7'h66, 7'h1B, 7'h55, 7'h39, 7'h4E, 7'h13, 7'h7F};
 
     // RESET SYNCHRONISERS
-    logic [1:0] core_sync;
-    logic [1:0] read_sync;
-    logic [1:0] write_sync;
-    logic       core_rst_n;
-    logic       read_rst_n;
-    logic       write_rst_n;
+    logic core_rst_n;
+    logic write_rst_n;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            core_sync <= '0;
-        else
-            core_sync <= {core_sync[0], 1'b1};
-    end
-
-    always_ff @(posedge rdclk or negedge rst_n) begin
-        if (!rst_n)
-            read_sync <= '0;
-        else
-            read_sync <= {read_sync[0], 1'b1};
-    end
-
-    always_ff @(posedge clk200 or negedge rst_n) begin
-        if (!rst_n)
-            write_sync <= '0;
-        else
-            write_sync <= {write_sync[0], 1'b1};
-    end
-
-    assign core_rst_n  = core_sync[1];
-    assign read_rst_n  = read_sync[1];
-    assign write_rst_n = write_sync[1];
+    reset_sync u_core_reset  (.clk(clk),    .rst_n(rst_n), .rst_out_n(core_rst_n));
+    reset_sync u_write_reset (.clk(clk200), .rst_n(rst_n), .rst_out_n(write_rst_n));
 
     // REGISTERS
     logic         start;
     logic         skip_dll, skip_cal, skip_align, skip_train;
-    logic         force_codes;
     logic         chk_align;
     logic [15:0]  dll_timeout;
     logic [3:0]   fine_step;
     logic [7:0]   train_settle, train_words;
     logic [7:0]   cal_votes, cal_settle;
-    logic [6:0]   force_vref;
-    logic [8:0]   force_coarse;
-    logic [62:0]  force_fine;
-    logic [107:0] force_trim;
+    logic         cal_busy, train_busy;
+    logic         load_vref;
+    logic [8:0]   load_line;
+    logic [17:0]  load_trim;
     logic         fifo_overflow, fifo_underflow;
     logic [17:0]  cal_fail;
-    logic [8:0]   line_locked;
-    logic [287:0] line_bits, line_errors;
+    logic [17:0]  line_locked, line_failed;
+    logic [31:0]  line_bits;
+    logic [143:0] line_errors;
 
     phy_regs u_regs (
         .clk            (clk),
@@ -94,7 +68,6 @@ module phy_logic (
         .skip_cal       (skip_cal),
         .skip_align     (skip_align),
         .skip_train     (skip_train),
-        .force_codes    (force_codes),
         .chk_align      (chk_align),
         .dll_timeout    (dll_timeout),
         .fine_step      (fine_step),
@@ -102,10 +75,10 @@ module phy_logic (
         .train_words    (train_words),
         .cal_votes      (cal_votes),
         .cal_settle     (cal_settle),
-        .force_vref     (force_vref),
-        .force_coarse   (force_coarse),
-        .force_fine     (force_fine),
-        .force_trim     (force_trim),
+        .codes_busy     (cal_busy || train_busy),
+        .load_vref      (load_vref),
+        .load_line      (load_line),
+        .load_trim      (load_trim),
         .status         (status),
         .ready          (ready),
         .line_fail      (line_fail),
@@ -122,17 +95,17 @@ module phy_logic (
     );
 
     // READ WORDS INTO THE CORE CLOCK
+    // The writer is held in reset with the deserialisers and while no strobe runs, because rdclk then stops.
     logic [143:0] word;
     logic         word_valid;
+    logic         fifo_run;
 
-    rd_fifo #(.WIDTH(144), .DEPTH(8)) u_fifo (
+    rd_fifo u_fifo (
         .wclk      (rdclk),
-        .wrst_n    (read_rst_n),
-        .wen       (1'b1),
+        .wrst_n    (fifo_run),
         .wdata     (rdq),
         .rclk      (clk),
         .rrst_n    (core_rst_n),
-        .ren       (1'b1),
         .rdata     (word),
         .rvalid    (word_valid),
         .overflow  (fifo_overflow),
@@ -140,52 +113,48 @@ module phy_logic (
     );
 
     // SEQUENCER
-    logic        cal_start, cal_done, cal_busy;
+    logic        cal_start, cal_done;
     logic        step_abort;
-    logic        train_start, train_done, train_busy;
-    logic        deser_run, train_deser_rst;
+    logic        train_start, train_done, train_progress, train_deser_rst;
     logic        line_align;
     logic        line_checking;
-    logic [8:0]  swap;
     logic [8:0]  line_clean;
-    logic [107:0] cal_trim;
 
     phy_seq u_seq (
-        .clk            (clk),
-        .rst_n          (core_rst_n),
-        .start          (start),
-        .skip_dll       (skip_dll),
-        .skip_cal       (skip_cal),
-        .skip_align     (skip_align),
-        .skip_train     (skip_train),
-        .dll_timeout    (dll_timeout),
-        .settle         (train_settle),
-        .words          (train_words),
-        .dll_lock       (dll_lock),
-        .dll_start      (dll_start),
-        .dll_arm        (dll_arm),
-        .cal_en         (cal_en),
-        .host_strobe_en (host_strobe_en),
-        .mem_read_en    (mem_read_en),
-        .deser_run      (deser_run),
-        .cal_start      (cal_start),
-        .abort          (step_abort),
-        .cal_done       (cal_done),
-        .cal_fail       (cal_fail),
-        .train_start    (train_start),
-        .train_done     (train_done),
-        .line_fail      (line_fail),
-        .word_valid     (word_valid),
-        .line_align     (line_align),
-        .line_checking  (line_checking),
-        .swap           (swap),
-        .line_locked    (line_locked),
-        .line_clean     (line_clean),
-        .ready          (ready),
-        .status         (status)
+        .clk             (clk),
+        .rst_n           (core_rst_n),
+        .start           (start),
+        .skip_dll        (skip_dll),
+        .skip_cal        (skip_cal),
+        .skip_align      (skip_align),
+        .skip_train      (skip_train),
+        .dll_timeout     (dll_timeout),
+        .settle          (train_settle),
+        .words           (train_words),
+        .dll_lock        (dll_lock),
+        .dll_start       (dll_start),
+        .dll_arm         (dll_arm),
+        .cal_en          (cal_en),
+        .host_strobe_en  (host_strobe_en),
+        .mem_read_en     (mem_read_en),
+        .deser_rst_n     (deser_rst_n),
+        .fifo_run        (fifo_run),
+        .cal_start       (cal_start),
+        .abort           (step_abort),
+        .cal_done        (cal_done),
+        .cal_fail        (cal_fail),
+        .train_start     (train_start),
+        .train_done      (train_done),
+        .train_progress  (train_progress),
+        .train_deser_rst (train_deser_rst),
+        .line_fail       (line_fail),
+        .word_valid      (word_valid),
+        .line_align      (line_align),
+        .line_checking   (line_checking),
+        .line_clean      (line_clean),
+        .ready           (ready),
+        .status          (status)
     );
-
-    assign deser_rst_n = deser_run && !train_deser_rst;
 
     // OFFSET CALIBRATION
     offset_cal u_cal (
@@ -197,70 +166,85 @@ module phy_logic (
         .settle     (cal_settle),
         .word_valid (word_valid),
         .word       (word),
+        .load       (load_trim),
+        .load_code  (reg_wdata[5:0]),
         .busy       (cal_busy),
         .done       (cal_done),
-        .trim       (cal_trim),
+        .trim       (trim),
         .fail       (cal_fail)
     );
 
-    assign trim = (force_codes && !cal_busy) ? force_trim : cal_trim;
-
     // EYE TRAINING
+    logic train_align, train_checking;
+
     eye_train u_train (
-        .clk          (clk),
-        .rst_n        (core_rst_n),
-        .start        (train_start),
-        .abort        (step_abort),
-        .fine_step    (fine_step),
-        .settle       (train_settle),
-        .words        (train_words),
-        .word_valid   (word_valid),
-        .word         (word),
-        .force_codes  (force_codes),
-        .force_vref   (force_vref),
-        .force_coarse (force_coarse),
-        .force_fine   (force_fine),
-        .busy         (train_busy),
-        .done         (train_done),
-        .vref         (vref_code),
-        .coarse       (coarse),
-        .fine         (fine),
-        .deser_rst    (train_deser_rst),
-        .line_fail    (line_fail)
+        .clk        (clk),
+        .rst_n      (core_rst_n),
+        .start      (train_start),
+        .abort      (step_abort),
+        .fine_step  (fine_step),
+        .settle     (train_settle),
+        .words      (train_words),
+        .word_valid (word_valid),
+        .chk_locked (line_locked),
+        .chk_failed (line_failed),
+        .chk_align  (train_align),
+        .chk_run    (train_checking),
+        .load_vref  (load_vref),
+        .load_line  (load_line),
+        .load_data  (reg_wdata[8:0]),
+        .busy       (train_busy),
+        .done       (train_done),
+        .progress   (train_progress),
+        .vref       (vref_code),
+        .coarse     (coarse),
+        .fine       (fine),
+        .deser_rst  (train_deser_rst),
+        .line_fail  (line_fail)
     );
 
     // LINE CHECKERS
-    // After alignment they free-run, so a slip of one UI is counted as errors.
+    // Training and word alignment share them. After alignment they free-run, so a slip of one UI is
+    // counted as errors.
+    logic checker_align, checker_valid;
+
+    assign checker_align = train_align || line_align || chk_align;
+    assign checker_valid = word_valid && (train_checking || line_checking);
+
     for (genvar l = 0; l < LINES; l++) begin : g_line
-        logic [15:0] received, ordered;
-
-        assign received = word[16*l +: 16];
-        assign ordered  = !line_checking ? 16'd0
-                        : !swap[l] ? received
-                        : {received[14], received[15], received[12], received[13], received[10], received[11],
-                           received[8], received[9], received[6], received[7], received[4], received[5],
-                           received[2], received[3], received[0], received[1]};
-
-        prbs7_chk #(.WIDTH(16)) u_chk (
+        prbs7_chk u_chk (
             .clk    (clk),
             .rst_n  (core_rst_n),
-            .align  (line_align || chk_align),
-            .valid  (word_valid && line_checking),
-            .data   (ordered),
-            .locked (line_locked[l]),
-            .bits   (line_bits[32*l +: 32]),
-            .errors (line_errors[32*l +: 32])
+            .align  (checker_align),
+            .valid  (checker_valid),
+            .data   (word[16*l +: 16]),
+            .locked (line_locked[2*l +: 2]),
+            .failed (line_failed[2*l +: 2]),
+            .errors (line_errors[16*l +: 16])
         );
 
-        assign line_clean[l] = line_errors[32*l +: 32] == 32'd0 && line_bits[32*l +: 32] != 32'd0;
+        assign line_clean[l] = line_locked[2*l +: 2] == 2'b11 && line_failed[2*l +: 2] == 2'b00;
     end
 
-    // WRITE PATH: PRBS7 PER DQ LINE, DBI OVER EACH UI, 16:8 SERIALISER
-    // The write pattern runs once the read side is trained and holds still during bring-up.
-    logic [127:0] write_data;
-    logic [143:0] write_line;
+    // Bits compared on each line since the checkers last aligned, counted in words and saturating
+    logic [27:0] line_words;
 
-    for (genvar l = 0; l < 8; l++) begin : g_write_gen
+    assign line_bits = {line_words, 4'd0};
+
+    always_ff @(posedge clk or negedge core_rst_n) begin
+        if (!core_rst_n)
+            line_words <= '0;
+        else if (checker_align)
+            line_words <= '0;
+        else if (checker_valid && line_words != '1)
+            line_words <= line_words + 28'd1;
+    end
+
+    // WRITE PATH: PRBS7 PER DQ LINE INTO THE SERIALISER
+    // The pattern runs once the read side is trained and holds still during bring-up.
+    logic [127:0] write_data;
+
+    for (genvar l = 0; l < 8; l++) begin : g_write
         prbs7_gen #(.WIDTH(16)) u_gen (
             .clk   (clk),
             .rst_n (core_rst_n),
@@ -270,26 +254,10 @@ module phy_logic (
         );
     end
 
-    // Byte u of a word is bit u of every DQ line.
-    logic [127:0] sent_bytes;
-
-    for (genvar ui = 0; ui < 16; ui++) begin : g_write_dbi
-        dbi_enc u_enc (
-            .data  ({write_data[112 + ui], write_data[96 + ui], write_data[80 + ui], write_data[64 + ui],
-                     write_data[48 + ui], write_data[32 + ui], write_data[16 + ui], write_data[ui]}),
-            .dq    (sent_bytes[8*ui +: 8]),
-            .dbi_n (write_line[128 + ui])
-        );
-
-        for (genvar l = 0; l < 8; l++) begin : g_line_bit
-            assign write_line[16*l + ui] = sent_bytes[8*ui + l];
-        end
-    end
-
-    ser16to8 #(.LINES(LINES)) u_ser (
+    ser16to8 u_ser (
         .clk      (clk),
         .rst_n    (core_rst_n),
-        .word     (write_line),
+        .word     (write_data),
         .clk200   (clk200),
         .rst200_n (write_rst_n),
         .byte_out (wr_word)

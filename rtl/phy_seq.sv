@@ -16,20 +16,21 @@ module phy_seq (
     output logic        cal_en,
     output logic        host_strobe_en,
     output logic        mem_read_en,
-    output logic        deser_run,
+    output logic        deser_rst_n,
+    output logic        fifo_run,          // the read FIFO's writer out of reset: deserialisers running, a strobe on
     output logic        cal_start,
     output logic        abort,             // ends calibration or training after a time-out
     input  logic        cal_done,
     input  logic [17:0] cal_fail,
     output logic        train_start,
     input  logic        train_done,
+    input  logic        train_progress,    // a training point measured or a VREF step made
+    input  logic        train_deser_rst,
     input  logic [8:0]  line_fail,
     input  logic        word_valid,
     output logic        line_align,
     output logic        line_checking,
-    output logic [8:0]  swap,
-    input  logic [8:0]  line_locked,
-    input  logic [8:0]  line_clean,
+    input  logic [8:0]  line_clean,        // both halves of the line's checker locked and without error
     output logic        ready,
     output logic [3:0]  status
 );
@@ -39,10 +40,11 @@ module phy_seq (
     localparam int ALIGN_WORDS  = 4;
 
     // Step time-outs, far beyond the longest step at the largest register settings; they end a step whose
-    // words never arrive (a stopped rdclk) rather than time its normal run.
-    localparam logic [16:0] CAL_LIMIT   = 17'd8191;
-    localparam logic [16:0] TRAIN_LIMIT = 17'd131071;
-    localparam logic [16:0] ALIGN_LIMIT = 17'd4095;
+    // words never arrive (a stopped rdclk) rather than time its normal run. Training restarts its count at
+    // every point and VREF step, so its limit holds for one point.
+    localparam logic [15:0] CAL_LIMIT   = 16'd8191;
+    localparam logic [15:0] TRAIN_LIMIT = 16'd4095;
+    localparam logic [15:0] ALIGN_LIMIT = 16'd4095;
 
     localparam logic [3:0] STATUS_BUSY      = 4'd0;
     localparam logic [3:0] STATUS_TRAINED   = 4'd1;
@@ -57,11 +59,11 @@ module phy_seq (
     } state_t;
 
     state_t      state;
-    logic [15:0] count;
-    logic [16:0] step_cycles;
-    logic        second_try;
+    logic [7:0]  count;
+    logic [15:0] step_cycles;            // cycles in the step, also the lock wait
     logic [1:0]  lock_sync;
     logic [7:0]  count_words;
+    logic        deser_run;
 
     assign count_words = (words == 8'd0) ? 8'd1 : words;
 
@@ -81,39 +83,40 @@ module phy_seq (
             state          <= S_IDLE;
             count          <= '0;
             step_cycles    <= '0;
-            second_try     <= 1'b0;
             dll_start      <= 1'b1;
             dll_arm        <= 1'b0;
             cal_en         <= 1'b0;
             host_strobe_en <= 1'b0;
             mem_read_en    <= 1'b0;
             deser_run      <= 1'b0;
+            deser_rst_n    <= 1'b0;
             cal_start      <= 1'b0;
             train_start    <= 1'b0;
             abort          <= 1'b0;
             line_align     <= 1'b0;
-            swap           <= '0;
             ready          <= 1'b0;
             status         <= STATUS_BUSY;
+            fifo_run       <= 1'b0;
         end else begin
             cal_start   <= 1'b0;
             train_start <= 1'b0;
             abort       <= 1'b0;
-            step_cycles <= (step_cycles == '1) ? step_cycles : step_cycles + 17'd1;
+            step_cycles <= (step_cycles == '1) ? step_cycles : step_cycles + 16'd1;
+            deser_rst_n <= deser_run && !train_deser_rst;
+            fifo_run    <= deser_run && !train_deser_rst && (host_strobe_en || mem_read_en);
 
             if (start) begin
                 // DLL START: vctrl clamped, PFD armed just before release
                 state          <= S_START;
                 count          <= '0;
-                second_try     <= 1'b0;
                 dll_start      <= 1'b1;
                 dll_arm        <= 1'b0;
                 cal_en         <= 1'b0;
                 host_strobe_en <= 1'b0;
                 mem_read_en    <= 1'b0;
                 deser_run      <= 1'b0;
+                fifo_run       <= 1'b0;
                 line_align     <= 1'b0;
-                swap           <= '0;
                 ready          <= 1'b0;
                 status         <= STATUS_BUSY;
             end else begin
@@ -126,25 +129,25 @@ module phy_seq (
                     S_IDLE: ;
 
                     S_START: begin
-                        count   <= count + 16'd1;
-                        dll_arm <= count >= 16'(START_CYCLES - ARM_CYCLES - 1);
-                        if (count == 16'(START_CYCLES - 1)) begin
-                            dll_start <= 1'b0;
-                            dll_arm   <= 1'b0;
-                            count     <= '0;
-                            state     <= S_LOCK;
+                        count   <= count + 8'd1;
+                        dll_arm <= count >= 8'(START_CYCLES - ARM_CYCLES - 1);
+                        if (count == 8'(START_CYCLES - 1)) begin
+                            dll_start   <= 1'b0;
+                            dll_arm     <= 1'b0;
+                            count       <= '0;
+                            step_cycles <= '0;
+                            state       <= S_LOCK;
                         end
                     end
 
                     // LOCK WAIT WITH TIME-OUT
                     S_LOCK: begin
-                        count <= count + 16'd1;
                         if (lock_sync[1] || skip_dll) begin
                             host_strobe_en <= 1'b1;
                             deser_run      <= 1'b1;
                             count          <= '0;
                             state          <= S_CAL_SETUP;
-                        end else if (count >= dll_timeout) begin
+                        end else if (step_cycles >= dll_timeout) begin
                             status <= STATUS_DLL;
                             state  <= S_FAIL;
                         end
@@ -155,8 +158,7 @@ module phy_seq (
                     // inputs shorted to VREF. cal_en rises a cycle after the strobe and falls a cycle before it.
                     S_CAL_SETUP: begin
                         if (skip_cal) begin
-                            host_strobe_en <= 1'b0;
-                            state          <= S_CAL_END;
+                            state <= S_CAL_END;
                         end else begin
                             cal_en      <= 1'b1;
                             cal_start   <= 1'b1;
@@ -170,12 +172,14 @@ module phy_seq (
                             abort          <= 1'b1;
                             cal_en         <= 1'b0;
                             host_strobe_en <= 1'b0;
+                            fifo_run       <= 1'b0;
                             status         <= STATUS_CAL;
                             state          <= S_FAIL;
                         end else if (cal_done) begin
                             cal_en <= 1'b0;
                             if (cal_fail != '0) begin
                                 host_strobe_en <= 1'b0;
+                                fifo_run       <= 1'b0;
                                 status         <= STATUS_CAL;
                                 state          <= S_FAIL;
                             end else begin
@@ -201,6 +205,8 @@ module phy_seq (
 
                     // TRAINING
                     S_TRAIN: begin
+                        if (train_progress)
+                            step_cycles <= '0;
                         if (!train_done && step_cycles >= TRAIN_LIMIT) begin
                             abort  <= 1'b1;
                             status <= STATUS_EYE;
@@ -220,11 +226,11 @@ module phy_seq (
                     end
 
                     // WORD ALIGNMENT
-                    // Each line's checker seeds on the received word; a line that does not lock clean is tried
-                    // again with the R and F bits of each pair in the other order.
+                    // Each half of a line's checker seeds on its own slicer's bits, so the order of the pair
+                    // does not matter and one try decides.
                     S_ALIGN_SETTLE: begin
-                        count <= count + 16'd1;
-                        if (count >= 16'(settle)) begin
+                        count <= count + 8'd1;
+                        if (count >= settle) begin
                             line_align <= 1'b1;
                             count      <= '0;
                             state      <= S_ALIGN;
@@ -233,8 +239,8 @@ module phy_seq (
 
                     S_ALIGN: begin
                         if (word_valid) begin
-                            count <= count + 16'd1;
-                            if (count == 16'(ALIGN_WORDS - 1)) begin
+                            count <= count + 8'd1;
+                            if (count == 8'(ALIGN_WORDS - 1)) begin
                                 line_align <= 1'b0;
                                 count      <= '0;
                                 state      <= S_ALIGN_COUNT;
@@ -244,20 +250,16 @@ module phy_seq (
 
                     S_ALIGN_COUNT: begin
                         if (word_valid) begin
-                            count <= count + 16'd1;
-                            if (count + 16'd1 >= 16'(count_words))
+                            count <= count + 8'd1;
+                            if ({1'b0, count} + 9'd1 >= {1'b0, count_words})
                                 state <= S_ALIGN_CHECK;
                         end
                     end
 
                     S_ALIGN_CHECK: begin
                         count <= '0;
-                        if ((line_locked & line_clean) == '1) begin
+                        if (line_clean == '1) begin
                             state <= S_READY;
-                        end else if (!second_try) begin
-                            second_try <= 1'b1;
-                            swap       <= ~(line_locked & line_clean);
-                            state      <= S_ALIGN_SETTLE;
                         end else begin
                             status <= STATUS_ALIGNMENT;
                             state  <= S_FAIL;

@@ -1,106 +1,115 @@
-// Elastic read FIFO from the deserialiser word clock into the core clock.
-module rd_fifo #(
-    parameter int WIDTH = 144,
-    parameter int DEPTH = 8
-) (
-    input  logic             wclk,
-    input  logic             wrst_n,
-    input  logic             wen,
-    input  logic [WIDTH-1:0] wdata,
-    input  logic             rclk,
-    input  logic             rrst_n,
-    input  logic             ren,
-    output logic [WIDTH-1:0] rdata,
-    output logic             rvalid,
-    output logic             overflow,
-    output logic             underflow
+// Free-running four-slot ring that carries read words from rdclk into the core clock.
+module rd_fifo (
+    input  logic         wclk,
+    input  logic         wrst_n,
+    input  logic [143:0] wdata,
+    input  logic         rclk,
+    input  logic         rrst_n,
+    output logic [143:0] rdata,
+    output logic         rvalid,
+    output logic         overflow,
+    output logic         underflow
 );
 
-    localparam int ADDR = $clog2(DEPTH);
-    localparam logic [ADDR:0] WRITE_PRESET = (ADDR + 1)'(DEPTH / 2);
-
-    if (DEPTH < 4 || DEPTH != (1 << ADDR)) begin : g_depth_check
-        $error("rd_fifo needs DEPTH a power of two, at least 4");
-    end
-
-    function automatic logic [ADDR:0] to_gray(input logic [ADDR:0] binary);
+    function automatic logic [2:0] to_gray(input logic [2:0] binary);
         return binary ^ (binary >> 1);
     endfunction
 
-    logic [WIDTH-1:0] memory [DEPTH];     // no reset, guarded by written
-    logic [DEPTH-1:0] written;
-
-    logic [ADDR:0] wbin, wbin_next, wgray, wgray_next;
-    logic [ADDR:0] rgray_meta, rgray_sync;
-    logic          full, write_ok;
-    logic          overflow_w;
-
-    logic [ADDR:0] rbin, rbin_next, rgray, rgray_next;
-    logic [ADDR:0] wgray_meta, wgray_sync;
-    logic          empty, read_ok;
-    logic          overflow_meta;
+    function automatic logic [2:0] to_binary(input logic [2:0] gray);
+        return {gray[2], gray[2] ^ gray[1], gray[2] ^ gray[1] ^ gray[0]};
+    endfunction
 
     // WRITE SIDE
-    assign full       = wgray == {~rgray_sync[ADDR:ADDR-1], rgray_sync[ADDR-2:0]};
-    assign write_ok   = wen && !full;
-    assign wbin_next  = wbin + (ADDR + 1)'(write_ok);
-    assign wgray_next = to_gray(wbin_next);
+    logic [143:0] ring [4];               // read only while the writer runs
+    logic         release_meta;
+    logic         write_run;              // wrst_n released on wclk
+    logic         write_live;             // run flag seen by the reader
+    logic [2:0]   wgray;
+    logic [2:0]   wbin;
 
     always_ff @(posedge wclk or negedge wrst_n) begin
         if (!wrst_n) begin
-            wbin       <= WRITE_PRESET;
-            wgray      <= to_gray(WRITE_PRESET);
-            rgray_meta <= '0;
-            rgray_sync <= '0;
-            written    <= '0;
-            overflow_w <= 1'b0;
+            release_meta <= 1'b0;
+            write_run    <= 1'b0;
         end else begin
-            wbin       <= wbin_next;
-            wgray      <= wgray_next;
-            rgray_meta <= rgray;
-            rgray_sync <= rgray_meta;
-            if (write_ok)
-                written[wbin[ADDR-1:0]] <= 1'b1;
-            if (wen && full)
-                overflow_w <= 1'b1;
+            release_meta <= 1'b1;
+            write_run    <= release_meta;
         end
     end
 
-    always_ff @(posedge wclk) begin
-        if (write_ok)
-            memory[wbin[ADDR-1:0]] <= wdata;
+    // The run flag is gated with wrst_n so that the reader sees a stopped writer even when wclk has
+    // never run. Only the two flip-flops above take wrst_n on their reset pins.
+    assign write_live = wrst_n && write_run;
+    assign wbin       = to_binary(wgray);
+
+    always_ff @(posedge wclk or negedge write_run) begin
+        if (!write_run)
+            wgray <= '0;
+        else
+            wgray <= to_gray(wbin + 3'd1);
+    end
+
+    // The slots are cleared by the reader's reset only because a tied reset pin costs a tie cell each in the
+    // kit's library. That reset is released long before the writer can run, so it never meets a wclk edge.
+    always_ff @(posedge wclk or negedge rrst_n) begin
+        if (!rrst_n) begin
+            for (int slot = 0; slot < 4; slot++)
+                ring[slot] <= '0;
+        end else if (write_run) begin
+            ring[wbin[1:0]] <= wdata;
+        end
+    end
+
+    // SYNCHRONISERS
+    // The pointer takes one stage more than the run flag. Both change together when the writer is reset,
+    // so the reader always sees the writer stop before it sees the pointer jump back to 0.
+    logic       run_meta, run_sync;
+    logic [2:0] wgray_meta, wgray_sync, wgray_late;
+
+    always_ff @(posedge rclk or negedge rrst_n) begin
+        if (!rrst_n) begin
+            run_meta   <= 1'b0;
+            run_sync   <= 1'b0;
+            wgray_meta <= '0;
+            wgray_sync <= '0;
+            wgray_late <= '0;
+        end else begin
+            run_meta   <= write_live;
+            run_sync   <= run_meta;
+            wgray_meta <= wgray;
+            wgray_sync <= wgray_meta;
+            wgray_late <= wgray_sync;
+        end
     end
 
     // READ SIDE
-    assign empty      = rgray == wgray_sync;
-    assign read_ok    = ren && !empty;
-    assign rbin_next  = rbin + (ADDR + 1)'(read_ok);
-    assign rgray_next = to_gray(rbin_next);
+    // The reader starts on slot 0 one cycle after it sees the writer run, so each slot is taken 20 to 30 ns
+    // after it was written. The writer pointer, seen three cycles late, is then 1 ahead of the slot read.
+    // Only the first of the two flags is set, because once the lag has left the ring the distance wraps.
+    logic [2:0] rptr;
+    logic [2:0] distance;
 
-    // written[] of an entry the reader holds cannot change, because the writer sees that entry as full.
+    assign distance = to_binary(wgray_late) - rptr;
+    assign rdata    = rvalid ? ring[rptr[1:0]] : '0;
+
     always_ff @(posedge rclk or negedge rrst_n) begin
         if (!rrst_n) begin
-            rbin          <= '0;
-            rgray         <= '0;
-            wgray_meta    <= to_gray(WRITE_PRESET);
-            wgray_sync    <= to_gray(WRITE_PRESET);
-            rdata         <= '0;
-            rvalid        <= 1'b0;
-            underflow     <= 1'b0;
-            overflow_meta <= 1'b0;
-            overflow      <= 1'b0;
+            rptr      <= '0;
+            rvalid    <= 1'b0;
+            overflow  <= 1'b0;
+            underflow <= 1'b0;
+        end else if (!run_sync) begin
+            rptr   <= '0;
+            rvalid <= 1'b0;
         end else begin
-            rbin          <= rbin_next;
-            rgray         <= rgray_next;
-            wgray_meta    <= wgray;
-            wgray_sync    <= wgray_meta;
-            rvalid        <= read_ok && written[rbin[ADDR-1:0]];
-            if (read_ok && written[rbin[ADDR-1:0]])
-                rdata <= memory[rbin[ADDR-1:0]];
-            if (ren && empty)
-                underflow <= 1'b1;
-            overflow_meta <= overflow_w;
-            overflow      <= overflow_meta;
+            rvalid <= 1'b1;
+            if (rvalid) begin
+                rptr <= rptr + 3'd1;
+                if ((distance == 3'd3 || distance == 3'd4) && !underflow)
+                    overflow <= 1'b1;
+                if ((distance == 3'd5 || distance == 3'd6) && !overflow)
+                    underflow <= 1'b1;
+            end
         end
     end
 

@@ -41,6 +41,8 @@ CASES = {
     "cal_timeout_resume": "nominal",
     "train_timeout": "nominal",
     "train_timeout_resume": "nominal",
+    "train_slowest": "nominal",
+    "reg_read_latency": "nominal",
     "slicer_stuck_low": "nominal",
     "slicer_reversed": "nominal",
 }

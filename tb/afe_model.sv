@@ -98,12 +98,16 @@ module afe_model (
         end
     end
 
+    // DESERIALISER RESET
+    // rdclk stops during the reset, so the outputs clear at once and the word boundary is drawn afresh.
+    always @(negedge deser_rst_n) begin
+        rdq         <= '0;
+        framing_due <= 1'b1;
+    end
+
     // WORDS ON RDCLK
     always @(posedge rdclk) begin
-        if (!deser_rst_n) begin
-            rdq         <= '0;
-            framing_due <= 1'b1;
-        end else if (cal_en && host_strobe_en && !mem_read_en) begin
+        if (cal_en && host_strobe_en && !mem_read_en) begin
             // Inputs shorted to VREF: every bit is the slicer's output at its trim code.
             for (int s = 0; s < SLICERS; s++)
                 for (int k = 0; k < 8; k++)

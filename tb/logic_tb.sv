@@ -8,34 +8,40 @@ module logic_tb;
     localparam int MARGIN  = 3;                  // codes kept from every edge of the passing region
     localparam int RESET_TO_TRAINED = 8000;      // 80 us in core cycles
     localparam int BRINGUP_LIMIT    = 20000;
+    localparam int SLOW_LIMIT       = 400000;    // bring-up at the slowest training settings
     localparam int CAL_TIMEOUT      = 8191;      // step time-outs of phy_seq, core cycles
-    localparam int TRAIN_TIMEOUT    = 131071;
+    localparam int POINT_TIMEOUT    = 4095;      // training, counted from its last point or VREF step
     localparam int STEP_SHORT       = 1000;      // cycles left to a time-out when the bench moves the counter on
+    localparam int VREF_STEP        = 8;         // largest VREF move of one training step
+    localparam int WATCHDOG_NS      = 5000000;   // longest case, train_slowest, takes about 1.7 ms
 
     // CTRL bits
     localparam logic [31:0] SKIP_DLL    = 32'h002;
     localparam logic [31:0] SKIP_CAL    = 32'h004;
     localparam logic [31:0] SKIP_ALIGN  = 32'h008;
     localparam logic [31:0] SKIP_TRAIN  = 32'h010;
-    localparam logic [31:0] FORCE_CODES = 32'h100;
 
     // TRAIN with 4 words a point (reset settings otherwise), for cases that only need training to finish
     localparam logic [31:0] TRAIN_FOUR_WORDS = 32'h0004_1008;
+    // TRAIN at fine step 1 with the largest settle time and word count
+    localparam logic [31:0] TRAIN_SLOWEST    = 32'h00FF_FF01;
+
+    localparam logic [31:0] ALL_LOCKED = 32'h3FFFF;
 
     // CLOCKS
-    // clk200 and clk rise together; rdclk has its own phase and may run slightly off.
+    // clk200 and clk rise together. rdclk comes from the strobe through the deserialisers: it has its own
+    // phase, may run slightly off, toggles only while the host or the memory drives a strobe and stops while
+    // the deserialisers are held in reset. rdclk_run lets a case stop it as a fault.
     logic clk = 1'b0, clk200 = 1'b0, rdclk = 1'b0;
     logic rdclk_run = 1'b1;
+    logic rdclk_gate;
     real  rdclk_half = 5.0;
     real  rdclk_phase = 3.3;
+    int   rdclk_edges_stopped = 0;           // rising rdclk edges while it should be stopped
 
     always #2.5 clk200 = !clk200;
     always @(posedge clk200) clk = !clk;
 
-    initial begin
-        #(rdclk_phase);
-        forever #(rdclk_half) if (rdclk_run) rdclk = !rdclk;
-    end
 
     // DEVICE UNDER TEST AND FRONT END
     logic         rst_n = 1'b0;
@@ -57,6 +63,21 @@ module logic_tb;
     logic [8:0]   slip = '0;
 
     phy_logic dut (.*);
+
+    // GATED RDCLK
+    assign rdclk_gate = rdclk_run && (host_strobe_en === 1'b1 || mem_read_en === 1'b1) && deser_rst_n === 1'b1;
+
+    initial begin
+        #(rdclk_phase);
+        forever begin
+            #(rdclk_half);
+            rdclk = rdclk_gate ? !rdclk : 1'b0;
+        end
+    end
+
+    always @(posedge rdclk)
+        if (!(host_strobe_en || mem_read_en) || !deser_rst_n)
+            rdclk_edges_stopped++;
 
     afe_model afe (
         .clk            (clk),
@@ -81,9 +102,10 @@ module logic_tb;
     string case_name;
     logic  case_failed = 1'b0;
 
+    // An unknown result fails.
     task automatic check(input string what, input logic ok);
         checks++;
-        if (!ok) begin
+        if (ok !== 1'b1) begin
             failures++;
             case_failed = 1'b1;
             $display("  FAIL %s", what);
@@ -110,13 +132,16 @@ module logic_tb;
     endtask
 
     // MONITORS OF THE SEQUENCING RULES
-    int   fine_violations = 0, coarse_violations = 0, cal_violations = 0;
-    int   fine_changes = 0, coarse_changes = 0, cal_cycles = 0;
+    int   fine_violations = 0, coarse_violations = 0, cal_violations = 0, vref_violations = 0;
+    int   fine_changes = 0, coarse_changes = 0, cal_cycles = 0, vref_changes = 0;
     int   since_change [LINES];
     logic [62:0]  fine_before;
     logic [8:0]   coarse_before;
     logic         deser_before;
     logic [107:0] trim_before;
+    logic [6:0]   vref_before;
+    logic         code_written = 1'b0;          // a register write of a live code took effect at the last edge
+    logic         training_before = 1'b0;
     logic         monitor_on = 1'b0;
     logic         lock_seen = 1'b0, align_seen = 1'b0, train_seen = 1'b0;
 
@@ -133,7 +158,7 @@ module logic_tb;
                 int now_code, was_code, step;
                 now_code = fine[7*l +: 7];
                 was_code = fine_before[7*l +: 7];
-                if (now_code != was_code) begin
+                if (now_code != was_code && !code_written) begin
                     fine_changes++;
                     step = (now_code > was_code) ? now_code - was_code : was_code - now_code;
                     if (step > 8 || since_change[l] < 4) begin
@@ -147,7 +172,7 @@ module logic_tb;
                 end
             end
 
-            if (coarse !== coarse_before) begin
+            if (coarse !== coarse_before && !code_written) begin
                 coarse_changes++;
                 if (deser_rst_n !== 1'b0 || deser_before !== 1'b0) begin
                     coarse_violations++;
@@ -165,13 +190,23 @@ module logic_tb;
                 end
             end
 
+            if (vref_code !== vref_before && training_before) begin
+                int step;
+                vref_changes++;
+                step = (vref_code > vref_before) ? vref_code - vref_before : vref_before - vref_code;
+                if (step > VREF_STEP) begin
+                    vref_violations++;
+                    $display("  rule: VREF %0d -> %0d during training at %0t", vref_before, vref_code, $time);
+                end
+            end
+
             if (dll_lock) lock_seen = 1'b1;
             if (dut.line_align) align_seen = 1'b1;
             if (dut.u_train.busy) train_seen = 1'b1;
 
-            // Forced trims are applied whenever software sets them.
+            // Trims change during calibration, or by a register write.
             if (trim !== trim_before) begin
-                if (!(cal_en && host_strobe_en && !mem_read_en) && !(dut.force_codes && trim === dut.force_trim)) begin
+                if (!(cal_en && host_strobe_en && !mem_read_en) && !code_written) begin
                     cal_violations++;
                     $display("  rule: trim changed outside calibration at %0t", $time);
                 end
@@ -182,18 +217,23 @@ module logic_tb;
                     end
             end
         end
-        fine_before   <= fine;
-        coarse_before <= coarse;
-        deser_before  <= deser_rst_n;
-        trim_before   <= trim;
+        fine_before     <= fine;
+        coarse_before   <= coarse;
+        deser_before    <= deser_rst_n;
+        trim_before     <= trim;
+        vref_before     <= vref_code;
+        training_before <= dut.u_train.busy;
+        code_written    <= reg_we && (reg_addr == 8'h08 || (reg_addr >= 8'h10 && reg_addr < 8'h19)
+                                      || (reg_addr >= 8'h30 && reg_addr < 8'h42));
     end
 
     // REGISTER BUS
+    // Read data is registered: the address is set between edges and the value taken after the next edge.
     task automatic reg_read(input logic [7:0] addr, output logic [31:0] value);
         @(negedge clk);
         reg_addr = addr;
-        #1;
-        value = reg_rdata;
+        @(posedge clk);
+        #1 value = reg_rdata;
     endtask
 
     task automatic reg_write(input logic [7:0] addr, input logic [31:0] value);
@@ -259,11 +299,11 @@ module logic_tb;
     endtask
 
     // Cycles from reset release to ready, as counted by the CYCLES register.
-    task automatic bring_up(output int cycles);
+    task automatic bring_up(output int cycles, input int limit = BRINGUP_LIMIT);
         int          count;
         logic [31:0] counted;
         count = 0;
-        while (!ready && (status == 4'd0 || status === 4'bx) && count < BRINGUP_LIMIT) begin
+        while (!ready && (status == 4'd0 || status === 4'bx) && count < limit) begin
             @(posedge clk);
             count++;
         end
@@ -291,18 +331,6 @@ module logic_tb;
             for (int d = -MARGIN; d <= MARGIN; d++)
                 open_region &= passes(line, e, c, f + d, v) && passes(line, e, c, f, v + d);
         return open_region;
-    endfunction
-
-    // Trial n of the trim bisection (n = 0 is the first trial, 32) for a slicer flipping at flip
-    function automatic int bisection_trial(input int flip, input int n);
-        int result, trial;
-        result = 0;
-        for (int b = 5; b >= 5 - n; b--) begin
-            trial = result | (1 << b);
-            if (trial < flip)
-                result = trial;
-        end
-        return trial;
     endfunction
 
     // Trained point of every line inside the passing region, MARGIN codes from its edges, at the middle of
@@ -373,8 +401,15 @@ module logic_tb;
         check("every trim within one code of its flip", ok);
     endtask
 
+    task automatic check_fifo_flags();
+        logic [31:0] value;
+        reg_read(8'h01, value);
+        check($sformatf("no FIFO overflow or underflow (STATUS %08x)", value), value[6:5] == 2'b00);
+    endtask
+
     task automatic check_trained(input int cycles);
         check("status 1 and ready", status == 4'd1 && ready);
+        check_fifo_flags();
         check("no line_fail", line_fail == '0);
         check_trims();
         check_trained_point();
@@ -389,34 +424,50 @@ module logic_tb;
                         coarse_violations), coarse_violations == 0);
         check($sformatf("calibration with host strobe and memory off (%0d violations)", cal_violations),
               cal_violations == 0);
+        check($sformatf("VREF moves at most %0d codes a step in training (%0d changes, %0d violations)", VREF_STEP,
+                        vref_changes, vref_violations), vref_violations == 0);
+        check($sformatf("rdclk stopped without a strobe and in deserialiser reset (%0d edges)", rdclk_edges_stopped),
+              rdclk_edges_stopped == 0);
     endtask
 
-    // Six trials MSB first from 32, each kept or dropped by the table's answer, then the final code.
+    // Code 0 and code 63 first, then 32 and a trial a vote: the bit decided is kept or cleared by the
+    // table's answer and the next lower bit set. Only changes of the code are in the trail.
     task automatic check_bisection();
         logic ok;
         ok = 1'b1;
         for (int s = 0; s < SLICERS; s++) begin
-            int result, trial, flip;
-            flip   = flip_of(s);
-            result = 0;
+            int want [10];
+            int count, code, flip;
+            logic same;
+            flip    = flip_of(s);
+            want[0] = 0;
+            want[1] = 63;
+            want[2] = 32;
+            count   = 3;
+            code    = 32;
             for (int b = 5; b >= 0; b--) begin
-                trial = result | (1 << b);
-                // The first trial, 32, is also the reset code and shows no change.
-                if (b == 5) begin
-                    if (trail_length[s] != 0 && trim_trail[s][0] == 32) ok = 1'b0;
-                end else if (trail_length[s] < 5 - b || trim_trail[s][5 - b - 1] != trial) begin
-                    ok = 1'b0;
+                int kept, next;
+                kept = (code < flip) ? code : code & ~(1 << b);
+                next = (b > 0) ? kept | (1 << (b - 1)) : kept;
+                if (next != code) begin
+                    want[count] = next;
+                    count++;
                 end
-                if (trial < flip)
-                    result = trial;
+                code = next;
             end
-            if (!ok) begin
+            same = trail_length[s] == count;
+            for (int i = 0; i < count && i < trail_length[s]; i++)
+                if (trim_trail[s][i] != want[i]) same = 1'b0;
+            ok &= same;
+            if (!same) begin
                 $write("  slicer %0d flip %0d trail:", s, flip);
                 for (int i = 0; i < trail_length[s]; i++) $write(" %0d", trim_trail[s][i]);
+                $write(", wanted:");
+                for (int i = 0; i < count; i++) $write(" %0d", want[i]);
                 $write("\n");
             end
         end
-        check("trim bisection: six trials MSB first on the monotonic code", ok);
+        check("trim: code 0, code 63, then six trials MSB first from 32 on the monotonic code", ok);
     endtask
 
     // Write words after ready: DBI keeps at most four of nine lines low in every UI, and every DQ line,
@@ -520,19 +571,28 @@ module logic_tb;
                     check($sformatf("line %0d counts %0d errors", l, value), 1'b0);
             end
         end else if (case_name == "fifo_stream") begin
-            logic [31:0] before_bits [LINES];
+            // rdclk runs slow against clk by 0.02 % and stops whenever the strobe or the deserialisers stop.
+            logic [31:0] before_bits;
+            int          words_read;
             bring_up(cycles);
             check_trained(cycles);
-            for (int l = 0; l < LINES; l++) reg_read(8'h80 + l, before_bits[l]);
-            repeat (1010) @(posedge rdclk);
-            for (int l = 0; l < LINES; l++) begin
-                reg_read(8'h80 + l, value);
-                reg_read(8'h90 + l, value2);
-                check($sformatf("line %0d: %0d bits, %0d errors through rd_fifo", l, value - before_bits[l],
-                                value2), value - before_bits[l] >= 16000 && value2 == 0);
+            reg_read(8'h80, before_bits);
+            words_read = 0;
+            repeat (1010) begin
+                @(posedge clk);
+                words_read += dut.word_valid;
             end
-            reg_read(8'h01, value);
-            check("no FIFO overflow or underflow", value[6:5] == 2'b00);
+            reg_read(8'h80, value);
+            check($sformatf("%0d words read in 1010 core cycles, BITS up by %0d", words_read, value - before_bits),
+                  words_read >= 1000 && value - before_bits >= 16000);
+            value2 = 0;
+            for (int l = 0; l < LINES; l++) begin
+                reg_read(8'h90 + l, value);
+                if (value != 0) $display("  line %0d: %0d errors", l, value);
+                value2 |= value;
+            end
+            check("no errors on any line through rd_fifo", value2 == 0);
+            check_fifo_flags();
         end else if (case_name == "reset_mid_training") begin
             while (!mem_read_en) @(posedge clk);
             repeat (900) @(posedge clk);
@@ -583,78 +643,61 @@ module logic_tb;
             end
             check("an open forced point on every line", ok);
             for (int s = 0; s < SLICERS; s++)
-                forced_trim[6*s +: 6] = (7*s + 3) % 64;
+                forced_trim[6*s +: 6] = flip_of(s) - 1 + s % 3;
 
-            // FIRST RUN WITHOUT TRAINING, FORCED CODES WRITTEN BUT OFF
-            reg_write(8'h00, SKIP_TRAIN);
-            reg_write(8'h09, forced_vref);
-            for (int l = 0; l < LINES; l++) reg_write(8'h20 + l, {forced_coarse[l], 1'b0, forced_fine[7*l +: 7]});
-            for (int s = 0; s < SLICERS; s++) reg_write(8'h50 + s, forced_trim[6*s +: 6]);
+            // WRITES DURING TRAINING ARE IGNORED
+            timeout_at = 0;
+            while (!dut.u_train.busy && timeout_at < BRINGUP_LIMIT) begin
+                @(posedge clk);
+                timeout_at++;
+            end
+            check("training under way", dut.u_train.busy);
+            repeat (50) @(posedge clk);
+            reg_write(8'h08, 32'd3);
+            reg_write(8'h10, 32'h105);
+            reg_write(8'h30, 32'd5);
+            check($sformatf("codes written during training not taken (VREF %0d, line 0 fine %0d, trim 0 %0d)",
+                            vref_code, fine[6:0], trim[5:0]), vref_code != 7'd3 && fine[6:0] != 7'd5
+                  && trim[5:0] != 6'd5);
             bring_up(cycles);
-            check($sformatf("first run: status %0d is 1, vref %0d and every fine code 0 as at reset", status,
-                            vref_code), status == 4'd1 && vref_code == 7'd64 && fine == '0 && coarse == '0);
+            check($sformatf("first bring-up: status %0d is 1", status), status == 4'd1);
 
-            // FORCED CODES ON THE PINS
-            reg_write(8'h00, FORCE_CODES | SKIP_TRAIN);
-            repeat (100) @(posedge clk);
-            check($sformatf("vref %0d is the forced %0d", vref_code, forced_vref), vref_code == forced_vref);
-            check($sformatf("coarse %b is the forced %b", coarse, forced_coarse), coarse == forced_coarse);
+            // CODES WRITTEN INTO THE LIVE REGISTERS
+            reg_write(8'h08, forced_vref);
+            for (int l = 0; l < LINES; l++) reg_write(8'h10 + l, {forced_coarse[l], 1'b0, forced_fine[7*l +: 7]});
+            for (int s = 0; s < SLICERS; s++) reg_write(8'h30 + s, forced_trim[6*s +: 6]);
+            @(posedge clk);
+            check($sformatf("vref %0d is the written %0d", vref_code, forced_vref), vref_code == forced_vref);
+            check($sformatf("coarse %b is the written %b", coarse, forced_coarse), coarse == forced_coarse);
             ok = 1'b1;
             for (int l = 0; l < LINES; l++) begin
                 reg_read(8'h10 + l, value);
                 if (fine[7*l +: 7] != forced_fine[7*l +: 7]
                     || value[8:0] != {forced_coarse[l], 1'b0, forced_fine[7*l +: 7]})
                     ok = 1'b0;
-                $display("  line %0d forced fine %0d coarse %0d, pins %0d %0d, LINE %03x", l, forced_fine[7*l +: 7],
-                         forced_coarse[l], fine[7*l +: 7], coarse[l], value[8:0]);
+                $display("  line %0d written fine %0d coarse %0d, pins %0d %0d, LINE %03x", l,
+                         forced_fine[7*l +: 7], forced_coarse[l], fine[7*l +: 7], coarse[l], value[8:0]);
             end
-            check("every line's fine and coarse code forced, on the pins and in LINE_L", ok);
+            check("every line's fine and coarse code written, on the pins and in LINE_L", ok);
             ok = 1'b1;
             for (int s = 0; s < SLICERS; s++) begin
                 reg_read(8'h30 + s, value);
                 if (trim[6*s +: 6] != forced_trim[6*s +: 6] || value[5:0] != forced_trim[6*s +: 6])
                     ok = 1'b0;
             end
-            check("every trim forced, on the pins and in TRIM_S", ok);
+            check("every trim written, on the pins and in TRIM_S", ok);
             reg_read(8'h08, value);
             check($sformatf("VREF register %0d", value), value == 32'(forced_vref));
 
-            // BRING-UP WITH THE CODES FORCED: CALIBRATION STILL DRIVES THE TRIMS WHILE IT RUNS
-            clear_trails();
-            restart(FORCE_CODES | SKIP_TRAIN);
+            // BRING-UP WITHOUT CALIBRATION OR TRAINING KEEPS THEM
+            restart(SKIP_CAL | SKIP_TRAIN);
             bring_up(cycles);
-            check($sformatf("status %0d is 1 at the forced point", status), status == 4'd1 && ready);
+            check($sformatf("status %0d is 1 at the written point", status), status == 4'd1 && ready);
             reg_read(8'h07, value);
-            check($sformatf("CHK_LOCKED %03x: every line aligned at the forced point", value), value == 32'h1FF);
-            ok = 1'b1;
-            for (int s = 0; s < SLICERS; s++) begin
-                int   want [9];
-                logic same;
-                want[0] = 32;
-                for (int n = 1; n < 6; n++) want[n] = bisection_trial(flip_of(s), n);
-                want[6] = 0;
-                want[7] = 63;
-                want[8] = forced_trim[6*s +: 6];
-                same = trail_length[s] == 9;
-                for (int i = 0; i < 9 && i < trail_length[s]; i++)
-                    if (trim_trail[s][i] != want[i]) same = 1'b0;
-                ok &= same;
-                if (!same) begin
-                    $write("  slicer %0d flip %0d trail:", s, flip_of(s));
-                    for (int i = 0; i < trail_length[s]; i++) $write(" %0d", trim_trail[s][i]);
-                    $write("\n");
-                end
-            end
-            check("trims: 32, five bisection trials, 0, 63, then the forced code", ok);
-            ok = 1'b1;
-            for (int s = 0; s < SLICERS; s++) begin
-                int diff;
-                diff = dut.u_cal.trim[6*s +: 6] - flip_of(s);
-                if (diff < -1 || diff > 1) ok = 1'b0;
-            end
-            check("calibration's own result within one code of every flip", ok);
-            check("codes still forced after the bring-up", vref_code == forced_vref && coarse == forced_coarse
+            check($sformatf("CHK_LOCKED %05x: every slicer aligned at the written point", value), value == ALL_LOCKED);
+            check("codes unchanged by the bring-up", vref_code == forced_vref && coarse == forced_coarse
                   && fine == forced_fine && trim == forced_trim);
+            check_fifo_flags();
         end else if (case_name == "skip_dll") begin
             // The tables never lock, so only skip_dll gets past LOCK.
             reg_write(8'h03, TRAIN_FOUR_WORDS);
@@ -688,8 +731,9 @@ module logic_tb;
             check($sformatf("ready %0d cycles after training", timeout_at), timeout_at <= 3);
             bring_up(cycles);
             check_trained(cycles);
+            // The checkers are shared with training, so CHK_LOCKED still shows training's last point.
             reg_read(8'h07, value);
-            check($sformatf("no alignment (CHK_LOCKED %03x)", value), !align_seen && value == 32'h0);
+            check($sformatf("no alignment (line_align never high, CHK_LOCKED %05x)", value), !align_seen);
         end else if (case_name == "skip_train" || case_name == "skip_train_align") begin
             restart(case_name == "skip_train" ? SKIP_TRAIN : SKIP_TRAIN | SKIP_ALIGN);
             check_lock_waited();
@@ -700,10 +744,10 @@ module logic_tb;
             check_trims();
             reg_read(8'h07, value);
             if (case_name == "skip_train")
-                check($sformatf("alignment at the reset codes (CHK_LOCKED %03x)", value), align_seen
-                      && value == 32'h1FF);
+                check($sformatf("alignment at the reset codes (CHK_LOCKED %05x)", value), align_seen
+                      && value == ALL_LOCKED);
             else
-                check($sformatf("no alignment (CHK_LOCKED %03x)", value), !align_seen && value == 32'h0);
+                check($sformatf("no alignment (CHK_LOCKED %05x)", value), !align_seen && value == 32'h0);
         end else if (case_name == "cal_timeout" || case_name == "cal_timeout_resume") begin
             logic [107:0] trim_held;
 
@@ -739,22 +783,24 @@ module logic_tb;
             logic [6:0]  vref_held;
             logic [8:0]  coarse_held;
             logic [62:0] fine_held;
+            int          quiet;
 
-            // Read words stop once training starts, so its first point never completes. After 100 cycles the
-            // bench moves phy_seq's step counter on to STEP_SHORT cycles before the limit, which saves about
-            // 130000 idle cycles of simulation.
-            @(posedge dut.u_train.busy);
+            // Read words stop while training measures its first point, so the point never completes.
+            // The time-out counts from the last point or VREF step.
+            @(posedge dut.u_train.chk_align);
             rdclk_run = 1'b0;
-            repeat (100) @(posedge clk);
-            @(negedge clk);
-            check($sformatf("step counter at %0d, 101 cycles after training started", dut.u_seq.step_cycles),
-                  dut.u_seq.step_cycles == 101);
-            dut.u_seq.step_cycles = TRAIN_TIMEOUT - STEP_SHORT;
-            cycles_to_status(STEP_SHORT + 100, timeout_at);
-            $display("  status %0d %0d cycles after the counter was moved on", status, timeout_at);
+            timeout_at = 0;
+            quiet = 0;
+            while (status == 4'd0 && timeout_at < POINT_TIMEOUT + 1000) begin
+                @(posedge clk);
+                timeout_at++;
+                quiet = dut.train_progress ? 0 : quiet + 1;
+            end
+            $display("  status %0d %0d cycles after rdclk stopped, %0d after the last training step", status,
+                     timeout_at, quiet);
             check($sformatf("status %0d is 4 (eye not found)", status), status == 4'd4 && !ready);
-            check($sformatf("time-out %0d cycles after the counter was set %0d short of its limit", timeout_at,
-                            STEP_SHORT), timeout_at >= STEP_SHORT && timeout_at <= STEP_SHORT + 8);
+            check($sformatf("time-out %0d cycles after the last training step, limit %0d", quiet, POINT_TIMEOUT),
+                  quiet >= POINT_TIMEOUT && quiet <= POINT_TIMEOUT + 8);
             check($sformatf("line_fail %03x: no line failed", line_fail), line_fail == '0);
             check("cal_en and host strobe off", !cal_en && !host_strobe_en);
             if (case_name == "train_timeout_resume") begin
@@ -768,6 +814,44 @@ module logic_tb;
                                 vref_held, vref_code, fine_held[6:0], fine[6:0]),
                       vref_code == vref_held && coarse == coarse_held && fine == fine_held);
             end
+        end else if (case_name == "train_slowest") begin
+            // Fine step 1, settle and word count 255: about 160000 cycles of training, each point well inside
+            // the time-out.
+            reg_write(8'h03, TRAIN_SLOWEST);
+            restart(32'h0);
+            bring_up(cycles, SLOW_LIMIT);
+            $display("  reset to trained: %0d core cycles (%0.2f us) at fine step 1, settle 255, words 255", cycles,
+                     cycles / 100.0);
+            check($sformatf("status %0d is 1 and ready", status), status == 4'd1 && ready);
+            check("no line_fail", line_fail == '0);
+            check_trims();
+            check_trained_point();
+            check_fifo_flags();
+        end else if (case_name == "reg_read_latency") begin
+            // The address is set between edges; rdata still shows the old register until the next edge.
+            reg_read(8'h02, value);
+            check($sformatf("DLL_TIMEOUT reads %0d", value), value == 32'd500);
+            @(negedge clk);
+            reg_addr = 8'h03;
+            #1;
+            check($sformatf("rdata %08x still DLL_TIMEOUT before the edge", reg_rdata), reg_rdata == 32'd500);
+            @(posedge clk);
+            #1;
+            check($sformatf("rdata %08x is TRAIN one edge after the address", reg_rdata), reg_rdata == 32'h0010_1008);
+            @(negedge clk);
+            reg_addr  = 8'h02;
+            reg_wdata = 32'd777;
+            reg_we    = 1'b1;
+            @(posedge clk);
+            #1;
+            check($sformatf("rdata %08x read at the writing edge shows the old value", reg_rdata),
+                  reg_rdata == 32'd500);
+            @(negedge clk);
+            reg_we = 1'b0;
+            @(posedge clk);
+            #1;
+            check($sformatf("rdata %08x shows the write one edge later", reg_rdata), reg_rdata == 32'd777);
+            reg_write(8'h02, 32'd500);
         end else if (case_name == "slicer_stuck_low" || case_name == "slicer_reversed") begin
             int bad;
 
@@ -795,6 +879,17 @@ module logic_tb;
         if (case_name != "lane")
             check_monitors();
 
+        finish_case();
+    end
+
+    // A case that waits for an event that never comes ends here and fails.
+    initial begin
+        #(WATCHDOG_NS);
+        check($sformatf("case ended within %0d ns", WATCHDOG_NS), 1'b0);
+        finish_case();
+    end
+
+    task automatic finish_case();
         reset_x_outputs = 0;
         foreach (unknown_seen[i]) reset_x_outputs += unknown_seen[i];
         if (case_name == "reset_outputs")
@@ -806,6 +901,6 @@ module logic_tb;
         $display("cases = 1");
         $display("reset_x_outputs = %0d", reset_x_outputs);
         $finish(0);
-    end
+    endtask
 
 endmodule

@@ -60,6 +60,16 @@ def test_swapped_derate_is_negative(tmp_path):
     assert early == pytest.approx(-5.0, abs=0.01)
 
 
+def test_derate_is_measured_on_one_path_when_the_worst_path_changes(tmp_path):
+    # Without the derate b1_meta's constrained path is the worst (slack about 9.20 ns against a2's 9.40); the
+    # derate of 3 on u1 and u2 alone makes a2's path the worst (about 9.06). a2's arrival goes from about 0.406
+    # to 0.746 ns, +84 %; comparing it with b1_meta's 0.233 ns would give about +220 %.
+    late, early = derate(tmp_path, "set_max_delay 9.631 -from [get_cells a2] -to [get_cells b1_meta]\n"
+                                   "set_timing_derate -late 3.0 -cell_delay [get_cells {u1 u2}]")
+    assert late == pytest.approx(83.6, abs=1.0)
+    assert early == pytest.approx(0.0, abs=0.01)
+
+
 def test_late_derate_alone_leaves_early_at_zero(tmp_path):
     late, early = derate(tmp_path, "set_timing_derate -late 1.05")
     assert late == pytest.approx(5.0, abs=0.01)
@@ -67,8 +77,9 @@ def test_late_derate_alone_leaves_early_at_zero(tmp_path):
 
 
 # CROSSINGS
-def crossings(tmp_path, named):
-    return openroad(tmp_path, f"foreach path [unnamed_crossings {{a b}} {{{named}}}] {{ puts \"result $path\" }}")
+def crossings(tmp_path, named, held=""):
+    return openroad(tmp_path, f"foreach path [unnamed_crossings {{a b}} {{{named}}} {{{held}}}] "
+                              f"{{ puts \"result $path\" }}")
 
 
 def test_named_crossing_leaves_no_path(tmp_path):
@@ -81,6 +92,18 @@ def test_unnamed_crossing_is_found(tmp_path):
 
 def test_crossing_named_the_wrong_way_is_found(tmp_path):
     assert crossings(tmp_path, "b a {b1_meta}") == ["a b b1_meta/D"]
+
+
+def test_held_data_from_its_launching_cells_leaves_no_path(tmp_path):
+    assert crossings(tmp_path, "", "a2 b") == []
+
+
+def test_held_data_from_other_cells_is_found(tmp_path):
+    assert crossings(tmp_path, "", "a1 b") == ["a b b1_meta/D"]
+
+
+def test_held_data_into_the_wrong_clock_is_found(tmp_path):
+    assert crossings(tmp_path, "", "a2 a") == ["a b b1_meta/D"]
 
 
 # ROUTING VIOLATIONS

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -111,3 +113,9 @@ def test_bench_refuses_a_miss_that_names_no_case(monkeypatch, tmp_path):
     monkeypatch.setitem(logic.MISSES, "no_such_case", "reason")
     with pytest.raises(logic.LogicError, match="no_such_case"):
         logic.bench(tmp_path)
+
+
+def test_every_bench_case_is_run():
+    source = (logic.ROOT / "tb" / "logic_tb.sv").read_text()
+    named = set(re.findall(r'case_name == "(\w+)"', source))
+    assert named - {"lane"} == set(logic.CASES)

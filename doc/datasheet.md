@@ -69,23 +69,23 @@ Every block is one subcircuit under spice/, in transistors and kit devices. dll_
 | lock | out | rises after 64 cycles with the phase error inside the detector's window, asynchronous to clk |
 | VREF code[6:0] | in | static while decisions are compared, training waits 16 core cycles after each change |
 | coarse, code[6:0] per line | in | fine steps of at most 8 LSB, at least 4 core cycles apart, coarse changes only while the deserialisers are held in reset |
-| trim[5:0] per slicer | in | changes during calibration, or to FORCE_TRIM with force_codes at 1 |
+| trim[5:0] per slicer | in | changes during calibration, or by a write of TRIM_s while neither calibration nor training runs |
 | cal | in | closes rx_cal_sw, only while the host drives its own strobe and the memory's driver is off |
 
 ## Logic
 
-The logic (rtl/, top phy_logic) runs on the 100 MHz core clock. Read words cross from rdclk into clk through an eight-entry FIFO. Write words leave on clk200, one 8-bit word per line each cycle, after DBI encoding. ser16to8 carries each 16-bit core-clock word into the clk200 domain as two bytes, low byte first. After ready the write words carry a PRBS7 pattern per line from fixed seeds. The logic has no user data port. doc/logic.md describes every module, the testbench and the unit testbenches.
+The logic (rtl/, top phy_logic) runs on the 100 MHz core clock. Read words cross from rdclk into clk through a free-running ring of four slots (rd_fifo), whose writer is held in reset while the deserialisers are and while no strobe runs. Write words leave on clk200, one 8-bit word per line each cycle. ser16to8 carries each 16-bit core-clock word through a four-slot ring into the clk200 domain as two bytes, low byte first, and encodes DBI after the ring. After ready the write words carry a PRBS7 pattern per line from fixed seeds. The logic has no user data port. doc/logic.md describes every module, the testbench and the unit testbenches.
 
 ### Ports of phy_logic
 
 | port | dir | width | clock | meaning |
 |---|---|---|---|---|
 | clk | in | 1 | | core clock, 100 MHz |
-| rst_n | in | 1 | | asynchronous assert, release synchronised into clk, rdclk and clk200 |
+| rst_n | in | 1 | | asynchronous assert, release synchronised into clk and clk200; rd_fifo releases its writer on rdclk |
 | rdclk | in | 1 | | deserialisers' word clock, 100 MHz |
 | clk200 | in | 1 | | write word clock, 200 MHz, twice the frequency of clk |
 | reg_addr, reg_wdata, reg_we | in | 8, 32, 1 | clk | register bus, a write takes effect on the clk edge with reg_we at 1 |
-| reg_rdata | out | 32 | clk | combinational from reg_addr |
+| reg_rdata | out | 32 | clk | registered: after a rising edge it shows the register addressed at that edge (one cycle of read latency) |
 | dll_start | out | 1 | clk | clamps vctrl to the start voltage while 1 |
 | dll_arm | out | 1 | clk | pulse, re-arms the PFD |
 | dll_lock | in | 1 | async | from dll_lockdet, through two flip-flops |
@@ -107,28 +107,25 @@ Lines are numbered 0 to 7 for DQ0 to DQ7 and 8 for DBI. Slicer s is 2 × line + 
 
 ### Registers
 
-The register bus is word-addressed with 8 bits. Reads are combinational. Unused addresses and bits read 0 and ignore writes.
+The register bus is word-addressed with 8 bits. Read data is registered, so a read has one cycle of latency. Unused addresses and bits read 0 and ignore writes.
 
 | address | register | fields (bits) | access | reset |
 |---|---|---|---|---|
-| 0x00 | CTRL | start (0), skip_dll (1), skip_cal (2), skip_align (3), skip_train (4), force_codes (8), chk_align (9) | start W1P, others RW | 0 |
+| 0x00 | CTRL | start (0), skip_dll (1), skip_cal (2), skip_align (3), skip_train (4), chk_align (9) | start W1P, others RW | 0 |
 | 0x01 | STATUS | state (3:0), ready (4), fifo_overflow (5), fifo_underflow (6), line_fail (24:16) | RO | 0 |
 | 0x02 | DLL_TIMEOUT | dll_timeout (15:0), core cycles | RW | 500 |
 | 0x03 | TRAIN | fine_step (3:0), clamped to 1..8, train_settle (15:8), at least 4, train_words (23:16) | RW | 8, 16, 16 |
 | 0x04 | CAL | cal_votes (7:0), cal_settle (15:8) | RW | 7, 16 |
-| 0x05 | CYCLES | core cycles from reset release or start to ready, saturating (31:0) | RO | 0 |
-| 0x06 | CAL_FAIL | slicer s at bit s, never flipped (17:0) | RO | 0 |
-| 0x07 | CHK_LOCKED | line l at bit l (8:0) | RO | 0 |
-| 0x08 | VREF | vref_code on the pins (6:0) | RO | 0 |
-| 0x09 | FORCE_VREF | force_vref (6:0) | RW | 64 |
-| 0x10 + l | LINE_l | fine (6:0), coarse (8) on the pins | RO | 0 |
-| 0x20 + l | FORCE_LINE_l | fine (6:0), coarse (8) | RW | 64, 0 |
-| 0x30 + s | TRIM_s | trim (5:0) on the pins | RO | 0 |
-| 0x50 + s | FORCE_TRIM_s | trim (5:0) | RW | 32 |
-| 0x80 + l | BITS_l | bits compared since alignment, saturating | RO | 0 |
-| 0x90 + l | ERRORS_l | bit errors since alignment, saturating | RO | 0 |
+| 0x05 | CYCLES | core cycles from reset release or start to ready, saturating (19:0) | RO | 0 |
+| 0x06 | CAL_FAIL | slicer s at bit s, failed an end check (17:0) | RO | 0 |
+| 0x07 | CHK_LOCKED | slicer s at bit s, its half of the line checker locked (17:0) | RO | 0 |
+| 0x08 | VREF | vref_code on the pins (6:0) | RW | 64 |
+| 0x10 + l | LINE_l | fine (6:0), coarse (8) on the pins | RW | 0 |
+| 0x30 + s | TRIM_s | trim (5:0) on the pins | RW | 32 |
+| 0x80 | BITS | bits compared on each line since the checkers aligned, saturating | RO | 0 |
+| 0x90 + l | ERRORS_l | bit errors of line l since the checkers aligned, saturating at 0xFFFF (15:0) | RO | 0 |
 
-start is a one-cycle pulse after a write with bit 0 set, and phy_regs also pulses it on the first cycle after reset release.
+start is a one-cycle pulse in the edge of a write with bit 0 set, and phy_regs also pulses it on the first cycle after reset release. A write of VREF, LINE_l or TRIM_s loads the live code at once while neither calibration nor training runs, and is ignored while either runs. A loaded code does not walk, so codes are written before a bring-up, not while data is read.
 
 ### Bring-up sequence
 
@@ -138,9 +135,9 @@ phy_seq runs the bring-up after every reset and on a written start. A failed ste
 |---|---|---|---|
 | start | dll_start = 1 for 16 cycles, dll_arm = 1 in the last two | 16 cycles | |
 | lock | deserialisers in reset, wait for dll_lock | lock seen through two flip-flops | dll_timeout cycles (500, 5 µs), status 2 |
-| calibration | host strobe on, memory drivers off, then cal_en = 1, and all 18 slicers trimmed at once by a six-step bisection with majority votes | every slicer trimmed | 8191 cycles, status 3, or a slicer that never flips, status 3 |
-| training | VREF and each line's coarse and fine codes placed modulo one UI (doc/logic.md, eye training) | every line centred | 131071 cycles, status 4, or a line with no whole band or failing at its point, status 4 |
-| alignment | PRBS7 checkers align per line, trying both orders of the R and F bits | every line locked and clean | 4095 cycles, status 5 |
+| calibration | host strobe on, memory drivers off, then cal_en = 1; all 18 slicers checked at codes 0 and 63, then trimmed at once by a six-step bisection in place, each step a vote of a small up/down count | every slicer trimmed | 8191 cycles, status 3, or a slicer that fails an end check, status 3 |
+| training | VREF and each line's coarse and fine codes placed modulo one UI, VREF at most 8 codes a step (doc/logic.md, eye training) | every line centred | 4095 cycles without a measured point or VREF step, status 4, or a line with no whole band or failing at its point, status 4 |
+| alignment | each line's checker aligns its R and F halves on their own bits, so the order of the pair does not matter | every line locked and clean in both halves | 4095 cycles, status 5 |
 | ready | ready = 1 | start or reset | |
 
 | status | meaning |
@@ -152,23 +149,34 @@ phy_seq runs the bring-up after every reset and on a written start. A failed ste
 | 4 | eye not found |
 | 5 | alignment failed |
 
-The step time-outs lie far beyond the longest step at the largest register settings, so they only end a step whose words never arrive. From reset to ready takes 3673 / 3685 / 3681 core cycles at tt / ss / ff on the model's tables of run E (36.7 to 36.9 µs), of which 35 to 48 are the DLL lock and about 3350 training.
+The step time-outs only end a step whose words never arrive. Training's time-out counts from its last measured point, so every register setting finishes: at fine_step 1 with train_settle and train_words at 255 training takes about 170,000 cycles and ends trained (train_slowest in the logic bench). From reset to ready takes 5065 / 5038 / 5039 core cycles at tt / ss / ff on the model's tables (50.7 / 50.4 / 50.4 µs; `python3 -m solidstrobe.logic train` on the tables of tests/cases/model_params_tt.json and of blocks runs at ss and ff of 2026-12-21), of which 35 to 48 are the DLL lock and about 4,770 training.
 
 ### Modes
 
 - Bring-up from reset. No register write is needed. It ends in ready with status 1, or in one of the failure codes. On a calibration or training time-out the engine of that step is stopped and its codes stay as they were.
 - Steps skipped. While skip_dll, skip_cal, skip_train or skip_align is 1, the bring-up passes over the wait for lock, the calibration, the training or the alignment.
-- Forced codes. With force_codes at 1 the FORCE registers' codes are applied, with the same step and coarse rules as training.
-- Counter restart. chk_align at 1 holds every checker in align, which clears BITS_l and ERRORS_l. At 0 they count again.
+- Loaded codes. Codes written to VREF, LINE_l and TRIM_s before a bring-up with skip_cal and skip_train are kept, and alignment runs at them.
+- Counter restart. chk_align at 1 holds every checker in align, which clears BITS and ERRORS_l. At 0 they count again.
 - After ready the checkers run freely, so a slip of one UI shows as errors in ERRORS_l.
 
 Retraining while in use, write leveling and a second strobe group are not built.
 
 ### Place and route
 
-`make flow` takes the logic through OpenROAD-flow-scripts' ihp-sg13g2 flow with the slow and fast Liberty corners and a 5 % derate (doc/flow.md). The clocks are core (clk, 10 ns), rdclk (10 ns) and ck200 (clk200, 5 ns), and every path between two of them ends at a crossing that flow/constraint.sdc names: rd_fifo's pointer synchronisers and memory, and ser16to8's pointer synchroniser and ring. The logic is about 55,000 instances and 5,800 flip-flops after the clock tree, on a die of 1.14 × 1.14 mm with 52 % of the core in cells after placement.
+`make flow` takes the logic through OpenROAD-flow-scripts' ihp-sg13g2 flow with the slow and fast Liberty corners and a 5 % derate (doc/flow.md). The clocks are core (clk, 10 ns), rdclk (10 ns) and ck200 (clk200, 5 ns), and every path between two of them ends at a crossing that flow/constraint.sdc names: rd_fifo's synchronisers, resets and ring slots, and ser16to8's pointer synchroniser and held byte. The register outputs and inputs are budgeted 2 ns against the ideal core clock, rdq 4.132 to 5.493 ns after rdclk (the deser8 bench) and wr_word 1.5 ns.
 
-The flow does not finish within CI's time, because detailed routing needs one to two CPU hours for each full iteration (doc/notes/flow-run-time.md), so no routed sign-off figure exists and the flow rows are open in signoff/pending. On the global-routing database of the run of 2026-12-20 (placement wire estimates, derate applied), the worst setup slack was −0.335 ns at slow (the register read to reg_rdata) and +2.708 ns at fast, and the worst hold slack +0.316 ns and +0.044 ns.
+| figure | value |
+|---|---|
+| flip-flops out of synthesis | 2,444 |
+| cells out of synthesis (typical Liberty) | 17,006, of them 1,695 buffers that the floorplan removes |
+| instances after the clock tree and hold repair | 18,722 |
+| core utilisation | 42 % of the synthesised area |
+| routing violations, antenna violations | 0, 0 |
+| worst setup slack, slow / fast | +0.430 / +2.879 ns |
+| worst hold slack, slow / fast | +0.248 / +0.013 ns |
+| derate in effect | 5.00 % |
+
+The figures come from the routed logic with OpenRCX-extracted wiring, in a run of `flow/flow.sh` of 2026-12-21 (07:13, six threads, 21 minutes of wall time and 90 CPU minutes) on the rtl/ and flow/ of this commit. The cell and instance counts are over the architecture's budgets of 12,000 and 18,000 and stand in signoff/pending.
 
 ## Results
 
@@ -178,6 +186,7 @@ Every corner was run. Each figure names its source (model, schematic, or extract
 - Run E: `signoff sim signoff/solidstrobe.toml blocks --corner C` at tt, ss and ff, from 16:57.
 - Run F: `signoff run signoff/dll_lines.toml` at 16:21, ending in `SIGNOFF PASS`.
 - The `cp` and `slicer` deck benches ran earlier that day, before the lines were drawn. dll_cp and the slicer are unchanged since.
+- Runs D and E trained the lane with the previous logic. The logic was rebuilt on 2026-12-21 (doc/logic.md), and its rows here are from that day's runs; the lane's trained codes come from the rebuilt logic in CI, and its figures above were not made again before this datasheet was written.
 
 | figure | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|
@@ -189,7 +198,7 @@ Every corner was run. Each figure names its source (model, schematic, or extract
 | energy, write plus read of one bit | ≤ 9 pJ/bit at tt | 2.64 pJ/bit | 2.35 pJ/bit | 2.99 pJ/bit | extracted lines and schematic, run D |
 | bus timing margin, smaller side, 1e-12 estimate | ≥ 0.2 UI at ss (stretch 0.3) | 0.355 UI | 0.335 UI | 0.353 UI | model, run E |
 | bus voltage margin, 1e-12 estimate | ≥ 100 mV at ss | 323 mV | 293 mV | 353 mV | model, run E |
-| reset to trained | ≤ 80 µs | 36.7 µs | 36.9 µs | 36.8 µs | model and logic in Icarus, run E |
+| reset to trained | ≤ 80 µs | 50.7 µs | 50.4 µs | 50.4 µs | model and logic in Icarus, `python3 -m solidstrobe.logic train` on the model's tables of 2026-12-21 (tt from tests/cases/model_params_tt.json, ss and ff from blocks runs) |
 | slave edge from the quarter period, closed DLL | ≤ 25 ps | 4.6 ps | 9.3 ps | 12.9 ps | extracted lines, run E (dll_master_tb) |
 | slave line from a quarter of the master line, open loop | ≤ 25 ps | 0.40 ps | 0.08 ps | 0.84 ps | extracted lines, run F |
 | pump mismatch after correction, nominal / worst of 20 seeds | ≤ 2 % | 0.0014 / 1.14 % | 0.0088 / 0.96 % | 0.0007 / 1.43 % | schematic, `cp` |
@@ -205,7 +214,7 @@ Every corner was run. Each figure names its source (model, schematic, or extract
 | VREF DAC largest step | ≤ 7 mV | 6.54 mV | 6.21 mV | 6.86 mV | schematic, run E |
 | slicer floor (5 mV ready in time) / eye's top | reported | 0.469 / 1.199 V | 0.516 / 1.139 V | 0.422 / 1.259 V | schematic / model, run E |
 | trained codes of line 0: VREF, coarse, fine, trim R and F | | 72, 0, 60, 32, 32 | 74, 1, 65, 32, 32 | 70, 1, 42, 32, 32 | logic in Icarus on the model's tables, run D |
-| logic testbench failures / cases / unknown outputs after reset | 0 / ≥ 3 / 0 | 0 / 1000 / 0 | | | Icarus, `python3 -m solidstrobe.logic bench` (2026-12-20 22:35) |
+| logic testbench failures / cases / unknown outputs after reset | 0 / ≥ 3 / 0 | 0 / 1222 / 0 | | | Icarus, `make -s logic-bench` (2026-12-21 07:14) |
 
 A 128-bit transistor run shows no low error rate. The bus margins are estimates at 1e-12 with 2 ps rms of clock jitter and 1.5 mV rms of input noise assumed (doc/model.md).
 

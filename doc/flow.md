@@ -48,15 +48,16 @@ With the platform's own clustering (no CTS_CLUSTER_SIZE or CTS_BUF_DISTANCE), ru
 | rdclk | rdclk | 10 ns | the deserialisers' word clock, from the read strobe |
 | ck200 | clk200 | 5 ns | returned by ser8, from the same source as core at an unknown phase |
 
-No exception groups the three clocks. Instead every path between two of them must end at one of the crossings below, each held to 5 ns of data path with no clock latency and with no hold check. report.tcl cuts the named crossings and then looks for any path left between two clocks, and if it finds one the flow fails. A pattern that matches no cell stops the flow where OpenROAD first reads the SDC (1_synth), with a message that names the crossing and the pattern. The list follows the RTL's register names and must be updated whenever they change.
+No exception groups the three clocks. Instead every path between two of them must end at one of the crossings below, each held to 5 ns of data path with no clock latency and with no hold check, or start at held data: rd_fifo's ring slots, which the core reads through a multiplexer straight into its own registers 20 to 30 ns after they were written, are held to 10 ns into the core clock. report.tcl cuts the named crossings and then looks for any path left between two clocks, and if it finds one the flow fails. A pattern that matches no cell stops the flow where OpenROAD first reads the SDC (1_synth), with a message that names the crossing and the pattern. The list follows the RTL's register names and must be updated whenever they change.
 
 | from | to | end points | scheme |
 |---|---|---|---|
-| rdclk | core | u_fifo.wgray_meta, u_fifo.overflow_meta | two-flop synchronisers |
-| rdclk | core | u_fifo.rdata, u_fifo.rvalid | FIFO memory and written flags, read while the synchronised pointers hold them still |
-| core | rdclk | u_fifo.rgray_meta | two-flop synchroniser |
+| rdclk | core | u_fifo.run_meta, u_fifo.wgray_meta | two-flop synchronisers of the writer's run flag and Gray pointer |
+| rdclk (cells u_fifo.ring) | core | any core register | held data, 10 ns |
+| core | rdclk | u_fifo.release_meta, u_fifo.write_run | the writer's reset (fifo_run), released on rdclk |
+| core | rdclk | u_fifo.ring | the ring's reset (rrst_n), released before the writer can run |
 | core | ck200 | u_ser.wgray_meta | two-flop synchroniser |
-| core | ck200 | u_ser.byte_out | ring slots, read 15 to 30 ns after they were written |
+| core | ck200 | u_ser.lines_held | ring slots, read 15 to 30 ns after they were written |
 | rst_n, dll_lock | all | reset synchronisers, u_seq.lock_sync | asynchronous inputs |
 
 ## Ports
@@ -72,7 +73,7 @@ The core budgets are set against the ideal clock. rdq's window comes from the de
 
 ## Corners and derate
 
-The flow repairs at both corners at once (CORNERS = slow fast), with the platform's Liberty at 1.08 V and 125 °C (slow) and 1.32 V and −40 °C (fast). The SDC applies an on-chip-variation derate of 5 % (late delays ×1.05, early ×0.95) to cells and wires, so the flow repairs with it in place. report.tcl reads the routed database with the wiring that OpenRCX extracted, loads one corner's Liberty, and reports the worst setup and hold slack. It prints derate_pct as measured, not as set: the arrival time of the worst register-to-register path with the derate, against the same with the derate removed, the smaller of the late and early figure.
+The flow repairs at both corners at once (CORNERS = slow fast), with the platform's Liberty at 1.08 V and 125 °C (slow) and 1.32 V and −40 °C (fast). The SDC applies an on-chip-variation derate of 5 % (late delays ×1.05, early ×0.95) to cells and wires, so the flow repairs with it in place. report.tcl reads the routed database with the wiring that OpenRCX extracted, loads one corner's Liberty, and reports the worst setup and hold slack. It prints derate_pct as measured, not as set: the arrival time of the worst path from a register with the derate, against the same path (same launching clock pin and end point) with the derate removed, the smaller of the late and early figure. Comparing with whichever path is worst without the derate gave 2.99 % early on the whole logic, because the worst hold path changed.
 
 ## Figures
 
@@ -85,16 +86,35 @@ The flow repairs at both corners at once (CORNERS = slow fast), with the platfor
 | synth_cells | leaf cells in 1_2_yosys.v, mapped to the typical Liberty, ABC's buffers included |
 | cts_instances | instances in 4_cts.odb, after the clock tree and its hold repair |
 
-A missing database, netlist, log, Liberty or count stops the script with an error, and so does any figure that is not printed exactly once as a number. The logic's budgets are 2,500 flip-flops, 12,000 mapped cells and 18,000 instances after the clock tree. The flow prints the counts and judges none of them.
+A missing database, netlist, log, Liberty or count stops the script with an error, and so does any figure that is not printed exactly once as a number. The logic's budgets are 2,500 flip-flops, 12,000 mapped cells and 18,000 instances after the clock tree, judged by the project rows logic_flip_flops, logic_cells and logic_instances of signoff/solidstrobe.toml.
 
 The procedures that make the figures are in flow/checks.tcl, with known-answer tests in tests/test_flow_checks.py:
-- derate on a two-clock netlist in OpenSTA: 5 % reads 5.00 and 10 % reads 10.00, no derate 0, a swapped one −5, a late derate alone leaves early at 0;
-- crossings: an unnamed crossing is found, and so is one named the wrong way;
+- derate on a two-clock netlist in OpenSTA: 5 % reads 5.00 and 10 % reads 10.00, no derate 0, a swapped one −5, a late derate alone leaves early at 0, and a derate that changes which path is worst is measured on one path (83.6 %, where comparing two paths gives 220 %);
+- crossings: an unnamed crossing is found, and so is one named the wrong way; held data named by its launching cells cuts its path, and held data named by other cells or into the wrong clock does not;
 - routing violations: the last of several counts is taken, and a missing log or count fails;
 - counts on two netlists in both roles: tests/cases/flow_counts.v (five flip-flops, one of them in a submodule and one a scan flip-flop, beside a latch, a delay cell and a tie cell, eleven leaf cells) and tests/cases/flow_tiny.v (four and six); a missing or garbled netlist or database and a netlist with no cells fail;
 - flow.sh's figures: each printed once, and a missing corner or count, a figure printed twice or a garbled one fails.
 
 ## Results
+
+### The rebuilt logic, routed
+
+The whole logic of this commit went through `flow/flow.sh` in a scratch copy of the tree with OMP_NUM_THREADS=1 and NUM_CORES=6, on 2026-12-21 from 07:13 (run C in doc/notes/flow-run-time.md), beside other jobs. The figures are from the routed layout with OpenRCX-extracted wiring.
+
+| figure | value |
+|---|---|
+| drc_violations | 0 |
+| setup_slack_slow_ns | 0.430 |
+| hold_slack_slow_ns | 0.248 |
+| setup_slack_fast_ns | 2.879 |
+| hold_slack_fast_ns | 0.013 |
+| derate_pct | 5.00 |
+| synth_flip_flops | 2444 |
+| synth_cells | 17006 |
+| cts_instances | 18722 |
+| paths between clocks outside the named crossings | none |
+
+The worst hold path at fast is a short register-to-register path of two gates in phy_seq (state to train_start), against 0.15 ns of clock uncertainty and 0.07 ns of clock skew. The hold repair works to its 0.02 ns margin on estimated wiring, and the routed figure was +0.013 to +0.019 ns in all four runs of the whole logic. The worst setup path at slow runs from ser16to8's read pointer through chains of fan-out buffers to the held byte (lines_held), 4.65 ns against the 5 ns clk200 period. Detailed routing took five iterations (8,123, 3,952, 3,746, 154 and 0 violations), then 3 diodes on 2 antenna violations and a second route of three short iterations to 0. synth_cells and cts_instances are over the budgets of 12,000 and 18,000 (signoff/pending).
 
 ### rd_fifo alone, routed
 

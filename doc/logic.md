@@ -1,69 +1,66 @@
 # Logic
 
-The logic runs on the 100 MHz core clock (clk). Read words arrive from the deserialisers on rdclk, 144 bits a cycle (16 per line), and cross into clk through rd_fifo. The PRBS7 checkers, the calibration and the training all work on the clk side of that FIFO. Write words leave on clk200 through ser16to8, after DBI encoding. phy_regs holds the control, status, codes and counters behind an 8-bit word-addressed register bus.
+The logic runs on the 100 MHz core clock (clk). Read words arrive from the deserialisers on rdclk, 144 bits a cycle (16 per line), and cross into clk through rd_fifo. The line checkers, the calibration and the training all work on the clk side of that ring. Write words leave on clk200 through ser16to8, which encodes DBI after its ring. phy_regs holds the control, status, codes and counters behind an 8-bit word-addressed register bus with registered read data.
 
-Every flip-flop has an asynchronous active-low reset. Each module expects its reset to be released synchronously to the clock it names, so the top synchronises rst_n into clk, rdclk and clk200. ser16to8 takes the clk reset on its write side and the clk200 reset on its read side. The datapath modules have no latches and no initial blocks, and every output is defined from reset onwards.
+Every flip-flop has an asynchronous active-low reset. The two rings are read only after they are written, and take a reset only because a flip-flop of the kit's library with its reset pin tied costs a tie cell of its own (about 1,100 instances). reset_sync releases rst_n into clk and into clk200. It asserts at once and releases on the second edge, and its output is gated with rst_n, so it is low from time 0 even without a clock. The rdclk side is released inside rd_fifo (below). The modules have no latches and no initial blocks, and every output is defined from reset onwards.
 
 ## PRBS7
 
 The polynomial is x^7 + x^6 + 1 in the Fibonacci form of `solidstrobe.prbs.prbs7`, so the RTL and the Python lane agree bit for bit. The 7-bit state holds the next seven bits to be sent, the earliest at bit 6. Each step sends bit 6 and shifts in bit 6 XOR bit 5 at bit 0. A seed of 0x7F therefore starts 1111111 0000001 0000011.
 
-prbs7_gen shows the WIDTH bits of its current state on data, data[0] earliest, and steps WIDTH bits on each enabled clock. The seed is taken at reset. Because a flip-flop with a variable asynchronous load is not in the standard-cell library, the state resets to zero with a flag, and until the first clock the outputs are computed from the seed input. The seed must therefore be steady around reset release.
+The write path's eight generators are prbs7_gen instances in phy_logic, one per DQ line with its own seed. Each steps 16 bits a clock once ready is 1 and holds during bring-up.
 
-prbs7_chk predicts each word from the previous one while align is 1, taking its state from the last seven received bits, and clears its counters. locked rises after two words in a row match their prediction and is held after align falls. A word of zeros never counts as a match, because a line stuck at 0 would otherwise lock on the all-zero state of the register. From then on the checker steps its own state once per valid word and no longer follows the data, so a slip of one UI shows up as errors (about half the bits). bits and errors are counters of COUNT bits (32 by default) that saturate. eye_train's eighteen checkers use COUNT = 1, a sticky error flag, because training only asks whether a point passed. WIDTH must be at least 7.
+prbs7_chk checks one line. Its 16-bit word holds the R slicer's bits at even positions and the F slicer's at odd positions, bit 0 earliest. Every other bit of a PRBS7 stream is again that PRBS7 stream, so each half runs its own state on its own eight bits, and the order of the pair after a deserialiser reset does not matter. While align is 1 each half seeds from its last seven bits, and locked rises for a half after two clean words in a row. A half word of zeros never counts as clean, because a line stuck at 0 would otherwise lock on the all-zero state. After align falls both states step on every valid word and no longer follow the data, so a slip of one UI shows as errors. failed is a sticky flag per half (an error since the last align), and errors counts the errors of both halves, saturating at 0xFFFF. The bit counter is one 28-bit word counter in phy_logic, shared by the nine lines and shown as bits (16 per word) in BITS.
 
 ## Write path
 
 dbi_enc inverts a byte with more than four zeros and pulls dbi_n low, so at most four of the nine lines (eight DQ and DBI) are low in any UI. dbi_dec undoes it.
 
-ser16to8 carries the nine lines' 16-bit words from clk into clk200 as bytes, low byte first. clk200 runs at exactly twice clk, from the same source, but at a phase that is not known (it returns from ser8). The writer puts each word into a ring of four slots on clk and advances a Gray-coded write pointer. The reader synchronises the pointer through two flip-flops on clk200, starts on slot 0 when it first sees the pointer at 1, and then takes one slot every two clk200 cycles, low byte then high byte. Because the two clocks run at the same rate, the distance stays where it started: a slot is read 15 to 30 ns after it was written and at least 10 ns before it is written again, whatever the phase. The bytes of the first words after reset are zeros. A phase that drifts by more than about 10 ns after reset would need a reset of the crossing.
+ser16to8 carries the eight DQ lines' 16-bit words (128 bits) from clk into clk200, low byte first, and encodes DBI on clk200, one dbi_enc per UI of the byte. clk200 runs at exactly twice clk from the same source, at a phase that is not known. The writer fills a ring of four slots on clk and advances a Gray-coded pointer. The reader brings the pointer into clk200 through two flip-flops, starts on slot 0 when it first sees the pointer at 1, and then takes one slot every two clk200 cycles. A slot is read 15 to 30 ns after it was written and at least 10 ns before it is written again, at any phase. The byte taken from the ring is held for one clk200 cycle before DBI, because selection and encoding together nearly filled a clk200 period at the slow corner (setup slack −0.004 ns in a routed run), so a byte leaves 20 to 30 ns after its word was written.
 
 ## Read FIFO
 
-rd_fifo is an asynchronous FIFO of DEPTH entries with Gray pointers and two-flop synchronisers. At reset the write pointer is preset DEPTH/2 ahead of the read pointer, so the reader finds the FIFO half full. The preset entries were never written and carry a valid bit of zero. They are read in turn like any entry but return rvalid = 0 and leave rdata unchanged, so the consumer only ever sees written words. rdata and rvalid are registered and change one rclk cycle after a read.
+rd_fifo is a free-running ring of four 144-bit slots from rdclk into clk. rdclk runs only while a strobe toggles and stops while the deserialisers are held in reset, so the writer is held in reset whenever that happens. phy_seq drives its wrst_n from a register (fifo_run) that is 0 while the deserialisers are in reset and while neither host_strobe_en nor mem_read_en is 1. phy_seq clears it in the edge that stops a strobe, so the writer never runs on a stopped rdclk. wrst_n asserts at once and is released on the second rdclk edge inside rd_fifo.
 
-A write into a full FIFO is dropped and sets overflow, a read of an empty FIFO sets underflow. Both flags stay set until reset. overflow is passed through a two-flop synchroniser so that both flags leave the FIFO in the rclk domain (the core clock).
-
-The margin is small, because each side sees the other's pointer two to three cycles late. With a writer and a reader that never stall, the true fill must stay between about 3 and 5 entries, so the FIFO holds about one word of drift either way from where it starts. We measured it with the unit testbench's stream at other clock ratios (Icarus, scratch runs of `fifo_run`): over 1000 words a 0.1 % frequency offset passes both ways, 0.2 % overflows with the faster writer, and 0.3 % underflows with the faster reader. rdclk and clk are meant to run at the same frequency, so only their phase differs and the fill stays put. Two rules follow for the top:
-
-- Both sides must leave reset within a cycle or two of each other, with rdclk running. A writer that starts late lets the reader drain the preset entries, and one that starts early fills the FIFO.
-- Whenever rdclk stops or jumps (a coarse change with the deserialisers in reset), the FIFO should be reset again so that it re-centres, and the flags cleared with it.
+The reader restarts by itself one cycle after it sees, through a two-flop synchroniser, that the writer runs again, and then reads one slot a core cycle, each 20 to 30 ns after it was written. Read data comes from the ring slot through a multiplexer, with no output register. The ring is cleared by the reader's reset (rrst_n), which is released long before the writer can run. A writer reset or a stopped strobe is a restart and sets no flag. overflow or underflow is set when the reader's lag leaves the ring while the writer runs, and only the first of the two is set. Both stay set until rrst_n.
 
 ## Clock domains
 
-The three clocks are treated as asynchronous to each other. Only rd_fifo crosses between rdclk and clk: its Gray pointers and the overflow flag pass through two-flop synchronisers, and its memory and written flags are read from clk while they cannot change. Only ser16to8 crosses from clk into clk200, with its write pointer through a two-flop synchroniser and its ring read while it cannot change. flow/constraint.sdc names each of these crossings, and the flow's timing script fails if any other path runs between two clocks (doc/flow.md).
+The three clocks are treated as asynchronous to each other. rd_fifo crosses from rdclk into clk (its run flag and Gray write pointer through two-flop synchronisers, its ring read while the pointer holds the slot still) and takes fifo_run from clk into rdclk as an asynchronous reset released on rdclk. ser16to8 crosses from clk into clk200 (its write pointer through two flip-flops, its ring read while it cannot change). flow/constraint.sdc names each crossing, and the flow's timing script fails if any other path runs between two clocks (doc/flow.md).
 
 ## Datapath ports
 
 | module | port | dir | width | clock | meaning |
 |---|---|---|---|---|---|
+| reset_sync | clk, rst_n | in | 1 | | |
+| | rst_out_n | out | 1 | clk | low at once with rst_n, high on the second clk edge after it |
 | prbs7_gen | clk, rst_n | in | 1 | | |
 | | en | in | 1 | clk | step WIDTH bits |
 | | seed | in | 7 | | start state, nonzero, steady from reset |
 | | data | out | WIDTH | clk | data[0] earliest |
 | prbs7_chk | clk, rst_n | in | 1 | | |
-| | align | in | 1 | clk | 1: follow the data and clear the counters |
+| | align | in | 1 | clk | 1: each half follows the data; clears failed and errors |
 | | valid | in | 1 | clk | data holds a word |
-| | data | in | WIDTH | clk | data[0] earliest |
-| | locked | out | 1 | clk | two clean predicted words seen during align |
-| | bits, errors | out | COUNT | clk | compared and wrong bits since align fell, saturating |
+| | data | in | 16 | clk | R at even bits, F at odd bits, bit 0 earliest |
+| | locked | out | 2 | clk | [0] R, [1] F: two clean words seen during align |
+| | failed | out | 2 | clk | [0] R, [1] F: an error since align fell, sticky |
+| | errors | out | 16 | clk | R and F errors since align fell, saturating |
 | ser16to8 | clk, rst_n | in | 1 | | write side, rst_n released on clk |
 | | clk200, rst200_n | in | 1 | | read side, rst200_n released on clk200 |
-| | word | in | 16 LINES | clk | line l at [16l+15:16l], bit 0 sent first |
-| | byte_out | out | 8 LINES | clk200 | line l at [8l+7:8l], word[7:0] of the line, then word[15:8] |
+| | word | in | 128 | clk | DQ line l at [16l+15:16l], bit 0 sent first |
+| | byte_out | out | 72 | clk200 | line l at [8l+7:8l], low byte of the word first; line 8 is dbi_n |
 | dbi_enc | data | in | 8 | | |
 | | dq, dbi_n | out | 8, 1 | | combinational |
 | dbi_dec | dq, dbi_n | in | 8, 1 | | |
 | | data | out | 8 | | combinational |
-| rd_fifo | wclk, wrst_n, wen, wdata | in | 1, 1, 1, WIDTH | wclk | |
-| | rclk, rrst_n, ren | in | 1 | rclk | |
-| | rdata, rvalid | out | WIDTH, 1 | rclk | registered |
-| | overflow | out | 1 | rclk | sticky, synchronised from wclk |
-| | underflow | out | 1 | rclk | sticky |
+| rd_fifo | wclk, wrst_n, wdata | in | 1, 1, 144 | wclk | wrst_n asserts at once, released on wclk |
+| | rclk, rrst_n | in | 1 | rclk | |
+| | rdata, rvalid | out | 144, 1 | rclk | one word a cycle while the writer runs |
+| | overflow, underflow | out | 1 each | rclk | sticky until rrst_n, the first fault only |
 
 ## Registers
 
-phy_regs decodes an 8-bit word address. A write takes effect on the clk edge where reg_we is 1. Reads are combinational, so reg_rdata follows reg_addr in the same cycle. Unused addresses read 0 and ignore writes, as do the unused bits of every register.
+phy_regs decodes an 8-bit word address. A write takes effect on the clk edge where reg_we is 1. Read data is registered: reg_rdata shows, after a rising edge, the register addressed at that edge, so a read has one cycle of latency and a register read in the same edge as its write shows the old value. Unused addresses read 0 and ignore writes, as do the unused bits of every register.
 
 | address | register | field | bits | access | reset |
 |---|---|---|---|---|---|
@@ -72,7 +69,6 @@ phy_regs decodes an 8-bit word address. A write takes effect on the clk edge whe
 | | | skip_cal | 2 | RW | 0 |
 | | | skip_align | 3 | RW | 0 |
 | | | skip_train | 4 | RW | 0 |
-| | | force_codes | 8 | RW | 0 |
 | | | chk_align | 9 | RW | 0 |
 | 0x01 | STATUS | state | 3:0 | RO | 0 |
 | | | ready | 4 | RO | 0 |
@@ -85,29 +81,27 @@ phy_regs decodes an 8-bit word address. A write takes effect on the clk edge whe
 | | | train_words | 23:16 | RW | 16 |
 | 0x04 | CAL | cal_votes | 7:0 | RW | 7 |
 | | | cal_settle | 15:8 | RW | 16 |
-| 0x05 | CYCLES | cycles | 31:0 | RO | 0 |
+| 0x05 | CYCLES | cycles | 19:0 | RO | 0 |
 | 0x06 | CAL_FAIL | cal_fail | 17:0 | RO | 0 |
-| 0x07 | CHK_LOCKED | chk_locked | 8:0 | RO | 0 |
-| 0x08 | VREF | vref_code | 6:0 | RO | 0 |
-| 0x09 | FORCE_VREF | force_vref | 6:0 | RW | 64 |
-| 0x10 + L | LINE_L (L = 0..8) | fine | 6:0 | RO | 0 |
-| | | coarse | 8 | RO | 0 |
-| 0x20 + L | FORCE_LINE_L | force fine | 6:0 | RW | 64 |
-| | | force coarse | 8 | RW | 0 |
-| 0x30 + S | TRIM_S (S = 0..17) | trim | 5:0 | RO | 0 |
-| 0x50 + S | FORCE_TRIM_S | force trim | 5:0 | RW | 32 |
-| 0x80 + L | BITS_L | bits | 31:0 | RO | 0 |
-| 0x90 + L | ERRORS_L | errors | 31:0 | RO | 0 |
+| 0x07 | CHK_LOCKED | locked | 17:0 | RO | 0 |
+| 0x08 | VREF | vref_code | 6:0 | RW | 64 |
+| 0x10 + L | LINE_L (L = 0..8) | fine | 6:0 | RW | 0 |
+| | | coarse | 8 | RW | 0 |
+| 0x30 + S | TRIM_S (S = 0..17) | trim | 5:0 | RW | 32 |
+| 0x80 | BITS | bits | 31:0 | RO | 0 |
+| 0x90 + L | ERRORS_L | errors | 15:0 | RO | 0 |
 
 Notes on the fields:
 
-- start (W1P, write 1 to pulse) is a one-cycle pulse after a write with bit 0 set, and reads as 0. phy_regs also pulses it on the first clk cycle after reset release, so bring-up runs from reset without a register write.
+- start (W1P, write 1 to pulse) starts the bring-up in the edge of the write and reads as 0. phy_regs also asserts it in the first clk cycle after reset release, so bring-up runs from reset without a register write.
 - state holds the status code (0 busy, 1 trained, 2 DLL lock time-out, 3 calibration failed, 4 eye not found, 5 alignment failed).
 - dll_timeout is in core cycles. 500 cycles (5 µs) leaves a factor of five over the 1 µs lock budget.
-- fine_step is the largest fine-code step of the trainer in LSB. A write is clamped to 1..8, because a larger step breaks the rule of at most 8 LSB per step. train_settle is the wait in core cycles after each code change before words are compared, clamped to at least 4 for the same reason. train_words is the number of words compared at each point.
-- cal_votes is the number of samples in each majority vote of offset_cal, and cal_settle the wait after each trim change.
-- cycles counts core cycles while ready is 0, from reset release or from a written start, and holds while ready is 1. It saturates.
-- RO code registers show the codes on the pins (vref_code, coarse, fine, trim) whatever drives them. The FORCE registers hold codes that the sequencer applies when force_codes is 1. Coarse codes still change only while the deserialisers are held in reset, and fine codes move in legal steps, so phy_regs only stores them.
+- fine_step is the largest fine-code step in LSB. A write is clamped to 1..8, because a larger step breaks the rule of at most 8 LSB per step. train_settle is the wait in core cycles after each code change before words are compared, clamped to at least 4. train_words is the number of words compared at each point (0 counts as 1).
+- cal_votes is the number of words in each vote of offset_cal (0 counts as 1), and cal_settle the wait after each trim change.
+- cycles counts core cycles while ready is 0, from reset release or from a written start, and holds while ready is 1. It saturates at 2^20 - 1 (10.5 ms).
+- locked holds both halves of each line checker, line l's R slicer at bit 2l and its F slicer at bit 2l + 1. Training and word alignment share the checkers, so after a bring-up with skip_align it shows training's last point.
+- VREF, LINE_L and TRIM_S are the live codes on the pins. A write loads the code at once while neither calibration nor training runs and is ignored while either runs. A loaded code does not walk: the fine code jumps and the coarse bit changes with the deserialisers running. Codes are therefore written before a bring-up with skip_cal and skip_train (which keeps them), not while data is read. The next calibration or training starts from them and replaces them.
+- bits counts the bits compared on each line since the checkers last aligned, 16 a word, saturating at 0xFFFFFFF0. errors counts each line's wrong bits over the same words.
 - chk_align holds every checker in align while 1, so software can restart the counters after bring-up.
 
 ### phy_regs ports
@@ -115,111 +109,79 @@ Notes on the fields:
 | port | dir | width | meaning |
 |---|---|---|---|
 | clk, rst_n | in | 1 | core clock and reset |
-| addr, wdata, we, rdata | in/in/in/out | 8/32/1/32 | register bus |
-| start | out | 1 | pulse: run bring-up |
+| addr, wdata, we, rdata | in/in/in/out | 8/32/1/32 | register bus, rdata registered |
+| start | out | 1 | run bring-up, combinational from the write |
 | skip_dll, skip_cal, skip_align, skip_train | out | 1 each | skip that bring-up step |
-| force_codes | out | 1 | apply the FORCE codes |
 | chk_align | out | 1 | hold the checkers in align |
 | dll_timeout | out | 16 | DLL lock time-out, core cycles |
 | fine_step | out | 4 | 1..8 |
 | train_settle | out | 8 | 4..255 |
 | train_words | out | 8 | |
 | cal_votes, cal_settle | out | 8 each | |
-| force_vref | out | 7 | |
-| force_coarse | out | 9 | line l at bit l |
-| force_fine | out | 63 | line l at [7l+6:7l] |
-| force_trim | out | 108 | slicer s at [6s+5:6s] |
+| codes_busy | in | 1 | calibration or training runs: no code write passes |
+| load_vref, load_line, load_trim | out | 1, 9, 18 | one-cycle write of that code; the data is wdata |
 | status | in | 4 | state code |
 | ready | in | 1 | |
 | line_fail | in | 9 | |
 | fifo_overflow, fifo_underflow | in | 1 each | from rd_fifo, clk domain |
-| cal_fail | in | 18 | slicer s at bit s, never flipped |
-| chk_locked | in | 9 | line l at bit l |
+| cal_fail | in | 18 | slicer s at bit s |
+| chk_locked | in | 18 | slicer s at bit s |
 | vref_code, coarse, fine, trim | in | 7, 9, 63, 108 | the codes on the pins, packed as at the top |
-| chk_bits, chk_errors | in | 288 each | line l at [32l+31:32l] |
+| chk_bits | in | 32 | the shared bit count |
+| chk_errors | in | 144 | line l at [16l+15:16l] |
 
 Every input must be in the clk domain.
 
-## Synthesis
-
-`make synth` runs `scripts/synth_logic.tcl` in Yosys on every file in rtl/, with phy_logic as top unless `TOP=module` is given. It elaborates with read_slang, checks the elaborated design, synthesises it flat to generic gates and checks again with latches included. It fails, listing what it found, on:
-
-- a latch cell of any kind,
-- a combinational loop, which is how read_slang elaborates an incomplete assignment in always_comb,
-- a net that is used and has no driver,
-- a variable that is never assigned. read_slang drives such a variable from an all-x buffer, which check cannot see, so the script searches the elaborated netlist for those buffers.
-
-Reports go to build/synth/TOP/. We checked each rule on copies of the RTL, each with one planted file added: an incomplete always_comb, an always_latch, an unassigned variable, an unassigned output, a partly assigned output, and one file holding an undriven net, an undriven output net and an open instance input. Every copy failed with the planted signals named, and the unchanged RTL passed. The planted files are not part of the repository.
-
-| top | cells | flip-flops | latches | undriven | loops |
-|---|---|---|---|---|---|
-| phy_logic | 37890 | 5996 | 0 | 0 | 0 |
-| phy_regs | 2711 | 280 | 0 | 0 | 0 |
-| rd_fifo | 2428 | 1339 | 0 | 0 | 0 |
-| prbs7_chk | 513 | 71 | 0 | 0 | 0 |
-| prbs7_gen | 39 | 8 | 0 | 0 | 0 |
-| ser16to8 | 36 | 26 | 0 | 0 | 0 |
-| dbi_enc | 31 | 0 | 0 | 0 | 0 |
-| dbi_dec | 8 | 0 | 0 | 0 | 0 |
-
-The figures come from `make synth` runs of 2026-12-20 (Yosys 0.69) on the rtl/ of that day. Cells are Yosys generic gates, not the kit's standard cells. The phy_logic run took 45 CPU seconds.
-
-## Unit testbenches
-
-Each datapath module has a self-checking testbench, tb/unit_MODULE.sv, run with `iverilog -g2012 -I tb -s unit_MODULE tb/unit_MODULE.sv rtl/*.sv` and `vvp -n`. Each prints `failures = N` and `cases = N` at the end. Reference words were computed with `solidstrobe.prbs.prbs7` and typed in.
-
-| testbench | what it checks | cases | failures | CPU |
-|---|---|---|---|---|
-| unit_prbs7_gen | first ten 16-bit words for seeds 0x7F and 0x35 and twelve 8-bit words against the Python PRBS7, hold with en low, period of 127 words | 35 | 0 | 0.02 s |
-| unit_prbs7_chk | lock on typed words after exactly two clean words, 0 errors in 2032 clean bits, 1024 errors in 2032 bits one UI late and again one UI early (64 per 127 bits), counts cleared by align, valid low, three planted bit errors, no lock on lines stuck at 0 or 1 or on random words | 26 | 0 | 0.18 s |
-| unit_ser16to8 | five serialisers on clk200 phases 0, 1.225, 2.45, 3.675 and 4.9 ns from clk: bytes of two lines in order, low byte first, none lost or repeated over 110 or more bytes, first byte 15 to 25 ns after the word was taken | 16 | 0 | 0.01 s |
-| unit_dbi_enc | known bytes, all 256 bytes round trip through dbi_dec, at most four of nine lines low, 93 bytes inverted | 265 | 0 | 0.00 s |
-| unit_dbi_dec | known bytes, every byte with dbi_n at 0 and 1 | 516 | 0 | 0.00 s |
-| unit_rd_fifo | 1200 words each way with the writer 0.1 % slower and 0.1 % faster, in order and without a flag, exactly four preset entries read empty, overflow with a stalled reader (words dropped), underflow with a stalled writer (no word lost), outputs known from reset | 23 | 0 | 0.38 s |
-| unit_phy_regs | reset values, read back, clamps, every status and counter address with a distinct value per line and slicer, packing of the forced codes, start pulses, cycles | 93 | 0 | 0.01 s |
-
-The figures are from Icarus 13 runs of 2026-12-20. We also ran each testbench on copies of the RTL with one planted bug each (reversed bit order, a wrong tap, a lost seed, lock after one word, a word of zeros taken as clean, seeding off by one bit, a checker that keeps following the data, a short bit count, a DBI threshold of four, swapped decoder and byte order, a preset of three, a flag that is not sticky, no full check, an unreset output, a register address off by one, no clamp and a misplaced trim field). Each planted bug gave at least one failure. The planted copies are not part of the repository. The saturation of the 32-bit counters was not run.
-
 ## Bring-up sequence
 
-phy_seq runs the bring-up after every reset (phy_regs pulses start on the first cycle after reset release) and again on a written start. It walks the states below in order. A step that fails ends in FAIL with its status code, and the outputs then stay as they were, apart from cal_en and host_strobe_en, which are 0.
+phy_seq runs the bring-up after every reset and again on a written start. It walks the states below in order. A step that fails ends in FAIL with its status code, and the outputs then stay as they were, apart from cal_en and host_strobe_en, which are 0.
 
 | state | outputs | leaves when | time-out and status |
 |---|---|---|---|
 | START | dll_start = 1 for 16 cycles, dll_arm = 1 in the last two | 16 cycles | |
 | LOCK | dll_start = 0, deserialisers in reset | dll_lock seen through two flops (or skip_dll) | dll_timeout cycles (500 at reset), status 2 |
 | CAL_SETUP, CAL | host_strobe_en = 1, mem_read_en = 0, then cal_en = 1 | offset_cal done (skip_cal skips) | 8191 cycles, status 3; a slicer that never flips, status 3 |
-| CAL_END | cal_en = 0, then host_strobe_en = 0 and mem_read_en = 1 | next cycle | |
-| TRAIN | eye_train owns vref_code, coarse, fine and the deserialiser reset | eye_train done (skip_train skips) | 131071 cycles, status 4; a line_fail, status 4 |
-| ALIGN | line checkers in align, then counting | every line locked and clean (skip_align skips) | 4095 cycles, status 5; no order of the pairs that locks, status 5 |
+| CAL_END | cal_en = 0, then host_strobe_en = 0 and mem_read_en = 1 in one edge | next cycle | |
+| TRAIN | eye_train owns vref_code, coarse, fine and the deserialiser reset | eye_train done (skip_train skips) | 4095 cycles without a measured point or VREF step, status 4; a line_fail, status 4 |
+| ALIGN | line checkers in align for 4 words, then counting train_words words | every line locked and clean in both halves (skip_align skips) | 4095 cycles, status 5; a line that is not, status 5 |
 | READY | ready = 1, status = 1 | start or reset | |
 
-cal_en rises one cycle after host_strobe_en and falls one cycle before it, so the slicers are never shorted to VREF while the memory drives the line or while they are not clocked. The three step time-outs lie far beyond the longest step at the largest register settings. They end a step whose words never arrive (a stopped rdclk) and play no part in normal timing. On the calibration or training time-out phy_seq also pulses abort for one cycle, which returns offset_cal or eye_train to idle with its codes held.
+cal_en rises one cycle after host_strobe_en and falls one cycle before it, so the slicers are never shorted to VREF while the memory drives the line or while they are not clocked. A strobe runs from the end of LOCK onwards without a gap, also when calibration is skipped. deser_rst_n and fifo_run are registers of phy_seq. deser_rst_n is 0 until LOCK ends and while eye_train asks for a deserialiser reset, and fifo_run is 0 in those cycles and whenever no strobe runs.
 
-Word alignment comes after training, where both slicers of every line sample inside the eye. For each line the 16-bit checker seeds on the received words and must then lock and count no error over train_words words. A line that fails is tried again with the R and F bits of each pair exchanged, since the deserialiser reset leaves open which slicer of a pair samples first. After alignment the checkers free-run, so a slip of one UI is counted as errors in ERRORS_L. The line checkers only see words from alignment onwards, and the write pattern generators only step once ready is 1, so neither toggles during bring-up.
+The time-outs end a step whose words never arrive (a stopped rdclk) and play no part in normal timing. Training pulses a progress signal at every measured point and every VREF step, and phy_seq restarts its step counter there, so the training limit holds for one point. The longest gap between two pulses at legal settings is a walk of the whole fine range at fine_step 1 (127 codes, one move per line every ninth cycle, 1143 cycles) followed by a point at train_settle and train_words of 255, about 1,700 cycles by count. On the calibration or training time-out phy_seq also pulses abort for one cycle, which returns offset_cal or eye_train to idle with its codes held.
+
+Word alignment comes after training, where both slicers of every line sample inside the eye. Each half of a line's checker seeds on its own slicer's bits, so the order of the pair that the deserialiser reset leaves does not matter, and one try decides: every line must lock in both halves and count no error over train_words words. The earlier checker took a line's 16 bits as one stream, so a line whose pair came out in the other order was tried again with its R and F bits exchanged. That second try and its swap register are gone. After alignment the checkers free-run, so a slip of one UI is counted as errors in ERRORS_L.
 
 ## Offset calibration
 
-offset_cal trims all 18 slicers at once with their inputs shorted to VREF. The trim code is offset binary with 32 as zero, and a higher code raises the slicer's trip point, so with both inputs at VREF a slicer reads 1 below its flip code and 0 from it. The search is a six-step bisection, MSB first. The first trial is 32, and each later trial adds the next lower bit to the code kept so far. A trial is kept when the slicer still reads 1 there, so the result is the highest code that reads 1, one below the flip code.
+offset_cal trims all 18 slicers at once with their inputs shorted to VREF. The trim code is monotonic with 32 as zero, and a higher code raises the slicer's trip point, so with both inputs at VREF a slicer reads 1 below its flip code and 0 from it. Each answer is a vote over cal_votes words after cal_settle cycles: each word moves a small saturating up/down count one step towards the slicer's first bit in that word (bit 0 of a line's word from its R slicer, bit 1 from its F slicer). A vote over all eight bits of each word cost about 600 mapped cells more.
 
-Each answer is a majority vote over cal_votes words after cal_settle cycles, counting the slicer's 8 bits of each word (bit 2k of a line's word from its R slicer, bit 2k+1 from its F slicer). After the bisection every slicer is read at code 0 and at code 63. A slicer that does not read 1 at code 0 and 0 at code 63 is flagged in CAL_FAIL, whether it is stuck at either value or flips the wrong way. Calibration takes eight votes, about 200 cycles at the reset settings.
+The trims first go to code 0, which must read 1, and to code 63, which must read 0. A slicer that fails either end check is flagged in CAL_FAIL, whether it is stuck or flips the wrong way. The trim register is then the bisection state: it starts at 32, and each vote keeps or clears the bit under trial and sets the next lower one, MSB first, so a slicer ends on the highest code that reads 1, one below its flip code. Calibration takes eight votes, about 190 cycles at the reset settings.
 
 ## Eye training
 
-eye_train places each line's sampling point modulo one UI. The fine code of a line walks by at most fine_step (clamped to 1 to 8) and only on every fourth cycle, for every move the trainer makes. The coarse bits change only while the deserialisers are held in reset: the trainer asserts its reset request, changes coarse three cycles later and releases the reset three cycles after that.
+eye_train places each line's sampling point modulo one UI. It measures all 18 slicers at once on the nine line checkers, which phy_logic shares between training and word alignment. A point walks the codes there, waits train_settle cycles, aligns the checkers on four words and counts train_words words. A slicer passes a point when its half of the line checker locked and has not failed.
 
-Each training point is measured by 18 checkers of 8 bits, one per slicer. Every other bit of a PRBS7 stream is again the same PRBS7 stream, so each slicer is checked on its own bits, whatever the word boundary and whichever slicer of a pair samples first. A point waits train_settle cycles, seeds the checkers on four words, then counts train_words words. A slicer passes a point when its checker locked and counted no error.
+### Storage and the serial engine
+
+Each line has a slot of 30 bits in a store of nine slots that rotates by one slot every cycle, so every line is at the head once every nine cycles. A slot holds each slicer's band middle at both coarse settings (0 while it has no whole band) and one flag per slicer. The serial engine and the fine-code walker both work on the head line, so the store has no read multiplexer and no write decoder. The engine takes one line a cycle for nine cycles: it updates the band search of both slicers after a scan point, closes the bands at the end of a sweep, chooses each line's band, and sets and narrows the edge brackets. The checker results hold until the next point aligns, so the engine runs on a scan point while the walk and the settle time of the next one go on.
+
+The walker moves the head line's fine code towards its target by at most fine_step, so a line moves at most every ninth cycle. A walk has arrived once nine lines in a row were found, or left, at their targets. VREF walks at the same time, at most 8 codes a move, with train_settle cycles between moves. Coarse bits change only while the deserialisers are held in reset: the trainer asserts its reset request, changes coarse three cycles later and releases the request three cycles after that.
+
+### Steps
 
 Training runs these steps for all nine lines together:
 
-1. Scan. At VREF code 64 the fine code is swept from 0 to 127 in steps of fine_step, at coarse 0 and then at coarse 1. For each slicer and coarse setting the scan keeps the first whole failing band (passing, failing, passing again within the fine range). A band cut by code 0 or 127 is not whole. A band narrower than the step can fall between the scan's points, so while a line has no whole band in both slicers at one coarse setting, the scan is repeated from offsets of 4, 2, 6, 1, 5, 3 and 7 codes (those below fine_step), both coarse settings each time. With fine_step at 8 a second pass finds any band of 4 codes or more, and the last pass has seen every code.
-2. Band choice. A line needs a whole band in both its slicers at the same coarse setting. If both settings have one, the band whose middle lies nearer code 64 is taken. A line with no whole band gets line_fail and is not centred. The middle of a slicer's band is estimated from the scan as halfway between the middles of its two brackets, and the line's code is the mean of its two slicers' middles.
-3. Centre. Each line moves to that fine code with its coarse bit flipped, which is half a UI away by the DLL and therefore at the eye's centre. A line whose slicers do not both pass there gets line_fail.
-4. VREF. The VREF code is bisected upward from 64 for the last code at which every slicer of every trained line passes, then downward, and set to the middle of the two.
-5. Deskew again. At the new VREF each line goes back to its band's coarse setting. The four edges of its band (R left, F left, R right, F right) are found in turn by bisection between the band's middle, which still fails, and a code 32 away, which is taken to pass. The band may have widened or narrowed with VREF, so the scan's edges are not reused.
-6. Final point. Each line moves to the mean of its two slicers' band middles with its coarse bit flipped, and every slicer must pass there, or the line gets line_fail.
+1. Scan. At VREF code 64 the fine code is swept from 0 to 127 in steps of fine_step (the last point is 127), at coarse 0 and then at coarse 1. For each slicer and coarse setting the scan keeps the first whole failing band (passing, failing, passing again within the fine range), and its middle is the mean of the first and last failing codes seen. A band cut by code 0 or 127 is not whole. A band narrower than the step can fall between the scan's points, so while a line has no whole band in both slicers at one coarse setting, the scan is repeated from offsets of 4, 2, 6, 1, 5, 3 and 7 codes (those below fine_step), both coarse settings each time. A band found by an earlier pass is kept.
+2. Band choice. A line needs a whole band in both its slicers at the same coarse setting. If both settings have one, the band whose middle lies nearer code 64 is taken. A line with no whole band gets line_fail and is not centred.
+3. Centre. Each line moves to the mean of its two slicers' middles with its coarse bit flipped, which is half a UI away by the DLL and therefore at the eye's centre. A line whose slicers do not both pass there gets line_fail.
+4. VREF. From 64 VREF steps up by 8 codes while every slicer of every trained line passes, and after the first failure by 4, 2 and 1 codes from the last passing code, so no probe lies more than 8 codes from the one before. The last passing code is the top edge. The bottom edge is found the same way downward from 64, and VREF walks to the middle of the two.
+5. Deskew again. At the new VREF each line goes back to its band's coarse setting. The four edges of its band (R left, R right, F left, F right) are found in turn by bisection between the band's middle, which still fails, and a code 32 away, which is taken to pass. The band may have widened or narrowed with VREF, so the scan's edges are not reused. The brackets are held in the slot's registers of the other coarse setting.
+6. Final point. Each line moves to the mean of its two slicers' new band middles with its coarse bit flipped, and both slicers must pass there, or the line gets line_fail.
 
-At the reset settings (fine_step 8, train_settle 16, train_words 16) a point takes about 49 cycles. When the first scan pass finds every band, training takes 69 points and about 3350 cycles: 1700 for the scans, 610 for VREF, 990 for the edges and 50 for the last check. While it is idle and force_codes is 1, eye_train applies the FORCE codes with the same walk and the same coarse rule.
+After training the store is cleared, so it rotates without toggling. At the reset settings (fine_step 8, train_settle 16, train_words 16) training takes about 4,770 cycles when the first scan pass finds every band: 76 points of about 63 cycles each, the walks between them included (nominal tables). At fine_step 1 with train_settle and train_words at 255 it takes about 170,000 cycles, each point well inside the time-out.
+
+While it is idle, eye_train takes writes of VREF and LINE_L into its live code registers (phy_regs passes them only then).
 
 ## Status codes
 
@@ -228,19 +190,72 @@ At the reset settings (fine_step 8, train_settle 16, train_words 16) a point tak
 | 0 | busy | reset, start |
 | 1 | trained | READY |
 | 2 | DLL lock time-out | LOCK after dll_timeout cycles |
-| 3 | calibration failed | a slicer that never flips, or the calibration time-out |
-| 4 | eye not found | a line with no whole band, or failing at its centre or its final point, or the training time-out |
-| 5 | alignment failed | a line that does not lock clean in either order of its pairs, or the alignment time-out |
+| 3 | calibration failed | a slicer that fails an end check, or the calibration time-out |
+| 4 | eye not found | a line with no whole band, or failing at its centre or its final point, or 4095 cycles of training without a point |
+| 5 | alignment failed | a line that does not lock clean in both halves, or the alignment time-out |
+
+## Synthesis
+
+`make synth` runs `scripts/synth_logic.tcl` in Yosys on every file in rtl/, with phy_logic as top unless `TOP=module` is given. It elaborates with read_slang, checks the elaborated design, synthesises it flat to generic gates and checks again with latches included. It fails, listing what it found, on a latch cell of any kind, a combinational loop (which is how read_slang elaborates an incomplete assignment in always_comb), a net that is used and has no driver, and a variable that is never assigned (read_slang drives such a variable from an all-x buffer, which check cannot see, so the script searches the elaborated netlist for those buffers). We checked each rule on copies of the RTL with a planted file each (doc/notes/synth-undriven-check.md).
+
+The budgets are counted per module with `yosys -p "read_slang rtl/*.sv --top phy_logic --keep-hierarchy; synth -top phy_logic; dfflibmap -liberty L; abc -liberty L; stat -liberty L"`, where L is the kit's typical Liberty (sg13g2_stdcell_typ_1p20V_25C.lib).
+
+| module | flip-flops | generic cells | mapped cells |
+|---|---|---|---|
+| eye_train | 417 | 2,977 | 2,517 |
+| offset_cal | 194 | 1,487 | 1,292 |
+| phy_regs | 110 | 1,253 | 737 |
+| phy_seq | 53 | 483 | 374 |
+| prbs7_chk, each of nine | 36 | 271 | 290 |
+| prbs7_gen, each of eight | 8 | 39 | 43 |
+| rd_fifo | 598 | 1,648 | 1,503 |
+| ser16to8 with its eight dbi_enc | 660 | 1,441 | 1,938 |
+| reset_sync, each of two | 2 | 3 | 3 |
+| phy_logic's own (the shared word counter) | 28 | 171 | 158 |
+| phy_logic, whole | 2,452 | 12,217 | 11,479 |
+
+The budgets are 2,500 flip-flops and 12,000 mapped cells for the whole logic. The figures come from a Yosys 0.69 run of 2026-12-21 (07:18) on the rtl/ of this commit: generic cells from `synth` and `stat`, mapped cells from the command above. Generic cells are Yosys's own gates and count every flip-flop as one cell. ABC's result moves by a few tens of cells with the context, so a module's count can move by that much when another module changes. `make synth` reported phy_logic clean (no latch, undriven net or loop) on the same rtl/.
+
+The flow's own synthesis (OpenROAD-flow-scripts' ABC area script to the same Liberty) maps this RTL to 17,006 cells, 1,695 of them buffers that its floorplan removes, because its script splits each enabled flip-flop's multiplexer into two cells. The flow bench prints that count as synth_cells (doc/flow.md), and it stands in signoff/pending against the budget.
+
+## Unit testbenches
+
+Each datapath module and phy_regs has a self-checking testbench, tb/unit_MODULE.sv, run with `iverilog -g2012 -I tb -s unit_MODULE tb/unit_MODULE.sv rtl/*.sv` and `vvp -n`. Each prints `failures = N` and `cases = N` at the end.
+
+| testbench | what it checks | cases | failures |
+|---|---|---|---|
+| unit_prbs7_gen | first words for two seeds and widths against the Python PRBS7, hold with en low, period of 127 words | 35 | 0 |
+| unit_prbs7_chk | lock per half, slips, single bit errors, sticky failures, saturation and dead lines | 41 | 0 |
+| unit_ser16to8 | byte order, DBI and the bytes of the previous write path one clk200 cycle later, at five clk200 phases | 51 | 0 |
+| unit_dbi_enc | known bytes, all 256 bytes round trip through dbi_dec, at most four of nine lines low | 265 | 0 |
+| unit_dbi_dec | known bytes, every byte with dbi_n at 0 and 1 | 516 | 0 |
+| unit_rd_fifo | streams at several phases and drifts, restarts, a stopped writer and bad clock ratios | 84 | 0 |
+| unit_reset_sync | release on the second clk edge, assertion without a clock | 8 | 0 |
+| unit_offset_cal | flips across the code range, the codes visited, faults, noise, abort and load | 110 | 0 |
+| unit_phy_regs | below | 84 | 0 |
+
+The figures are from the run of `make -s logic-bench` in the results below (Icarus 13).
+
+unit_phy_regs checks the reset values, that rdata holds the old register until the edge after the address changes and then follows it, every status and counter address with a distinct value per line and slicer, the former FORCE and BITS_L addresses reading 0, the clamps of TRAIN, the start pulse from reset and from a write, the CYCLES count and its saturation (the count set 16 short of the top), and that each code write pulses its own load alone and none while codes_busy is 1.
 
 ## Logic testbench
 
 tb/logic_tb.sv closes the loop around phy_logic. tb/afe_model.sv answers for the analog front end from the decision tables in the folder given by +tables. For each line the memory sends PRBS7 (x^7 + x^6 + 1) from a fixed seed. A bit taken by a slicer is the sent bit when decide.hex holds a 1 at the line's coarse and fine codes and the current VREF code, and a bit of a fixed-seed noise source otherwise. With cal_en, host_strobe_en and not mem_read_en every bit of slicer s is trim.hex[s] at its trim code. With neither strobe running the words hold. After each deserialiser reset the model draws a new word boundary and a new order of each pair. dll_lock rises timing.hex core cycles after dll_start falls.
 
-Monitors run through every case and count as failures any fine step larger than 8 LSB or closer than 4 cycles to the previous one, any coarse change while deser_rst_n is 1 in the cycle before or after it, any cycle with cal_en at 1 and mem_read_en at 1 or host_strobe_en at 0, and any trim change outside calibration other than to the FORCE codes while force_codes is 1. Every case also samples all outputs of phy_logic during reset with the clocks running and for 20 cycles after release, and counts the output bits ever seen as X or Z.
+rst_n is low from time 0. clk200 and clk rise together. rdclk has its own phase (3.3 ns) and toggles only while host_strobe_en or mem_read_en is 1 and deser_rst_n is 1. Otherwise it stops low. Every case runs on this rdclk.
+
+Monitors run through every case and count as failures any fine step larger than 8 LSB or closer than 4 cycles to the previous one, any coarse change while deser_rst_n is 1 in the cycle before or after it, any cycle with cal_en at 1 and mem_read_en at 1 or host_strobe_en at 0, any VREF move of more than 8 codes while eye_train is busy, and any trim change outside calibration. A change made by a register write of that code is exempt. Every case also samples all outputs of phy_logic during reset with the clocks running and for 20 cycles after release, and counts the output bits ever seen as X or Z. A check whose result is unknown fails, and a case that has not ended after 5 ms of simulated time fails.
 
 The tables come from `python3 -m solidstrobe.logic_tables DIR` (solidstrobe/logic_tables.py), which builds a diamond eye per line from a few numbers: each line's crossing time, the band width, the fine LSB (4.5 ps), the R to F offset (6 ps), the VREF centre and half height, the slicer floor, each slicer's flip code and the lock time. The bringup_model case runs on the model's own tables, `python3 -m solidstrobe.model tables tests/cases/model_params_tt.json DIR`.
 
-A trained point passes when, at the trained codes, both slicers of every line pass 3 fine codes and 3 VREF codes either side; the trained fine code lies within 3 codes of the mean of the two slicers' band middles at the other coarse setting, each band whole; VREF lies within 3 codes of the middle of the common VREF window there; every trim lies within one code of its flip; and the CYCLES register shows no more than 8000 cycles (80 µs) from reset release to ready, the DLL lock included.
+A trained point passes when all of these hold:
+
+- at the trained codes both slicers of every line pass 3 fine codes and 3 VREF codes either side,
+- the trained fine code lies within 3 codes of the mean of the two slicers' band middles at the other coarse setting, each band whole,
+- VREF lies within 3 codes of the middle of the common VREF window there,
+- every trim lies within one code of its flip,
+- STATUS shows no FIFO overflow or underflow,
+- the CYCLES register shows no more than 8000 cycles (80 µs) from reset release to ready, the DLL lock included.
 
 | case | tables | what it shows |
 |---|---|---|
@@ -253,76 +268,81 @@ A trained point passes when, at the trained codes, both slicers of every line pa
 | band_seam | bands on the coarse step (312.5 ps) and on the end of coarse 0 where coarse 1 continues | as above |
 | floor | floor at VREF code 40, inside the eye | VREF centred between the floor and the eye's top |
 | narrow_band | 20 ps bands; on lines 0 to 3 they miss every code of the first scan pass at both coarse settings | the second pass finds them and every line is trained |
-| fifo_stream | nominal, rdclk period 10.002 ns | bring-up, then 1010 rdclk words through rd_fifo: at least 16000 bits and no error on each line, no overflow or underflow |
+| fifo_stream | nominal, rdclk period 10.002 ns | bring-up, then 1010 core cycles of streaming: at least 1000 words read and BITS up by at least 16000, no error on any line, no overflow or underflow |
 | reset_mid_training | nominal | reset 900 cycles into training, then a clean bring-up |
-| review_rules | nominal | calibration ran with the host strobe and the memory's drivers off; each slicer's trim walked 32 and then the five later trials of an MSB-first bisection against its flip; coarse and fine moved, all within the monitors' rules |
+| review_rules | nominal | calibration ran with the host strobe and the memory's drivers off; each slicer's trim went to 0, 63, 32 and then through the trials of an MSB-first bisection against its flip; coarse and fine moved, all within the monitors' rules |
 | align_timeout | nominal, rdclk stops when training ends | status 5 after the alignment time-out |
 | reset_outputs | nominal | no output bit X or Z after reset |
-| force_codes | nominal | a first run with skip_train, then force_codes with VREF 70, a coarse bit and fine code per line inside that line's eye and a distinct trim per slicer: each code on the pins and in the VREF, LINE_L and TRIM_S registers. Then a written start with the codes still forced: every trim goes 32, the five later bisection trials, 0, 63 and back to its forced code, calibration's own result lies within one code of each flip, and word alignment passes at the forced point (status 1, CHK_LOCKED 0x1FF) |
+| force_codes | nominal | writes of VREF, LINE_0 and TRIM_0 during training change nothing; after the first bring-up VREF 70, a coarse bit and fine code per line inside that line's eye and a trim per slicer are written, and each shows on the pins and in its register; a bring-up with skip_cal and skip_train keeps them all and aligns every slicer there (status 1, CHK_LOCKED 0x3FFFF) |
 | skip_dll | lock time 0xFFFFFFFF | skip_dll: LOCK left at most 2 cycles after dll_start falls, dll_lock never rises, status 1 and the trained point checked as in bringup |
 | skip_cal | nominal | skip_cal: LOCK waits for the lock, cal_en never rises, every trim stays 32, training and alignment run, status 1 and the trained point checked |
-| skip_align | nominal | skip_align: LOCK waits, ready at most 3 cycles after training ends, no alignment (CHK_LOCKED 0), trims and trained point checked |
-| skip_train | nominal | skip_train: no training, so VREF 64, coarse 0 and fine 0 never move, calibration runs, alignment passes at those codes (CHK_LOCKED 0x1FF), status 1 |
+| skip_align | nominal | skip_align: LOCK waits, ready at most 3 cycles after training ends, line_align never rises, trims and trained point checked |
+| skip_train | nominal | skip_train: no training, so VREF 64, coarse 0 and fine 0 never move, calibration runs, alignment passes at those codes (CHK_LOCKED 0x3FFFF), status 1 |
 | skip_train_align | nominal | skip_train and skip_align: status 1 with neither training nor alignment |
 | cal_timeout | nominal, rdclk stops when cal_en rises | status 3 no earlier than 8191 cycles after cal_en rises and at most 8 later, CAL_FAIL 0, cal_en, host strobe and memory drivers off, no training |
-| cal_timeout_resume | as cal_timeout, with the step counter moved on as in train_timeout; rdclk runs again after the time-out | status stays 3 and the trims hold for 300 cycles |
-| train_timeout | nominal, rdclk stops when training starts | phy_seq's step counter restarted with training; set 1000 cycles short of the limit, it ends in status 4 1000 to 1008 cycles later, with no line_fail and cal_en and the host strobe off |
+| cal_timeout_resume | as cal_timeout, with the step counter moved on to 1000 cycles short of the limit; rdclk runs again after the time-out | status stays 3 and the trims hold for 300 cycles |
+| train_timeout | nominal, rdclk stops when the first training point aligns | status 4 4095 to 4103 cycles after the last training step, no line_fail, cal_en and the host strobe off |
 | train_timeout_resume | as train_timeout, then rdclk runs again | status stays 4 and VREF, coarse and fine hold for 300 cycles |
+| train_slowest | nominal, TRAIN at fine_step 1, train_settle 255, train_words 255 | status 1 (trained, not a time-out), trims and trained point checked, no FIFO flag |
+| reg_read_latency | nominal | a read shows the old register before the edge and the new one after it; a write shows in rdata one edge after the writing edge |
 | slicer_stuck_low | nominal, slicer 12 reads 0 at every trim code | status 3, CAL_FAIL = 0x01000, no training |
 | slicer_reversed | nominal, slicer 7 reads 0 below its flip code and 1 from it | status 3, CAL_FAIL = 0x00080, no training |
 
-The skip cases and the second run of force_codes start with a write of CTRL with start set, 20 cycles after reset release, which restarts the bring-up before it reaches calibration. skip_dll, skip_cal and skip_align set train_words to 4, which brings their bring-up from about 3670 cycles to about 2800. Each skip case also checks that the steps it does not skip ran, so a bit that acts on the wrong step fails it. The testbench plants the two slicer faults in afe_model's trim table after reset, before calibration starts.
+The skip cases start with a write of CTRL with start set, 20 cycles after reset release, which restarts the bring-up before it reaches calibration. skip_dll, skip_cal and skip_align set train_words to 4. Each skip case also checks that the steps it does not skip ran, so a bit that acts on the wrong step fails it. The testbench plants the two slicer faults in afe_model's trim table after reset, before calibration starts. The calibration time-out (8191 cycles) is simulated in full in cal_timeout, and the training time-out in full in both training cases.
 
-The training time-out lies 131071 cycles after training starts, a long simulation in which little but the counters moves. train_timeout therefore checks that phy_seq's step counter restarted with training (it reads 101 after 101 cycles) and then writes it to 130071. The counter's run through the cycles in between is not simulated in the bench. An earlier form of the case that simulated the whole wait ended in status 4 131072 cycles after training started (Icarus 13, 33.5 CPU s, 2026-12-20). The calibration time-out (8191 cycles) is simulated in full in cal_timeout, and cal_timeout_resume reaches it by a write 1000 cycles short of it.
+A case in which the RTL falls short of this document stays in the bench as a listed miss, with its reason, in MISSES of solidstrobe/logic.py. It runs and its verdict is printed with the reason, but its failures are not added to `failures`. A listed case that passes adds one failure, so that the list is kept current. The list is empty.
 
-A case in which the RTL falls short of this document stays in the bench as a listed miss, with its reason, in MISSES of solidstrobe/logic.py. It runs and its verdict is printed with the reason, but its failures are not added to `failures`. A listed case that passes adds one failure, so that the list is kept current. The list is empty. skip_train_align, cal_timeout_resume and train_timeout_resume were listed when they were written and pass since phy_seq was mended (doc/notes/phy_seq-skip-align.md, doc/notes/phy_seq-step-timeout.md): after a skipped training skip_align is obeyed, and a step time-out pulses abort into offset_cal and eye_train, which return to idle with their codes held.
+`make -s logic-bench` builds the tables into build/logic/tables, compiles the testbench once, runs the cases four at a time and then every tb/unit_*.sv, and prints `failures`, `cases` and `reset_x_outputs` summed over all of them (reset_x_outputs is the largest count of any case). One line per case goes to stderr and the logs stay in build/logic. `python3 -m solidstrobe.logic train TABLES OUT` runs the bring-up alone on a tables folder and writes the lane's codes. The lane script calls the same function, `solidstrobe.logic.train`.
 
-`make -s logic-bench` builds the tables into build/logic/tables, compiles the testbench once, runs the cases four at a time and then every tb/unit_*.sv, and prints `failures`, `cases` and `reset_x_outputs` summed over all of them (reset_x_outputs is the largest count of any case). One line per case goes to stderr and the logs stay in build/logic. `python3 -m solidstrobe.logic train TABLES OUT` runs the bring-up alone on a tables folder and writes the lane's codes; the lane script calls the same function, `solidstrobe.logic.train`.
-
-tests/faults/logic_band_edge.patch is a planted fault: eye_train centres each line on the first failing code of its band instead of the band's middle. It leaves the trained point inside the eye but half a band's width off its centre, and the centring check fails in every bring-up case.
+tests/faults/logic_band_edge.patch is a planted fault: in eye_train's edge search a passing probe is kept as the low bound of the right edge too, as it should be only for the left edge. The right edge's bracket then closes at its far end, and every line is trained off the middle of its band.
 
 ### Results
 
-`make -s logic-bench` of 2026-12-20 (Icarus 13) printed `failures = 0`, `cases = 1052` and `reset_x_outputs = 0`. The 1052 cases are the 14 below and the 1038 of the unit testbenches. The run took 70 s of wall time on a host shared with other jobs. Every table but the model's comes from solidstrobe/logic_tables.py; the model's are its estimate at tt, not a simulation of the circuit.
+`make -s logic-bench` of 2026-12-21 (07:14, Icarus 13, the rtl/ of this commit) printed `failures = 0`, `cases = 1222` and `reset_x_outputs = 0`: the 28 cases below and the 1194 of the unit testbenches. It took 203 s of wall time and 267 CPU s with four workers on a host shared with other jobs. train_slowest alone took 216 CPU s (169,805 simulated core cycles) in an earlier run and sets the wall time. Every table but the model's comes from solidstrobe/logic_tables.py. The model's are its estimate at tt, not a simulation of the circuit.
 
 | case | checks | failed | reset to trained |
 |---|---|---|---|
-| bringup | 27 | 0 | 3673 cycles (36.7 µs) |
-| bringup_model | 26 | 0 | 3677 cycles (36.8 µs) |
-| cal_fail | 5 | 0 | |
-| dll_timeout | 6 | 0 | |
-| slip | 28 | 0 | |
-| band_range_end | 26 | 0 | 3669 cycles (36.7 µs) |
-| band_seam | 26 | 0 | 3665 cycles (36.7 µs) |
-| floor | 26 | 0 | 3701 cycles (37.0 µs) |
-| narrow_band | 26 | 0 | 5437 cycles (54.4 µs) |
-| fifo_stream | 36 | 0 | |
-| reset_mid_training | 27 | 0 | |
-| review_rules | 8 | 0 | |
-| align_timeout | 4 | 0 | |
-| reset_outputs | 4 | 0 | |
+| bringup | 30 | 0 | 5060 cycles (50.6 µs) |
+| bringup_model | 29 | 0 | 5065 cycles (50.7 µs) |
+| cal_fail | 7 | 0 |  |
+| dll_timeout | 8 | 0 |  |
+| slip | 31 | 0 |  |
+| band_range_end | 29 | 0 | 5039 cycles (50.4 µs) |
+| band_seam | 29 | 0 | 4888 cycles (48.9 µs) |
+| floor | 29 | 0 | 5017 cycles (50.2 µs) |
+| narrow_band | 29 | 0 | 6972 cycles (69.7 µs) |
+| fifo_stream | 32 | 0 |  |
+| reset_mid_training | 30 | 0 |  |
+| review_rules | 10 | 0 |  |
+| align_timeout | 6 | 0 |  |
+| reset_outputs | 6 | 0 |  |
+| force_codes | 18 | 0 |  |
+| skip_dll | 32 | 0 |  |
+| skip_cal | 29 | 0 |  |
+| skip_align | 32 | 0 |  |
+| skip_train | 10 | 0 |  |
+| skip_train_align | 10 | 0 |  |
+| cal_timeout | 9 | 0 |  |
+| cal_timeout_resume | 10 | 0 |  |
+| train_timeout | 9 | 0 |  |
+| train_timeout_resume | 11 | 0 |  |
+| train_slowest | 28 | 0 | 169,805 cycles (1.70 ms) |
+| reg_read_latency | 10 | 0 |  |
+| slicer_stuck_low | 8 | 0 |  |
+| slicer_reversed | 8 | 0 |  |
 
-The reset-to-trained counts include the DLL lock time of the tables (30 cycles generated, 25 from the model at tt). On the model's tables the bring-up spent 44 cycles on the DLL, 203 on calibration, 3350 on training and 76 on word alignment, which needed the second order of the pairs on some lines. Training is over the architecture's share of 25 µs by about 8.5 µs, while the whole bring-up stays within the 80 µs of the specification. Nearly all of the training time is its 69 points of about 49 cycles each at the reset settings of train_settle and train_words.
+The reset-to-trained counts include the DLL lock time of the tables (30 cycles generated, 43 from the model at tt). On the nominal tables the bring-up spent 16 cycles in START, 30 on the DLL, 194 on calibration, 4,773 on training and 40 on word alignment. Training is over the architecture's share of 25 µs by about 23 µs, while the whole bring-up stays within the 80 µs of the specification. The narrow_band case needs a second scan pass and comes closest to the limit.
 
-With tests/faults/logic_band_edge.patch applied to a copy of the tree, the same command printed `failures = 73`: the centring check failed on every line of eight of the nine cases that train, and in the floor case VREF also lay off the middle of the narrower VREF window at the misplaced point. The narrow_band case still passed, because its bands are 4 to 5 codes wide and their first failing code lies within the 3-code margin of their middle.
+`python3 -m solidstrobe.logic train` on the model's tables of each corner, on the same rtl/, ended trained at every corner:
 
-The twelve cases for the register bits, the step time-outs and the slicer faults were added later the same day. We ran the bench with them as the make target runs it (`python3 -m solidstrobe.logic bench`), from a scratch copy of the tree on the rtl/ of that evening, pinned to two cores of the shared host. It printed `failures = 0`, `cases = 1000` and `reset_x_outputs = 0`, with skip_train_align, cal_timeout_resume and train_timeout_resume as listed misses before phy_seq was mended; 974 of the cases came from the unit testbenches. Two such runs took 46 and 54 s of wall time (87 and 103 CPU s), and four earlier runs without train_timeout_resume 51 to 55 s. Six runs of the fourteen earlier cases alone on the same rtl/, in turn with them, took 34 to 47 s (66 to 87 CPU s), so the new cases add about a fifth to the median wall time on a host this loaded. With tests/faults/logic_band_edge.patch applied, the same command printed `failures = 100`, because skip_dll, skip_cal and skip_align now fail the centring check too.
+| corner | tables | status | reset to trained | DLL lock | VREF |
+|---|---|---|---|---|---|
+| tt | `solidstrobe.model tables tests/cases/model_params_tt.json` | 1 | 5065 cycles (50.7 µs) | 43 cycles | 72 |
+| ss | written by the blocks bench at ss, 2026-12-21 | 1 | 5038 cycles (50.4 µs) | 48 cycles | 74 |
+| ff | written by the blocks bench at ff, 2026-12-21 | 1 | 5039 cycles (50.4 µs) | 35 cycles | 70 |
 
-On the final RTL of the day (phy_seq mended, ser16to8 reworked, eye_train's checkers on COUNT = 1), `python3 -m solidstrobe.logic bench` printed `failures = 0`, `cases = 1000` and `reset_x_outputs = 0`, with all 26 cases passing and no listed miss, in 66 s of wall time and 121 CPU s on a loaded host (2026-12-20, 22:35). The reset-to-trained counts are those of the first table.
+The ss and ff tables are the model's, fed by that bench's block simulations. The figures are the logic's count on them, not a lane run.
 
-| case | checks | failed | CPU |
-|---|---|---|---|
-| force_codes | 15 | 0 | 1.7 s |
-| skip_dll | 29 | 0 | 3.8 s |
-| skip_cal | 27 | 0 | 2.4 s |
-| skip_align | 29 | 0 | 2.8 s |
-| skip_train | 8 | 0 | 0.4 s |
-| skip_train_align | 8 | 0 (1 before phy_seq was mended) | 0.5 s |
-| cal_timeout | 7 | 0 | 1.6 s |
-| cal_timeout_resume | 8 | 0 (2 before phy_seq was mended) | 0.6 s |
-| train_timeout | 8 | 0 | 0.7 s |
-| train_timeout_resume | 10 | 0 (1 before phy_seq was mended) | 1.3 s |
-| slicer_stuck_low | 6 | 0 | 0.5 s |
-| slicer_reversed | 6 | 0 | 0.4 s |
+We ran the bench of this document against the rtl/ of the previous commit, with the two internal signal names that changed substituted in the testbench. With the gated rdclk, bring-up did not reach status 1 and fifo_stream failed 22 of 32 checks; reg_read_latency failed 2 of 10. With rdclk running freely in a scratch copy of the testbench, bringup failed the VREF monitor (five moves of 16 to 82 codes), force_codes failed 9 of 17 checks (writes to VREF and LINE_L did not reach the pins), and train_slowest ended in status 4 after 131,329 cycles.
 
-The CPU column is each case's own vvp run of the same build, timed on its own (bringup takes 5.8 s there). We also ran the new cases on copies of the RTL with one planted bug each: skip_cal and skip_align exchanged, skip_dll and skip_train exchanged, skip_dll and skip_cal exchanged, the wrong status on either time-out, a calibration limit of 8100 and of 8300, a training limit of 131000, a step counter not restarted for training, the wrong-way check lost, the stuck-at-0 check lost, CAL_FAIL shifted by one slicer, R and F exchanged in offset_cal's vote, forced trims applied during calibration, the forced VREF or the forced coarse bits ignored, force_fine written to the next line, and force_trim written in reverse slicer order. Each failed the case aimed at it. The planted copies are not part of the repository.
+With tests/faults/logic_band_edge.patch applied to a copy of the tree, the same command printed `failures = 118` (178 s of wall time): every one of the 13 cases that trains failed the centring check on all nine lines, and in the floor case VREF also lay off the middle of the narrower VREF window at the misplaced point.

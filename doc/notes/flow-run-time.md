@@ -1,6 +1,6 @@
 # Logic flow: run time
 
-**Open.** The first logic (about 55,000 instances) did not get through the flow in the time CI has, in three attempts. With the settings of doc/flow.md, rd_fifo alone (9,266 instances after the clock tree) goes from synthesis to both sign-off corners in 10.8 minutes on three threads, with every flow figure met. The rebuilt logic, at most 18,000 instances after the tree, has not been run yet.
+**Met outside CI, not yet recorded in CI.** The first logic (about 55,000 instances) did not get through the flow in the time CI has, in three attempts. The rebuilt logic (2,444 flip-flops, 18,722 instances after the clock tree) goes from synthesis to both sign-off corners in about 21 minutes of wall time and 90 CPU minutes on six threads beside other jobs, with every flow figure met (run C below).
 
 ## The first logic
 
@@ -61,6 +61,40 @@ Both pin-access searches ran, in 28 s and 29 s of wall time (1.4 CPU min each). 
 
 The figures of both runs are in doc/flow.md.
 
-## What the whole logic should take
+## The rebuilt logic
 
-A full iteration of the detailed router cost 37 ms of CPU per instance in run 2, against 60 to 120 ms on the first logic at 52 % utilisation. At 18,000 instances that is about 11 CPU minutes an iteration. With three full iterations, two short ones and a short second route as here, we estimate 45 to 60 CPU minutes of detailed routing. On eight idle cores this would be 10 to 15 minutes of wall time, but in CI the flow runs at nice 19 beside the simulations, so its wall time depends on the cores they leave. Until a CI run of the rebuilt logic is recorded, the flow bench keeps its 45-minute limit and the flow rows stay in signoff/pending.
+Four runs of `flow/flow.sh` on the whole rebuilt logic, each in a scratch copy of the tree with OMP_NUM_THREADS=1, on 2026-12-21 beside other jobs (the logic helpers' Icarus runs, ngspice runs and each other). Wall and user CPU are summed over the steps' logs.
+
+| | trial (06:10) | A (06:40) | B (06:40) | C (07:13) |
+|---|---|---|---|---|
+| RTL | before offset_cal's one-bit vote | before the held byte and the ring resets | as A | this commit |
+| settings | this commit's, NUM_CORES 5 | NUM_CORES 4 | as A, SKIP_REPAIR_TIE_FANOUT = 1 | this commit's, NUM_CORES 6 |
+| synth_flip_flops / synth_cells | 2,409 / 17,369 | 2,383 / 16,903 | 2,383 / 16,903 | 2,444 / 17,006 |
+| cts_instances | 20,029 (1,092 tie cells) | 19,506 (1,092 tie cells) | 18,426 | 18,722 |
+| detailed routing, violations by iteration | 7,248, 3,384, 3,349, 76, 1, 0 | 7,369, 3,561, ..., 0 | 7,650, 3,536, ..., 0 | 8,123, 3,952, 3,746, 154, 0 |
+| detailed routing, wall / CPU | 20.1 min / 81 CPU min | 19.3 min / 61 CPU min | 21.9 min / 68 CPU min | 16.0 min / 80 CPU min |
+| whole flow, wall / CPU | about 27 min | 25.0 min / 72.8 CPU min | 28.9 min / 81.5 CPU min | 19.2 min / 89.8 CPU min |
+| setup slack slow / fast, ns | +0.150 / +2.862 | +0.121 / +2.836 | −0.004 / +2.792 | +0.430 / +2.879 |
+| hold slack slow / fast, ns | +0.252 / +0.016 | +0.259 / +0.019 | +0.247 / +0.017 | +0.248 / +0.013 |
+| derate_pct | 2.99, then 5.00 with the same-path measurement | 5.00 | 5.00 | 5.00 |
+| drc_violations | 0 | 0 | 0 | 0 |
+
+The trial's derate was measured on two different paths and was fixed (doc/notes/flow-derate-path.md). A and B put ser16to8's byte select and DBI into one clk200 cycle, which B missed by 4 ps (doc/notes/ser16to8-dbi-timing.md). B's single tie cell on 1,088 reset pins was not kept, and the rings take a reset instead (doc/notes/ring-tie-cells.md).
+
+Run C's steps:
+
+| step | wall | CPU |
+|---|---|---|
+| synthesis | 15.4 s | 15.3 s |
+| floorplan | 1.6 s | 2.7 s |
+| placement (global, resize, detailed) | 28.1 s | 63.9 s |
+| clock tree and hold repair | 29.6 s | 71.9 s |
+| global routing with antenna repair and incremental repair | 1 min 27 s | 6.2 CPU min |
+| detailed routing, both routes | 16 min 0 s | 80.1 CPU min |
+| final report and extraction | 17.2 s | 20.3 s |
+
+Detailed routing is nine tenths of the CPU, and its first three iterations cost 19 to 22 CPU minutes each: about 65 ms of CPU per instance and iteration, as on the first logic. In CI the flow runs at nice 19 beside the simulations, so it gets the cores they leave, and its wall time there is not yet measured.
+
+## CI
+
+The flow bench is listed first in signoff/solidstrobe.toml, so that it starts with the simulations and takes their idle cycles, and its limit is 75 minutes, set from the runs above with room for the cores that CI's simulations hold. The wall time of the flow in CI is recorded in doc/notes/ci-time.md at each landing.
