@@ -19,6 +19,14 @@ task automatic check_count(input string what, input logic [31:0] got, input logi
     end
 endtask
 
+task automatic check_range(input string what, input int got, input int least, input int most);
+    cases++;
+    if (got < least || got > most) begin
+        failures++;
+        $display("FAIL %s: got %0d, want %0d to %0d", what, got, least, most);
+    end
+endtask
+
 task automatic report_and_finish();
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);

@@ -277,12 +277,4 @@ module unit_offset_cal;
         report_and_finish();
     end
 
-    task automatic check_range(input string what, input int got, input int least, input int most);
-        cases++;
-        if (got < least || got > most) begin
-            failures++;
-            $display("FAIL %s: got %0d, want %0d to %0d", what, got, least, most);
-        end
-    endtask
-
 endmodule

@@ -144,14 +144,6 @@ module unit_rd_fifo;
 
     `include "checks.svh"
 
-    task automatic check_range(input string what, input int got, input int least, input int most);
-        cases++;
-        if (got < least || got > most) begin
-            failures++;
-            $display("FAIL %s: got %0d, want %0d to %0d", what, got, least, most);
-        end
-    endtask
-
     // PHASES AND DRIFT
     fifo_run #(.READ_PHASE(0.7)) phase_0_7 ();
     fifo_run #(.READ_PHASE(3.1)) phase_3_1 ();
