@@ -27,16 +27,16 @@ The master and slave delay lines are drawn (`layout/dll_lines.py`, doc/dll_lines
 | energy, write plus read of one bit | ≤ 9 pJ/bit at tt | 2.64 pJ/bit | 2.35 pJ/bit | 2.99 pJ/bit | extracted lines and schematic, `lane` (run D) |
 | bus timing margin, smaller side, 1e-12 estimate | ≥ 0.2 UI at ss (stretch 0.3) | 0.355 UI | 0.335 UI | 0.353 UI | model, `blocks` (run E) |
 | bus voltage margin, 1e-12 estimate | ≥ 100 mV at ss | 323 mV | 293 mV | 353 mV | model, `blocks` (run E) |
-| reset to trained | ≤ 80 µs | 50.7 µs | 50.4 µs | 50.4 µs | model and logic, `python3 -m solidstrobe.logic train` on the model's tables (tt from tests/cases/model_params_tt.json, ss and ff from blocks runs of 2026-12-21) |
+| reset to trained | ≤ 80 µs | 50.30 µs | 50.38 µs | 50.39 µs | model and logic, `blocks` in the `.ci/run` of ec1a6c5 (2026-12-21 07:38) |
 | slave edge from the quarter period, closed DLL | ≤ 25 ps | 4.6 ps | 9.3 ps | 12.9 ps | extracted lines, `blocks` (`dll_master_tb`, run E) |
 | slave line from a quarter of the master line, open loop | ≤ 25 ps | 0.40 ps | 0.08 ps | 0.84 ps | extracted lines, `slave` of dll_lines.toml (run F) |
 | pump mismatch after correction, nominal | ≤ 2 % | 0.0014 % | 0.0088 % | 0.0007 % | schematic, `cp` (run of 2026-12-20 before the layout; dll_cp unchanged) |
 | pump mismatch after correction, worst of 20 seeds | ≤ 2 % | 1.14 % | 0.96 % | 1.43 % | schematic, `cp` (as above) |
 | slicer offset after trim, worst of 30 seeds | ≤ 10 mV (stretch 5) | 2.03 mV | 2.03 mV | 2.66 mV | schematic, `slicer` (as above; slicer unchanged) |
 | slicer offset before trim, worst of 30 seeds | reported | 42.0 mV | 39.3 mV | 49.0 mV | schematic, `slicer` (as above) |
-| logic bench failures / cases / unknown outputs after reset | 0 / ≥ 3 / 0 | 0 / 1222 / 0 | | | Icarus, `logic` (`make -s logic-bench`, 2026-12-21 07:14) |
-| logic through the OpenROAD flow: routing violations, setup and hold slack at slow / fast, 5 % derate | 0 violations, slack ≥ 0, derate ≥ 5 % | 0 violations; setup +0.430 / +2.879 ns, hold +0.248 / +0.013 ns; derate 5.00 % | | | routed logic with extracted wiring, `flow/flow.sh` of 2026-12-21 07:13 on this commit's rtl/ and flow/ (doc/flow.md) |
-| logic size: flip-flops, cells out of the flow's synthesis, instances after the clock tree | 2,500 / 12,000 / 18,000 (architecture) | 2,444 / 17,006 / 18,722 (11,479 cells with Yosys and plain ABC) | | | the same flow run; doc/logic.md |
+| logic bench failures / cases / unknown outputs after reset | 0 / ≥ 3 / 0 | 0 / 1222 / 0 | | | Icarus, `logic` in the `.ci/run` of ec1a6c5 |
+| logic through the OpenROAD flow: routing violations, setup and hold slack at slow / fast, 5 % derate | 0 violations, slack ≥ 0, derate ≥ 5 % | 0 violations; setup +0.430 / +2.879 ns, hold +0.248 / +0.013 ns; derate 5.00 % | | | routed logic with extracted wiring, `flow` in the `.ci/run` of ec1a6c5, and the same in a run of `flow/flow.sh` of 07:13 (doc/flow.md) |
+| logic size: flip-flops, cells out of the flow's synthesis, instances after the clock tree | 2,500 / 12,000 / 18,000 (architecture) | 2,444 / 17,006 / 18,722 (11,479 cells with Yosys and plain ABC) | | | the same flow runs; doc/logic.md |
 | DLL lock time from the start voltage, lane's bias loads | ≤ 1 µs | 396 ns | 480 ns | 345 ns | extracted lines, `blocks` (`dll_master_tb`, run E) |
 | DLL static phase error at lock | budget 3 ps | +15.4 ps | +12.0 ps | +24.0 ps | extracted lines, `blocks` (`dll_master_tb`, run E) |
 | vctrl at lock | 0.45 to 0.80 V | 0.505 V | 0.556 V | 0.456 V | extracted lines, `blocks` (`dll_master_tb`, run E) |
@@ -59,7 +59,7 @@ The runs, all of 2026-12-20 and on the circuits as committed with this README:
 - Run D: `signoff sim signoff/solidstrobe.toml lane --corner C` at tt, ss and ff, run side by side from 15:52. The read CPU was 2111 / 1996 / 2348 s and each whole lane about 3900 CPU s.
 - Run E: `signoff sim signoff/solidstrobe.toml blocks --corner C` at tt, ss and ff, from 16:57, about 1500 to 1700 CPU s a corner.
 - Run F: `signoff run signoff/dll_lines.toml` at 16:21, which ended in `SIGNOFF PASS`.
-- Runs D and E trained the lane with the previous logic. The logic was rebuilt on 2026-12-21 (doc/logic.md, doc/flow.md), and the logic, reset-to-trained and flow rows above are from that day's runs. The lane and blocks rows were not made again on the rebuilt logic outside CI.
+- Runs D and E trained the lane with the previous logic. The logic was rebuilt on 2026-12-21 (doc/logic.md, doc/flow.md). In the `.ci/run` of ec1a6c5 on a clean clone (2026-12-21 07:38, 49 minutes) the rebuilt logic trained the lane to the same codes (VREF 72 / 74 / 70, coarse 0 / 1 / 1, fine 60 / 65 / 42 at tt / ss / ff), and the lane and blocks rows above came out the same to the digits shown. The logic, reset-to-trained and flow rows are from that run.
 
 With the lines extracted, the DLL locks 42 / 73 / 36 mV lower at tt / ss / ff than with their schematics (0.547 / 0.629 / 0.492 V, doc/notes/dll-design.md), because the extracted devices carry the drawn junctions and no pre-layout estimate. The deskew's fine cells are still schematic and see the same vctrl, so its range has grown and the sampling clocks' spacing at the top fine codes is over its 20 ps budget. At the trained codes it is within budget at every corner, and the coarse step is over its ±10 ps band at tt and ss. Both are listed in `signoff/pending` (doc/notes/dll-lines-extracted.md). The master phase error at the start of data was 2.42 / 0.15 / 0.80 ps at tt / ss / ff (run D) against its 2 ps budget.
 
@@ -82,7 +82,7 @@ The logic, its registers and its bench are described in doc/logic.md, the model 
 - `make budget` writes doc/budget_tables.md, and `make plots` the eye, margin-scan and training plots, from the lane and blocks runs left in build/lane_C and build/blocks_C.
 - `make crossed` runs each block's shortest bench at the crossed corners (ss at −20 °C, ff at 105 °C and 1.14 V, passives against transistors). It is not part of CI; its results are in doc/notes/crossed-corners.md.
 - `make layout` draws dll_master_line and dll_slave_line into `build/layout/` (GDS, never committed); `make layout-png` renders the pictures in `doc/img`.
-- `make check` is what CI runs: it prints `signoff/pending`, synthesises the logic, draws the layout, runs `signoff run` on every configuration in `signoff/` (`solidstrobe.toml`, then `dll_lines.toml`), then the Python tests.
+- `make check` is what CI runs: it prints `signoff/pending`, synthesises the logic, draws the layout, runs `signoff run` on every configuration in `signoff/` (`dll_lines.toml`, then `solidstrobe.toml`), then the Python tests.
 - `python3 -m solidstrobe.model eye FILE.csv [--vref V] [--ui S]` gives the worst-case eye of a channel of one's own from its pulse responses (format in doc/model.md).
 
 The make targets create a virtual environment in `.venv` from `requirements.txt` (numpy, pytest, matplotlib, scikit-rf). The channel plot is made by `python3 scripts/fit_interposer.py`, which also writes `spice/io/interposer_3mm.sp`.

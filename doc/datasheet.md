@@ -176,7 +176,7 @@ Retraining while in use, write leveling and a second strobe group are not built.
 | worst hold slack, slow / fast | +0.248 / +0.013 ns |
 | derate in effect | 5.00 % |
 
-The figures come from the routed logic with OpenRCX-extracted wiring, in a run of `flow/flow.sh` of 2026-12-21 (07:13, six threads, 21 minutes of wall time and 90 CPU minutes) on the rtl/ and flow/ of this commit. The cell and instance counts are over the architecture's budgets of 12,000 and 18,000 and stand in signoff/pending.
+The figures come from the routed logic with OpenRCX-extracted wiring, in the flow bench of the `.ci/run` of ec1a6c5 (27.8 minutes on eight threads beside the simulations) and, the same to the digit, in a run of `flow/flow.sh` of 2026-12-21 07:13 (six threads, 19 minutes and 90 CPU minutes). The cell and instance counts are over the architecture's budgets of 12,000 and 18,000 and stand in signoff/pending.
 
 ## Results
 
@@ -186,7 +186,7 @@ Every corner was run. Each figure names its source (model, schematic, or extract
 - Run E: `signoff sim signoff/solidstrobe.toml blocks --corner C` at tt, ss and ff, from 16:57.
 - Run F: `signoff run signoff/dll_lines.toml` at 16:21, ending in `SIGNOFF PASS`.
 - The `cp` and `slicer` deck benches ran earlier that day, before the lines were drawn. dll_cp and the slicer are unchanged since.
-- Runs D and E trained the lane with the previous logic. The logic was rebuilt on 2026-12-21 (doc/logic.md), and its rows here are from that day's runs; the lane's trained codes come from the rebuilt logic in CI, and its figures above were not made again before this datasheet was written.
+- Runs D and E trained the lane with the previous logic. The logic was rebuilt on 2026-12-21 (doc/logic.md). In the `.ci/run` of ec1a6c5 it trained the lane to the same codes at every corner, and the lane and blocks rows came out the same to the digits shown. The logic and reset-to-trained rows are from that run.
 
 | figure | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|
@@ -198,7 +198,7 @@ Every corner was run. Each figure names its source (model, schematic, or extract
 | energy, write plus read of one bit | ≤ 9 pJ/bit at tt | 2.64 pJ/bit | 2.35 pJ/bit | 2.99 pJ/bit | extracted lines and schematic, run D |
 | bus timing margin, smaller side, 1e-12 estimate | ≥ 0.2 UI at ss (stretch 0.3) | 0.355 UI | 0.335 UI | 0.353 UI | model, run E |
 | bus voltage margin, 1e-12 estimate | ≥ 100 mV at ss | 323 mV | 293 mV | 353 mV | model, run E |
-| reset to trained | ≤ 80 µs | 50.7 µs | 50.4 µs | 50.4 µs | model and logic in Icarus, `python3 -m solidstrobe.logic train` on the model's tables of 2026-12-21 (tt from tests/cases/model_params_tt.json, ss and ff from blocks runs) |
+| reset to trained | ≤ 80 µs | 50.30 µs | 50.38 µs | 50.39 µs | model and logic in Icarus, `blocks` in the `.ci/run` of ec1a6c5 (2026-12-21) |
 | slave edge from the quarter period, closed DLL | ≤ 25 ps | 4.6 ps | 9.3 ps | 12.9 ps | extracted lines, run E (dll_master_tb) |
 | slave line from a quarter of the master line, open loop | ≤ 25 ps | 0.40 ps | 0.08 ps | 0.84 ps | extracted lines, run F |
 | pump mismatch after correction, nominal / worst of 20 seeds | ≤ 2 % | 0.0014 / 1.14 % | 0.0088 / 0.96 % | 0.0007 / 1.43 % | schematic, `cp` |
@@ -214,7 +214,7 @@ Every corner was run. Each figure names its source (model, schematic, or extract
 | VREF DAC largest step | ≤ 7 mV | 6.54 mV | 6.21 mV | 6.86 mV | schematic, run E |
 | slicer floor (5 mV ready in time) / eye's top | reported | 0.469 / 1.199 V | 0.516 / 1.139 V | 0.422 / 1.259 V | schematic / model, run E |
 | trained codes of line 0: VREF, coarse, fine, trim R and F | | 72, 0, 60, 32, 32 | 74, 1, 65, 32, 32 | 70, 1, 42, 32, 32 | logic in Icarus on the model's tables, run D |
-| logic testbench failures / cases / unknown outputs after reset | 0 / ≥ 3 / 0 | 0 / 1222 / 0 | | | Icarus, `make -s logic-bench` (2026-12-21 07:14) |
+| logic testbench failures / cases / unknown outputs after reset | 0 / ≥ 3 / 0 | 0 / 1222 / 0 | | | Icarus, `logic` in the `.ci/run` of ec1a6c5 |
 
 A 128-bit transistor run shows no low error rate. The bus margins are estimates at 1e-12 with 2 ps rms of clock jitter and 1.5 mV rms of input noise assumed (doc/model.md).
 

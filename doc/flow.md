@@ -99,7 +99,7 @@ The procedures that make the figures are in flow/checks.tcl, with known-answer t
 
 ### The rebuilt logic, routed
 
-The whole logic of this commit went through `flow/flow.sh` in a scratch copy of the tree with OMP_NUM_THREADS=1 and NUM_CORES=6, on 2026-12-21 from 07:13 (run C in doc/notes/flow-run-time.md), beside other jobs. The figures are from the routed layout with OpenRCX-extracted wiring.
+The whole logic went through `flow/flow.sh` in a scratch copy of the tree with OMP_NUM_THREADS=1 and NUM_CORES=6, on 2026-12-21 from 07:13 (run C in doc/notes/flow-run-time.md), beside other jobs, and again as the flow bench of the `.ci/run` of ec1a6c5 on a clean clone, on eight threads beside the lanes (27.8 minutes). Both printed the figures below, from the routed layout with OpenRCX-extracted wiring.
 
 | figure | value |
 |---|---|

@@ -10,8 +10,27 @@ CI runs `make check`: the pending list, `make synth`, `make layout`, `signoff ru
 | landing CI | 6471a76 | 4956 s (83 min) | not recorded | passed |
 | `.ci/run`, clean clone, empty HOME, 8 cores, lines drawn | 594a220 | 4943 s (82 min) | not recorded | dll_lines.toml SIGNOFF PASS; solidstrobe.toml failed only review_deskew_steps (its deck did not instantiate dll_slave_line), with the flow rows open and the three faults caught; one Python test failed on a last digit (doc/notes/touchstone-generator-digits.md); both were mended after the run |
 | landing CI | f4dad98 | 5796 s (97 min) | not recorded | passed, with the flow rows open |
+| landing CI | 94b8a1e | 5326 s (89 min) | 322 CPU min | passed, with the flow rows open (the flow stopped by its 45-minute limit) |
+| `.ci/run`, clean clone, empty HOME, 8 cores, logic rebuilt | ec1a6c5 | 2934 s (48.9 min) | 293 CPU min user, 2.5 sys (`/usr/bin/time`) | dll_lines.toml SIGNOFF PASS; solidstrobe.toml SIGNOFF OPEN, 29 of 31 spec rows met, every flow row among them, logic_cells and logic_instances open as listed in signoff/pending; faults 3 of 3 caught; pytest 328 passed |
 
 The run's blocks phase took about 26 to 30 minutes of wall time under the full load of the three lanes and the three blocks benches, and the reads started 26 to 30 minutes after the run. A read run takes about 33 CPU minutes, so a whole run on 8 cores comes to about 65 minutes for the lanes plus the deskew fault's blocks run at ss (about 25 CPU minutes), of the order of 90 minutes in all. That is inside CI's 120 minutes on this machine but not on a 2-core host: the CPU of a whole run is estimated at about 270 CPU minutes against the 200 that a 2-core host can give in 120 minutes (blocks_cpu_time and lane_cpu_time in signoff/pending).
+
+## The run of ec1a6c5
+
+Stages of the `.ci/run` of ec1a6c5 (2026-12-21 from 07:38:41, times from the run folders' files):
+
+| stage | from | to | wall |
+|---|---|---|---|
+| venv, pending list, `make synth`, `make layout`, dll_lines.toml | 07:38:41 | 07:40:09 | 1.5 min |
+| solidstrobe.toml spec benches | 07:40:09 | 08:17:48 | 37.6 min (2259 s) |
+| blocks at tt, ss and ff | 07:40:09 | 07:53:04 to 07:54:34 | 13 to 14.5 min |
+| lane at tt, ss and ff | 07:40:09 | 08:13:02 to 08:14:28 | 33 to 34.5 min |
+| logic bench | 07:49:56 | 07:53:04 | 3.1 min |
+| flow bench | 07:50:02 | 08:17:47 | 27.8 min |
+| faults (three) | 08:17:48 | 08:25:17 | 7.5 min (448 s) |
+| Python tests | 08:25:17 | 08:27:35 | 2.3 min (140 s) |
+
+The lanes took 2129 / 2101 / 2210 CPU s at tt / ss / ff, their reads 1156 / 1096 / 1283 CPU s (9.0 / 8.6 / 10.0 CPU s a compared bit), and the blocks benches 818 / 882 / 789 CPU s, about half of what the runs of 2026-12-20 recorded on a host shared with other jobs. The flow started ten minutes in, once a bench slot was free, ran at nice 19 on eight threads beside the lanes and routed to zero violations in 27.8 minutes. The run's 293 CPU minutes would need about 150 minutes on a 2-core host, over CI's 120 (blocks_cpu_time and lane_cpu_time in signoff/pending).
 
 ## Read runs
 

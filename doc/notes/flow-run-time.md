@@ -1,6 +1,6 @@
 # Logic flow: run time
 
-**Met outside CI, not yet recorded in CI.** The first logic (about 55,000 instances) did not get through the flow in the time CI has, in three attempts. The rebuilt logic (2,444 flip-flops, 18,722 instances after the clock tree) goes from synthesis to both sign-off corners in about 21 minutes of wall time and 90 CPU minutes on six threads beside other jobs, with every flow figure met (run C below).
+**Met in CI.** The first logic (about 55,000 instances) did not get through the flow in the time CI has, in three attempts. The rebuilt logic (2,444 flip-flops, 18,722 instances after the clock tree) goes from synthesis to both sign-off corners in about 21 minutes of wall time and 90 CPU minutes on six threads beside other jobs, with every flow figure met (run C below).
 
 ## The first logic
 
@@ -95,6 +95,17 @@ Run C's steps:
 
 Detailed routing is nine tenths of the CPU, and its first three iterations cost 19 to 22 CPU minutes each: about 65 ms of CPU per instance and iteration, as on the first logic. In CI the flow runs at nice 19 beside the simulations, so it gets the cores they leave, and its wall time there is not yet measured.
 
+## Instances after the clock tree
+
+Two more runs up to the clock tree (OpenROAD-flow-scripts' 4_cts.odb target, four threads, 2026-12-21 08:33), against run C's 18,722 instances:
+
+| change | instances | cells out of synthesis |
+|---|---|---|
+| CORE_UTILIZATION 45 instead of 42 | 18,723 | 17,006 |
+| ser16to8's held byte loaded every clk200 cycle, without an enable | 18,584 | 16,890 |
+
+Neither reaches the budget of 18,000, and neither was kept. In run C's database about 2,300 of the instances are fan-out buffers from the resizer: about 400 on the core reset, which reaches 2,290 reset pins, about 200 on rd_fifo's four slot write enables (144 loads each) and about 130 on three of ser16to8's (128 loads each), mostly as chains of sg13g2_buf_1. Registered write enables replicated per group of slot bits would cut the enables' share; that was not tried.
+
 ## CI
 
-The flow bench is listed first in signoff/solidstrobe.toml, so that it starts with the simulations and takes their idle cycles, and its limit is 75 minutes, set from the runs above with room for the cores that CI's simulations hold. The wall time of the flow in CI is recorded in doc/notes/ci-time.md at each landing.
+The flow bench is listed first in signoff/solidstrobe.toml, and its limit is 75 minutes, set from the runs above with room for the cores that CI's simulations hold. In the `.ci/run` of ec1a6c5 on a clean clone (8 cores) it started ten minutes in, once a bench slot was free, and took 27.8 minutes of wall time on eight threads at nice 19 beside the three lanes, with the same figures as run C (doc/notes/ci-time.md).
