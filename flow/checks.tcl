@@ -98,7 +98,7 @@ proc netlist_counts {} {
     return [list [llength [all_registers -edge_triggered -cells]] [llength $cells]]
 }
 
-# Instances of a saved database, read into a database of its own beside the session's design.
+# Instances of a saved database, read into a database of its own beside the loaded design.
 proc database_instances {path} {
     if {![file exists $path]} {
         error "$path is missing"

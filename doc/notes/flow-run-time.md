@@ -63,7 +63,7 @@ The figures of both runs are in doc/flow.md.
 
 ## The rebuilt logic
 
-Four runs of `flow/flow.sh` on the whole rebuilt logic, each in a scratch copy of the tree with OMP_NUM_THREADS=1, on 2026-12-21 beside other jobs (the logic helpers' Icarus runs, ngspice runs and each other). Wall and user CPU are summed over the steps' logs.
+Four runs of `flow/flow.sh` on the whole rebuilt logic, each in a scratch copy of the tree with OMP_NUM_THREADS=1, on 2026-12-21 beside other jobs (Icarus and ngspice runs, and each other). Wall and user CPU are summed over the steps' logs.
 
 | | trial (06:10) | A (06:40) | B (06:40) | C (07:13) |
 |---|---|---|---|---|
