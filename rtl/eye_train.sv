@@ -665,9 +665,9 @@ module eye_train (
                                 end
                             end
 
-                            // VREF bisection, upward then downward; bounds downward are held as code + 1.
-                            // A passing point becomes the base. The search ends after its 1-code step, or on a
-                            // passing end of the range.
+                            // VREF search, upward then downward from mid-range. A passing point becomes the
+                            // base; steps are 8 codes until a point fails, then 4, 2 and 1. The search ends
+                            // after its 1-code step, or on a passing end of the range.
                             P_VUP, P_VDOWN: begin
                                 logic finished;
                                 finished = vref_pass ? (vref_shift == 2'd3 || vref == 7'd0 || vref == FINE_LAST)
