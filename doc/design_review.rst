@@ -316,11 +316,12 @@ path, model and document cases are covered with those parts.
        training; offset_cal bisects in place; four-slot rings for rd_fifo
        and ser16to8; registered register read. flow.sh takes its thread
        count from ``nproc --all``; core at 42 %; the detailed router finds
-       its own pin access.
+       its own pin access. The flow starts from flow/synth.tcl's netlist
+       (modules mapped apart with ABC's default script).
      - The flow bench's figures synth_flip_flops, synth_cells and
        cts_instances against their budgets (rows logic_flip_flops,
-       logic_cells and logic_instances of signoff/solidstrobe.toml; the
-       last two stand in signoff/pending); the six flow rows in CI.
+       logic_cells and logic_instances of signoff/solidstrobe.toml);
+       the six flow rows in CI.
    * - R4.2
      - rd_fifo's write side was never reset with rdclk, which runs only
        while a strobe toggles and stops at every deserialiser reset. With

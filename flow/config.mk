@@ -5,10 +5,14 @@ export PLATFORM        = ihp-sg13g2
 export VERILOG_FILES      = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(PROJECT_ROOT)/flow/constraint.sdc
-export ABC_AREA           = 1
+
+# SYNTHESIS
+# flow.sh writes this netlist with flow/synth.tcl before the flow starts. The platform's ABC area script
+# mapped the same RTL to 17,236 cells, 1,477 of them buffers, against 11,553 and 8 % less area.
+export SYNTH_NETLIST_FILES = $(WORK_HOME)/synth/$(DESIGN_NAME).v
 
 # FLOORPLAN
-# The core is sized from the synthesised area, ABC's buffers included; the floorplan then removes them.
+# No timing repair at the floorplan; the netlist holds no buffers for it to remove.
 export CORE_UTILIZATION   = 42
 export REMOVE_ABC_BUFFERS = 1
 

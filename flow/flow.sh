@@ -35,9 +35,39 @@ for tool in make openroad yosys klayout; do
     command -v $tool >/dev/null || { echo "flow: $tool not found" >&2; exit 1; }
 done
 
-# FLOW
+# PLATFORM
+# One variable of the platform, as OpenROAD-flow-scripts sets it for this design.
+platform() {
+    value=$(make -s -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" PROJECT_ROOT="$root" WORK_HOME="$work" \
+                print-"$1" | sed -n "s/^$1: *//p")
+    value=$(echo $value)
+    [ -n "$value" ] || { echo "flow: the platform sets no $1" >&2; exit 1; }
+    echo "$value"
+}
+
 rm -rf "$work"
-mkdir -p "$work"
+mkdir -p "$work/synth"
+
+# SYNTHESIS
+# Yosys maps the logic module by module with ABC's default script to the typical Liberty, as the logic's
+# budgets are counted. The flow takes this netlist in place of its own synthesis (config.mk).
+top=$(sed -n 's/^export DESIGN_NAME *= *//p' "$root/flow/config.mk")
+liberty=$(platform LIB_FILES)
+[ "$(echo "$liberty" | wc -w)" -eq 1 ] || { echo "flow: one Liberty expected, the platform gives $liberty" >&2; exit 1; }
+latches=$(platform LATCH_MAP_FILE)
+dont_use=$(platform DONT_USE_CELLS)
+tiehi=$(platform TIEHI_CELL_AND_PORT)
+tielo=$(platform TIELO_CELL_AND_PORT)
+if ! FLOW_ROOT=$root FLOW_TOP=$top FLOW_NETLIST="$work/synth/$top.v" FLOW_LIBERTY=$liberty FLOW_LATCH_MAP=$latches \
+        FLOW_DONT_USE=$dont_use FLOW_TIEHI=$tiehi FLOW_TIELO=$tielo \
+        nice -n 19 yosys -q -l "$work/synth/synth.log" -c "$root/flow/synth.tcl" > "$work/synth/synth.out" 2>&1; then
+    cat "$work/synth/synth.out" >&2
+    grep -E "ERROR" "$work/synth/synth.log" | head -n 20 >&2
+    echo "flow: synthesis stopped, see $work/synth/synth.log" >&2
+    exit 1
+fi
+
+# FLOW
 # Up to the final report, which writes 6_final.odb and the extracted 6_final.spef; the GDS is not needed.
 # The flow runs at the lowest priority, so that it takes the cores the simulations leave idle.
 # signoff sets OMP_NUM_THREADS=1 and GNU nproc honours it, so the thread count comes from nproc --all.
@@ -52,7 +82,6 @@ if ! nice -n 19 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" PROJEC
 fi
 
 # SIZE
-top=$(sed -n 's/^export DESIGN_NAME *= *//p' "$root/flow/config.mk")
 FLOW_RESULTS=$results FLOW_TOP=$top PLATFORM_DIR="$FLOW_HOME/platforms/ihp-sg13g2" \
     openroad -no_init -no_splash -exit -threads 1 "$root/flow/counts.tcl" > "$work/report_counts.log" 2>&1 || {
         tail -n 20 "$work/report_counts.log" >&2

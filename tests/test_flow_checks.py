@@ -281,3 +281,62 @@ def test_empty_netlist_fails(tmp_path):
     code, _, log = counts(tmp_path, "module flow_tiny (input clk_a);\nendmodule\n", "flow_tiny", tree)
     assert code != 0
     assert "no cells" in log
+
+
+# SYNTHESIS
+TYPICAL = PLATFORM / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+SYNTH_CASE = """// Counter with an enable and a register kept apart in a submodule.
+module flow_synth_leaf (input logic clk, rst_n, d, output logic q);
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) q <= 1'b0;
+        else q <= d;
+endmodule
+
+module flow_synth_top (input logic clk, rst_n, en, output logic [3:0] count, output logic held);
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) count <= '0;
+        else if (en) count <= count + 4'd1;
+    flow_synth_leaf u_leaf (.clk, .rst_n, .d(count[3]), .q(held));
+endmodule
+"""
+
+
+def synthesise(tmp_path, drop=None, case=SYNTH_CASE):
+    (tmp_path / "rtl").mkdir(exist_ok=True)
+    if case is not None:
+        (tmp_path / "rtl" / "flow_synth.sv").write_text(case)
+    netlist = tmp_path / "net.v"
+    env = dict(os.environ, FLOW_ROOT=str(tmp_path), FLOW_TOP="flow_synth_top", FLOW_NETLIST=str(netlist),
+               FLOW_LIBERTY=str(TYPICAL), FLOW_LATCH_MAP=str(PLATFORM / "cells_latch.v"),
+               FLOW_DONT_USE="sg13g2_lgcp_1 sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2",
+               FLOW_TIEHI="sg13g2_tiehi L_HI", FLOW_TIELO="sg13g2_tielo L_LO")
+    if drop:
+        env.pop(drop)
+    done = subprocess.run(["yosys", "-q", "-c", str(ROOT / "flow" / "synth.tcl")], capture_output=True, text=True,
+                          timeout=120, env=env, cwd=tmp_path)
+    return done.returncode, done.stdout + done.stderr, netlist
+
+
+def test_synthesis_maps_flat_with_register_names(tmp_path):
+    code, log, netlist = synthesise(tmp_path)
+    assert code == 0, log
+    text = netlist.read_text()
+    assert text.count("sg13g2_dfrbpq_1 ") == 5
+    assert "\\count[3]$_DFFE_PN0P_" in text
+    assert "\\u_leaf.q$_DFF_PN0_" in text
+    assert "module flow_synth_leaf" not in text
+    assert "sg13g2_dfrbp_2" not in text
+
+
+def test_synthesis_without_liberty_fails(tmp_path):
+    code, log, netlist = synthesise(tmp_path, drop="FLOW_LIBERTY")
+    assert code != 0
+    assert "FLOW_LIBERTY is not set" in log
+    assert not netlist.exists()
+
+
+def test_synthesis_without_rtl_fails(tmp_path):
+    code, log, netlist = synthesise(tmp_path, case=None)
+    assert code != 0
+    assert "no rtl/*.sv" in log
+    assert not netlist.exists()

@@ -167,16 +167,16 @@ Retraining while in use, write leveling and a second strobe group are not built.
 
 | figure | value |
 |---|---|
-| flip-flops out of synthesis | 2,444 |
-| cells out of synthesis (typical Liberty) | 17,006, of them 1,695 buffers that the floorplan removes |
-| instances after the clock tree and hold repair | 18,722 |
+| flip-flops out of synthesis | 2,452 |
+| cells out of synthesis (typical Liberty) | 11,553 |
+| instances after the clock tree and hold repair | 14,646 |
 | core utilisation | 42 % of the synthesised area |
 | routing violations, antenna violations | 0, 0 |
-| worst setup slack, slow / fast | +0.430 / +2.879 ns |
-| worst hold slack, slow / fast | +0.248 / +0.013 ns |
+| worst setup slack, slow / fast | +0.465 / +2.843 ns |
+| worst hold slack, slow / fast | +0.263 / +0.019 ns |
 | derate in effect | 5.00 % |
 
-The figures come from the routed logic with OpenRCX-extracted wiring, in the flow bench of the `.ci/run` of ec1a6c5 (27.8 minutes on eight threads beside the simulations) and, the same to the digit, in a run of `flow/flow.sh` of 2026-12-21 07:13 (six threads, 19 minutes and 90 CPU minutes). The cell and instance counts are over the architecture's budgets of 12,000 and 18,000 and stand in signoff/pending.
+The logic is synthesised by flow/synth.tcl (Yosys, modules mapped apart with ABC's default script). The figures come from the routed logic with OpenRCX-extracted wiring, in a run of `flow/flow.sh` of 2026-12-21 10:53 (run D of doc/notes/flow-run-time.md, six threads, 24 minutes and 90 CPU minutes). All three size figures are inside the architecture's budgets of 2,500, 12,000 and 18,000.
 
 ## Results
 

@@ -1,16 +1,31 @@
 # Logic flow
 
-The control logic (rtl/, top phy_logic) is taken through the stock OpenROAD-flow-scripts flow of the kit's ihp-sg13g2 platform by `make -s flow`, which runs flow/flow.sh. The script runs the flow from synthesis to the final routed database in build/flow, counts the logic's size, then times the routed design at the slow and the fast corner, one corner loaded at a time, and prints the figures that signoff judges as `name = number`.
+The control logic (rtl/, top phy_logic) is taken through the stock OpenROAD-flow-scripts flow of the kit's ihp-sg13g2 platform by `make -s flow`, which runs flow/flow.sh. The script synthesises the logic with flow/synth.tcl, runs the flow on that netlist from the floorplan to the final routed database in build/flow, counts the logic's size, then times the routed design at the slow and the fast corner, one corner loaded at a time, and prints the figures that signoff judges as `name = number`.
 
 | file | job |
 |---|---|
-| flow/flow.sh | runs the flow, flow/counts.tcl, and flow/report.tcl once per corner, and prints the figures |
+| flow/flow.sh | runs flow/synth.tcl, the flow, flow/counts.tcl, and flow/report.tcl once per corner, and prints the figures |
+| flow/synth.tcl | Yosys synthesis to the typical Liberty, the netlist the flow starts from |
 | flow/config.mk | the design's flow settings |
 | flow/constraint.sdc | clocks, derate, port budgets and the named crossings |
 | flow/counts.tcl | flip-flops and cells out of synthesis, instances after the clock tree |
 | flow/report.tcl | sign-off timing of the routed design at one corner, the routing checks, the crossing check and the derate check |
 | flow/checks.tcl | the procedures that make the figures, shared with their tests |
 | flow/make_tracks.tcl, flow/fastroute.tcl | routing tracks on the cells' grid and the global router's layer adjustment |
+
+## Synthesis
+
+The flow's own synthesis step only copies the netlist that flow/synth.tcl wrote (SYNTH_NETLIST_FILES). synth.tcl follows the platform's synthesis script (the same read_slang arguments, generic synthesis, register names taken from their wires, the platform's latch map, dont-use cells and tie cells, flat netlist) with two differences. Every module is kept apart until it is mapped and is flattened after, and ABC maps with its default script rather than the platform's area script. That is the method the logic's budgets are counted with (doc/logic.md). flow.sh reads the Liberty, the latch map, the dont-use list and the tie cells from the platform (`make print-VAR`), so they cannot drift from what the rest of the flow uses.
+
+On the RTL of this commit (Yosys 0.69, scratch runs of 2026-12-21):
+
+| mapping | cells | of them buffers | flip-flops | area, µm² |
+|---|---|---|---|---|
+| platform's script (ABC area script, flat) | 17,236 | 1,477 | 2,444 | 249,394 |
+| ABC's default script, flat | 12,446 | 0 | 2,444 | 227,517 |
+| ABC's default script, module by module (synth.tcl) | 11,553 | 0 | 2,452 | 228,788 |
+
+The area script builds most enabled flip-flops' multiplexers from a NAND and an O21AI and then buffers the netlist, which the floorplan removes again. The eight extra flip-flops of the last row are constant registers that only a flat netlist merges across module boundaries.
 
 ## Threads and priority
 
@@ -20,9 +35,9 @@ signoff starts a command bench with OMP_NUM_THREADS=1. GNU nproc honours that va
 
 | setting | value | reason |
 |---|---|---|
-| ABC_AREA | 1 | ABC's speed script gave 92,306 cells on the first logic, about 48,000 of them buffers |
-| REMOVE_ABC_BUFFERS | 1 | the floorplan removes ABC's buffers, and the resizer rebuilds only the buffering that Liberty's limits need |
-| CORE_UTILIZATION | 42 | the core is sized from the synthesised area (ABC's buffers included), with the platform's margin for the rings; no DIE_AREA or CORE_AREA |
+| SYNTH_NETLIST_FILES | build/flow/synth/phy_logic.v | flow/synth.tcl's netlist (above) |
+| REMOVE_ABC_BUFFERS | 1 | the floorplan makes no timing repair of its own; the netlist holds no buffers to remove |
+| CORE_UTILIZATION | 42 | the core is sized from the synthesised area, with the platform's margin for the rings; no DIE_AREA or CORE_AREA |
 | GPL_ROUTABILITY_DRIVEN | 1 | the platform's default |
 | GPL_TIMING_DRIVEN | 0 | kept off as in the earlier attempts, because 100 MHz leaves setup slack; its run time was not measured on its own |
 | CORNERS | slow fast | repair at both corners at once |
@@ -36,7 +51,7 @@ signoff starts a command bench with OMP_NUM_THREADS=1. GNU nproc honours that va
 
 The stock detailed-route script repairs antennas by inserting diodes and then routes again with the same DETAILED_ROUTE_ARGS. With `-no_pin_access` in them, that second route aborted on an assertion in GuideProcessor::coverPins, most likely because the new diodes had no pin access, so DETAILED_ROUTE_ARGS is left unset.
 
-A hold margin of 0.05 ns costs one buffer for nearly every enabled register. ABC maps each enable to a NAND and O21AI loop from the flip-flop's own Q to its D, 0.165 ns at fast, against the SDC's 0.15 ns of clock uncertainty. In rd_fifo (below) such a loop has +0.037 ns of hold slack at fast after the clock tree, with the platform's wire estimates and the derate. On the same placement, the clock-tree step inserted 1,310 hold buffers with a margin of 0.05 ns and 9 with 0.02 ns.
+A hold margin of 0.05 ns costs one buffer for nearly every enabled register. The platform's ABC script mapped each enable to a NAND and O21AI loop from the flip-flop's own Q to its D, 0.165 ns at fast, against the SDC's 0.15 ns of clock uncertainty. In rd_fifo (below) such a loop has +0.037 ns of hold slack at fast after the clock tree, with the platform's wire estimates and the derate. On the same placement, the clock-tree step inserted 1,310 hold buffers with a margin of 0.05 ns and 9 with 0.02 ns.
 
 With the platform's own clustering (no CTS_CLUSTER_SIZE or CTS_BUF_DISTANCE), run 1 below had 72 leaf buffers with a fan-out of 13 to 20 and both roots with 16, each against Liberty's limit of 8. Run 2, with the settings above, had none over the limit.
 
@@ -82,8 +97,8 @@ The flow repairs at both corners at once (CORNERS = slow fast), with the platfor
 | drc_violations | the detailed router's violation count after its last iteration (from its log), plus the antenna violations that check_antennas finds in the final database |
 | setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns | worst slack of the routed design with extracted wiring, one corner loaded |
 | derate_pct | the derate measured as above |
-| synth_flip_flops | edge-triggered cells (by the typical Liberty) in Yosys's netlist 1_2_yosys.v |
-| synth_cells | leaf cells in 1_2_yosys.v, mapped to the typical Liberty, ABC's buffers included |
+| synth_flip_flops | edge-triggered cells (by the typical Liberty) in the flow's netlist 1_2_yosys.v, a copy of synth.tcl's |
+| synth_cells | leaf cells in 1_2_yosys.v, mapped to the typical Liberty |
 | cts_instances | instances in 4_cts.odb, after the clock tree and its hold repair |
 
 A missing database, netlist, log, Liberty or count stops the script with an error, and so does any figure that is not printed exactly once as a number. The logic's budgets are 2,500 flip-flops, 12,000 mapped cells and 18,000 instances after the clock tree, judged by the project rows logic_flip_flops, logic_cells and logic_instances of signoff/solidstrobe.toml.
@@ -94,10 +109,30 @@ The procedures that make the figures are in flow/checks.tcl, with known-answer t
 - routing violations: the last of several counts is taken, and a missing log or count fails;
 - counts on two netlists in both roles: tests/cases/flow_counts.v (five flip-flops, one of them in a submodule and one a scan flip-flop, beside a latch, a delay cell and a tie cell, eleven leaf cells) and tests/cases/flow_tiny.v (four and six); a missing or garbled netlist or database and a netlist with no cells fail;
 - flow.sh's figures: each printed once, and a missing corner or count, a figure printed twice or a garbled one fails.
+- synthesis: a two-module case maps to five flip-flops of the kit, flat, with the registers named after their wires and no dont-use cell; a missing Liberty or an empty rtl/ fails with no netlist written.
 
 ## Results
 
-### The rebuilt logic, routed
+### The rebuilt logic from synth.tcl's netlist, routed
+
+The whole logic went through `flow/flow.sh` in a scratch copy of the tree with NUM_CORES=6, on 2026-12-21 from 10:53 (run D in doc/notes/flow-run-time.md, 24 minutes and 90 CPU minutes beside other jobs). The figures are from the routed layout with OpenRCX-extracted wiring.
+
+| figure | value |
+|---|---|
+| drc_violations | 0 |
+| setup_slack_slow_ns | 0.465 |
+| hold_slack_slow_ns | 0.263 |
+| setup_slack_fast_ns | 2.843 |
+| hold_slack_fast_ns | 0.019 |
+| derate_pct | 5.00 |
+| synth_flip_flops | 2452 |
+| synth_cells | 11553 |
+| cts_instances | 14646 |
+| paths between clocks outside the named crossings | none |
+
+Every figure meets its row, and the three size figures are inside the budgets of 2,500, 12,000 and 18,000. Of the 14,646 instances, 2,573 are buffers (386 of them in the clock tree) and 256 are hold delay cells. Detailed routing went 5,656, 2,455, 2,362, 94, then 1 for nine iterations, and 0. 4 diodes were inserted on 4 antenna violations, and the second route went 35, 8, 2 and 0.
+
+### The rebuilt logic with the platform's synthesis, routed
 
 The whole logic went through `flow/flow.sh` in a scratch copy of the tree with OMP_NUM_THREADS=1 and NUM_CORES=6, on 2026-12-21 from 07:13 (run C in doc/notes/flow-run-time.md), beside other jobs, and again as the flow bench of the `.ci/run` of ec1a6c5 on a clean clone, on eight threads beside the lanes (27.8 minutes). Both printed the figures below, from the routed layout with OpenRCX-extracted wiring.
 
@@ -114,7 +149,7 @@ The whole logic went through `flow/flow.sh` in a scratch copy of the tree with O
 | cts_instances | 18722 |
 | paths between clocks outside the named crossings | none |
 
-The worst hold path at fast is a short register-to-register path of two gates in phy_seq (state to train_start), against 0.15 ns of clock uncertainty and 0.07 ns of clock skew. The hold repair works to its 0.02 ns margin on estimated wiring, and the routed figure was +0.013 to +0.019 ns in all four runs of the whole logic. The worst setup path at slow runs from ser16to8's read pointer through chains of fan-out buffers to the held byte (lines_held), 4.65 ns against the 5 ns clk200 period. Detailed routing took five iterations (8,123, 3,952, 3,746, 154 and 0 violations), then 3 diodes on 2 antenna violations and a second route of three short iterations to 0. synth_cells and cts_instances are over the budgets of 12,000 and 18,000 (signoff/pending).
+The worst hold path at fast is a short register-to-register path of two gates in phy_seq (state to train_start), against 0.15 ns of clock uncertainty and 0.07 ns of clock skew. The hold repair works to its 0.02 ns margin on estimated wiring, and the routed figure was +0.013 to +0.019 ns in all four runs of the whole logic. The worst setup path at slow runs from ser16to8's read pointer through chains of fan-out buffers to the held byte (lines_held), 4.65 ns against the 5 ns clk200 period. Detailed routing took five iterations (8,123, 3,952, 3,746, 154 and 0 violations), then 3 diodes on 2 antenna violations and a second route of three short iterations to 0. synth_cells and cts_instances were over the budgets of 12,000 and 18,000, which led to synth.tcl.
 
 ### rd_fifo alone, routed
 

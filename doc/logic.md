@@ -216,7 +216,7 @@ The budgets are counted per module with `yosys -p "read_slang rtl/*.sv --top phy
 
 The budgets are 2,500 flip-flops and 12,000 mapped cells for the whole logic. The figures come from a Yosys 0.69 run of 2026-12-21 (07:18) on the rtl/ of this commit: generic cells from `synth` and `stat`, mapped cells from the command above. Generic cells are Yosys's own gates and count every flip-flop as one cell. ABC's result moves by a few tens of cells with the context, so a module's count can move by that much when another module changes. `make synth` reported phy_logic clean (no latch, undriven net or loop) on the same rtl/.
 
-The flow's own synthesis (OpenROAD-flow-scripts' ABC area script to the same Liberty) maps this RTL to 17,006 cells, 1,695 of them buffers that its floorplan removes, because its script splits each enabled flip-flop's multiplexer into two cells. The flow bench prints that count as synth_cells (doc/flow.md), and it stands in signoff/pending against the budget.
+The flow synthesises with the same method (flow/synth.tcl: modules mapped apart with ABC's default script, then flattened), and its bench prints the flip-flops and cells of that netlist as synth_flip_flops and synth_cells (doc/flow.md). OpenROAD-flow-scripts' own synthesis, with its ABC area script, mapped this RTL to 17,006 cells, 1,695 of them buffers, because its script builds each enabled flip-flop's multiplexer from two cells.
 
 ## Unit testbenches
 

@@ -1,6 +1,6 @@
 # Logic flow: run time
 
-**Met in CI.** The first logic (about 55,000 instances) did not get through the flow in the time CI has, in three attempts. The rebuilt logic (2,444 flip-flops, 18,722 instances after the clock tree) goes from synthesis to both sign-off corners in about 21 minutes of wall time and 90 CPU minutes on six threads beside other jobs, with every flow figure met (run C below).
+**Met in CI.** The first logic (about 55,000 instances) did not get through the flow in the time CI has, in three attempts. The rebuilt logic goes from synthesis to both sign-off corners in 19 to 25 minutes of wall time and 90 CPU minutes on six threads beside other jobs, with every flow figure met: 18,722 instances after the clock tree with the platform's synthesis (run C below), 14,646 with flow/synth.tcl's netlist (run D).
 
 ## The first logic
 
@@ -104,7 +104,34 @@ Two more runs up to the clock tree (OpenROAD-flow-scripts' 4_cts.odb target, fou
 | CORE_UTILIZATION 45 instead of 42 | 18,723 | 17,006 |
 | ser16to8's held byte loaded every clk200 cycle, without an enable | 18,584 | 16,890 |
 
-Neither reaches the budget of 18,000, and neither was kept. In run C's database about 2,300 of the instances are fan-out buffers from the resizer: about 400 on the core reset, which reaches 2,290 reset pins, about 200 on rd_fifo's four slot write enables (144 loads each) and about 130 on three of ser16to8's (128 loads each), mostly as chains of sg13g2_buf_1. Registered write enables replicated per group of slot bits would cut the enables' share; that was not tried.
+Neither reaches the budget of 18,000, and neither was kept. In run C's database about 2,300 of the instances are fan-out buffers from the resizer: about 400 on the core reset, which reaches 2,290 reset pins, about 200 on rd_fifo's four slot write enables (144 loads each) and about 130 on three of ser16to8's (128 loads each), mostly as chains of sg13g2_buf_1. Registered write enables replicated per group of slot bits would only trade buffers for flip-flops, one for one at a fan-out of 8, so they were not tried.
+
+Most of the gap was the synthesis. The platform's ABC area script maps the same RTL to 17,006 cells where ABC's default script, module by module, gives 11,553 with 8 % less area (doc/flow.md). Run D takes that netlist through the same flow:
+
+| | C | D |
+|---|---|---|
+| synthesis | platform's script | flow/synth.tcl |
+| synth_flip_flops / synth_cells | 2,444 / 17,006 | 2,452 / 11,553 |
+| cts_instances | 18,722 | 14,646 (2,573 buffers, 386 of them in the clock tree, 256 hold delay cells) |
+| detailed routing, violations by iteration | 8,123, 3,952, 3,746, 154, 0 | 5,656, 2,455, 2,362, 94, then 1 for nine iterations, 0; after 4 diodes 35, 8, 2, 0 |
+| setup slack slow / fast, ns | +0.430 / +2.879 | +0.465 / +2.843 |
+| hold slack slow / fast, ns | +0.248 / +0.013 | +0.263 / +0.019 |
+| derate_pct, drc_violations | 5.00, 0 | 5.00, 0 |
+
+Run D is `flow/flow.sh` in a scratch copy of the tree of this commit with NUM_CORES=6, on 2026-12-21 from 10:53, beside ngspice runs of other work. Its steps:
+
+| step | wall | CPU |
+|---|---|---|
+| synthesis (flow/synth.tcl, then the flow's copy) | 22.1 s | 11.7 s |
+| floorplan | 4.0 s | 4.7 s |
+| placement (global, resize, detailed) | 36.1 s | 98.7 s |
+| clock tree and hold repair | 23.1 s | 45.1 s |
+| global routing with antenna repair and incremental repair | 1 min 32 s | 6.6 CPU min |
+| detailed routing, both routes | 19 min 46 s | 79.7 CPU min |
+| final report and extraction | 21.3 s | 23.4 s |
+| whole flow.sh | 24 min 9 s | 90.3 CPU min (user) |
+
+The smaller core (the area without ABC's buffers at the same 42 %) made the first route longer: its one last violation took nine iterations to clear.
 
 ## CI
 
