@@ -35,7 +35,7 @@ The master and slave delay lines are drawn (`layout/dll_lines.py`, doc/dll_lines
 | slicer offset after trim, worst of 30 seeds | ≤ 10 mV (stretch 5) | 2.03 mV | 2.03 mV | 2.66 mV | schematic, `slicer` (as above; slicer unchanged) |
 | slicer offset before trim, worst of 30 seeds | reported | 42.0 mV | 39.3 mV | 49.0 mV | schematic, `slicer` (as above) |
 | logic bench failures / cases / unknown outputs after reset | 0 / ≥ 3 / 0 | 0 / 1222 / 0 | | | Icarus, `logic` in the `.ci/run` of ec1a6c5 |
-| logic through the OpenROAD flow: routing violations, setup and hold slack at slow / fast, 5 % derate | 0 violations, slack ≥ 0, derate ≥ 5 % | 0 violations; setup +0.465 / +2.843 ns, hold +0.263 / +0.019 ns; derate 5.00 % | | | routed logic with extracted wiring, run D of `flow/flow.sh` of 2026-12-21 10:53 (doc/flow.md) |
+| logic through the OpenROAD flow: routing violations, setup and hold slack at slow / fast, 5 % derate | 0 violations, slack ≥ 0, derate ≥ 5 % | 0 violations; setup +0.465 / +2.843 ns, hold +0.263 / +0.019 ns; derate 5.00 % | | | routed logic with extracted wiring, run D of `flow/flow.sh` of 2026-12-21 10:53 and `flow` in the `.ci/run` of c1ea7ce, the same to the digit (doc/flow.md) |
 | logic size: flip-flops, cells out of the flow's synthesis, instances after the clock tree | 2,500 / 12,000 / 18,000 (architecture) | 2,452 / 11,553 / 14,646 | | | the same flow run (flow/synth.tcl's netlist) |
 | DLL lock time from the start voltage, lane's bias loads | ≤ 1 µs | 396 ns | 480 ns | 345 ns | extracted lines, `blocks` (`dll_master_tb`, run E) |
 | DLL static phase error at lock | budget 3 ps | +15.4 ps | +12.0 ps | +24.0 ps | extracted lines, `blocks` (`dll_master_tb`, run E) |
@@ -59,7 +59,7 @@ The runs, all of 2026-12-20 and on the circuits as committed with this README:
 - Run D: `signoff sim signoff/solidstrobe.toml lane --corner C` at tt, ss and ff, run side by side from 15:52. The read CPU was 2111 / 1996 / 2348 s and each whole lane about 3900 CPU s.
 - Run E: `signoff sim signoff/solidstrobe.toml blocks --corner C` at tt, ss and ff, from 16:57, about 1500 to 1700 CPU s a corner.
 - Run F: `signoff run signoff/dll_lines.toml` at 16:21, which ended in `SIGNOFF PASS`.
-- Runs D and E trained the lane with the previous logic. The logic was rebuilt on 2026-12-21 (doc/logic.md, doc/flow.md). In the `.ci/run` of ec1a6c5 on a clean clone (2026-12-21 07:38, 49 minutes) the rebuilt logic trained the lane to the same codes (VREF 72 / 74 / 70, coarse 0 / 1 / 1, fine 60 / 65 / 42 at tt / ss / ff), and the lane and blocks rows above came out the same to the digits shown. The logic and reset-to-trained rows are from that run, the flow rows from run D of `flow/flow.sh` (2026-12-21 10:53), which started from flow/synth.tcl's netlist.
+- Runs D and E trained the lane with the previous logic. The logic was rebuilt on 2026-12-21 (doc/logic.md, doc/flow.md). In the `.ci/run` of ec1a6c5 on a clean clone (2026-12-21 07:38, 49 minutes) the rebuilt logic trained the lane to the same codes (VREF 72 / 74 / 70, coarse 0 / 1 / 1, fine 60 / 65 / 42 at tt / ss / ff), and the lane and blocks rows above came out the same to the digits shown. The logic and reset-to-trained rows are from that run, the flow rows from run D of `flow/flow.sh` (2026-12-21 10:53), which started from flow/synth.tcl's netlist. The flow bench of the `.ci/run` of c1ea7ce (2026-12-21 11:23) printed the same flow figures, and that run ended in SIGNOFF PASS for both configurations (doc/notes/ci-time.md).
 
 With the lines extracted, the DLL locks 42 / 73 / 36 mV lower at tt / ss / ff than with their schematics (0.547 / 0.629 / 0.492 V, doc/notes/dll-design.md), because the extracted devices carry the drawn junctions and no pre-layout estimate. The deskew's fine cells are still schematic and see the same vctrl, so its range has grown and the sampling clocks' spacing at the top fine codes is over its 20 ps budget. At the trained codes it is within budget at every corner, and the coarse step is over its ±10 ps band at tt and ss. Both are listed in `signoff/pending` (doc/notes/dll-lines-extracted.md). The master phase error at the start of data was 2.42 / 0.15 / 0.80 ps at tt / ss / ff (run D) against its 2 ps budget.
 

@@ -176,7 +176,7 @@ Retraining while in use, write leveling and a second strobe group are not built.
 | worst hold slack, slow / fast | +0.263 / +0.019 ns |
 | derate in effect | 5.00 % |
 
-The logic is synthesised by flow/synth.tcl (Yosys, modules mapped apart with ABC's default script). The figures come from the routed logic with OpenRCX-extracted wiring, in a run of `flow/flow.sh` of 2026-12-21 10:53 (run D of doc/notes/flow-run-time.md, six threads, 24 minutes and 90 CPU minutes). All three size figures are inside the architecture's budgets of 2,500, 12,000 and 18,000.
+The logic is synthesised by flow/synth.tcl (Yosys, modules mapped apart with ABC's default script). The figures come from the routed logic with OpenRCX-extracted wiring, in a run of `flow/flow.sh` of 2026-12-21 10:53 (run D of doc/notes/flow-run-time.md, six threads, 24 minutes and 90 CPU minutes), and the same to the digit in the flow bench of the `.ci/run` of c1ea7ce. All three size figures are inside the architecture's budgets of 2,500, 12,000 and 18,000.
 
 ## Results
 

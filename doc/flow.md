@@ -115,7 +115,7 @@ The procedures that make the figures are in flow/checks.tcl, with known-answer t
 
 ### The rebuilt logic from synth.tcl's netlist, routed
 
-The whole logic went through `flow/flow.sh` in a scratch copy of the tree with NUM_CORES=6, on 2026-12-21 from 10:53 (run D in doc/notes/flow-run-time.md, 24 minutes and 90 CPU minutes beside other jobs). The figures are from the routed layout with OpenRCX-extracted wiring.
+The whole logic went through `flow/flow.sh` in a scratch copy of the tree with NUM_CORES=6, on 2026-12-21 from 10:53 (run D in doc/notes/flow-run-time.md, 24 minutes and 90 CPU minutes beside other jobs). The flow bench of the `.ci/run` of c1ea7ce printed the same figures to the digit (58.4 minutes beside the lanes and other jobs, doc/notes/ci-time.md). The figures are from the routed layout with OpenRCX-extracted wiring.
 
 | figure | value |
 |---|---|

@@ -12,6 +12,7 @@ CI runs `make check`: the pending list, `make synth`, `make layout`, `signoff ru
 | landing CI | f4dad98 | 5796 s (97 min) | not recorded | passed, with the flow rows open |
 | landing CI | 94b8a1e | 5326 s (89 min) | 322 CPU min | passed, with the flow rows open (the flow stopped by its 45-minute limit) |
 | `.ci/run`, clean clone, empty HOME, 8 cores, logic rebuilt | ec1a6c5 | 2934 s (48.9 min) | 293 CPU min user, 2.5 sys (`/usr/bin/time`) | dll_lines.toml SIGNOFF PASS; solidstrobe.toml SIGNOFF OPEN, 29 of 31 spec rows met, every flow row among them, logic_cells and logic_instances open as listed in signoff/pending; faults 3 of 3 caught; pytest 328 passed |
+| `.ci/run`, clean clone, empty HOME, 8 cores, flow from synth.tcl's netlist, beside other jobs | c1ea7ce | 5901 s (98.4 min) | 365 CPU min user, 2.7 sys (`/usr/bin/time`) | dll_lines.toml SIGNOFF PASS; solidstrobe.toml SIGNOFF PASS, 31 of 31 spec rows met, the six flow rows and the three logic size rows among them; faults 3 of 3 caught; pytest 331 passed |
 
 The run's blocks phase took about 26 to 30 minutes of wall time under the full load of the three lanes and the three blocks benches, and the reads started 26 to 30 minutes after the run. A read run takes about 33 CPU minutes, so a whole run on 8 cores comes to about 65 minutes for the lanes plus the deskew fault's blocks run at ss (about 25 CPU minutes), of the order of 90 minutes in all. That is inside CI's 120 minutes on this machine but not on a 2-core host: the CPU of a whole run is estimated at about 270 CPU minutes against the 200 that a 2-core host can give in 120 minutes (blocks_cpu_time and lane_cpu_time in signoff/pending).
 
@@ -31,6 +32,23 @@ Stages of the `.ci/run` of ec1a6c5 (2026-12-21 from 07:38:41, times from the run
 | Python tests | 08:25:17 | 08:27:35 | 2.3 min (140 s) |
 
 The lanes took 2129 / 2101 / 2210 CPU s at tt / ss / ff, their reads 1156 / 1096 / 1283 CPU s (9.0 / 8.6 / 10.0 CPU s a compared bit), and the blocks benches 818 / 882 / 789 CPU s, about half of what the runs of 2026-12-20 recorded on a host shared with other jobs. The flow started ten minutes in, once a bench slot was free, ran at nice 19 on eight threads beside the lanes and routed to zero violations in 27.8 minutes. The run's 293 CPU minutes would need about 150 minutes on a 2-core host, over CI's 120 (blocks_cpu_time and lane_cpu_time in signoff/pending).
+
+## The run of c1ea7ce
+
+Stages of the `.ci/run` of c1ea7ce (2026-12-21 from 11:23:16, times from the run folders' files). The host was not idle: ngspice runs of other work shared it, at normal priority for the first 30 minutes and at nice 19 after that, so the wall times below are longer than an idle host gives, and the CPU figures are higher than those of the run of ec1a6c5 on the same circuits.
+
+| stage | from | to | wall |
+|---|---|---|---|
+| venv, pending list, `make synth`, `make layout`, dll_lines.toml | 11:23:16 | 11:25:18 | 2.0 min |
+| solidstrobe.toml spec benches | 11:25:18 | 12:43:45 | 78.5 min (4706 s) |
+| blocks at tt, ss and ff | 11:25:21 | 11:54:52 to 11:57:45 | 29.5 to 32.4 min |
+| lane at tt, ss and ff | 11:25:21 | 12:22:20 to 12:24:09 | 57.0 to 58.8 min |
+| logic bench | 11:45:15 | 11:54:48 | 9.6 min |
+| flow bench | 11:45:23 | 12:43:45 | 58.4 min |
+| faults (three) | 12:43:48 | 12:58:23 | 14.6 min (879 s) |
+| Python tests | 12:58:23 | 13:01:38 | 3.2 min (192 s) |
+
+The lanes took 2857 / 2803 / 2945 CPU s at tt / ss / ff, their reads 1527 / 1426 / 1664 CPU s, and the blocks benches 1152 / 1213 / 1074 CPU s. The flow started 22 minutes in. Its synthesis and placement at nice 19 got little CPU beside the lanes, detailed routing started 50 minutes in, and the bench ended 58.4 minutes after it started, against its limit of 75. Its figures were those of run D to the digit (doc/flow.md). The run's 365 CPU minutes would need about 185 minutes on a 2-core host, over CI's 120 (blocks_cpu_time and lane_cpu_time in signoff/pending).
 
 ## Read runs
 

@@ -135,4 +135,4 @@ The smaller core (the area without ABC's buffers at the same 42 %) made the firs
 
 ## CI
 
-The flow bench is listed first in signoff/solidstrobe.toml, and its limit is 75 minutes, set from the runs above with room for the cores that CI's simulations hold. In the `.ci/run` of ec1a6c5 on a clean clone (8 cores) it started ten minutes in, once a bench slot was free, and took 27.8 minutes of wall time on eight threads at nice 19 beside the three lanes, with the same figures as run C (doc/notes/ci-time.md).
+The flow bench is listed first in signoff/solidstrobe.toml, and its limit is 75 minutes, set from the runs above with room for the cores that CI's simulations hold. In the `.ci/run` of ec1a6c5 on a clean clone (8 cores) it started ten minutes in, once a bench slot was free, and took 27.8 minutes of wall time on eight threads at nice 19 beside the three lanes, with the same figures as run C (doc/notes/ci-time.md). In the `.ci/run` of c1ea7ce, with the netlist of flow/synth.tcl, it started 22 minutes in and took 58.4 minutes on a host that other jobs shared, with the same figures as run D. The limit stays at 75 minutes; that run is the slowest measured.
