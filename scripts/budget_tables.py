@@ -185,9 +185,14 @@ def model_figures(run):
     codes = {"vref": int(logic["vref"]), "coarse": [int(logic[f"coarse_{n}"]) for n in range(9)],
              "fine": [int(logic[f"fine_{n}"]) for n in range(9)]}
     bus = Bus(params)
-    timing, voltage = bus.margins(codes, Q_1E12)
+    timing, voltage = bus.margins(codes, Q_1E12, dll=params.has_dll_term())
     sides = [model_sides(bus, codes, LANE_LINE, edge) for edge in (0, 1)]
+    shifts = None
+    if params.has_dll_term():
+        shifts = [1e12 * float(params.dll_shift(edge, codes["coarse"][LANE_LINE], codes["fine"][LANE_LINE]))
+                  for edge in (0, 1)]
     return {"write": write_eye(params), "timing_ps": [1e12 * timing[LANE_LINE, edge] for edge in (0, 1)],
+            "dll_shift_ps": shifts,
             "voltage_mv": [1e3 * voltage[LANE_LINE, edge] for edge in (0, 1)],
             "sides_ps": [(1e12 * before, 1e12 * after) for before, after in sides],
             "worst_eye_mv": 1e3 * bus.eye.height()[0],
@@ -268,6 +273,10 @@ def budget_table(run, model):
         ("timing margin, line 0 (ps)", *model["timing_ps"], "model at the logic's codes, run D parameters"),
         ("voltage margin, line 0 (mV)", *model["voltage_mv"], "model at the logic's codes, run D parameters"),
     ]
+    # Parameter files from before the DLL term have no phase error, and their margins are without it
+    if model["dll_shift_ps"] is not None:
+        terms.insert(3, ("DLL term, move of the sampling instant, line 0 (ps)", *model["dll_shift_ps"],
+                         "dll_master_tb and deskew_step_tb, same run"))
     for name, r, f, source in terms:
         lines.append(f"| {name} | {number(r)} | {number(f)} | {source} |")
     lines.append(f"| timing margin, worst of the byte (UI) | {number(timing_ui)} | | `blocks`, run E |")

@@ -7,12 +7,14 @@ from .model.budget import budget
 from .model.corner import LINE_SKEW_S, assumed_offsets, clock_fields
 from .model.decide import reset_to_trained_us, write_tables
 from .model.params import CODES, Params
-from .spice import need
+from .spice import CPU_SECONDS, need
 from .strobe import strobe_table
 
 PERIOD_PS = 1250.0
 UI_S = 625e-12
-FINE_CODES = (0, 63, 64, 127)    # 63 to 64 is the major carry, the largest step of a binary load
+FINE_CODES = (0, 64, 127)
+CARRIES = (15, 31, 47, 63, 79, 95, 111)    # low code of each carry into bit 4 or above
+CARRY_CODES = tuple(code + side for code in CARRIES for side in (0, 1))
 LANE_LINE = 0
 TRIM_TEST_MV = 40        # slicer_trim_tb's offsets, +40 and -40 mV
 
@@ -33,14 +35,41 @@ def locked_vctrl(corner):
     return 0.5 * (low + high)
 
 
+# DESKEW CARRIES
+
+def deskew_carries(corner, vctrl):
+    """deskew_step_tb at the run's vctrl: delays at both codes of every major carry."""
+    found = corner.bench("deskew_step_tb", {"vc": f"{vctrl:.5f}", "carries": 1}, tag="deskew_carries")
+    return carry_table(found)
+
+
+def carry_table(found):
+    """deskew_step_tb's carry figures (ps) as {"delays": {code: (rise, fall)}, "fine": {code: fine cells},
+    "reference": reference segment, "steps": {low code: (rise step, fall step)}}."""
+    def figure(name, low, high):
+        value = found.get(name)
+        if value is None:
+            raise MeasureError(f"deskew_step_tb: no figure {name}")
+        if not (isinstance(value, (int, float)) and low < value < high):
+            raise MeasureError(f"deskew_step_tb: {name} = {value!r} is not a delay between {low} and {high} ps")
+        return float(value)
+
+    delays = {code: (figure(f"deskew_carry_rise_ps_c{code}", 0, 4 * PERIOD_PS),
+                     figure(f"deskew_carry_fall_ps_c{code}", 0, 4 * PERIOD_PS)) for code in CARRY_CODES}
+    fine = {code: figure(f"deskew_carry_fine_ps_c{code}", 0, 2 * PERIOD_PS) for code in CARRY_CODES}
+    steps = {low: tuple(delays[low + 1][edge] - delays[low][edge] for edge in (0, 1)) for low in CARRIES}
+    return {"delays": delays, "fine": fine, "reference": figure("deskew_carry_reference_ps", 0, PERIOD_PS),
+            "steps": steps}
+
+
+def largest_step(steps):
+    """The carry step largest in size, either edge: (size ps, low code, edge)."""
+    if set(steps) != set(CARRIES):
+        raise MeasureError(f"carry table: carries {sorted(steps)}, expected {list(CARRIES)}")
+    return max((abs(step), low, edge) for low, pair in steps.items() for edge, step in enumerate(pair))
+
+
 # STROBE PATH
-
-def largest_step(table):
-    """Largest mean step (ps a code) between neighbouring measured codes, either edge and coarse setting."""
-    delays, codes = table["delays"], table["codes"]
-    return max(abs(delays[coarse, high][edge] - delays[coarse, low][edge]) / (high - low)
-               for coarse in (0, 1) for edge in (0, 1) for low, high in zip(codes, codes[1:]))
-
 
 def clock_delays(table):
     """strobe_table's delays in seconds, for the model."""
@@ -97,6 +126,7 @@ def block_figures(corner):
             "trim": pool.submit(corner.bench, "slicer_trim_tb"),
         }
         vctrl = locked_vctrl(corner)
+        jobs["carries"] = pool.submit(deskew_carries, corner, vctrl)
         strobe = strobe_table(corner, vctrl, FINE_CODES)
         found = {name: job.result() for name, job in jobs.items()}
     found["vctrl"] = vctrl
@@ -105,20 +135,27 @@ def block_figures(corner):
 
 
 def corner_params(corner, found):
-    lock_ns, = need(found["master"], ["dll_lock_time_ns"], "dll_master_tb")
+    lock_ns, phase_ps, slave_ps = need(found["master"], ["dll_lock_time_ns", "dll_static_phase_error_ps",
+                                                         "slave_delay_ps"], "dll_master_tb")
     trip_mv, = need(found["trip"], ["trip_untrimmed_mv"], "slicer.sp")
     residual_pos, residual_neg, code_pos, code_neg = need(
         found["trim"], ["slicer_trim_residual_pos_mv", "slicer_trim_residual_neg_mv", "slicer_trim_code_pos",
                         "slicer_trim_code_neg"], "slicer_trim_tb")
     if code_pos <= code_neg:
         raise MeasureError(f"slicer_trim_tb: code {code_pos:g} for +{TRIM_TEST_MV} mV is not above {code_neg:g}")
-    fine_step_ps = largest_step(found["strobe"])
+    carries = found["carries"]
+    fine_step_ps, _, _ = largest_step(carries["steps"])
     fields = {"corner": corner.name, "vdd_v": corner.vdd, "ui_s": UI_S,
               "source": f"blocks benches at {corner.name} in this run (schematic); line skews and the untrimmed "
                         "offsets of slicers 2 to 17 are model assumptions"}
     fields |= found["read"] | found["write"] | decision_fields(found["slicer"])
     fields |= clock_fields(clock_delays(found["strobe"]))
     fields |= {"line_skew_s": list(LINE_SKEW_S), "fine_step_s": 1e-12 * fine_step_ps,
+               "fine_carry_codes": list(CARRIES),
+               "fine_carry_step_s": [[1e-12 * step for step in carries["steps"][low]] for low in CARRIES],
+               "dll_phase_error_s": 1e-12 * phase_ps, "dll_tracked_s": 1e-12 * (slave_ps + carries["reference"]),
+               "dll_fine_codes": list(CARRY_CODES),
+               "dll_fine_cells_s": [1e-12 * carries["fine"][code] for code in CARRY_CODES],
                "vref_codes": list(range(CODES)), "vref_v": found["vref"]["volts"],
                "vref_step_v": 1e-3 * found["vref"]["step_max_mv"],
                "slicer_offset_untrimmed_v": slicer_offsets(trip_mv),
@@ -140,9 +177,28 @@ def train(corner):
              "fine": [int(result[f"fine_{line}"]) for line in range(9)],
              "trim": [int(result[f"trim_{slicer}"]) for slicer in range(18)]}
     margins = budget(params, codes)
+    report_carries(found["carries"])
+    figure("info_dll_shift_worst_ps", margins["dll_shift_worst_ps"])
+    figure("info_dll_shift_min_ps", min(margins["dll_shift_ps"]))
+    figure("info_dll_shift_max_ps", max(margins["dll_shift_ps"]))
     cycles = int(result["cycles"])
     return {"found": found, "params": params, "codes": codes, "model_codes": model_codes, "budget": margins,
             "cycles": cycles, "reset_to_trained_us": reset_to_trained_us(params.dll_lock_ns, cycles)}
+
+
+def figure(name, value):
+    print(f"{name} = {value:.4g}", flush=True)
+
+
+def report_carries(carries):
+    """Each carry's step, the edge larger in size with its sign, the largest, and the bench's CPU."""
+    for low in CARRIES:
+        figure(f"info_fine_step_{low}_{low + 1}_ps", max(carries["steps"][low], key=abs))
+    size, low, edge = largest_step(carries["steps"])
+    figure("info_fine_step_max_ps", size)
+    print(f"largest fine step {size:.2f} ps at the {low} to {low + 1} carry, {'fall' if edge else 'rise'} edge "
+          "(deskew_step_tb, carries)", flush=True)
+    figure("info_deskew_carries_cpu_s", CPU_SECONDS["deskew_carries"])
 
 
 def lane_codes(trained):

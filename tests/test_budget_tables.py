@@ -1,3 +1,4 @@
+import dataclasses
 import shutil
 import sys
 from pathlib import Path
@@ -7,8 +8,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from budget_tables import (BudgetError, collect, difference_pct, energy_pj, figures, half_spacing_error,  # noqa: E402
-                           largest_code_differences, main, over_limit, read_table, smaller_side, trimmed_residual)
+from budget_tables import (BudgetError, budget_table, collect, difference_pct, energy_pj, figures,  # noqa: E402
+                           half_spacing_error, largest_code_differences, main, model_figures, over_limit, read_table,
+                           smaller_side, trimmed_residual)
 
 
 # ARITHMETIC
@@ -188,3 +190,19 @@ def test_a_codes_file_without_a_code_fails(tmp_path):
     codes.write_text(codes.read_text().replace("fine_3 = 60\n", ""))
     with pytest.raises(BudgetError, match="fine_3"):
         collect("tt", tmp_path)
+
+
+def test_budget_table_carries_the_dll_term(tmp_path):
+    # +12.5 ps of a 1250 ps period is 1 % of the tracked delay: 400 ps of slave and reference segments, 300 ps
+    # of fine cells and the coarse segment at coarse 1, fine 54, 310.3 ps on the rise and 315.8 ps on the fall
+    # (10.103 and 10.158 ps, printed to three digits)
+    make_run(tmp_path)
+    run = collect("tt", tmp_path)
+    run["logic_codes"] |= {"coarse_0": 1, "fine_0": 54}
+    assert not any("DLL term" in line for line in budget_table(run, model_figures(run)))
+    run["params"] = dataclasses.replace(run["params"], dll_phase_error_s=12.5e-12, dll_tracked_s=400e-12,
+                                        dll_fine_codes=[0, 127], dll_fine_cells_s=[300e-12, 300e-12])
+    rows = [line for line in budget_table(run, model_figures(run)) if "DLL term" in line]
+    assert len(rows) == 1
+    rise, fall = (float(cell) for cell in rows[0].split("|")[2:4])
+    assert rise == 10.1 and fall == 10.2

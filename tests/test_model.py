@@ -156,6 +156,8 @@ def hand_params(**changes):
         "decision_vref_v": [0.25, 0.35, 1.3], "decision_overdrive_v": [-0.1, 0.1],
         "decision_time_s": [[None, None], [100e-12, 100e-12], [100e-12, 100e-12]],
         "deser_deadline_s": 500e-12, "dll_lock_ns": 247.0,
+        "dll_phase_error_s": 0.0, "dll_tracked_s": 400e-12, "dll_fine_codes": [0, 127],
+        "dll_fine_cells_s": [200e-12, 700e-12],
     }
     data.update(changes)
     return data
@@ -311,6 +313,74 @@ def test_budget_smaller_side_either_way():
     codes = {"vref": 107, "coarse": [1] * 9, "fine": [60] * 9, "trim": [32] * 18}
     result = budget(Params(**hand_params()), codes)
     assert result["timing_margin_ui"] == pytest.approx((648.4955 - 372.5 - 19.06) / 625, abs=2e-6)
+
+
+def test_dll_shift_known_answer():
+    # +25 ps of a 1250 ps period is 2 %: slave and reference segments 400 ps, fine cells 200 ps at code 0
+    # and 700 ps at 127, coarse segment 312.5 ps (coarse 1 less coarse 0 in hand_params)
+    params = Params(**hand_params(dll_phase_error_s=25e-12))
+    assert params.dll_shift(0, 0, 0) == pytest.approx(12e-12, abs=1e-16)
+    assert params.dll_shift(1, 1, 127) == pytest.approx(28.25e-12, abs=1e-16)
+    assert params.dll_shift(0, 0, 63.5) == pytest.approx(0.02 * 850e-12, abs=1e-16)
+    early = Params(**hand_params(dll_phase_error_s=-25e-12))
+    assert early.dll_shift(1, 1, 127) == pytest.approx(-28.25e-12, abs=1e-16)
+
+
+def test_fine_cells_beyond_the_measured_codes():
+    # 6 ps a code from 250 ps, except 16 and 111, 2 ps off the line: the extension runs along 15 to 31 and
+    # 96 to 112, not along the one-code pairs
+    codes = [15, 16, 31, 96, 111, 112]
+    delays = [1e-12 * (250 + 6 * code + (2 if code in (16, 111) else 0)) for code in codes]
+    params = Params(**hand_params(dll_fine_codes=codes, dll_fine_cells_s=delays))
+    assert params.fine_cells(0) == pytest.approx(250e-12, abs=1e-16)
+    assert params.fine_cells(127) == pytest.approx(1012e-12, abs=1e-16)
+    assert params.fine_cells(16) == pytest.approx(348e-12, abs=1e-16)
+    assert params.fine_cells(64) == pytest.approx(634e-12, abs=1e-16)
+
+
+# margins less the 19.06 ps timing allowance
+@pytest.mark.parametrize("error, margin", [(12.5e-12, 266.9355e-12), (-12.5e-12, 246.9355e-12)])
+def test_budget_dll_term_moves_the_instant_by_its_sign(error, margin):
+    # Tracked delay 400 + 312.5 + 287.5 ps = 1000 ps at coarse 1, so +12.5 ps (1 %) moves the point of
+    # test_budget_by_hand (352.5 ps, sides 275.9955 and 295.9955 ps) 10 ps later, to the middle of the
+    # eye, and -12.5 ps 10 ps earlier. Twice the move, or the wrong sign, gives another margin.
+    codes = {"vref": 107, "coarse": [1] * 9, "fine": [40] * 9, "trim": [32] * 18}
+    params = Params(**hand_params(dll_phase_error_s=error, dll_fine_cells_s=[287.5e-12, 287.5e-12]))
+    result = budget(params, codes)
+    assert result["timing_margin_ui"] == pytest.approx(margin / UI, abs=2e-6)
+    assert result["dll_shift_worst_ps"] == pytest.approx(1e12 * error * 0.8, abs=1e-9)
+    assert sampling_margins(params, codes) == pytest.approx(sampling_margins(Params(**hand_params()), codes))
+
+
+def test_budget_command_without_dll_term_fails():
+    # the typical parameter file predates the DLL fields
+    result = run_model("budget", str(ROOT / "tests/cases/model_params_tt.json"))
+    assert result.returncode == 1 and "no DLL term" in result.stderr and "timing_margin_ui" not in result.stdout
+
+
+def test_budget_without_dll_term_fails():
+    bare = {key: value for key, value in hand_params().items() if not key.startswith("dll_") or key == "dll_lock_ns"}
+    params = Params(**bare)
+    with pytest.raises(ParamsError, match="no DLL term"):
+        budget(params, {"vref": 107, "coarse": [1] * 9, "fine": [40] * 9, "trim": [32] * 18})
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"dll_tracked_s": None}, "dll_tracked_s: missing"),
+    ({"dll_fine_codes": [0, 128]}, "within 0 to 127"),
+    ({"dll_fine_codes": [64], "dll_fine_cells_s": [400e-12]}, "two or more"),
+    ({"dll_fine_cells_s": [200e-12, float("nan")]}, "NaN"),
+    ({"fine_carry_codes": [15, 63], "fine_carry_step_s": [[3e-12, 4e-12], [-2e-12, 3e-12]]}, None),
+    ({"fine_carry_codes": [15, 63], "fine_carry_step_s": [[3e-12, 4e-12], [-5e-12, 3e-12]]}, "not the largest"),
+    ({"fine_carry_codes": [15, 63]}, "fine_carry_step_s: missing"),
+    ({"fine_carry_codes": [15, 63], "fine_carry_step_s": [[4e-12], [3e-12]]}, "expected shape"),
+])
+def test_params_dll_and_carry_fields(change, message):
+    if message is None:
+        assert Params(**hand_params(**change)).fine_carry_step_s[0] == [3e-12, 4e-12]
+        return
+    with pytest.raises(ParamsError, match=message):
+        Params(**hand_params(**change))
 
 
 # CSV AND COMMAND LINE

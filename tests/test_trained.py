@@ -1,33 +1,69 @@
 import pytest
 
+from solidstrobe import spice
 from solidstrobe.measure import MeasureError
-from solidstrobe.trained import decision_fields, lane_codes, largest_step, slicer_offsets
+from solidstrobe.trained import CARRY_CODES, decision_fields, lane_codes, largest_step, slicer_offsets, carry_table
 
 
-# STROBE TABLE
+# CARRY TABLE
 
-def table(carry_high):
-    delays = {}
-    for coarse in (0, 1):
-        for code, (rise, fall) in {0: (1000.0, 1004.0), 63: (1315.0, 1318.0), 64: (carry_high, carry_high + 2),
-                                   127: (1640.0, 1645.0)}.items():
-            delays[coarse, code] = (rise + 312.5 * coarse, fall + 312.5 * coarse)
-    return {"delays": delays, "codes": [0, 63, 64, 127]}
-
-
-def test_largest_step_finds_the_major_carry():
-    # 1315 -> 1327 ps over one code is 12 ps, against about 5 ps a code elsewhere
-    assert largest_step(table(1327.0)) == pytest.approx(12.0, abs=1e-9)
-
-
-def test_largest_step_takes_the_size_of_a_backward_carry():
-    # fall: 1318 -> 1308 ps
-    assert largest_step(table(1306.0)) == pytest.approx(10.0, abs=1e-9)
+def carry_figures(steps=None, skip=None):
+    """deskew_step_tb's carry figures: 6 ps a code on both edges, the fall 10 ps behind the rise, and the
+    given extra step (ps) at a (low code, edge); skip leaves one figure out."""
+    found = {"deskew_carry_reference_ps": 330.0}
+    for code in CARRY_CODES:
+        extra = [sum(step for (low, side), step in (steps or {}).items() if code > low and side == edge)
+                 for edge in (0, 1)]
+        found[f"deskew_carry_rise_ps_c{code}"] = 1000.0 + 6 * code + extra[0]
+        found[f"deskew_carry_fall_ps_c{code}"] = 1010.0 + 6 * code + extra[1]
+        found[f"deskew_carry_fine_ps_c{code}"] = 250.0 + 6 * code
+    found.pop(skip, None)
+    return found
 
 
-def test_largest_step_without_a_carry_is_the_mean_step():
-    # 64 -> 127, fall: 1322 -> 1645 ps over 63 codes
-    assert largest_step(table(1320.0)) == pytest.approx(323 / 63, abs=1e-9)
+@pytest.mark.parametrize("steps, largest", [
+    ({(31, 0): 3.0, (95, 1): 5.0}, (11.0, 95, 1)),
+    ({(31, 1): 5.0, (95, 0): 3.0}, (11.0, 31, 1)),
+    ({(63, 0): -20.0, (111, 1): 4.0}, (14.0, 63, 0)),
+    ({(63, 0): 4.0, (111, 1): -20.0}, (14.0, 111, 1)),
+])
+def test_carry_table_picks_the_largest_step(steps, largest):
+    # 6 ps a code plus the extra step, so -20 ps gives a backward step of 14 ps, larger in size than 6 + 4 ps
+    table = carry_table(carry_figures(steps))
+    assert largest_step(table["steps"]) == pytest.approx(largest)
+    assert table["steps"][15] == pytest.approx((6.0, 6.0))
+    assert table["delays"][112] == pytest.approx(tuple(1000.0 + 10 * edge + 672 + sum(
+        step for (_, side), step in steps.items() if side == edge) for edge in (0, 1)))
+    assert table["fine"][64] == pytest.approx(634.0) and table["reference"] == pytest.approx(330.0)
+
+
+@pytest.mark.parametrize("skip", ["deskew_carry_rise_ps_c64", "deskew_carry_fall_ps_c111", "deskew_carry_fine_ps_c15",
+                                  "deskew_carry_reference_ps"])
+def test_carry_table_fails_on_a_missing_figure(skip):
+    with pytest.raises(MeasureError, match="no figure"):
+        carry_table(carry_figures(skip=skip))
+
+
+def test_carry_table_fails_on_a_garbled_figure():
+    found = carry_figures()
+    found["deskew_carry_fall_ps_c48"] = float("nan")
+    with pytest.raises(MeasureError, match="deskew_carry_fall_ps_c48"):
+        carry_table(found)
+    found["deskew_carry_fall_ps_c48"] = -3.0
+    with pytest.raises(MeasureError, match="deskew_carry_fall_ps_c48"):
+        carry_table(found)
+    # a log line that does not parse leaves the figure out
+    log = "deskew_carry_rise_ps_c32 = 1.19.2e3\n" + "\n".join(f"{name} = {value}" for name, value in carry_figures().items()
+                                                           if name != "deskew_carry_rise_ps_c32")
+    with pytest.raises(MeasureError, match="deskew_carry_rise_ps_c32"):
+        carry_table(spice.figures(log))
+
+
+def test_largest_step_needs_every_carry():
+    steps = carry_table(carry_figures())["steps"]
+    del steps[79]
+    with pytest.raises(MeasureError, match="carries"):
+        largest_step(steps)
 
 
 # SLICER TABLE

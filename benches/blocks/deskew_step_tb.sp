@@ -1,8 +1,12 @@
-deskew step bench: 8 LSB code steps while the strobe runs, across the 63 to 64 carry both ways
+deskew step bench: 8 LSB code steps while the strobe runs, across the 63 to 64 carry both ways; with carries=1, the delay at both codes of every major carry
 .param vc=0.60
 .param tper=1250p
 .param tedge=50p
 .param tstop=90n
+* carries=1 runs both codes of every major carry in place of the code steps, and prints delays
+.param carries=0
+.csparam carries={carries}
+.csparam supply={vdd}
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -51,6 +55,88 @@ Cclkb clkb 0 45f
 
 .control
 set num_threads=1
+if carries > 0.5
+
+* CARRIES
+* Each code starts from its own operating point. The delays take about 20 cycles to settle from there,
+* but both codes of a carry drift alike, so their difference on the fifth cycle is at most 0.25 ps below
+* the settled step at tt (doc/notes/deskew-carry-settling.md).
+  set fr = "0"
+  set ff = "0"
+  foreach code 15 16 31 32 47 48 63 64 79 80 95 96 111 112
+    let cc = $code
+    let b0 = (floor(cc/1) - 2*floor(cc/2))*supply
+    let b1 = (floor(cc/2) - 2*floor(cc/4))*supply
+    let b2 = (floor(cc/4) - 2*floor(cc/8))*supply
+    let b3 = (floor(cc/8) - 2*floor(cc/16))*supply
+    let b4 = (floor(cc/16) - 2*floor(cc/32))*supply
+    let b5 = (floor(cc/32) - 2*floor(cc/64))*supply
+    let b6 = (floor(cc/64) - 2*floor(cc/128))*supply
+    alter @vc0[pwl] = [ 0 $&b0 1 $&b0 ]
+    alter @vc1[pwl] = [ 0 $&b1 1 $&b1 ]
+    alter @vc2[pwl] = [ 0 $&b2 1 $&b2 ]
+    alter @vc3[pwl] = [ 0 $&b3 1 $&b3 ]
+    alter @vc4[pwl] = [ 0 $&b4 1 $&b4 ]
+    alter @vc5[pwl] = [ 0 $&b5 1 $&b5 ]
+    alter @vc6[pwl] = [ 0 $&b6 1 $&b6 ]
+    tran 2p 9.2n 0 5p
+    let vh = supply/2
+    let tif = 0
+    let tir = 0
+    meas tran tif when v(in)=$&vh fall=1 td=5.1n
+    meas tran tir when v(in)=$&vh rise=1 td=$&tif
+
+* Each hop takes the first edge of its sense after the one before, which holds while the hop is shorter
+* than a period. The fine cells can take most of one at the top codes, so their hop starts from their
+* delay at the code before less 150 ps.
+    let tcf = 0
+    let tqf = 0
+    let tff = 0
+    let tlf = 0
+    let tcr = 0
+    meas tran tcf when v(xdut.c0)=$&vh fall=1 td=$&tir
+    meas tran tqf when v(xdut.rq2)=$&vh fall=1 td=$&tcf
+    meas tran tff when v(xdut.f0)=$&vh fall=1 td=$&tqf
+    let tl = tff + $fr - 150e-12
+    meas tran tlf when v(xdut.lf)=$&vh fall=1 td=$&tl
+    meas tran tcr when v(clk)=$&vh rise=1 td=$&tlf
+    let tcs = 0
+    let tqs = 0
+    let tfs = 0
+    let tls = 0
+    let tbr = 0
+    meas tran tcs when v(xdut.c0)=$&vh rise=1 td=$&tif
+    meas tran tqs when v(xdut.rq2)=$&vh rise=1 td=$&tcs
+    meas tran tfs when v(xdut.f0)=$&vh rise=1 td=$&tqs
+    let tl = tfs + $ff - 150e-12
+    meas tran tls when v(xdut.lf)=$&vh rise=1 td=$&tl
+    meas tran tbr when v(clkb)=$&vh rise=1 td=$&tls
+
+* rise is in rising to clk rising, fall is in falling to clkb rising; fine is lf against f0 and
+* reference rq2 against c0, the starved cells behind and ahead of the mux
+    if tif*tir*tcf*tqf*tff*tlf*tcr*tcs*tqs*tfs*tls*tbr = 0
+      echo "deskew_step_tb error: an edge of in, c0, rq2, f0, lf, clk or clkb was not found at code $code, so no figure"
+      set fr = "0"
+      set ff = "0"
+    else
+      let fine_r = tlf - tff
+      let fine_f = tls - tfs
+      set fr = "$&fine_r"
+      set ff = "$&fine_f"
+      let rd = (tcr - tir)*1e12
+      let fd = (tbr - tif)*1e12
+      let fined = (fine_r + fine_f)/2*1e12
+      echo "deskew_carry_rise_ps_c$code = $&rd"
+      echo "deskew_carry_fall_ps_c$code = $&fd"
+      echo "deskew_carry_fine_ps_c$code = $&fined"
+      if $code = 15
+        let refd = ((tqf - tcf) + (tqs - tcs))/2*1e12
+        echo "deskew_carry_reference_ps = $&refd"
+      end
+    end
+    destroy all
+  end
+else
 tran 2p 94n
 let vh = v(vdd)[0]/2
 
@@ -90,6 +176,7 @@ else
   echo "deskew_step_clk_edges = $&nclk"
   echo "deskew_step_lost_edges = $&lost"
   echo "deskew_step_min_pulse_ps = $&pminps"
+end
 end
 .endc
 .end

@@ -2,6 +2,7 @@ import numpy as np
 
 from .bus import Bus
 from .eye import MAX_LOW, Eye, bus_pulses
+from .params import LINES
 
 Q_1E12 = 7.03
 
@@ -11,7 +12,8 @@ def budget(params, codes=None, q=Q_1E12):
 
     The worst slicer sets each figure. Timing: the smaller side of the trained point to the edge of
     the worst-case DBI eye, taken at VREF widened by q times the input noise, the residual offset and
-    half a VREF step, less q times the clock's random jitter, half a fine step and the duty error.
+    half a VREF step, less q times the clock's random jitter, half a fine step and the duty error, with
+    each sampling instant moved by the DLL's static phase error.
     Voltage: the smaller opening at VREF over the trained point moved by that timing allowance,
     less the same voltage allowance."""
     bus = Bus(params)
@@ -19,10 +21,14 @@ def budget(params, codes=None, q=Q_1E12):
     timing, voltage = bus.margins(codes, q)
     worst_t = np.unravel_index(np.argmin(timing), timing.shape)
     worst_v = np.unravel_index(np.argmin(voltage), voltage.shape)
+    shifts = [1e12 * float(params.dll_shift(edge, codes["coarse"][line], codes["fine"][line]))
+              for line in range(LINES) for edge in range(2)]
     return {
         "timing_margin_ui": float(timing[worst_t] / params.ui_s),
         "voltage_margin_mv": float(1e3 * voltage[worst_v]),
         "timing_worst_slicer": int(2 * worst_t[0] + worst_t[1]),
+        "dll_shift_ps": shifts,
+        "dll_shift_worst_ps": shifts[2 * worst_t[0] + worst_t[1]],
         "voltage_worst_slicer": int(2 * worst_v[0] + worst_v[1]),
         "codes": codes,
         "q": q,
@@ -37,9 +43,10 @@ def write_eye(params):
 
 
 def sampling_margins(params, codes):
-    """Each slicer's smaller side to the worst-case DBI eye at VREF, with no noise or allowance:
-    seconds, [line, edge]. The lane prints these beside the transistor sampling margins."""
-    timing, _ = Bus(params).margins(codes, 0.0, allowances=False)
+    """Each slicer's smaller side to the worst-case DBI eye at VREF, with no noise, allowance or DLL term:
+    seconds, [line, edge]. The lane prints these beside the transistor sampling margins; its read starts
+    the master at the run's vctrl, so it has no static phase error to carry."""
+    timing, _ = Bus(params).margins(codes, 0.0, allowances=False, dll=False)
     return timing
 
 
@@ -50,6 +57,15 @@ def assumptions(params, q=Q_1E12):
         f"{params.noise_input_v * 1e3:g} mV rms at the slicer input, both assumed",
         f"residual offset {params.slicer_offset_residual_v * 1e3:g} mV, VREF step {params.vref_step_v * 1e3:g} mV, "
         f"fine step {params.fine_step_s * 1e12:g} ps, duty error {params.duty_error_s * 1e12:g} ps",
+        dll_line(params),
         "crosstalk from the two adjacent lines of a ring DQ0..DQ7, DBI; per-line skew assumed "
         f"({', '.join(f'{s * 1e12:+g}' for s in params.line_skew_s)} ps)",
     ]
+
+
+def dll_line(params):
+    if not params.has_dll_term():
+        return "no DLL term: this parameter file holds no static phase error"
+    return (f"DLL static phase error {params.dll_phase_error_s * 1e12:+g} ps of the {2 * params.ui_s * 1e12:g} ps "
+            f"period moves each sampling instant by that fraction of its tracked delay (slave and reference "
+            f"segments {params.dll_tracked_s * 1e12:g} ps, the coarse segment when in, the fine cells)")

@@ -106,10 +106,11 @@ class Bus:
 
     # MARGINS
 
-    def margins(self, codes, q, allowances=True):
+    def margins(self, codes, q, allowances=True, dll=True):
         """Timing (s) and voltage (V) margin of every slicer at the given codes: [line, edge].
 
-        Without allowances the figures are the bare distances to the worst-case eye at VREF."""
+        Without allowances the figures are the bare distances to the worst-case eye at VREF. With dll,
+        each instant is moved by the master's static phase error (Params.dll_shift)."""
         p = self.params
         vref = float(self.vrefs[codes["vref"]])
         spread = q * p.rj_clock_s + (p.fine_step_s / 2 + p.duty_error_s if allowances else 0.0)
@@ -118,7 +119,9 @@ class Bus:
         voltage = np.empty((LINES, 2))
         for line in range(LINES):
             for edge in range(2):
-                tau = float(self.eye.fold(self.instant(line, edge, codes["coarse"][line], codes["fine"][line])))
+                coarse, fine = codes["coarse"][line], codes["fine"][line]
+                shift = float(p.dll_shift(edge, coarse, fine)) if dll else 0.0
+                tau = float(self.eye.fold(self.instant(line, edge, coarse, fine) + shift))
                 margin = np.minimum(self.eye.one - (vref + band), (vref - band) - self.eye.nought)
                 start = int(np.argmin(np.abs(self.eye.tau - tau)))
                 run = open_run(self.eye.tau, margin, start) if margin[start] > 0 else None

@@ -23,7 +23,9 @@ goes with it (edge-aligned read) is launched at the same instant.
 | clock_fine_codes | | fine deskew codes at which the sampling clock was measured, rising, 0 and 127 included | strobe_path_tb |
 | clock_delay_s | s | host pad strobe crossing to sampling clock, [edge R, F][coarse 0, 1][code] | strobe_path_tb |
 | duty_error_s | s | sampling clock duty error, worst over the measured codes | strobe_path_tb |
-| fine_step_s | s | largest fine deskew step | deskew_tb |
+| fine_step_s | s | largest fine deskew step in size, the largest of fine_carry_step_s where that is given | deskew_step_tb |
+| fine_carry_codes | | low code of each major carry measured, 15, 31, ... 111 (optional) | deskew_step_tb |
+| fine_carry_step_s | s | delay step from each low code to the next, [carry][edge R, F] (optional) | deskew_step_tb |
 | line_skew_s | s | sampling instant of each of the nine lines against line 0 (model assumption) | none |
 | vref_codes | | VREF DAC codes measured, rising, 0 and 127 included | vref_dc_tb, vref_dac_tb |
 | vref_v | V | VREF at those codes | vref_dc_tb, vref_dac_tb |
@@ -36,6 +38,10 @@ goes with it (edge-aligned read) is launched at the same instant.
 | decision_time_s | s | clock edge to q at [vref][overdrive]; null where it misses the deadline | slicer_decision_tb |
 | deser_deadline_s | s | latest decision after the slicer's clock edge that deser8 still takes: UI less its setup | slicer_decision_tb, mode 1 |
 | dll_lock_ns | ns | master DLL lock time from the start voltage | dll_master_tb |
+| dll_phase_error_s | s | master's static phase error, signed, positive when the line is longer than the period (optional) | dll_master_tb |
+| dll_tracked_s | s | starved cells ahead of the sampling clock at every code: the slave segment and the deskew's reference segment (optional) | dll_master_tb, deskew_step_tb |
+| dll_fine_codes | | fine codes at which the deskew's fine cells were measured, rising, two or more (optional) | deskew_step_tb |
+| dll_fine_cells_s | s | delay of the deskew's fine cells at those codes, linear between them and beyond (optional) | deskew_step_tb |
 | rj_clock_s | s | random jitter of the sampling clock, rms (assumption, 2 ps) | none |
 | noise_input_v | V | random noise at the slicer input, rms (assumption, 1.5 mV) | none |
 """
@@ -90,6 +96,12 @@ class Params:
     dll_lock_ns: float
     rj_clock_s: float = 2e-12
     noise_input_v: float = 1.5e-3
+    fine_carry_codes: list = None
+    fine_carry_step_s: list = None
+    dll_phase_error_s: float = None
+    dll_tracked_s: float = None
+    dll_fine_codes: list = None
+    dll_fine_cells_s: list = None
 
     def __post_init__(self):
         validate(self)
@@ -103,6 +115,30 @@ class Params:
     def clock_delay(self, edge, coarse, fine):
         """Host pad strobe crossing to sampling clock at (edge, coarse, fine), linear between measured codes."""
         return np.interp(fine, self.clock_fine_codes, np.asarray(self.clock_delay_s)[edge, coarse])
+
+    def has_dll_term(self):
+        return self.dll_phase_error_s is not None
+
+    def dll_shift(self, edge, coarse, fine):
+        """Move of the sampling instant by the master's static phase error: the error as a fraction of the
+        period times every starved cell's delay on the way to the slicer (slave and reference segments,
+        the coarse segment when in, the fine cells at the code). Positive is later."""
+        if not self.has_dll_term():
+            raise ParamsError("no DLL term: dll_phase_error_s and the tracked delays are not in this parameter file")
+        coarse_segment = self.clock_delay(edge, 1, fine) - self.clock_delay(edge, 0, fine)
+        tracked = self.dll_tracked_s + coarse * coarse_segment + self.fine_cells(fine)
+        return self.dll_phase_error_s / (2 * self.ui_s) * tracked
+
+    def fine_cells(self, fine):
+        """Delay of the deskew's fine cells, linear between the measured codes. Beyond them it goes on along
+        the line to the first code at least 8 codes in, because the two codes of a carry lie one apart."""
+        codes, delays = np.asarray(self.dll_fine_codes, dtype=float), np.asarray(self.dll_fine_cells_s)
+        low = min(int(np.searchsorted(codes, codes[0] + 8)), codes.size - 1)
+        high = max(int(np.searchsorted(codes, codes[-1] - 8, side="right")) - 1, 0)
+        fine = np.asarray(fine, dtype=float)
+        below = delays[0] + (fine - codes[0]) * (delays[low] - delays[0]) / (codes[low] - codes[0])
+        above = delays[-1] + (fine - codes[-1]) * (delays[-1] - delays[high]) / (codes[-1] - codes[high])
+        return np.where(fine < codes[0], below, np.where(fine > codes[-1], above, np.interp(fine, codes, delays)))
 
     def strobe_delay(self, edge):
         return self.strobe_delay_fall_s if edge else self.strobe_delay_rise_s
@@ -195,6 +231,13 @@ def uniform_step(time, name):
     return step
 
 
+def _together(params, names):
+    given = [name for name in names if getattr(params, name) is not None]
+    if given and len(given) != len(names):
+        missing = [name for name in names if name not in given]
+        raise ParamsError(f"{', '.join(missing)}: missing beside {', '.join(given)}")
+
+
 def _rising(array, name):
     if np.any(np.diff(array) <= 0):
         raise ParamsError(f"{name}: not strictly rising")
@@ -231,6 +274,18 @@ def validate(params):
     _number(params, "duty_error_s", 0, ui)
     _number(params, "fine_step_s", 0, ui)
     _array(params, "line_skew_s", (LINES,))
+    _together(params, ("fine_carry_codes", "fine_carry_step_s"))
+    if params.fine_carry_codes is not None:
+        carries = _array(params, "fine_carry_codes", (None,))
+        _rising(carries, "fine_carry_codes")
+        if np.any(carries != np.round(carries)) or carries[0] < 0 or carries[-1] > CODES - 2:
+            raise ParamsError("fine_carry_codes: whole codes from 0 to 126")
+        steps = _array(params, "fine_carry_step_s", (carries.size, 2))
+        if np.any(np.abs(steps) > ui):
+            raise ParamsError("fine_carry_step_s: a step larger than a UI")
+        if abs(np.max(np.abs(steps)) - params.fine_step_s) > 1e-15:
+            raise ParamsError(f"fine_step_s: {params.fine_step_s:g} s is not the largest carry step "
+                              f"({np.max(np.abs(steps)):g} s)")
 
     # VREF and slicer
     vcodes = _array(params, "vref_codes", (None,))
@@ -258,5 +313,16 @@ def validate(params):
 
     # DLL and noise
     _number(params, "dll_lock_ns", 0, 1e6)
+    _together(params, ("dll_phase_error_s", "dll_tracked_s", "dll_fine_codes", "dll_fine_cells_s"))
+    if params.dll_phase_error_s is not None:
+        _number(params, "dll_phase_error_s", -ui, ui)
+        _number(params, "dll_tracked_s", 0, 4 * ui)
+        fine = _array(params, "dll_fine_codes", (None,))
+        _rising(fine, "dll_fine_codes")
+        if fine.size < 2 or fine[0] < 0 or fine[-1] > CODES - 1 or np.any(fine != np.round(fine)):
+            raise ParamsError("dll_fine_codes: two or more whole codes within 0 to 127")
+        cells = _array(params, "dll_fine_cells_s", (fine.size,))
+        if np.any(cells <= 0) or np.any(cells > 4 * ui):
+            raise ParamsError("dll_fine_cells_s: delays must lie between 0 and 4 UI")
     _number(params, "rj_clock_s", 0, ui)
     _number(params, "noise_input_v", 0, 0.1)
