@@ -243,8 +243,8 @@ def read_table(run, model):
                     f"rise {codes['rise_ps']:.1f} / fall {codes['fall_ps']:.1f} ps"))
     phase, = need(lane, ["info_master_phase_error_ps"], "lane command.log")
     rows.append(row("DLL phase error at the start of data (ps)", None, abs(phase), "read_0, extracted lines"))
-    rows.append(row("DLL static phase error at lock (ps)", None, abs(run["static_ps"]),
-                    "dll_master_tb, extracted lines"))
+    static = 1e12 * params.dll_phase_error_s if params.has_dll_term() else None
+    rows.append(row("DLL static phase error at lock (ps)", static, run["static_ps"], "dll_master_tb, extracted lines"))
     step_mv = 1e3 * params.trim_step_v
     residual = trimmed_residual(run["trip_mv"], codes["trim"], step_mv)
     rows.append(row("residual offset after trim (mV)", 1e3 * params.slicer_offset_residual_v, residual,

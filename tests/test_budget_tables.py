@@ -206,3 +206,5 @@ def test_budget_table_carries_the_dll_term(tmp_path):
     assert len(rows) == 1
     rise, fall = (float(cell) for cell in rows[0].split("|")[2:4])
     assert rise == 10.1 and fall == 10.2
+    # the lane run's dll_master_tb gave +15.35 ps: 12.5 ps is 18.6 % below it
+    assert "| 12.5 | 15.3 | -18.6 % | **yes** |" in rows_of(run)["DLL static phase error at lock (ps)"]

@@ -1,6 +1,6 @@
 # Link budget against the transistors
 
-The model's read budget (doc/model.md) takes the worst-case eye over every byte DBI allows and subtracts, at 1e-12, 2 ps rms of clock jitter and 1.5 mV rms of input noise, plus the residual offset, half a VREF step, half a fine step and the measured duty error. The transistor lane reads 128 PRBS7 bits through the same circuits at the codes the logic trained on the model's tables, and prints its eye, each slicer's sampling margin and the master DLL's phase error beside the model's figures on the same pattern.
+The model's read budget (doc/model.md) takes the worst-case eye over every byte DBI allows and subtracts, at 1e-12, 2 ps rms of clock jitter and 1.5 mV rms of input noise, plus the residual offset, half a VREF step, half a fine step and the measured duty error. It moves each sampling instant by the share of the DLL's static phase error that the starved cells ahead of the slicer carry. The transistor lane reads 128 PRBS7 bits through the same circuits at the codes the logic trained on the model's tables, and prints its eye, each slicer's sampling margin and the master DLL's phase error beside the model's figures on the same pattern.
 
 [budget_tables.md](budget_tables.md) sets the two side by side at tt, ss and ff. It is written by `python3 scripts/budget_tables.py` from the lane runs of run D (build/lane_C) and the blocks runs of run E (build/blocks_C), both of 2026-12-20. The lane's read path has dll_master_line and dll_slave_line as extracted layouts and every other block as its schematic, and the write path is all schematic. A difference is the model less the transistor figure, in percent of the transistor figure. Where the model has no term the difference is −100 %.
 
@@ -11,6 +11,29 @@ What agrees:
 - The trained codes of the lane's line. The logic and the model's own training agree on line 0 at tt and ff, and differ by one code on VREF and fine at ss.
 
 Every difference over 10 % is explained below.
+
+## Terms of the timing budget
+
+The terms below come from run G, the blocks runs at tt, ss and ff of 2026-12-21 (`signoff sim signoff/solidstrobe.toml blocks --corner C`, 11:34 to 12:13, commit fb2521b, build/runs/blocks_C_2). They are model figures on block benches with dll_master_line and dll_slave_line extracted and every other block from its schematic. doc/model.md says how each enters. The margins are those of the slicer that sets each figure.
+
+| term | tt | ss | ff | source |
+|---|---|---|---|---|
+| clock jitter at 1e-12, off both sides | 14.06 ps | 14.06 ps | 14.06 ps | assumed, 2 ps rms |
+| half the largest fine step, off both sides | 4.28 ps | 4.58 ps | 4.31 ps | deskew_step_tb, run G |
+| duty error, off both sides | 17.71 ps | 23.87 ps | 14.28 ps | strobe_path_tb, run G |
+| DLL static phase error, signed | +15.35 ps | +11.95 ps | +24.0 ps | dll_master_tb, run G |
+| tracked delay at the worst slicer | 1386 ps | 1768 ps | 1554 ps | dll_master_tb, deskew_step_tb and strobe_path_tb, run G |
+| DLL term, move of the worst slicer's instant | +17.0 ps | +16.9 ps | +29.8 ps | model, run G |
+| input noise at 1e-12, on both sides of VREF | 10.5 mV | 10.5 mV | 10.5 mV | assumed, 1.5 mV rms |
+| residual offset | 2.03 mV | 2.03 mV | 2.34 mV | slicer_trim_tb, run G |
+| half a VREF step | 3.27 mV | 3.11 mV | 3.43 mV | vref_dc_tb, run G |
+| timing margin, worst of the byte | 0.343 UI | 0.310 UI | 0.328 UI | model, run G |
+| voltage margin, worst of the byte | 327 mV | 297 mV | 359 mV | model, run G |
+| timing margin before the DLL term and the carries | 0.355 UI | 0.335 UI | 0.353 UI | model, run E |
+
+The tracked delay is the slave segment, the deskew's reference segment, the coarse segment where the trained code has it in (ss and ff) and the fine cells at the trained code. The trained codes are fine 57 to 61 at coarse 0 at tt, 62 to 66 at coarse 1 at ss and 39 to 44 at coarse 1 at ff. Every line's instant moves by 16.7 to 17.0 ps at tt, 16.7 to 16.9 ps at ss and 29.6 to 30.3 ps at ff.
+
+Against run E the timing margin fell by about 8 / 16 / 16 ps. With the DLL term left out, run G's parameters give 0.354 / 0.337 / 0.351 UI at the same codes (the model's margins in Python, seconds), so the term costs 6.9 / 16.9 / 14.2 ps. The remainder, 0.7 ps lost at tt, 1.2 ps gained at ss and 1.3 ps lost at ff, comes from the new fine step and from the strobe path no longer being run at code 63, which were not separated. The term moves every instant later. At ss the later side of the trained point was already the smaller one, so the whole move comes off the margin. At tt and ff the point lay early in the eye, and part of the move only evens out the two sides. The worst margin at ss, 0.310 UI, is above the 0.2 UI of the specification and 0.010 UI above the 0.3 UI stretch row.
 
 ## Sampling margins
 
@@ -25,22 +48,39 @@ Every difference over 10 % is explained below.
 
 The model's smaller side is 12 to 26 % larger than the lane's. The sum of the lane's two sides is its eye width, so the width agrees and the difference is where the edge sits in the eye. The model puts each sampling edge at the strobe path's delay as strobe_path_tb measured it at the same codes, which lies within 15 ps of the middle of its worst-case eye. In the lane the sampling edges lie 42.4 / 44.2 / 58.4 ps (tt / ss / ff) from that delay (info_strobe_path_lane_offset_ps). The lane prints the size of this offset only. Its side follows from the margins, which are larger before the edge than after it at every corner, so the lane's edges are late. Moved back by the offset, the lane's smaller sides come within 4 % of the model's (table above, a hand calculation from the figures of run D).
 
-The cause of the offset was not looked for (doc/notes/read-alignment.md). It matters little in use, because eye_train centres each line on the slicers' own decisions, so an offset between the circuit and the model is trained out. In the lane the codes come from the model, and the offset comes off the smaller side in full. If the model's margin had to carry it, the worst byte margin at ss (0.335 UI, run E) would fall by 44 ps to about 0.26 UI, above the 0.2 UI of the specification and below the 0.3 UI stretch row.
+The cause of the offset was not looked for (doc/notes/read-alignment.md). It matters little in use, because eye_train centres each line on the slicers' own decisions, so an offset between the circuit and the model is trained out. In the lane the codes come from the model, and the offset comes off the smaller side in full. If the model's margin had to carry it, the worst byte margin at ss (0.310 UI, run G) would fall by up to 44 ps, to no less than about 0.24 UI, above the 0.2 UI of the specification and below the 0.3 UI stretch row.
 
 The row "sampling edge from the strobe path bench's delay" is the same offset, for which the model has no term.
 
 ## Duty error
 
-The model's duty allowance is half the largest spacing error of the two sampling clocks from T/2 over the fine codes measured (0, 63, 64 and 127 at both coarse settings). At every corner that is code 127, with 35.4 / 47.7 / 28.6 ps of spacing error, so the allowance is 17.7 / 23.9 / 14.3 ps. At the lane's trained codes the strobe path shows 5.6 / 13.5 / 16.7 ps, half of which is 2.8 / 6.75 / 8.35 ps. The model is 71 to 533 % above the lane for that reason, and it is meant as a bound for any trained code, since the codes differ by line and corner. It costs the model's timing margin 6 to 17 ps more than the lane's codes need. The spacing error at the top codes is listed in signoff/pending (strobe_duty_top_codes).
+The model's duty allowance is half the largest spacing error of the two sampling clocks from T/2 over the fine codes measured (0, 64 and 127 at both coarse settings in run G, and 63 as well in run E). At every corner that is code 127, with 35.4 / 47.7 / 28.6 ps of spacing error, so the allowance is 17.7 / 23.9 / 14.3 ps. At the lane's trained codes the strobe path shows 5.6 / 13.5 / 16.7 ps, half of which is 2.8 / 6.75 / 8.35 ps. The model is 71 to 533 % above the lane for that reason, and it is meant as a bound for any trained code, since the codes differ by line and corner. It costs the model's timing margin 6 to 17 ps more than the lane's codes need. The spacing error at the top codes is listed in signoff/pending (strobe_duty_top_codes).
 
 ## DLL phase error
 
-The model has no term for the DLL. Its sampling instants come from strobe_path_tb, which runs the strobe path at the vctrl that the lane starts from. The lane shows what that leaves out:
+The model's sampling instants come from strobe_path_tb, which runs the strobe path at the vctrl where the open master line is one period. The loaded closed-loop bench (dll_master_tb) settles with a static phase error of +15.35 / +11.95 / +24.0 ps, the master line longer than the period (run G, and +15.4 / +12.0 / +24.0 ps in run E). A locked DLL sits there, so every starved cell is slower by that fraction of the period. Since run G the model's budget carries this as the DLL term of the table above.
 
-- The master phase error at the start of data was 2.42 / 0.15 / 0.80 ps. This is the error the lane's read actually had, 0.4 % of a UI at most.
-- The loaded closed-loop bench (dll_master_tb) settles with a static phase error of 15.4 / 12.0 / 24.0 ps. A locked DLL would sit there, and the slave, one segment of the master's four, would carry about a quarter of it. The slave edge's error from the quarter period in the same bench was 4.6 / 9.3 / 12.9 ps (run E). That is 0.02 UI at ff, and would come off the model's timing margin, which has 0.353 UI at ff and 0.335 UI at ss (run E).
+- The slave segment, one of the master's four, would carry a quarter of the error if it matched the master, 3.8 / 3.0 / 6.0 ps. Its edge lay 4.6 / 9.3 / 12.9 ps from the quarter period in the same bench (run G).
+- The lane's read starts the master at the strobe path's vctrl and runs it closed. Its phase error at the start of data was 2.42 / 0.15 / 0.80 ps (run D), so the lane's read did not carry the static error. The model's sampling margins in the table above it leave the term out for that reason.
 
-Both figures are over their 2 ps and 3 ps budgets and are listed in signoff/pending (master_phase_error, dll_static_phase_error).
+The static phase error and the master phase error at the start of data are over their 3 ps and 2 ps budgets and are listed in signoff/pending (dll_static_phase_error, master_phase_error).
+
+## Fine step
+
+The model's fine step is the largest step in size over the seven major carries of the fine code, measured with deskew_step_tb at the run's vctrl, both edges, coarse 0. Before run G it was taken between codes 63 and 64 of strobe_path_tb, 8.1 / 9.2 / 7.7 ps (run E).
+
+| carry, rise / fall (ps) | tt | ss | ff |
+|---|---|---|---|
+| 15 to 16 | 8.54 / 7.67 | 8.25 / 8.49 | 8.61 / 7.07 |
+| 31 to 32 | 8.12 / 7.28 | 8.41 / 8.10 | 8.18 / 6.84 |
+| 47 to 48 | 8.55 / 7.07 | 8.25 / 7.66 | 7.98 / 6.28 |
+| 63 to 64 | 8.44 / 7.03 | 9.15 / 8.19 | 8.06 / 6.23 |
+| 79 to 80 | 8.14 / 6.53 | 7.81 / 7.64 | 7.73 / 6.17 |
+| 95 to 96 | 7.70 / 6.97 | 7.85 / 7.84 | 6.87 / 6.15 |
+| 111 to 112 | 7.65 / 7.09 | 7.77 / 8.22 | 7.19 / 7.38 |
+| largest | 8.55 | 9.15 | 8.61 |
+
+deskew_step_tb, run G, vctrl 0.5055 / 0.5576 / 0.4577 V, drawn slave segment, deskew from its schematic. Each code runs from its own operating point and is read on the fifth cycle, which reads the falling edge's step up to 0.25 ps low at tt (doc/notes/deskew-carry-settling.md). The largest step at ss is 9.15 ps against 8 ps and is listed in signoff/pending (deskew_fine_step). The carries take 90 / 97 / 100 CPU s of the blocks runs, and the two runs of strobe_path_tb at code 63 that they replace took about 60 CPU s a corner (doc/notes/ci-time.md). A blocks run took 1105 / 1240 / 1047 CPU s in run G.
 
 ## Residual offset
 
@@ -67,4 +107,4 @@ Energy is charged from the lane's split supplies (run D, schematic write path, e
 
 ## Not run or read
 
-No new simulation was made for this reconciliation. The tables use the logs, decks and parameter files that runs D and E left in build/, and the model at run D's parameters (Python, seconds). The model's 1e-12 margins are estimates from the stated noise and jitter, and a 128-bit transistor run shows no low error rate.
+The comparison with the lane (budget_tables.md and the tables above that cite runs D and E) uses the logs, decks and parameter files that runs D and E left in build/, and the model at run D's parameters (Python, seconds). Run D's parameters have no DLL term, so the model budget in budget_tables.md is without it. The lane was not rerun with the DLL term and the carries, and budget_tables.md was not regenerated. Run G ran the blocks alone, and its figures are in the terms, DLL and fine step sections. The model's 1e-12 margins are estimates from the stated noise and jitter, and a 128-bit transistor run shows no low error rate.
