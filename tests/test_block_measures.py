@@ -497,6 +497,38 @@ def test_pfd_cp_missing_standin_fails(tmp_path):
         run("dll_pfd_cp_tb", tmp_path / "absent.sp", tmp_path)
 
 
+# DLL_PFD_DRV_TB
+# The stand-in's ramps are straight, so each crossing is exact to print precision
+
+DRIVERS = CASES / "dll_pfd_drv_tb_standin.sp"
+DRIVER_FIGURES = ["pfd_drv_up_on_v", "pfd_drv_up_off_v", "pfd_drv_dn_on_v", "pfd_drv_dn_off_v", "pfd_drv_up_worst_v",
+                  "pfd_drv_dn_worst_v"]
+
+
+@pytest.mark.parametrize("up_on, up_off, dn_on, dn_off", [
+    (0.12, 0.27, 1.05, 0.9),
+    (0.28, 0.1, 0.88, 1.1),
+])
+def test_pfd_drv_known_crossings(tmp_path, up_on, up_off, dn_on, dn_off):
+    known = {"up_on": up_on, "up_off": up_off, "dn_on": dn_on, "dn_off": dn_off}
+    found, _ = run("dll_pfd_drv_tb", DRIVERS, tmp_path, known=known)
+    first_up, last_up, first_down, last_down, worst_up, worst_down = spice.need(found, DRIVER_FIGURES, "stand-in")
+    assert [first_up, last_up, first_down, last_down] == pytest.approx([up_on, up_off, dn_on, dn_off], abs=1e-3)
+    assert worst_up == pytest.approx(max(up_on, up_off), abs=1e-3)
+    assert worst_down == pytest.approx(min(dn_on, dn_off), abs=1e-3)
+
+
+def test_pfd_drv_stuck_gate_prints_no_figure(tmp_path):
+    found, log = run("dll_pfd_drv_tb", DRIVERS, tmp_path, known={"stuck": 1})
+    assert "no figure" in log
+    assert not [name for name in found if name.startswith("pfd_drv_")]
+
+
+def test_pfd_drv_missing_standin_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        run("dll_pfd_drv_tb", tmp_path / "absent.sp", tmp_path)
+
+
 # PAD_ESD_TB AND CHANNEL_TB
 
 @pytest.mark.parametrize("cap, leak", [(310, "2k"), (155, "1meg")])

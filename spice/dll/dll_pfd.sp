@@ -102,11 +102,11 @@ Xn2 y b vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 .ends dll_pfd_nor2
 
 * OUTPUT DRIVERS
-* One driver type for both pumps. o follows q through four inverters, ob
-* through three and a pass gate; two cross-coupled pairs align their crossings.
-* The pump's charge per reset pulse depends on the edges, not only on the
-* 50 % widths (dll-static-phase-error.md).
-.subckt dll_pfd_drv q o ob vdd vss
+* The split gives a (not q) and b (q) with aligned crossings. Each pair's
+* outputs are then skewed so that its switches make before they break. Gates
+* that crossed at mid-supply turned both switches of a pair off at every edge,
+* and the pump then balanced its charge only with fb 7.4 ps late at tt.
+.subckt dll_pfd_split q a b vdd vss
 Xpx x q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1          ; light load on the flop
 Xnx x q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xpy y x vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
@@ -119,17 +119,32 @@ Xkp1 b a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1       ; weak cross-coupled pai
 Xkn1 b a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xkp2 a b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 Xkn2 a b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-Xpo o a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1          ; fast edges, short steering gaps
-Xno o a vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-Xpb ob b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
-Xnb ob b vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-Xkp3 ob o vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1      ; output crossings aligned
-Xkn3 ob o vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-Xkp4 o ob vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-Xkn4 o ob vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-.ends dll_pfd_drv
-Xdu qu up up_b vdd vss dll_pfd_drv
-Xdd qd dn dn_b vdd vss dll_pfd_drv
+.ends dll_pfd_split
+
+* up pair: fast falls and slow rises, crossings below 0.3 V
+.subckt dll_pfd_drv_up q o ob vdd vss
+Xs q a b vdd vss dll_pfd_split
+Xpo o a vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
+Xno o a vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+Xpb ob b vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
+Xnb ob b vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+Xk1 ob o vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1       ; each rises once the other is low
+Xk2 o ob vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+.ends dll_pfd_drv_up
+
+* dn pair: fast rises and slow falls, crossings above 0.85 V
+.subckt dll_pfd_drv_dn q o ob vdd vss
+Xs q a b vdd vss dll_pfd_split
+Xpo o a vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1
+Xno o a vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+Xpb ob b vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1
+Xnb ob b vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+Xk1 ob o vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1         ; each falls once the other is high
+Xk2 o ob vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+.ends dll_pfd_drv_dn
+
+Xdu qu up up_b vdd vss dll_pfd_drv_up
+Xdd qd dn dn_b vdd vss dll_pfd_drv_dn
 * each output carries both switch gates, the pump's and a dummy
 Xlu1 vss up vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 Xlu2 vss up_b vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
