@@ -14,7 +14,10 @@ Xn2 lin c2a vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xw2 lin vss cparasitic c=2f
 Xp3 rin c2b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1     ; segment inverter
 Xn3 rin c2b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xw3 rin vss cparasitic c=2f
+* rin is loaded 0.75 fF below lin to trim the reference path. With equal loads the
+* line ran 4.6 ps long at tt (4.2 ss, 14 ff) with the PFD inputs centred, and each
+* fF on rin moves that by about 6 ps (held vctrl, extracted lines).
+Xw3 rin vss cparasitic c=1.25f
 
 * REFERENCE PATH
 * The drawn segment, as the line's output stage, so the PFD compares tap3 with lin. A schematic copy
