@@ -64,3 +64,34 @@ dll_master_tb, runs of 2026-12-20 on the schematic, 20 ps step, read 24 periods 
 The PFD and pump alone at held vctrl still put their zero charge at +7.4 ps at tt with the new PFD (dll_pfd_cp_tb, scratch run, schematic), as before (+7.3 ps), so at tt and ff most of what remains is the pump's own charge per reset pulse under real edges. At ss the error is still moving at the end of the run (it moved 4 ps over the 24 periods after lock), so the small ss figure is partly the moment of reading. The correction loop's lag adds to all three: it has not followed vctrl from the start voltage by the time of lock.
 
 Status: the static phase error is still above its 3 ps budget at tt and ff; four looks are recorded here, and the row stays open.
+
+## Fifth look: make-before-break drivers and a trimmed reference path
+
+The PFD's output stages now make before they break (dll-pump-drivers.md), and the pump alone balances within 2.6 ps of zero offset at every corner. The reference path was then measured against the line at held vctrl. A scratch deck holds vctrl at the lock voltage (0.505 / 0.556 / 0.456 V at tt / ss / ff) in dll_master with the lane's bias loads, extracted lines, and reads tap3 against lin and fb against refp over one period (scratch, 27 to 35 CPU s a run).
+
+| held vctrl, extracted lines | tt | ss | ff |
+|---|---|---|---|
+| tap3 − lin, rising / falling | 1262.0 / 1257.5 ps | 1262.4 / 1262.7 ps | 1283.2 / 1260.1 ps |
+| static phase error less PFD input error, rin at 2 fF | +4.65 ps | +4.24 ps | +13.96 ps |
+| the same, rin at 1.25 fF (kept) | +0.14 ps | −1.71 ps | +10.84 ps |
+
+refp and fb rise on the line's falling edges, because each segment inverts. With equal loads on rin and lin the reference segment lagged the output stage by 2.4 to 4.4 ps on that edge, and half the line's rise and fall difference adds +2.25 ps at tt and +11.5 ps at ff. One fF on rin moves the figure by about 6 ps. rin feeds only the reference segment, and its wire load was cut to 1.25 fF. That leaves +0.14 ps at tt and −1.71 ps at ss. Stronger segment inverters on rin were tried first (scratch, tt). They load the starved cell ahead of them and moved rin's edges by 17 to 36 ps, so they were dropped. The line's rise and fall difference at ff is in the drawn line and cell, which this look did not change.
+
+dll_master_tb, `signoff sim` on a scratch configuration with the blocks bench's leaf cells and both lines extracted, runs of 2026-12-21:
+
+| attempt | figure | tt | ss | ff | CPU s |
+|---|---|---|---|---|---|
+| new drivers, rin at 1.25 fF (kept) | dll_static_phase_error_ps | +7.1 | +3.25 | +13.45 | 755 / 929 / 649 |
+| | dll_pfd_input_error_ps | +6.8 | +5.3 | +5.3 | |
+| | dll_lock_time_ns | 454.26 | 617.46 | 373.76 | |
+| | dll_vctrl_lock_v | 0.505 | 0.558 | 0.457 | |
+| | dll_error_spread_after_lock_ps | 0.5 | 3.7 | 0.5 | |
+| | slave_error_ps | 2.8 | 7.2 | 10.0 | |
+| as kept, correction capacitor 1.6 pF (withdrawn) | dll_static_phase_error_ps | +8.0 | | | 694 |
+| | dll_pfd_input_error_ps, lock time, spread, slave error | +7.7, 451.76 ns, 0.6, 3.1 | | | |
+
+dll_lock is 1 in every run. The 1.6 pF run was made to speed up the correction loop. It did not help, because at the moment the bench reads the loop is still slewing and its output ncor is 0.09 to 0.10 V above its settled 0.555 V with either capacitor (scratch transients of dll_cp alone with vctrl on the closed loop's path, tt, schematic). Two further changes were tried only in those transients: a 50 kΩ or 100 kΩ rppd from sense to dump, and fold sources twice and three times as wide. Neither brought ncor nearer its settled value at lock, and the wider folds added 0.7 to 3.8 mV of offset, so neither went into the master.
+
+The correction loop's lag is now the largest term at tt. A 900 ns run of the kept circuit at tt (scratch, 1509 CPU s) has sense 245 mV above vctrl at lock, and the PFD input error goes from +6.7 ps at 450 ns to +8.2 ps at 650 ns and +4.0 ps at 895 ns, when sense is still 16 mV high. The static phase error is +4.45 ps at 880 ns. At ss the loop locks later than before and the error is still rising when the bench reads (+1.6 to +5.3 ps over the 22 periods after lock), so dll_error_spread_after_lock_ps is 3.7 ps against the 2 ps allowed.
+
+Status: best figures +7.1 / +3.25 / +13.45 ps at tt / ss / ff (kept circuit), against 3 ps. The remaining terms are the correction loop's lag behind the start voltage, which the start voltage and the moment of release set, and the drawn line's rise and fall difference at ff. The row stays open.
