@@ -55,7 +55,7 @@ The figures in parentheses are the earlier ones with the old drivers and equal l
 
 Every corner locks within 1 µs with vctrl inside 0.45 to 0.80 V, and the slave error stays far inside 25 ps. The static phase error fell by 8 to 11 ps at every corner but meets its 3 ps budget at none (dll-static-phase-error.md, fifth look):
 
-- The pump's correction loop has not followed vctrl from the start voltage when the bench reads. At tt the PFD input error is +6.8 ps although the pump alone balances at +0.1 ps at that vctrl.
+- The pump's correction loop has not followed vctrl from the start voltage when the bench reads. At tt the PFD input error is +6.8 ps although the pump alone balances at +0.1 ps at that vctrl. Runs of 900 ns (scratch) still show sense 16 mV (tt) and 67 mV (ss) above vctrl at the end.
 - At ff the line's rising edges run 23 ps longer over a period than its falling ones, which adds about +11 ps to the rise and fall average that the static phase error takes.
 - At ss the new drivers cost the settling after lock. The loop locks at 617 ns against 480 ns before, and the PFD input error is still rising when lock is declared. It climbs from +1.6 to +5.3 ps over the 22 periods read, so the spread after lock is 3.7 ps against the 2 ps allowed. The likeliest reason is the lower charge slope (30 aC/ps at ss). That was not run further.
 

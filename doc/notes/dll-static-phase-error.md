@@ -92,6 +92,20 @@ dll_master_tb, `signoff sim` on a scratch configuration with the blocks bench's 
 
 dll_lock is 1 in every run. The 1.6 pF run was made to speed up the correction loop. It did not help, because at the moment the bench reads the loop is still slewing and its output ncor is 0.09 to 0.10 V above its settled 0.555 V with either capacitor (scratch transients of dll_cp alone with vctrl on the closed loop's path, tt, schematic). Two further changes were tried only in those transients: a 50 kΩ or 100 kΩ rppd from sense to dump, and fold sources twice and three times as wide. Neither brought ncor nearer its settled value at lock, and the wider folds added 0.7 to 3.8 mV of offset, so neither went into the master.
 
-The correction loop's lag is now the largest term at tt. A 900 ns run of the kept circuit at tt (scratch, 1509 CPU s) has sense 245 mV above vctrl at lock, and the PFD input error goes from +6.7 ps at 450 ns to +8.2 ps at 650 ns and +4.0 ps at 895 ns, when sense is still 16 mV high. The static phase error is +4.45 ps at 880 ns. At ss the loop locks later than before and the error is still rising when the bench reads (+1.6 to +5.3 ps over the 22 periods after lock), so dll_error_spread_after_lock_ps is 3.7 ps against the 2 ps allowed.
+The correction loop's lag is now the largest term at tt. A 900 ns run of the kept circuit at tt (scratch, 1509 CPU s) has sense 245 mV above vctrl at lock, and the PFD input error goes from +6.7 ps at 450 ns to +8.2 ps at 650 ns and +4.0 ps at 895 ns, when sense is still 16 mV high. The static phase error is +4.45 ps at 880 ns. At ss the loop locks later than before and the error is still rising when the bench reads (+1.6 to +5.3 ps over the 22 periods after lock), so dll_error_spread_after_lock_ps is 3.7 ps against the 2 ps allowed. The same 900 ns deck at ss (scratch, 1232 CPU s) shows where it goes. The PFD input error rises to +9.7 ps at 800 ns and holds at +9.4 ps at 895 ns, while sense is still 67 mV above vctrl and ncor has come down only from 0.681 V to 0.663 V. The static phase error is +7.75 ps at 880 ns. The bench's +3.25 ps at ss is therefore a reading taken on the way up, and the figure with the correction settled was not reached in 900 ns.
 
-Status: best figures +7.1 / +3.25 / +13.45 ps at tt / ss / ff (kept circuit), against 3 ps. The remaining terms are the correction loop's lag behind the start voltage, which the start voltage and the moment of release set, and the drawn line's rise and fall difference at ff. The row stays open.
+At the crossed corners (benches/crossed/crossed.toml's dll_master_tb by `signoff sim`, extracted lines, runs of 2026-12-21) the kept circuit gives:
+
+| figure | ss_cold | ff_hot |
+|---|---|---|
+| dll_static_phase_error_ps | +8.25 (+14.15 in run 3) | +7.15 (+14.45) |
+| dll_pfd_input_error_ps | +9.9 | +1.2 |
+| dll_lock_time_ns | 507.41 | 490.32 |
+| dll_vctrl_lock_v | 0.609 | 0.402 |
+| dll_error_spread_after_lock_ps | 1.9 | 1.1 |
+| slave_error_ps | 7.1 | 8.8 |
+| CPU s | 808 | 837 |
+
+vctrl at lock at ff_hot stays below the 0.45 V bottom of its window, as in run 3 (0.401 V). ss_rc_bcs and ff_rc_wcs were not run.
+
+Status: best figures +7.1 / +3.25 / +13.45 ps at tt / ss / ff (kept circuit, bench reading), against 3 ps. The remaining terms are the correction loop's lag behind the start voltage, which the start voltage and the moment of release set, and the drawn line's rise and fall difference at ff. The row stays open.
