@@ -364,3 +364,55 @@ path, model and document cases are covered with those parts.
      - A monitor in every logic bench case fails any VREF step over 8
        codes; vref_dac_tb's settling stands in signoff/pending
        (vref_settle).
+
+Fourth round: the strobe path and the DLL
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4.6
+     - The PFD's drivers crossed each steering pair's gates near
+       mid-supply, so both switches of a pair were off at every edge and
+       the pump put zero net charge at +7.4 ps (tt, held vctrl). The rest of
+       the master's error was an offset between the reference segment and
+       the line.
+     - dll_static_phase_error (3 ps)
+     - Make-before-break output stages (up pair crossing at 0.17 to 0.24 V,
+       dn pair at 0.90 to 1.03 V); rin's load trimmed to 1.25 fF
+       (doc/notes/dll-pump-drivers.md).
+     - dll_pfd_drv_tb's crossings, printed by ``blocks`` at every corner;
+       dll_master_tb's static phase error, +7.1 / +3.25 / +13.45 ps, still
+       in signoff/pending with the correction loop's lag as the remaining
+       term (doc/notes/dll-static-phase-error.md).
+   * - R4.7
+     - The lane sampled 42 / 44 / 58 ps later than strobe_path_tb predicts.
+     - model margins optimistic
+     - A strobe path shared by the bench, the master bench and the read
+       deck brought the offset inside 10 ps in read runs at fixed codes,
+       but widened the model's fine range at tt past one UI, where
+       training does not finish; it is not in the lane yet.
+     - signoff/pending (strobe_path_lane_offset).
+   * - R4.8
+     - The timing margin left out the DLL's phase error over the tracked
+       path.
+     - timing_margin optimistic
+     - The model moves each sampling instant by the static phase error's
+       share of the starved cells' delay ahead of the slicer
+       (doc/budget.md).
+     - timing_margin at tt, ss and ff in ``blocks``; known-answer tests of
+       the term in tests/test_model.py.
+   * - R4.10
+     - The deskew's fine step was measured only at the 63 to 64 carry and
+       was over 8 ps at ss without being listed.
+     - margin, unlisted
+     - deskew_step_tb measures all seven major carries at the locked vctrl
+       and the model takes them (doc/notes/deskew-carry-settling.md).
+     - ``blocks`` prints each carry and the largest; deskew_fine_step in
+       signoff/pending (9.15 ps at ss).

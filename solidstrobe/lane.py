@@ -242,6 +242,10 @@ def blocks_report(corner, trained):
         if name in found["master"]:
             figure(f"info_{name}", found["master"][name])
     figure("info_start_vctrl_v", found["vctrl"])
+    # the pump's switches conduct only below about 0.3 V (up pair) and above about 0.85 V (dn pair)
+    up, down = need(found["drivers"], ["pfd_drv_up_worst_v", "pfd_drv_dn_worst_v"], "dll_pfd_drv_tb")
+    figure("info_pfd_drv_up_cross_v", up)
+    figure("info_pfd_drv_dn_cross_v", down)
 
     # STROBE PATH
     strobe = found["strobe"]

@@ -127,6 +127,7 @@ def block_figures(corner):
         }
         vctrl = locked_vctrl(corner)
         jobs["carries"] = pool.submit(deskew_carries, corner, vctrl)
+        jobs["drivers"] = pool.submit(corner.bench, "dll_pfd_drv_tb", {"vch": f"{vctrl:.5f}"})
         strobe = strobe_table(corner, vctrl, FINE_CODES)
         found = {name: job.result() for name, job in jobs.items()}
     found["vctrl"] = vctrl
