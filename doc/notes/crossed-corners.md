@@ -676,12 +676,27 @@ CPU seconds of each bench in run 3, with signoff's start-up and, for the lines, 
 - **VREF DAC** (vref_dac_tb as of 21:52). Step, current and ends are as in run 1, and the switch tree is 3567 Ω at ss_cold. The bench now refuses a settling time while vref is still moving at the end of a step's window. The 127 to 0 step was still moving at every corner and the 0 to 64 step at all but ff_hot (70 ns there), so no corner prints vref_settle_ns and its rows are FAIL as not measured. Run 1's 98.8 / 81.2 / 91.2 / 91.2 ns came from the earlier bench, which took the last sample of each window as the final value.
 - **The rest** (cp, deser8_tb, ser8_tb, tx_drv_tb, pad_esd_tb and channel_tb, which contain neither line nor bias). Every row holds at every corner, and deser8's word check at ss_cold, which missed in run 1, holds as in run 2.
 
+## Run 4: the DLL with make-before-break drivers
+
+dll_master_tb only, after the PFD's drivers were made make-before-break and the reference path trimmed (doc/notes/dll-pump-drivers.md), extracted lines, `signoff sim` on benches/crossed/crossed.toml, 2026-12-21. ss_cold and ff_hot were run one at a time, ss_rc_bcs and ff_rc_wcs by `scripts/crossed.py --bench dll_master_tb --corner ss_rc_bcs --corner ff_rc_wcs` from 13:31.
+
+| figure | ss_cold | ff_hot | ss_rc_bcs | ff_rc_wcs |
+|---|---|---|---|---|
+| dll_lock | 1 | 1 | 1 | 1 |
+| dll_lock_time_ns | 507.41 | 490.32 | 507.46 | 460.02 |
+| dll_vctrl_lock_v | 0.609 | 0.402 | 0.557 | 0.457 |
+| dll_static_phase_error_ps | +8.25 | +7.15 | +5.85 | +14.2 |
+| slave_error_ps | 7.1 | 8.8 | 7.5 | 10.4 |
+| CPU s | 808 | 837 | 602 | 620 |
+
+The static phase error is about half of run 3's (+14.15 / +14.45 / +8.45 / +26.55 ps) and still over 3 ps everywhere. vctrl at ff_hot stays below the window. strobe_path_tb was not rerun, because its deck and the deskew are unchanged.
+
 ## What fails and why
 
 The master line, the slave, the pump, the write path, the deserialiser (as of 11:12), the fan-out, the pads and the channel hold every row at all four corners. The DLL locked everywhere in run 1, in 200 to 270 ns, and with the lines extracted at every corner in run 3, in 397 to 434 ns. The failures below are on the blocks as they stood at the run named, with the cause where the run shows it. The corners of signoff/solidstrobe.toml are locked, so none of these can become a [[spec]] row there, and each needs a line of its own in signoff/pending.
 
 - **dqs_rx duty error** (every corner, run 1, and within 0.1 ps of it in run 3). Rise and fall delays differ most at the ends of the common-mode range, where one pair carries the input alone: 111.5 ps at 0.3 V and 20.5 ps at 0.9 V at ss_cold, 37.8 ps at 0.9 V at ss_rc_bcs, 24.7 and 18.8 ps at ff_hot, 15.7 and 12.5 ps at ff_rc_wcs, against 5 ps. At 0.6 V it is 1.4 to 8.2 ps. At ss_cold the self-biased tails starve (84 µA in all, against 151 µA at ss_rc_bcs) and the delay reaches 433 ps, because the thresholds are highest at −20 °C. A mirror-loaded pair pulls its output up through the mirror and down through its input device, so with little tail current the two edges slew at different rates. Mend (dqs_rx): a tail bias that does not follow the pair's own threshold, or a wider PMOS pair and tail for the 0.3 V end, or a balanced second stage ahead of the segment inverter.
-- **DLL static phase error**. With the lines extracted (run 3) it is +14.15 / +14.45 / +8.45 / +26.55 ps at ss_cold / ff_hot / ss_rc_bcs / ff_rc_wcs, against 3 ps, with the slave within 8.2 to 14.0 ps of the quarter period. On the schematic lines it was +9.8 and +4.15 ps at ss_cold and ff_hot (run 2, DLL of 11:21) and +19.9, +11.75, +7.25 and +8.7 ps on the DLL before 11:21 (run 1). This is the open item dll_static_phase_error.
+- **DLL static phase error**. With the make-before-break drivers (run 4) it is +8.25 / +7.15 / +5.85 / +14.2 ps at ss_cold / ff_hot / ss_rc_bcs / ff_rc_wcs. With the lines extracted and the old drivers (run 3) it was +14.15 / +14.45 / +8.45 / +26.55 ps at ss_cold / ff_hot / ss_rc_bcs / ff_rc_wcs, against 3 ps, with the slave within 8.2 to 14.0 ps of the quarter period. On the schematic lines it was +9.8 and +4.15 ps at ss_cold and ff_hot (run 2, DLL of 11:21) and +19.9, +11.75, +7.25 and +8.7 ps on the DLL before 11:21 (run 1). This is the open item dll_static_phase_error.
 - **vctrl at lock at ff_hot**: 0.4010 V closed loop with the lines extracted (run 3, 0.4024 V by the open-loop bisection), against the 0.45 to 0.80 V window. On the schematic lines it was 0.4460 V (run 2). ff_rc_wcs is at 0.4556 V, 5.6 mV inside the window. The figures that follow are from runs 1 and 2. The starved cells run near threshold, where their current rises with temperature, so the line is fastest at ff and 105 °C and needs the least vctrl there. The locked vctrl is 0.6618 V at ss_cold, 0.6178 V at ss_rc_bcs and 0.4948 V at ff_rc_wcs. The pump's mismatch row covers 0.35 to 0.85 V, so the loop still works, but the window's margin is gone. Mend (DLL): about 4 % more delay per cell at a given vctrl. The bisection gives about −6.7 ps/mV near 0.45 V at ff_hot and −4.7 ps/mV near 0.66 V at ss_cold, so ss_cold would move to about 0.675 V, still inside the window.
 - **strobe path split skew at ss_cold**: clk against clkb 6.40 ps at code 64 with the lines extracted (run 3), 6.9 ps in run 1, against 5 ps. Rise against fall holds (−6.8 ps in run 3). The deskew's own split skew is worse at the ss corners (below).
 - **deskew** (run 3, lines extracted, driven through the drawn segment). The fine range (671.4 to 796.8 ps), the largest step (6.96 to 7.67 ps) and monotonicity hold at ss_cold, ff_hot and ss_rc_bcs. These do not:
