@@ -13,6 +13,7 @@ CI runs `make check`: the pending list, `make synth`, `make layout`, `signoff ru
 | landing CI | 94b8a1e | 5326 s (89 min) | 322 CPU min | passed, with the flow rows open (the flow stopped by its 45-minute limit) |
 | `.ci/run`, clean clone, empty HOME, 8 cores, logic rebuilt | ec1a6c5 | 2934 s (48.9 min) | 293 CPU min user, 2.5 sys (`/usr/bin/time`) | dll_lines.toml SIGNOFF PASS; solidstrobe.toml SIGNOFF OPEN, 29 of 31 spec rows met, every flow row among them, logic_cells and logic_instances open as listed in signoff/pending; faults 3 of 3 caught; pytest 328 passed |
 | `.ci/run`, clean clone, empty HOME, 8 cores, flow from synth.tcl's netlist, beside other jobs | c1ea7ce | 5901 s (98.4 min) | 365 CPU min user, 2.7 sys (`/usr/bin/time`) | dll_lines.toml SIGNOFF PASS; solidstrobe.toml SIGNOFF PASS, 31 of 31 spec rows met, the six flow rows and the three logic size rows among them; faults 3 of 3 caught; pytest 331 passed |
+| `.ci/run`, clean clone, empty HOME, 8 cores, make-before-break pump drivers, DLL term and carry steps in the model | b8f11aa | 4607 s (76.8 min) | 374 CPU min user, 2.8 sys (`/usr/bin/time`) | dll_lines.toml SIGNOFF PASS; solidstrobe.toml SIGNOFF PASS, 31 of 31 spec rows met; faults 3 of 3 caught; pytest 361 passed |
 
 The run's blocks phase took about 26 to 30 minutes of wall time under the full load of the three lanes and the three blocks benches, and the reads started 26 to 30 minutes after the run. A read run takes about 33 CPU minutes, so a whole run on 8 cores comes to about 65 minutes for the lanes plus the deskew fault's blocks run at ss (about 25 CPU minutes), of the order of 90 minutes in all. That is inside CI's 120 minutes on this machine but not on a 2-core host: the CPU of a whole run is estimated at about 270 CPU minutes against the 200 that a 2-core host can give in 120 minutes (blocks_cpu_time and lane_cpu_time in signoff/pending).
 
@@ -49,6 +50,23 @@ Stages of the `.ci/run` of c1ea7ce (2026-12-21 from 11:23:16, times from the run
 | Python tests | 12:58:23 | 13:01:38 | 3.2 min (192 s) |
 
 The lanes took 2857 / 2803 / 2945 CPU s at tt / ss / ff, their reads 1527 / 1426 / 1664 CPU s, and the blocks benches 1152 / 1213 / 1074 CPU s. The flow started 22 minutes in. Its synthesis and placement at nice 19 got little CPU beside the lanes, detailed routing started 50 minutes in, and the bench ended 58.4 minutes after it started, against its limit of 75. Its figures were those of run D to the digit (doc/flow.md). The run's 365 CPU minutes would need about 185 minutes on a 2-core host, over CI's 120 (blocks_cpu_time and lane_cpu_time in signoff/pending).
+
+## The run of b8f11aa
+
+Stages of the `.ci/run` of b8f11aa (2026-12-21 from 13:49:14, times from the run folders' files), on a host with no other work.
+
+| stage | from | to | wall |
+|---|---|---|---|
+| venv, pending list, `make synth`, `make layout`, dll_lines.toml | 13:49:14 | 13:51:01 | 1.8 min |
+| solidstrobe.toml spec benches | 13:51:01 | 14:44:18 | 53.3 min (3196 s) |
+| blocks at tt, ss and ff | 13:51:02 | 14:11:57 to 14:19:05 | 20.9 to 28.1 min |
+| lane at tt, ss and ff | 13:51:02 | 14:43:38 to 14:44:17 | 52.6 to 53.3 min |
+| logic bench | 14:03:43 | 14:09:48 | 6.1 min |
+| flow bench | 14:03:44 | 14:30:01 | 26.3 min |
+| faults (three) | 14:44:21 | 15:02:06 | 17.8 min (1070 s) |
+| Python tests | 15:02:08 | 15:06:01 | 3.9 min (233 s) |
+
+The lanes took 2957 / 2967 / 2984 CPU s at tt / ss / ff, their reads 1543 / 1405 / 1663 CPU s, and the blocks benches 1230 / 1398 / 1114 CPU s, against 2129 / 2101 / 2210 and 818 / 882 / 789 CPU s in the run of ec1a6c5. The make-before-break drivers lengthen the master's lock (454 / 617 / 374 ns against 396 / 480 / 345 ns), and dll_master_tb runs in every blocks and lane run, and the blocks runs now add dll_pfd_drv_tb and the seven carries of deskew_step_tb. The deskew fault's rerun of blocks at ss took most of the faults' 17.8 minutes. The run's 374 CPU minutes would need about 190 minutes on a 2-core host, over CI's 120 (blocks_cpu_time and lane_cpu_time in signoff/pending).
 
 ## Read runs
 
