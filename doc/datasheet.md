@@ -64,7 +64,7 @@ Every block is one subcircuit under spice/, in transistors and kit devices. dll_
 | ck800, ck800_b | in | 800 MHz, reference of the DLL and of ser8 |
 | ser8 d[7:0] | in | one 8-bit word per ck200 cycle, d0 sent first |
 | deser8 q[7:0] (R and F), rdclk | out | one 8-bit word per slicer every 10 ns, taken by the logic on rdclk rising with 5.18 / 5.24 / 5.13 ns of setup at tt / ss / ff (doc/notes/deser8-design.md) |
-| start | in | while high, vctrl is clamped to 6/7 vdd, and lock from there takes 396 / 480 / 345 ns |
+| start | in | while high, vctrl is clamped to 6/7 vdd, and lock from there takes 454 / 617 / 374 ns at tt / ss / ff |
 | arm | in | clears the PFD and lock without touching vctrl |
 | lock | out | rises after 64 cycles with the phase error inside the detector's window, asynchronous to clk |
 | VREF code[6:0] | in | static while decisions are compared, training waits 16 core cycles after each change |
@@ -190,30 +190,30 @@ Every corner was run. Each figure names its source (model, schematic, or extract
 
 | figure | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|
-| PRBS7 read errors / bits compared, trained codes | 0 / ≥ 127 | 0 / 128 | 0 / 128 | 0 / 128 | extracted lines and schematic, run D |
-| read eye at the slicer input, height / width | reported | 1188 mV / 0.891 UI | 1129 mV / 0.891 UI | 1249 mV / 0.891 UI | extracted lines and schematic, run D |
-| model against transistors, eye height / width | ≤ 20 % | 0.9 / 0.1 % | 0.8 / 1.0 % | 0.8 / 0.7 % | model, extracted lines and schematic, run D |
-| write eye at the memory pad, height | ≥ 450 mV at ss | 1199 mV | 1134 mV | 1259 mV | schematic, run D |
-| write eye at the memory pad, width | ≥ 0.6 UI at ss | 0.969 UI | 0.938 UI | 0.969 UI | schematic, run D |
-| energy, write plus read of one bit | ≤ 9 pJ/bit at tt | 2.64 pJ/bit | 2.35 pJ/bit | 2.99 pJ/bit | extracted lines and schematic, run D |
-| bus timing margin, smaller side, 1e-12 estimate | ≥ 0.2 UI at ss (stretch 0.3) | 0.355 UI | 0.335 UI | 0.353 UI | model, run E |
-| bus voltage margin, 1e-12 estimate | ≥ 100 mV at ss | 323 mV | 293 mV | 353 mV | model, run E |
-| reset to trained | ≤ 80 µs | 50.30 µs | 50.38 µs | 50.39 µs | model and logic in Icarus, `blocks` in the `.ci/run` of ec1a6c5 (2026-12-21) |
-| slave edge from the quarter period, closed DLL | ≤ 25 ps | 4.6 ps | 9.3 ps | 12.9 ps | extracted lines, run E (dll_master_tb) |
+| PRBS7 read errors / bits compared, trained codes | 0 / ≥ 127 | 0 / 128 | 0 / 128 | 0 / 128 | extracted lines and schematic, the `.ci/run` of b8f11aa |
+| read eye at the slicer input, height / width | reported | 1185 mV / 0.891 UI | 1127 mV / 0.891 UI | 1245 mV / 0.891 UI | extracted lines and schematic, the `.ci/run` of b8f11aa |
+| model against transistors, eye height / width | ≤ 20 % | 1.2 / 0.1 % | 1.1 / 1.0 % | 1.1 / 0.7 % | model, extracted lines and schematic, the `.ci/run` of b8f11aa |
+| write eye at the memory pad, height | ≥ 450 mV at ss | 1199 mV | 1134 mV | 1259 mV | schematic, the `.ci/run` of b8f11aa |
+| write eye at the memory pad, width | ≥ 0.6 UI at ss | 0.969 UI | 0.938 UI | 0.969 UI | schematic, the `.ci/run` of b8f11aa |
+| energy, write plus read of one bit | ≤ 9 pJ/bit at tt | 2.64 pJ/bit | 2.34 pJ/bit | 2.98 pJ/bit | extracted lines and schematic, the `.ci/run` of b8f11aa |
+| bus timing margin, smaller side, 1e-12 estimate, with the DLL term | ≥ 0.2 UI at ss (stretch 0.3) | 0.358 UI | 0.330 UI | 0.349 UI | model, the `.ci/run` of b8f11aa |
+| bus voltage margin, 1e-12 estimate | ≥ 100 mV at ss | 325 mV | 294 mV | 357 mV | model, the `.ci/run` of b8f11aa |
+| reset to trained | ≤ 80 µs | 50.39 µs | 50.56 µs | 50.42 µs | model and logic in Icarus, `blocks` in the `.ci/run` of b8f11aa |
+| slave edge from the quarter period, closed DLL | ≤ 25 ps | 2.8 ps | 7.2 ps | 10.0 ps | extracted lines, the `.ci/run` of b8f11aa (dll_master_tb) |
 | slave line from a quarter of the master line, open loop | ≤ 25 ps | 0.40 ps | 0.08 ps | 0.84 ps | extracted lines, run F |
 | pump mismatch after correction, nominal / worst of 20 seeds | ≤ 2 % | 0.0014 / 1.14 % | 0.0088 / 0.96 % | 0.0007 / 1.43 % | schematic, `cp` |
 | slicer offset after trim, worst of 30 seeds | ≤ 10 mV (stretch 5) | 2.03 mV | 2.03 mV | 2.66 mV | schematic, `slicer` |
 | slicer offset before trim, worst of 30 seeds | reported | 42.0 mV | 39.3 mV | 49.0 mV | schematic, `slicer` |
-| DLL lock time from the start voltage | ≤ 1 µs | 396 ns | 480 ns | 345 ns | extracted lines, run E |
-| DLL static phase error at lock | budget 3 ps | +15.4 ps | +12.0 ps | +24.0 ps | extracted lines, run E |
-| master phase error at the start of data | budget 2 ps | 2.42 ps | 0.15 ps | 0.80 ps | extracted lines, run D |
-| vctrl at lock | 0.45 to 0.80 V | 0.505 V | 0.556 V | 0.456 V | extracted lines, run E |
-| fine deskew range, coarse 0 / 1 | ≥ 512 ps | 752 / 767 ps | 789 / 809 ps | 697 / 708 ps | schematic deskew, run E |
-| coarse step, farthest from T/4 | 312.5 ± 10 ps | 323.6 ps | 338.7 ps | 303.6 ps | drawn segment in the schematic deskew, run E |
-| sampling clocks' spacing from T/2, at the trained codes / at code 127 | ≤ 20 ps | 5.6 / 35.4 ps | 13.4 / 47.7 ps | 16.7 / 28.6 ps | schematic deskew and strobe path on the extracted lines' vctrl, run E |
-| VREF DAC largest step | ≤ 7 mV | 6.54 mV | 6.21 mV | 6.86 mV | schematic, run E |
-| slicer floor (5 mV ready in time) / eye's top | reported | 0.469 / 1.199 V | 0.516 / 1.139 V | 0.422 / 1.259 V | schematic / model, run E |
-| trained codes of line 0: VREF, coarse, fine, trim R and F | | 72, 0, 60, 32, 32 | 74, 1, 65, 32, 32 | 70, 1, 42, 32, 32 | logic in Icarus on the model's tables, run D |
+| DLL lock time from the start voltage | ≤ 1 µs | 454 ns | 617 ns | 374 ns | extracted lines, the `.ci/run` of b8f11aa |
+| DLL static phase error at lock | budget 3 ps | +7.1 ps | +3.25 ps | +13.45 ps | extracted lines, the `.ci/run` of b8f11aa |
+| master phase error at the start of data | budget 2 ps | −1.2 ps | +1.4 ps | −6.2 ps | extracted lines, the `.ci/run` of b8f11aa |
+| vctrl at lock | 0.45 to 0.80 V | 0.505 V | 0.558 V | 0.457 V | extracted lines, the `.ci/run` of b8f11aa |
+| fine deskew range, coarse 0 / 1 | ≥ 512 ps | 752 / 767 ps | 789 / 809 ps | 697 / 708 ps | schematic deskew, the `.ci/run` of b8f11aa |
+| coarse step, farthest from T/4 | 312.5 ± 10 ps | 323.6 ps | 338.7 ps | 303.6 ps | drawn segment in the schematic deskew, the `.ci/run` of b8f11aa |
+| sampling clocks' spacing from T/2, at the trained codes / at code 127 | ≤ 20 ps | 6.6 / 35.4 ps | 13.5 / 47.7 ps | 16.7 / 28.6 ps | schematic deskew and strobe path on the extracted lines' vctrl, the `.ci/run` of b8f11aa |
+| VREF DAC largest step | ≤ 7 mV | 6.54 mV | 6.21 mV | 6.86 mV | schematic, the `.ci/run` of b8f11aa |
+| slicer floor (5 mV ready in time) / eye's top | reported | 0.469 / 1.199 V | 0.516 / 1.139 V | 0.422 / 1.259 V | schematic / model, the `.ci/run` of b8f11aa |
+| trained codes of line 0: VREF, coarse, fine, trim R and F | | 72, 0, 60, 32, 32 | 74, 1, 65, 32, 32 | 70, 1, 42, 32, 32 | logic in Icarus on the model's tables, the `.ci/run` of b8f11aa |
 | logic testbench failures / cases / unknown outputs after reset | 0 / ≥ 3 / 0 | 0 / 1222 / 0 | | | Icarus, `logic` in the `.ci/run` of ec1a6c5 |
 
 A 128-bit transistor run shows no low error rate. The bus margins are estimates at 1e-12 with 2 ps rms of clock jitter and 1.5 mV rms of input noise assumed (doc/model.md).

@@ -66,7 +66,7 @@ Stages of the `.ci/run` of b8f11aa (2026-12-21 from 13:49:14, times from the run
 | faults (three) | 14:44:21 | 15:02:06 | 17.8 min (1070 s) |
 | Python tests | 15:02:08 | 15:06:01 | 3.9 min (233 s) |
 
-The lanes took 2957 / 2967 / 2984 CPU s at tt / ss / ff, their reads 1543 / 1405 / 1663 CPU s, and the blocks benches 1230 / 1398 / 1114 CPU s, against 2129 / 2101 / 2210 and 818 / 882 / 789 CPU s in the run of ec1a6c5. The make-before-break drivers lengthen the master's lock (454 / 617 / 374 ns against 396 / 480 / 345 ns), and dll_master_tb runs in every blocks and lane run, and the blocks runs now add dll_pfd_drv_tb and the seven carries of deskew_step_tb. The deskew fault's rerun of blocks at ss took most of the faults' 17.8 minutes. The run's 374 CPU minutes would need about 190 minutes on a 2-core host, over CI's 120 (blocks_cpu_time and lane_cpu_time in signoff/pending).
+The lanes took 2957 / 2967 / 2984 CPU s at tt / ss / ff, their reads 1543 / 1405 / 1663 CPU s, and the blocks benches 1230 / 1398 / 1114 CPU s, against 2129 / 2101 / 2210 and 818 / 882 / 789 CPU s in the run of ec1a6c5. The make-before-break drivers lengthen the master's lock (454 / 617 / 374 ns against 396 / 480 / 345 ns), which dll_master_tb simulates in every blocks and lane run, and the blocks runs now add dll_pfd_drv_tb and deskew_step_tb's seven carries. The deskew fault's rerun of blocks at ss took most of the faults' 17.8 minutes. The run's 374 CPU minutes would need about 190 minutes on a 2-core host, over CI's 120 (blocks_cpu_time and lane_cpu_time in signoff/pending).
 
 ## Read runs
 
