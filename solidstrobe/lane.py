@@ -15,7 +15,7 @@ from .readback import combine_parts, crossings, prbs7_positions, read_after_sett
 from .model.budget import assumptions, sampling_margins
 from .model.bus import Bus
 from .model.eye import pattern_eye
-from .spice import ROOT, SimulationError, need
+from .spice import ROOT, SimulationError, figure, need, say
 from .strobe import strobe_path
 from .trained import LANE_LINE, lane_codes, train
 
@@ -75,14 +75,6 @@ def set_param(text, name, value, deck):
         raise SimulationError(f"{deck}: expected one '.param {name}=' line, found {len(hits)}")
     lines[hits[0]] = f".param {name}={value}"
     return "\n".join(lines) + "\n"
-
-
-def say(text):
-    print(text, flush=True)
-
-
-def figure(name, value, digits=4):
-    say(f"{name} = {value:.{digits}g}")
 
 
 # READ

@@ -88,3 +88,11 @@ def need(found, names, where):
     if missing:
         raise SimulationError(f"{where}: no figure {', '.join(missing)}")
     return [found[name] for name in names]
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def figure(name, value, digits=4):
+    say(f"{name} = {value:.{digits}g}")

@@ -7,7 +7,7 @@ from .model.budget import budget
 from .model.corner import LINE_SKEW_S, assumed_offsets, clock_fields
 from .model.decide import reset_to_trained_us, write_tables
 from .model.params import CODES, Params
-from .spice import CPU_SECONDS, need
+from .spice import CPU_SECONDS, figure, need, say
 from .strobe import strobe_table
 
 PERIOD_PS = 1250.0
@@ -46,7 +46,7 @@ def deskew_carries(corner, vctrl):
 def carry_table(found):
     """deskew_step_tb's carry figures (ps) as {"delays": {code: (rise, fall)}, "fine": {code: fine cells},
     "reference": reference segment, "steps": {low code: (rise step, fall step)}}."""
-    def figure(name, low, high):
+    def delay(name, low, high):
         value = found.get(name)
         if value is None:
             raise MeasureError(f"deskew_step_tb: no figure {name}")
@@ -54,11 +54,11 @@ def carry_table(found):
             raise MeasureError(f"deskew_step_tb: {name} = {value!r} is not a delay between {low} and {high} ps")
         return float(value)
 
-    delays = {code: (figure(f"deskew_carry_rise_ps_c{code}", 0, 4 * PERIOD_PS),
-                     figure(f"deskew_carry_fall_ps_c{code}", 0, 4 * PERIOD_PS)) for code in CARRY_CODES}
-    fine = {code: figure(f"deskew_carry_fine_ps_c{code}", 0, 2 * PERIOD_PS) for code in CARRY_CODES}
+    delays = {code: (delay(f"deskew_carry_rise_ps_c{code}", 0, 4 * PERIOD_PS),
+                     delay(f"deskew_carry_fall_ps_c{code}", 0, 4 * PERIOD_PS)) for code in CARRY_CODES}
+    fine = {code: delay(f"deskew_carry_fine_ps_c{code}", 0, 2 * PERIOD_PS) for code in CARRY_CODES}
     steps = {low: tuple(delays[low + 1][edge] - delays[low][edge] for edge in (0, 1)) for low in CARRIES}
-    return {"delays": delays, "fine": fine, "reference": figure("deskew_carry_reference_ps", 0, PERIOD_PS),
+    return {"delays": delays, "fine": fine, "reference": delay("deskew_carry_reference_ps", 0, PERIOD_PS),
             "steps": steps}
 
 
@@ -187,18 +187,14 @@ def train(corner):
             "cycles": cycles, "reset_to_trained_us": reset_to_trained_us(params.dll_lock_ns, cycles)}
 
 
-def figure(name, value):
-    print(f"{name} = {value:.4g}", flush=True)
-
-
 def report_carries(carries):
     """Each carry's step, the edge larger in size with its sign, the largest, and the bench's CPU."""
     for low in CARRIES:
         figure(f"info_fine_step_{low}_{low + 1}_ps", max(carries["steps"][low], key=abs))
     size, low, edge = largest_step(carries["steps"])
     figure("info_fine_step_max_ps", size)
-    print(f"largest fine step {size:.2f} ps at the {low} to {low + 1} carry, {'fall' if edge else 'rise'} edge "
-          "(deskew_step_tb, carries)", flush=True)
+    say(f"largest fine step {size:.2f} ps at the {low} to {low + 1} carry, {'fall' if edge else 'rise'} edge "
+        "(deskew_step_tb, carries)")
     figure("info_deskew_carries_cpu_s", CPU_SECONDS["deskew_carries"])
 
 
