@@ -29,6 +29,9 @@ module eye_train (
     localparam logic [6:0] VREF_MID   = 7'd64;
     localparam logic [6:0] FINE_LAST  = 7'd127;
     localparam logic [6:0] EDGE_REACH = 7'd32;    // farthest an edge is sought from the band's middle
+    // R's and F's bands are one crossing if their middles are this close. A fine range longer than one UI shows
+    // a slicer two bands; the first whole band of each can then lie a UI apart (68 codes or more at 9.2 ps).
+    localparam logic [6:0] PAIR_REACH = 7'd24;
     localparam logic [23:0] PASS_OFFSETS = {3'd7, 3'd3, 3'd5, 3'd1, 3'd6, 3'd2, 3'd4, 3'd0};  // pass p at [3p+2:3p]
     localparam logic [7:0] ALIGN_WORDS  = 8'd4;
     localparam logic [7:0] RESET_CYCLES = 8'd3;
@@ -118,6 +121,15 @@ module eye_train (
     assign f_here = head_coarse ? f_mid[1] : f_mid[0];
     assign f_away = head_coarse ? f_mid[0] : f_mid[1];
 
+    // Each coarse setting's R and F registers lie within PAIR_REACH of each other.
+    logic [1:0] pair_near;
+    logic       near_here, near_away;
+
+    assign pair_near[0] = near(r_mid[0], f_mid[0]);
+    assign pair_near[1] = near(r_mid[1], f_mid[1]);
+    assign near_here    = head_coarse ? pair_near[1] : pair_near[0];
+    assign near_away    = head_coarse ? pair_near[0] : pair_near[1];
+
     assign r_detect = detect_t'({r_here != '0, store[0][28]});
     assign f_detect = detect_t'({f_here != '0, store[0][29]});
 
@@ -148,6 +160,10 @@ module eye_train (
         logic [7:0] sum;
         sum = {1'b0, first} + {1'b0, second_code};
         return sum[7:1];
+    endfunction
+
+    function automatic logic near(input logic [6:0] r, input logic [6:0] f);
+        return ((r > f) ? r - f : f - r) <= PAIR_REACH;
     endfunction
 
     assign step_max    = (fine_step == 4'd0) ? 4'd1 : (fine_step > 4'd8) ? 4'd8 : fine_step;
@@ -314,8 +330,9 @@ module eye_train (
         endcase
 
         // Band choice: of two whole bands the one nearer mid-range leaves the edge search more room.
-        whole[0]    = r_mid[0] != '0 && f_mid[0] != '0;
-        whole[1]    = r_mid[1] != '0 && f_mid[1] != '0;
+        // Both slicers' bands whole, and one crossing.
+        whole[0]    = r_mid[0] != '0 && f_mid[0] != '0 && pair_near[0];
+        whole[1]    = r_mid[1] != '0 && f_mid[1] != '0 && pair_near[1];
         distance[0] = sum_r[6] ? {1'b0, sum_r[5:0]} : 7'd64 - sum_r;
         distance[1] = sum_f[6] ? {1'b0, sum_f[5:0]} : 7'd64 - sum_f;
         pick        = whole[1] && (!whole[0] || distance[1] < distance[0]);
@@ -374,7 +391,8 @@ module eye_train (
                     f_here_new = '0;
                 r_detect_new = detect_t'(((second ? r_here_new : r_away) != '0) ? D_WHOLE : D_NONE);
                 f_detect_new = detect_t'(((second ? f_here_new : f_away) != '0) ? D_WHOLE : D_NONE);
-                line_flag    = (r_here_new != '0 && f_here_new != '0) || (r_away != '0 && f_away != '0);
+                line_flag    = (r_here_new != '0 && f_here_new != '0 && near_here)
+                               || (r_away != '0 && f_away != '0 && near_away);
             end
 
             // The line sits on its band's coarse setting. Left edge: low passes, high fails. Right edge: low
@@ -395,12 +413,13 @@ module eye_train (
             E_EDGE: begin
                 low  = turn[0] ? base : r_away;
                 high = turn[0] ? r_away : f_away;
-                if (high - low > 7'd1) begin
+                // An inverted bracket counts as closed, so the search always ends.
+                if ({1'b0, high} > {1'b0, low} + 8'd1) begin
                     if (slicer_pass ^ turn[0])
                         low = head_fine;
                     else
                         high = head_fine;
-                    line_flag = high - low > 7'd1;
+                    line_flag = {1'b0, high} > {1'b0, low} + 8'd1;
                 end
                 if (!turn[0]) begin
                     r_away_new = low;

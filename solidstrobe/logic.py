@@ -26,6 +26,7 @@ CASES = {
     "band_seam": "seam",
     "floor": "floor",
     "narrow_band": "narrow",
+    "wide_range": "wide_range",
     "fifo_stream": "nominal",
     "reset_mid_training": "nominal",
     "review_rules": "nominal",

@@ -94,6 +94,10 @@ CASES = {
     "floor": Eye(crossings_ps=NOMINAL, vref_half=60.0, floor=40),
     # 20 ps bands that fall between the scan's first points (multiples of 8) at both coarse settings on lines 0 to 3
     "narrow": Eye(crossings_ps=(276.0, 277.0, 588.0, 590.0, 150.0, 200.0, 420.0, 100.0, 480.0), band_ps=20.0),
+    # 6 ps codes, a fine range of 762 ps, longer than one UI: every slicer sees two bands at coarse 0. On lines 0
+    # and 4, F's first band is cut by code 0 and R's is whole; on line 1, R's second band is cut by code 127 and
+    # F's is whole.
+    "wide_range": Eye(crossings_ps=(63.0, 80.0, 150.0, 200.0, 63.0, 330.0, 420.0, 100.0, 480.0), lsb_ps=6.0),
     # slicer 5 reads 1 at every trim code
     "stuck_slicer": Eye(crossings_ps=NOMINAL,
                         flips=(31, 34, 29, 33, 32, 64, 30, 28, 35, 33, 31, 27, 37, 32, 30, 34, 29, 33)),

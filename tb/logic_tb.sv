@@ -514,7 +514,7 @@ module logic_tb;
         // BRING-UP FROM RESET
         if (case_name == "bringup" || case_name == "bringup_model" || case_name == "band_range_end"
             || case_name == "band_seam" || case_name == "floor" || case_name == "narrow_band"
-            || case_name == "lane") begin
+            || case_name == "wide_range" || case_name == "lane") begin
             bring_up(cycles);
             $display("  reset to trained: %0d core cycles (%0.2f us), DLL lock %0d of them", cycles,
                      cycles / 100.0, afe.lock_cycles());

@@ -173,10 +173,10 @@ The walker moves the head line's fine code towards its target by at most fine_st
 Training runs these steps for all nine lines together:
 
 1. Scan. At VREF code 64 the fine code is swept from 0 to 127 in steps of fine_step (the last point is 127), at coarse 0 and then at coarse 1. For each slicer and coarse setting the scan keeps the first whole failing band (passing, failing, passing again within the fine range), and its middle is the mean of the first and last failing codes seen. A band cut by code 0 or 127 is not whole. A band narrower than the step can fall between the scan's points, so while a line has no whole band in both slicers at one coarse setting, the scan is repeated from offsets of 4, 2, 6, 1, 5, 3 and 7 codes (those below fine_step), both coarse settings each time. A band found by an earlier pass is kept.
-2. Band choice. A line needs a whole band in both its slicers at the same coarse setting. If both settings have one, the band whose middle lies nearer code 64 is taken. A line with no whole band gets line_fail and is not centred.
+2. Band choice. A line needs a whole band in both its slicers at the same coarse setting, with the two middles within 24 codes of each other (PAIR_REACH). The fine range is longer than one UI (about 1.3 UI at every corner on the model's tables), so a slicer can see two bands a UI apart (about 100 codes), and the first whole band of R and of F can then be different crossings; such a pair is not taken. If both settings have a pair, the one whose middle lies nearer code 64 is taken. A line with no pair gets line_fail and is not centred.
 3. Centre. Each line moves to the mean of its two slicers' middles with its coarse bit flipped, which is half a UI away by the DLL and therefore at the eye's centre. A line whose slicers do not both pass there gets line_fail.
 4. VREF. From 64 VREF steps up by 8 codes while every slicer of every trained line passes, and after the first failure by 4, 2 and 1 codes from the last passing code, so no probe lies more than 8 codes from the one before. The last passing code is the top edge. The bottom edge is found the same way downward from 64, and VREF walks to the middle of the two.
-5. Deskew again. At the new VREF each line goes back to its band's coarse setting. The four edges of its band (R left, R right, F left, F right) are found in turn by bisection between the band's middle, which still fails, and a code 32 away, which is taken to pass. The band may have widened or narrowed with VREF, so the scan's edges are not reused. The brackets are held in the slot's registers of the other coarse setting.
+5. Deskew again. At the new VREF each line goes back to its band's coarse setting. The four edges of its band (R left, R right, F left, F right) are found in turn by bisection between the band's middle, which still fails, and a code 32 away, which is taken to pass. The band may have widened or narrowed with VREF, so the scan's edges are not reused. The brackets are held in the slot's registers of the other coarse setting. A bracket whose low bound is not below its high bound counts as closed, so the search ends whatever the registers hold.
 6. Final point. Each line moves to the mean of its two slicers' new band middles with its coarse bit flipped, and both slicers must pass there, or the line gets line_fail.
 
 After training the store is cleared, so it rotates without toggling. At the reset settings (fine_step 8, train_settle 16, train_words 16) training takes about 4,770 cycles when the first scan pass finds every band: 76 points of about 63 cycles each, the walks between them included (nominal tables). At fine_step 1 with train_settle and train_words at 255 it takes about 170,000 cycles, each point well inside the time-out.
@@ -202,7 +202,7 @@ The budgets are counted per module with `yosys -p "read_slang rtl/*.sv --top phy
 
 | module | flip-flops | generic cells | mapped cells |
 |---|---|---|---|
-| eye_train | 417 | 2,977 | 2,517 |
+| eye_train | 417 | 3,138 | 2,651 |
 | offset_cal | 194 | 1,487 | 1,292 |
 | phy_regs | 110 | 1,253 | 737 |
 | phy_seq | 53 | 483 | 374 |
@@ -212,9 +212,9 @@ The budgets are counted per module with `yosys -p "read_slang rtl/*.sv --top phy
 | ser16to8 with its eight dbi_enc | 660 | 1,441 | 1,938 |
 | reset_sync, each of two | 2 | 3 | 3 |
 | phy_logic's own (the shared word counter) | 28 | 171 | 158 |
-| phy_logic, whole | 2,452 | 12,217 | 11,479 |
+| phy_logic, whole | 2,452 | 12,391 | 11,659 |
 
-The budgets are 2,500 flip-flops and 12,000 mapped cells for the whole logic. The figures come from a Yosys 0.69 run of 2026-12-21 (07:18) on the rtl/ of this commit: generic cells from `synth` and `stat`, mapped cells from the command above. Generic cells are Yosys's own gates and count every flip-flop as one cell. ABC's result moves by a few tens of cells with the context, so a module's count can move by that much when another module changes. `make synth` reported phy_logic clean (no latch, undriven net or loop) on the same rtl/.
+The budgets are 2,500 flip-flops and 12,000 mapped cells for the whole logic. The figures come from Yosys 0.69 runs of 2026-12-21: eye_train and the whole from 16:50 on the rtl/ of this commit, the other modules from 07:18 on rtl/ that differed from it only in eye_train: generic cells from `synth` and `stat`, mapped cells from the command above. Generic cells are Yosys's own gates and count every flip-flop as one cell. ABC's result moves by a few tens of cells with the context, so a module's count can move by that much when another module changes. `make synth` reported phy_logic clean (no latch, undriven net or loop) on the same rtl/.
 
 The flow synthesises with the same method (flow/synth.tcl: modules mapped apart with ABC's default script, then flattened), and its bench prints the flip-flops and cells of that netlist as synth_flip_flops and synth_cells (doc/flow.md). OpenROAD-flow-scripts' own synthesis, with its ABC area script, mapped this RTL to 17,006 cells, 1,695 of them buffers, because its script builds each enabled flip-flop's multiplexer from two cells.
 
@@ -246,7 +246,7 @@ rst_n is low from time 0. clk200 and clk rise together. rdclk has its own phase 
 
 Monitors run through every case and count as failures any fine step larger than 8 LSB or closer than 4 cycles to the previous one, any coarse change while deser_rst_n is 1 in the cycle before or after it, any cycle with cal_en at 1 and mem_read_en at 1 or host_strobe_en at 0, any VREF move of more than 8 codes while eye_train is busy, and any trim change outside calibration. A change made by a register write of that code is exempt. Every case also samples all outputs of phy_logic during reset with the clocks running and for 20 cycles after release, and counts the output bits ever seen as X or Z. A check whose result is unknown fails, and a case that has not ended after 5 ms of simulated time fails.
 
-The tables come from `python3 -m solidstrobe.logic_tables DIR` (solidstrobe/logic_tables.py), which builds a diamond eye per line from a few numbers: each line's crossing time, the band width, the fine LSB (4.5 ps), the R to F offset (6 ps), the VREF centre and half height, the slicer floor, each slicer's flip code and the lock time. The bringup_model case runs on the model's own tables, `python3 -m solidstrobe.model tables tests/cases/model_params_tt.json DIR`.
+The tables come from `python3 -m solidstrobe.logic_tables DIR` (solidstrobe/logic_tables.py), which builds a diamond eye per line from a few numbers: each line's crossing time, the band width, the fine LSB (4.5 ps, 6 ps in wide_range), the R to F offset (6 ps), the VREF centre and half height, the slicer floor, each slicer's flip code and the lock time. The bringup_model case runs on the model's own tables, `python3 -m solidstrobe.model tables tests/cases/model_params_tt.json DIR`.
 
 A trained point passes when all of these hold:
 
@@ -268,6 +268,7 @@ A trained point passes when all of these hold:
 | band_seam | bands on the coarse step (312.5 ps) and on the end of coarse 0 where coarse 1 continues | as above |
 | floor | floor at VREF code 40, inside the eye | VREF centred between the floor and the eye's top |
 | narrow_band | 20 ps bands; on lines 0 to 3 they miss every code of the first scan pass at both coarse settings | the second pass finds them and every line is trained |
+| wide_range | 6 ps codes, a fine range of 762 ps (1.2 UI), two bands per slicer at coarse 0; on lines 0 and 4 F's first band is cut by code 0 and R's is whole, on line 1 R's second band is cut by code 127 and F's is whole | each line trained on one crossing's pair of bands |
 | fifo_stream | nominal, rdclk period 10.002 ns | bring-up, then 1010 core cycles of streaming: at least 1000 words read and BITS up by at least 16000, no error on any line, no overflow or underflow |
 | reset_mid_training | nominal | reset 900 cycles into training, then a clean bring-up |
 | review_rules | nominal | calibration ran with the host strobe and the memory's drivers off; each slicer's trim went to 0, 63, 32 and then through the trials of an MSB-first bisection against its flip; coarse and fine moved, all within the monitors' rules |
@@ -298,7 +299,7 @@ tests/faults/logic_band_edge.patch is a planted fault: in eye_train's edge searc
 
 ### Results
 
-`make -s logic-bench` of 2026-12-21 (07:14, Icarus 13, the rtl/ of this commit) printed `failures = 0`, `cases = 1222` and `reset_x_outputs = 0`: the 28 cases below and the 1194 of the unit testbenches. It took 203 s of wall time and 267 CPU s with four workers on a host shared with other jobs. train_slowest alone took 216 CPU s (169,805 simulated core cycles) in an earlier run and sets the wall time. Every table but the model's comes from solidstrobe/logic_tables.py. The model's are its estimate at tt, not a simulation of the circuit.
+`python3 -m solidstrobe.logic bench DIR`, the command of `make -s logic-bench`, of 2026-12-21 (16:45, Icarus 13, the rtl/ of this commit) printed `failures = 0`, `cases = 1223` and `reset_x_outputs = 0`: the 29 cases below and the 1194 of the unit testbenches. It took 222 s of wall time and 308 CPU s with four workers on a host shared with other jobs. train_slowest alone took 216 CPU s (169,805 simulated core cycles) in an earlier run and sets the wall time. Every table but the model's comes from solidstrobe/logic_tables.py. The model's are its estimate at tt, not a simulation of the circuit.
 
 | case | checks | failed | reset to trained |
 |---|---|---|---|
@@ -311,6 +312,7 @@ tests/faults/logic_band_edge.patch is a planted fault: in eye_train's edge searc
 | band_seam | 29 | 0 | 4888 cycles (48.9 µs) |
 | floor | 29 | 0 | 5017 cycles (50.2 µs) |
 | narrow_band | 29 | 0 | 6972 cycles (69.7 µs) |
+| wide_range | 29 | 0 | 4876 cycles (48.8 µs) |
 | fifo_stream | 32 | 0 |  |
 | reset_mid_training | 30 | 0 |  |
 | review_rules | 10 | 0 |  |
@@ -343,6 +345,6 @@ The reset-to-trained counts include the DLL lock time of the tables (30 cycles g
 
 The ss and ff tables are the model's, fed by that bench's block simulations. The figures are the logic's count on them, not a lane run.
 
-We ran the bench of this document against the rtl/ of the previous commit, with the two internal signal names that changed substituted in the testbench. With the gated rdclk, bring-up did not reach status 1 and fifo_stream failed 22 of 32 checks; reg_read_latency failed 2 of 10. With rdclk running freely in a scratch copy of the testbench, bringup failed the VREF monitor (five moves of 16 to 82 codes), force_codes failed 9 of 17 checks (writes to VREF and LINE_L did not reach the pins), and train_slowest ended in status 4 after 131,329 cycles.
+The bench of this document was once run against the rtl/ of its previous commit, with the two internal signal names that changed substituted in the testbench. With the gated rdclk, bring-up did not reach status 1 and fifo_stream failed 22 of 32 checks; reg_read_latency failed 2 of 10. With rdclk running freely in a scratch copy of the testbench, bringup failed the VREF monitor (five moves of 16 to 82 codes), force_codes failed 9 of 17 checks (writes to VREF and LINE_L did not reach the pins), and train_slowest ended in status 4 after 131,329 cycles.
 
 With tests/faults/logic_band_edge.patch applied to a copy of the tree, the same command printed `failures = 118` (178 s of wall time): every one of the 13 cases that trains failed the centring check on all nine lines, and in the floor case VREF also lay off the middle of the narrower VREF window at the misplaced point.
