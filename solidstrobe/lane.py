@@ -1,6 +1,7 @@
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import threading
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +12,8 @@ from .lanedecks import READ_START, SEEDS, first_write_bit, read_deck, read_patte
 from .measure import (MeasureError, align_and_count, charge_energy, edge_phase, energy_per_bit, eye,
                       read_wrdata, to_bits)
 from .prbs import prbs7
-from .readback import combine_parts, crossings, prbs7_positions, read_after_settle, read_timing, slicer_lags
+from .readback import (combine_parts, crossings, master_phase_errors, prbs7_positions, read_after_settle, read_timing,
+                       slicer_lags)
 from .model.budget import assumptions, sampling_margins
 from .model.bus import Bus
 from .model.eye import pattern_eye
@@ -39,6 +41,8 @@ class Corner:
             if not path.is_file():
                 raise SimulationError(f"{path} missing")
         self.extracted = extracted_cells(self.netlist.read_text())
+        self.runs = {}
+        self.runs_lock = threading.Lock()
 
     def source(self):
         """Which cells of this run are extracted layouts and which are schematics."""
@@ -48,7 +52,23 @@ class Corner:
         return f"{names} are simulated from their extracted layouts, every other block from its schematic"
 
     def bench(self, deck, params=None, tag=None):
-        """A bench deck (benches/blocks/NAME, or a path under benches/), with .param lines overridden."""
+        """A bench deck (benches/blocks/NAME, or a path under benches/), with .param lines overridden. A deck
+        asked for again with the same parameters and tag in this run is simulated once, and a second
+        caller waits for the first one's figures."""
+        key = (deck, tuple(sorted((name, str(value)) for name, value in (params or {}).items())), tag)
+        with self.runs_lock:
+            run = self.runs.get(key)
+            first = run is None
+            if first:
+                run = self.runs[key] = Future()
+        if first:
+            try:
+                run.set_result(self.simulate(deck, params, tag))
+            except BaseException as err:
+                run.set_exception(err)
+        return dict(run.result())
+
+    def simulate(self, deck, params, tag):
         path = ROOT / "benches" / deck if deck.endswith(".sp") else ROOT / "benches/blocks" / f"{deck}.sp"
         text = path.read_text()
         for name, value in (params or {}).items():
@@ -136,17 +156,24 @@ def read_part(corner, vctrl, codes, path, offset):
                              READ_START, UI, threshold)
     except MeasureError as err:
         raise MeasureError(f"{name}: {err}") from None
-    refs = crossings(time, wave["v(xdll.refp)"], threshold)
-    fbs = crossings(time, wave["v(xdll.fb)"], threshold)
-    ref = refs[refs > SETTLE][0]
-    phase_error = fbs[np.argmin(np.abs(fbs - ref))] - ref
+    try:
+        phase_error, phase_error_end = master_phase_errors(time, wave["v(xdll.refp)"], wave["v(xdll.fb)"], threshold,
+                                                           SETTLE)
+    except MeasureError as err:
+        raise MeasureError(f"{name}: {err}") from None
     shares = {"rx": 1.0, "vref": 1.0, "io": 1.0, "dll": 1 / 8, "strx": 1 / 8}
     energy = energy_per_bit([(charge_energy(q, corner.vdd), shares[supply]) for supply, q in zip(names, charges)],
                             (window[1] - window[0]) / UI)
     say(f"{name}: {errors} errors in {bits} bits, the first sent at {1e9 * (READ_START + first * UI):.2f} ns; "
         f"slicer R takes the bit of strobe edge j + {lags['r']}, F of edge j + {lags['f']}, "
         f"deserialiser {order.upper()} holding the earlier bit of each pair")
-    return {"errors": errors, "bits": bits, "phase_error": phase_error, "energy": energy, "offset": offset,
+    for side in "rf":
+        say(f"{name}: slicer {side.upper()} sampling edges from the model's instants, in order (ps): "
+            + " ".join(f"{1e12 * value:+.1f}" for value in timing[f"edge_offsets_{side}"]))
+    say(f"{name}: master phase error {1e12 * phase_error:+.2f} ps at the start of data, "
+        f"{1e12 * phase_error_end:+.2f} ps at the end")
+    return {"errors": errors, "bits": bits, "phase_error": phase_error, "phase_error_end": phase_error_end,
+            "energy": energy, "offset": offset,
             "shift": first, "pattern": (sent_rows(sent[:first + bits]), first)} | timing
 
 
@@ -167,19 +194,20 @@ def read_lane(corner, vctrl, codes, path):
     worst = {name: min(part[name] for part in parts)
              for name in ("margin_r_before", "margin_r_after", "margin_f_before", "margin_f_after", "eye_height",
                           "eye_width")}
-    offset = max((part[f"edge_offset_{side}"] for part in parts for side in "rf"), key=abs)
     cpu = sum(seconds for name, seconds in spice.CPU_SECONDS.items() if name.startswith("read_"))
     for side in "rf":
         for end in ("before", "after"):
             figure(f"info_read_margin_{side}_{end}_ps", 1e12 * worst[f"margin_{side}_{end}"])
     figure("info_read_eye_height_mv", 1e3 * worst["eye_height"])
     figure("info_read_eye_width_ui", worst["eye_width"])
-    figure("info_strobe_path_lane_offset_ps", 1e12 * offset)
+    figure("strobe_path_lane_offset_ps", 1e12 * abs(total["edge_offset"]))
+    figure("info_strobe_path_lane_offset_ps", 1e12 * total["edge_offset"])
     figure("info_read_cpu_s", cpu)
     figure("info_cpu_s_per_bit", cpu / total["read_bits"])
     return {"read_errors": total["read_errors"], "read_bits": total["read_bits"],
             "read_prbs7_positions": prbs7_positions(parts),
             "master_phase_error_ps": 1e12 * total["master_phase_error"],
+            "master_phase_error_end_ps": 1e12 * total["master_phase_error_end"],
             "read_energy_pj_per_bit": 1e12 * total["read_energy"],
             "read_eye_height_mv": 1e3 * worst["eye_height"], "read_eye_width_ui": worst["eye_width"],
             "read_margin_ps": {key: 1e12 * value for key, value in worst.items() if key.startswith("margin")},
@@ -320,6 +348,7 @@ def lane(corner):
         figure(f"info_model_margin_{side}_ps", 1e12 * margins[LANE_LINE, edge])
     figure("info_read_prbs7_positions", read["read_prbs7_positions"])
     figure("info_master_phase_error_ps", read["master_phase_error_ps"])
+    figure("info_master_phase_error_end_ps", read["master_phase_error_end_ps"])
     figure("info_read_energy_pj_per_bit", read["read_energy_pj_per_bit"])
     figure("info_write_energy_pj_per_bit", write["write_energy_pj_per_bit"])
     figure("info_write_errors", write["write_errors"])

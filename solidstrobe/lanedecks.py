@@ -77,7 +77,7 @@ def read_deck(vdd, vctrl, codes, clock_delay, stop, window, offset=0, shunts=Tru
     pattern = {line: prbs7(count, seed) for line, seed in SEEDS.items()}
     pattern["dq"] = read_pattern(count, offset)
     reset = READ_START + clock_delay + RESET_CYCLES * PERIOD + PERIOD / 4
-    lines = ["solidstrobe read lane", ".include spice/dll/dll_master.sp", "",
+    lines = ["solidstrobe read lane", ".include spice/dll/dll_master.sp", ".include spice/rx/deskew_loads.sp", "",
              "* SUPPLIES",
              "Vrx vdd_rx 0 {vdd}", "Vvref vdd_vref 0 {vdd}", "Vdll vdd_dll 0 {vdd}", "Vstrx vdd_strx 0 {vdd}",
              "Vio vdd_io 0 {vdd}", "Vdum vdd_dum 0 {vdd}", "Vmem vdd_mem 0 {vdd}", "",
@@ -99,7 +99,7 @@ def read_deck(vdd, vctrl, codes, clock_delay, stop, window, offset=0, shunts=Tru
         lines += [f"Xpre_{pad} off_lo off_lo pu_{pad} pd_{pad} vdd_io 0 tx_predrv",
                   f"Xdrv_{pad} pu_{pad} pd_{pad} {pad} vdd_io 0 tx_drv"]
     lines += ["Roff off_lo 0 1k", "Ron vdd_rx on_hi 1k", "",
-              "* MASTER DLL, STARTED AT THE OPEN-LOOP LOCK VOLTAGE",
+              "* MASTER DLL, STARTED AT THE CLOSED-LOOP LOCK VOLTAGE",
               tanh_source("ck", "ck_src", 0.0, clock_steps(0.5e-9, stop, PERIOD, vdd)),
               "Rck ck_src ck800 50",
               "Rstart start 0 1k",
@@ -114,13 +114,7 @@ def read_deck(vdd, vctrl, codes, clock_delay, stop, window, offset=0, shunts=Tru
     lines += codes_block("dk", codes["deskew"], 7)
     lines += [f"Vcoarse coarse_s 0 {'{vdd}' if codes['coarse'] else '0'}", "Rcoarse coarse_s coarse 1k"]
     lines.append(f"Xdsk fan_o coarse {bus('dk', 7)} vctrl vbp clk clkb vdd_rx 0 deskew")
-    lines.append("* other lines' deskews: their 4/2 um input inverter into 10 fF, and their starving gates")
-    lines.append("* on the bias lines as estimated from gate area: 0.307 pF and 0.717 pF each, six fine cells")
-    lines.append("* of fourteen starving devices a side and the coarse segment's two dll_cell copies")
-    for n in range(1, 9):
-        lines += [f"Xdp{n} di{n} fan_o vdd_dum vdd_dum sg13_lv_pmos w=4u l=0.13u ng=2",
-                  f"Xdn{n} di{n} fan_o 0 0 sg13_lv_nmos w=2u l=0.13u ng=1", f"Cdi{n} di{n} 0 10f"]
-    lines += ["Cdvc vctrl 0 2.46p", "Cdvb vbp vdd_dll 5.73p", "",
+    lines += ["Xbyte fan_o vctrl vbp vdd_dum 0 deskew_loads", "",
               "* OTHER LINES' SLICERS ON VREF, OWN SUPPLY, BENCH CLOCKS AT THE LIVE PHASE"]
     first = READ_START + clock_delay
     lines += [tanh_source("dclk", "dclk_src", 0.0, clock_steps(first, stop, PERIOD, vdd)), "Rdclk dclk_src dclk 50",

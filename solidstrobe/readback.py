@@ -104,13 +104,13 @@ def sampling_instants(strobe_edges, clock_edges, first, bits, lag, parity, delay
 
     strobe_edges: the strobe's crossings at the host pads, edge j launched with bit j; the slicer takes
     bit j + lag from edge j of the given parity, and its clock edge is the one nearest edge j + delay.
-    Returns the edges and the largest distance between them and where the delay puts them.
+    Returns the edges and each one's signed offset from where the delay puts it (positive when late).
     """
     strobe_edges = np.asarray(strobe_edges)
     clock_edges = np.asarray(clock_edges)
     if clock_edges.size == 0:
         raise MeasureError("no sampling clock edges")
-    instants, worst = [], 0.0
+    instants, offsets = [], []
     for n in range(first, first + bits):
         edge = n - lag
         if edge % 2 != parity:
@@ -120,27 +120,35 @@ def sampling_instants(strobe_edges, clock_edges, first, bits, lag, parity, delay
         expected = strobe_edges[edge] + delay
         nearest = clock_edges[np.argmin(np.abs(clock_edges - expected))]
         instants.append(nearest)
-        worst = max(worst, abs(nearest - expected))
+        offsets.append(nearest - expected)
     if not instants:
         raise MeasureError("no compared bit for this slicer")
-    return np.array(instants), worst
+    return np.array(instants), np.array(offsets)
+
+
+def largest(values):
+    """The value of largest size, sign kept."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite values to take the largest of")
+    return float(values[np.argmax(np.abs(values))])
 
 
 def read_timing(wave, sent, first, bits, lags, delays, first_sent, unit_interval, threshold):
     """Where the compared bits sent[first:first + bits] were sampled: each slicer's margin to the crossings
     of DQ through VREF before and after its sampling edges, the eye at DQ at those instants, its width at
-    VREF, and how far the lane's sampling edges lie from where the strobe path's delays (rise, fall) put
-    them. first_sent: when the first strobe edge left the memory."""
+    VREF, and each sampling edge's signed offset from where the strobe path's delays (rise, fall) put it
+    (edge_offsets_r and _f, in the order sampled). first_sent: when the first strobe edge left the memory."""
     time, dq, vref = wave["time"], wave["v(dq)"], wave["v(vref)"]
     strobe = threshold_crossings(time, wave["v(dqst)"], wave["v(dqsc)"])
     if strobe.size == 0 or not first_sent < strobe[0] < first_sent + unit_interval:
         raise MeasureError("the first strobe crossing at the host pads is not the first strobe edge")
     result, instants, values = {}, [], []
     for side, clock, parity, delay in (("r", "v(clk)", 0, delays[0]), ("f", "v(clkb)", 1, delays[1])):
-        edges, offset = sampling_instants(strobe, crossings(time, wave[clock], threshold), first, bits, lags[side],
-                                          parity, delay)
+        edges, offsets = sampling_instants(strobe, crossings(time, wave[clock], threshold), first, bits, lags[side],
+                                           parity, delay)
         before, after = sampling_margin(time, dq, vref, edges)
-        result |= {f"margin_{side}_before": before, f"margin_{side}_after": after, f"edge_offset_{side}": offset}
+        result |= {f"margin_{side}_before": before, f"margin_{side}_after": after, f"edge_offsets_{side}": offsets}
         instants += list(edges)
         values += [sent[n] for n in range(first, first + bits) if (n - lags[side]) % 2 == parity]
 
@@ -155,14 +163,38 @@ def read_timing(wave, sent, first, bits, lags, delays, first_sent, unit_interval
     return result
 
 
+def master_phase_errors(time, ref, fb, threshold, start):
+    """fb less ref at the master's PFD inputs, rising edges: at the first ref edge after start and at the
+    last ref edge whose whole period the wave holds, each paired with the nearest fb edge."""
+    refs = crossings(time, ref, threshold)
+    fbs = crossings(time, fb, threshold)
+    refs = refs[refs > start]
+    if refs.size < 2 or fbs.size == 0:
+        raise MeasureError(f"master: {refs.size} ref and {fbs.size} fb edges after {start:.3e} s")
+    period = float(np.median(np.diff(refs)))
+    last = refs[refs <= time[-1] - period]
+    if last.size == 0:
+        raise MeasureError("master: no ref edge a whole period before the end of the wave")
+    errors = []
+    for edge in (refs[0], last[-1]):
+        nearest = fbs[np.argmin(np.abs(fbs - edge))]
+        if abs(nearest - edge) > period / 2:
+            raise MeasureError(f"master: no fb edge within half a period of the ref edge at {edge:.4e} s")
+        errors.append(float(nearest - edge))
+    return errors[0], errors[1]
+
+
 def combine_parts(parts):
     """Read runs taken together: errors and bits add up, energy per bit is their mean, and the master
-    phase error is the one of largest size, sign kept."""
+    phase errors at the start and the end of the data and the sampling edges' offsets are each the one of
+    largest size, sign kept."""
     if not parts:
         raise MeasureError("no read runs to combine")
     return {"read_errors": sum(part["errors"] for part in parts),
             "read_bits": sum(part["bits"] for part in parts),
-            "master_phase_error": max((part["phase_error"] for part in parts), key=abs),
+            "master_phase_error": largest([part["phase_error"] for part in parts]),
+            "master_phase_error_end": largest([part["phase_error_end"] for part in parts]),
+            "edge_offset": largest(np.concatenate([part[f"edge_offsets_{side}"] for part in parts for side in "rf"])),
             "read_energy": sum(part["energy"] for part in parts) / len(parts)}
 
 

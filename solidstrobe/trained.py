@@ -20,17 +20,12 @@ TRIM_TEST_MV = 40        # slicer_trim_tb's offsets, +40 and -40 mV
 # DLL
 
 def locked_vctrl(corner):
-    """Bisect the open-loop master line delay to one period."""
-    low, high = 0.40, 0.95
-    for step in range(10):
-        middle = 0.5 * (low + high)
-        delay, = need(corner.bench("dll_line_tb", {"vc": f"{middle:.5f}"}, tag=f"vctrl_{step}"),
-                      ["master_line_delay_ps"], "dll_line_tb")
-        if delay > PERIOD_PS:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
+    """vctrl where the master settles in closed loop under the lane's bias loads (dll_master_tb, locked from
+    its start voltage), so that strobe_path_tb and the read lane start in the loop's steady state."""
+    lock, vctrl = need(corner.bench("dll_master_tb"), ["dll_lock", "dll_vctrl_lock_v"], "dll_master_tb")
+    if lock != 1:
+        raise MeasureError("dll_master_tb: the master did not lock, so it gives no closed-loop vctrl")
+    return vctrl
 
 
 # STROBE PATH

@@ -106,3 +106,39 @@ def test_cp_current_out_of_window_prints_no_figure(tmp_path, case):
 def test_cp_missing_cell_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         bench("cp", tmp_path / "absent.sp", tmp_path)
+
+
+# BYTE LOADS
+# the eight other deskews in deskew_loads.sp against the deskew itself
+
+def starving_count(lines, cells):
+    """Starving devices a side: PMOS gated by vbp, each m counted, plus one for each starved cell."""
+    count = 0
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x") and "sg13_lv_pmos" in fields and fields[2] == "vbp":
+            multiple = [field for field in fields if field.startswith("m=")]
+            count += int(multiple[0][2:]) if multiple else 1
+    return count + cells
+
+
+def test_byte_loads_copy_eight_deskew_inputs_and_their_starving_gates():
+    deskew = [line.split("$")[0] for line in (ROOT / "spice" / "rx" / "deskew.sp").read_text().splitlines()]
+    loads = [line.split("$")[0] for line in (ROOT / "spice" / "rx" / "deskew_loads.sp").read_text().splitlines()]
+    inverter = {line.split()[0][:3]: line.split()[-2:] for line in deskew if line.split()[:1] in (["Xpr0"], ["Xnr0"])}
+    assert inverter == {"Xpr": ["w=2u", "l=0.13u"], "Xnr": ["w=1.4u", "l=0.13u"]}
+    inputs = [line.split() for line in loads if line.split()[:1] and line.split()[0][:3] in ("Xpi", "Xni")]
+    assert len(inputs) == 16
+    assert all(fields[2] == "in" and fields[-2:] == inverter["Xpr" if fields[0].startswith("Xpi") else "Xnr"]
+               for fields in inputs)
+    # the deskew's coarse segment is a dll_slave_line of two cells; each load input drives two cells
+    one = starving_count(deskew, 2 * sum(" dll_slave_line" in line for line in deskew))
+    assert one == 66
+    assert starving_count(loads, sum(line.rstrip().endswith(" dll_cell") for line in loads)) == 8 * one
+
+
+def test_benches_and_lane_share_the_byte_loads():
+    for name in ("strobe_path_tb", "dll_master_tb"):
+        text = (ROOT / "benches" / "blocks" / f"{name}.sp").read_text()
+        assert ".include spice/rx/deskew_loads.sp" in text.splitlines()
+        assert sum(line.split()[-1:] == ["deskew_loads"] for line in text.splitlines()) == 1

@@ -135,23 +135,34 @@ def test_vref_dc_missing_standin_fails(tmp_path):
 
 
 # STROBE_PATH_TB
-# ideal edges on the pad strobe and the sampling clocks; the third cycle is the measured one
+# ideal edges on the pad strobe and the sampling clocks; the sixteenth cycle is the measured one
 
 STROBE = CASES / "strobe_path_tb_standin.sp"
 STROBE_FIGURES = ["strobe_path_rise_ps", "strobe_path_fall_ps", "strobe_path_first_rise_ps", "strobe_split_skew_ps",
-                  "strobe_clk_rises_on_dqs_rise"]
+                  "strobe_clk_rises_on_dqs_rise", "strobe_path_vctrl_v"]
 
 
-@pytest.mark.parametrize("first, rise, fall, clkb_rise", [(900, 780, 764, 770), (640, 705, 721, 712)])
-def test_strobe_path_known_delays(tmp_path, first, rise, fall, clkb_rise):
-    known = {"first": f"{first}p", "rise": f"{rise}p", "fall": f"{fall}p", "clkb_rise": f"{clkb_rise}p"}
+@pytest.mark.parametrize("first, rise, fall, clkb_rise, vctrl",
+                         [(900, 780, 764, 770, 0.55), (640, 705, 721, 712, 0.48)])
+def test_strobe_path_known_delays(tmp_path, first, rise, fall, clkb_rise, vctrl):
+    known = {"first": f"{first}p", "rise": f"{rise}p", "fall": f"{fall}p", "clkb_rise": f"{clkb_rise}p",
+             "vctrl": vctrl}
     found, _ = run("strobe_path_tb", STROBE, tmp_path, known=known)
-    measured_rise, measured_fall, measured_first, skew, rises = spice.need(found, STROBE_FIGURES, "stand-in")
+    measured_rise, measured_fall, measured_first, skew, rises, measured_vctrl = spice.need(found, STROBE_FIGURES,
+                                                                                          "stand-in")
     assert measured_rise == pytest.approx(rise, abs=0.05)
     assert measured_fall == pytest.approx(clkb_rise, abs=0.05)
     assert measured_first == pytest.approx(first, abs=0.05)
     assert skew == pytest.approx(abs(clkb_rise - fall), abs=0.05)
     assert rises == 1
+    assert measured_vctrl == pytest.approx(vctrl, abs=1e-6)
+
+
+def test_strobe_path_measures_the_cycle_asked(tmp_path):
+    # the fifteenth cycle still has the early edges: clk 790 ps after the strobe, clkb 740 ps
+    found, _ = run("strobe_path_tb", STROBE, tmp_path, params={"cycle": 15})
+    assert found["strobe_path_rise_ps"] == pytest.approx(790, abs=0.05)
+    assert found["strobe_path_fall_ps"] == pytest.approx(740, abs=0.05)
 
 
 def test_strobe_path_clock_high_at_rest(tmp_path):

@@ -3,8 +3,9 @@ import pytest
 
 from solidstrobe.measure import MeasureError
 from solidstrobe.prbs import prbs7
-from solidstrobe.readback import (combine_parts, crossings, deserialiser_bits, prbs7_positions, read_after_settle,
-                                  read_errors, read_timing, sampling_instants, slicer_lags)
+from solidstrobe.readback import (combine_parts, crossings, deserialiser_bits, largest, master_phase_errors,
+                                  prbs7_positions, read_after_settle, read_errors, read_timing, sampling_instants,
+                                  slicer_lags)
 
 UI = 625e-12
 
@@ -125,13 +126,35 @@ def test_sampling_instants_picks_edges_by_parity():
     rise = 1600e-12
     clock = strobe[::2] + rise + 3e-12
     clock[4] += 7e-12
-    edges, offset = sampling_instants(strobe, clock, 10, 8, 2, 0, rise)
+    edges, offsets = sampling_instants(strobe, clock, 10, 8, 2, 0, rise)
     assert np.allclose(edges, strobe[[8, 10, 12, 14]] + rise + np.array([10e-12, 3e-12, 3e-12, 3e-12]))
-    assert offset == pytest.approx(10e-12)
+    assert np.allclose(offsets, [10e-12, 3e-12, 3e-12, 3e-12], atol=1e-15)
     with pytest.raises(MeasureError):
         sampling_instants(strobe, clock, 60, 8, 2, 0, rise)
     with pytest.raises(MeasureError):
         sampling_instants(strobe, [], 10, 8, 2, 0, rise)
+
+
+def test_sampling_instants_early_edges_are_negative():
+    strobe = 50e-12 + np.arange(40) * UI
+    fall = 1500e-12
+    clock = strobe[1::2] + fall - 6e-12
+    clock[5] -= 12e-12
+    edges, offsets = sampling_instants(strobe, clock, 10, 8, 3, 1, fall)
+    # F takes bit j + 3 from odd edge j: bits 10, 12, 14, 16 from edges 7, 9, 11, 13
+    assert np.allclose(edges, strobe[[7, 9, 11, 13]] + fall + np.array([-6e-12, -6e-12, -18e-12, -6e-12]))
+    assert np.allclose(offsets, [-6e-12, -6e-12, -18e-12, -6e-12], atol=1e-15)
+
+
+def test_largest_keeps_sign_both_orders():
+    assert largest([3e-12, -8e-12, 5e-12]) == -8e-12
+    assert largest([5e-12, -8e-12, 3e-12][::-1]) == -8e-12
+    assert largest([-2.0, 7.0]) == 7.0
+    assert largest([7.0, -2.0]) == 7.0
+    with pytest.raises(MeasureError):
+        largest([])
+    with pytest.raises(MeasureError):
+        largest([1.0, float("nan")])
 
 
 def square(time, rising, falling, high=1.2, ramp=20e-12):
@@ -172,7 +195,9 @@ def test_read_timing_known_margins():
     assert result["margin_r_after"] == pytest.approx(275e-12, abs=2e-12)
     assert result["margin_f_before"] == pytest.approx(250e-12, abs=2e-12)
     assert result["margin_f_after"] == pytest.approx(375e-12, abs=2e-12)
-    assert result["edge_offset_r"] == pytest.approx(0, abs=2e-12)
+    assert np.allclose(result["edge_offsets_r"], 0, atol=2e-12)
+    assert np.allclose(result["edge_offsets_f"], 0, atol=2e-12)
+    assert len(result["edge_offsets_r"]) == len(result["edge_offsets_f"]) == 20
     assert result["eye_height"] == pytest.approx(1.2, abs=0.01)
     assert result["eye_width"] == pytest.approx(1.0, abs=0.02)
 
@@ -188,6 +213,15 @@ def test_read_timing_late_edge():
     assert result["margin_f_before"] == pytest.approx(250e-12, abs=2e-12)
     assert result["margin_f_after"] == pytest.approx(375e-12, abs=2e-12)
     assert result["eye_width"] == pytest.approx(0.84, abs=0.02)
+
+
+def test_read_timing_offsets_signed_per_slicer():
+    sent = prbs7(60)
+    # the lane's clocks run 40 ps late on clk and 15 ps early on clkb against the delays it is given
+    wave = timing_wave(sent, 1640e-12, 1485e-12)
+    result = read_timing(wave, sent, 10, 40, slicer_lags(1600, 1500, 625), (1600e-12, 1500e-12), 2e-9, UI, 0.6)
+    assert np.allclose(result["edge_offsets_r"], 40e-12, atol=2e-12)
+    assert np.allclose(result["edge_offsets_f"], -15e-12, atol=2e-12)
 
 
 def test_read_timing_missing_strobe_fails():
@@ -211,15 +245,55 @@ def test_crossings_direction():
 
 
 def test_combine_parts_sums_and_worst_phase_both_orders():
-    a = {"errors": 0, "bits": 80, "phase_error": -9e-12, "energy": 2e-12}
-    b = {"errors": 2, "bits": 80, "phase_error": 4e-12, "energy": 4e-12}
+    a = {"errors": 0, "bits": 80, "phase_error": -9e-12, "phase_error_end": 1e-12, "energy": 2e-12,
+         "edge_offsets_r": np.array([2e-12, -7e-12]), "edge_offsets_f": np.array([1e-12])}
+    b = {"errors": 2, "bits": 80, "phase_error": 4e-12, "phase_error_end": -3e-12, "energy": 4e-12,
+         "edge_offsets_r": np.array([5e-12]), "edge_offsets_f": np.array([6e-12, -1e-12])}
     for parts in ([a, b], [b, a]):
         total = combine_parts(parts)
         assert total["read_errors"] == 2 and total["read_bits"] == 160
         assert total["master_phase_error"] == -9e-12
+        assert total["master_phase_error_end"] == -3e-12
+        assert total["edge_offset"] == -7e-12
         assert total["read_energy"] == pytest.approx(3e-12)
     with pytest.raises(MeasureError):
         combine_parts([])
+
+
+# MASTER PHASE ERROR
+
+def pfd_inputs(errors, period=1250e-12, first=0.3e-9):
+    """ref rising every period from first, fb rising errors[k] after ref edge k; 60 ps ramps."""
+    count = len(errors)
+    time = np.arange(0, first + (count + 0.5) * period, 1e-12)
+    refs = first + np.arange(count) * period
+    ref = square(time, refs, refs + period / 2, ramp=60e-12)
+    fb = square(time, refs + np.array(errors), refs + np.array(errors) + period / 2, ramp=60e-12)
+    return time, ref, fb
+
+
+def test_master_phase_errors_start_and_end():
+    errors = [30e-12] * 5 + [12e-12] * 10 + [-4e-12] * 5
+    time, ref, fb = pfd_inputs(errors)
+    # the first ref edge after 6 ns is edge 5; the last with a whole period after it is edge 19
+    start, end = master_phase_errors(time, ref, fb, 0.6, 6e-9)
+    assert start == pytest.approx(12e-12, abs=0.5e-12)
+    assert end == pytest.approx(-4e-12, abs=0.5e-12)
+    start, end = master_phase_errors(time, fb, ref, 0.6, 6e-9)
+    assert start == pytest.approx(-12e-12, abs=0.5e-12)
+    assert end == pytest.approx(4e-12, abs=0.5e-12)
+
+
+def test_master_phase_errors_missing_edges_fail():
+    time, ref, fb = pfd_inputs([5e-12] * 10)
+    with pytest.raises(MeasureError):
+        master_phase_errors(time, ref, np.zeros_like(time), 0.6, 1e-9)
+    with pytest.raises(MeasureError):
+        master_phase_errors(time, ref, fb, 0.6, 20e-9)
+    # fb edges only in the first half: the last ref edges have no fb edge near them
+    cut = np.where(time < 6e-9, fb, 0.0)
+    with pytest.raises(MeasureError):
+        master_phase_errors(time, ref, cut, 0.6, 1e-9)
 
 
 def test_prbs7_positions():
@@ -264,3 +338,12 @@ def test_read_deck_sources_send_the_compared_pattern():
     assert strobe(READ_START + 20e-12) == pytest.approx(1.08, abs=0.005)
     with pytest.raises(ValueError):
         read_deck(1.2, 0.55, {"deskew": 64, "trim": 32, "vref": 64}, 300e-12, 30e-9, (20e-9, 30e-9))
+
+
+def test_read_deck_loads_the_fanout_with_the_byte_subcircuit():
+    from solidstrobe.lanedecks import read_deck
+    deck = read_deck(1.2, 0.55, {"deskew": 64, "coarse": 0, "trim": 32, "vref": 64}, 300e-12, 30e-9, (20e-9, 30e-9))
+    lines = deck.splitlines()
+    assert ".include spice/rx/deskew_loads.sp" in lines
+    assert [line for line in lines if line.split()[:1] == ["Xbyte"]] == ["Xbyte fan_o vctrl vbp vdd_dum 0 deskew_loads"]
+    assert ".ic v(vctrl)=0.55000" in lines

@@ -1,5 +1,6 @@
 dll master, closed loop from the start voltage, with a slave line and the lane's bias loads
 .include spice/dll/dll_master.sp
+.include spice/rx/deskew_loads.sp
 * vstart = 0 locks from the start voltage. vstart > 0 starts at that vctrl
 * with start low and pulses arm, as the lane does.
 .param vstart=0
@@ -37,10 +38,11 @@ Rpre vctrl preset {vstart > 0 ? 1 : 1e12}
 .ic v(preset)={vstart}
 
 * LANE BIAS LOADS
-* Starving gates of the nine deskews, as transistors with drain at source,
-* where an idle starved cell leaves them.
-Xlvc 0 vctrl 0 0 sg13_lv_nmos w=1.5u l=0.26u m={9*starving}
-Xlvb vdd vbp vdd vdd sg13_lv_pmos w=3.5u l=0.26u m={9*starving}
+* The other eight lines' deskews as in the lane, inputs idle as no strobe runs while the master locks,
+* and the starving gates of the lane's own deskew with drain at source.
+Xbyte 0 vctrl vbp vdd 0 deskew_loads
+Xlvc 0 vctrl 0 0 sg13_lv_nmos w=1.5u l=0.26u m={starving}
+Xlvb vdd vbp vdd vdd sg13_lv_pmos w=3.5u l=0.26u m={starving}
 
 * SLAVE
 * Driven like the master line, through a cell and the segment inverter, and

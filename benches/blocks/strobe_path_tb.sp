@@ -1,20 +1,31 @@
 strobe path from the host pads to the sampling clocks
+.include spice/dll/dll_master.sp
+.include spice/rx/deskew_loads.sp
 .param vc=0.60
 .param code=64
 .param coarse=0
-.param tedge=3n
+.param tedge=2n
+.param cycle=16
+.param tau=18.2048p                  ; tanh edges of 40 ps from 10 to 90 %, as the lane's bench sources
+.param wrap={1250p/(6.283185307*tau)}
 .csparam half={vdd/2}
+.csparam cycle={cycle}
+.csparam tedge={tedge}
 
-* SUPPLY AND BIAS
+* SUPPLY
 Vdd vdd 0 {vdd}
-Vvc vc_src 0 {vc}
-Rvc vc_src vctrl 2k
-Cvc vctrl 0 4p
-Xbias vctrl vbp vdd 0 dll_bias
 Ren vdd en 1k
-* the other eight deskews' starving gates, 66 PMOS 3.5/0.26 um and 66 NMOS 1.5/0.26 um each, at 9.2 fF/um2
-Cbvc vctrl 0 1.88p
-Cbvb vbp vdd 4.40p
+
+* MASTER DLL
+* Started at vc and armed as the read lane starts it, with the lane's clock phase against the strobe.
+* Clock and strobe are tanh of a sine, whose edges match the lane's tanh edges and leave no breakpoints.
+Bck ckr 0 V = time < 0.1875e-9 ? 0 : {vdd/2}*(1 + tanh({wrap}*sin(6.283185307/1.25e-9*(time - 0.5e-9))))
+Rck ckr ck800 50
+Rstart start 0 1k
+Varm arr 0 PWL(0 0 0.2n 0 0.25n {vdd} 1.2n {vdd} 1.25n 0)
+Rarm arr arm 1k
+Xdll ck800 start arm vctrl vbp lock vdd 0 dll_master
+.ic v(vctrl)={vc}
 
 * DESKEW CODE
 Vcs cs 0 {vdd*coarse}
@@ -34,9 +45,9 @@ Rc2 c2 k2 1k
 Rc1 c1 k1 1k
 Rc0 c0 k0 1k
 
-* MEMORY STROBE, FIVE CYCLES FROM REST
-Vt st 0 PULSE(0 {vdd} {tedge-25p} 50p 50p 575p 1250p 5)
-Vc sc 0 PULSE({vdd} 0 {tedge-25p} 50p 50p 575p 1250p 5)
+* MEMORY STROBE FROM REST
+Bt st 0 V = time < {tedge-312.5p} ? 0 : {vdd/2}*(1 + tanh({wrap}*sin(6.283185307/1.25e-9*(time - {tedge}))))
+Bc sc 0 V = {vdd} - v(st)
 Rt st mt 40
 Rc sc mc 40
 Xpmt mt vdd 0 pad_esd
@@ -47,37 +58,19 @@ Xch dqst dqsc hq mt mc mq 0 interposer_3mm
 Xpht dqst vdd 0 pad_esd
 Xphc dqsc vdd 0 pad_esd
 Xphq hq vdd 0 pad_esd
+* the host's strobe drivers, off, on the pads as in the read lane
+Roff off 0 1k
+Xprt off off put pdt vdd 0 tx_predrv
+Xdrt put pdt dqst vdd 0 tx_drv
+Xprc off off puc pdc vdd 0 tx_predrv
+Xdrc puc pdc dqsc vdd 0 tx_drv
 
 * PATH
 Xrx dqst dqsc en clk_s vdd 0 dqs_rx
 Xsl clk_s sl_o vctrl vbp vdd 0 dll_slave_line
 Xfo sl_o fo vdd 0 clk_fanout
 Xdk fo ks k6 k5 k4 k3 k2 k1 k0 vctrl vbp clk clkb vdd 0 deskew
-* other lines' deskew inputs: the deskew's 2/1 um input inverter, each into two dll_cell inputs
-Xdp1 di1 fo vdd vdd sg13_lv_pmos w=2u l=0.13u
-Xdn1 di1 fo 0 0 sg13_lv_nmos w=1u l=0.13u
-Cdi1 di1 0 8f
-Xdp2 di2 fo vdd vdd sg13_lv_pmos w=2u l=0.13u
-Xdn2 di2 fo 0 0 sg13_lv_nmos w=1u l=0.13u
-Cdi2 di2 0 8f
-Xdp3 di3 fo vdd vdd sg13_lv_pmos w=2u l=0.13u
-Xdn3 di3 fo 0 0 sg13_lv_nmos w=1u l=0.13u
-Cdi3 di3 0 8f
-Xdp4 di4 fo vdd vdd sg13_lv_pmos w=2u l=0.13u
-Xdn4 di4 fo 0 0 sg13_lv_nmos w=1u l=0.13u
-Cdi4 di4 0 8f
-Xdp5 di5 fo vdd vdd sg13_lv_pmos w=2u l=0.13u
-Xdn5 di5 fo 0 0 sg13_lv_nmos w=1u l=0.13u
-Cdi5 di5 0 8f
-Xdp6 di6 fo vdd vdd sg13_lv_pmos w=2u l=0.13u
-Xdn6 di6 fo 0 0 sg13_lv_nmos w=1u l=0.13u
-Cdi6 di6 0 8f
-Xdp7 di7 fo vdd vdd sg13_lv_pmos w=2u l=0.13u
-Xdn7 di7 fo 0 0 sg13_lv_nmos w=1u l=0.13u
-Cdi7 di7 0 8f
-Xdp8 di8 fo vdd vdd sg13_lv_pmos w=2u l=0.13u
-Xdn8 di8 fo 0 0 sg13_lv_nmos w=1u l=0.13u
-Cdi8 di8 0 8f
+Xbyte fo vctrl vbp vdd 0 deskew_loads
 
 * SAMPLING CLOCK LOADS
 * two slicers, and each deser8 clock pin as its gate estimate of 5 fF
@@ -90,22 +83,26 @@ Cdr clkb 0 5f
 Cdf clk 0 5f
 
 * 5 ps max step: within 0.3 ps of a 1 ps step, four times faster
-* The first edge after rest runs slow through the deskew's off units (doc/notes/strobe-path-duty.md),
-* so the third cycle is measured, as the read preamble leaves it.
+* The first edge after rest runs slow through the deskew's off units (doc/notes/strobe-path-duty.md), and
+* the master's loop moves vctrl over the first cycles, so a settled cycle is measured, as the read lane
+* samples long after its preamble.
 .control
 set num_threads=1
-tran 1p 10.6n 0 5p
+let tstop = tedge + (cycle + 3)*1250e-12
+tran 1p $&tstop 0 5p
 let vdqs = v(dqst) - v(dqsc)
 let clkn = v(clk)/half
 let clkbn = v(clkb)/half
 meas tran tdqs1 when vdqs=0 rise=1
 meas tran tclk1 when clkn=1 rise=1
-meas tran tdqs when vdqs=0 rise=3
-meas tran tdqsf when vdqs=0 fall=3
-meas tran tclk when clkn=1 rise=3
-meas tran tclkf when clkn=1 fall=3
-meas tran tclkb when clkbn=1 rise=3
-meas tran vrest find clkn at=2.9n
+meas tran tdqs when vdqs=0 rise=$&cycle
+meas tran tdqsf when vdqs=0 fall=$&cycle
+meas tran tclk when clkn=1 rise=$&cycle
+meas tran tclkf when clkn=1 fall=$&cycle
+meas tran tclkb when clkbn=1 rise=$&cycle
+let trest = tedge - 0.1e-9
+meas tran vrest find clkn at=$&trest
+meas tran vcm avg v(vctrl) from=$&tdqs to=$&tclkb
 let rise_ps = (tclk - tdqs)*1e12
 let fall_ps = (tclkb - tdqsf)*1e12
 let first_ps = (tclk1 - tdqs1)*1e12
@@ -119,5 +116,6 @@ echo "strobe_path_fall_ps = $&fall_ps"
 echo "strobe_path_first_rise_ps = $&first_ps"
 echo "strobe_split_skew_ps = $&skew_ps"
 echo "strobe_clk_rises_on_dqs_rise = $&clk_first_rises"
+echo "strobe_path_vctrl_v = $&vcm"
 .endc
 .end
