@@ -1,0 +1,64 @@
+# Strobe path: the lane's sampling edges against strobe_path_tb
+
+The model places every sampling instant at strobe_path_tb's rise and fall delays at the trained codes. The read lane samples with the same blocks, so its sampling edges should fall on those instants. In the lane runs of 2026-12-20 (run D, lines extracted) they lay 42.4 / 44.2 / 58.4 ps late at tt / ss / ff (info_strobe_path_lane_offset_ps, size only), and the master phase error at the start of data was 2.42 / 0.15 / 0.80 ps.
+
+## Cause
+
+The bench and the lane did not build the same strobe path.
+
+| difference | strobe_path_tb before | read lane before | now, in both |
+|---|---|---|---|
+| the other eight deskew inputs on clk_fanout | 2/1 µm inverter into 8 fF | 4/2 µm inverter into 10 fF | spice/rx/deskew_loads.sp: the deskew's own 2/1.4 µm input inverter, its 2 fF wire and the first starved cell of each reference chain |
+| the other eight deskews' starving gates | 1.88 pF on vctrl, 4.40 pF on vbp | 2.46 pF, 5.73 pF | 64 starving devices a side per deskew, drain at source, plus the two live cells of each input |
+| vctrl and vbp | a held source through 2 kΩ and 4 pF, one dll_bias leg | the running master (five bias legs) | the running master |
+| start of the master | none | the open-loop bisection of dll_line_tb | dll_master_tb's closed-loop lock voltage (dll_vctrl_lock_v) |
+| measured cycle | third from rest | every compared cycle, 19th to 95th | 16th (bench), every compared cycle (lane) |
+| host strobe drivers, off | absent | on both pads | on both pads |
+| bench clock and strobe | PULSE with 50 ps ramps | tanh edges of 40 ps (10 to 90 %) | tanh edges of 40 ps |
+
+The design review (fourth round, case 7) put +15.8 ps on the input inverters and +4.4 ps on the third cycle at tt. dll_master_tb uses the same subcircuit for its lane loads, with the inputs idle because no strobe runs while the master locks, and one more deskew's starving gates for the lane's own line. Its figures at tt did not move: lock vctrl 0.504544 V, lock time 395.5 ns, static phase error +15.35 ps, PFD input error +10.5 ps (dll_master_tb, dev run 2 below, 715 CPU s against the 610 s of dll-master-bench-time.md, with 82 more transistors).
+
+## Fix
+
+- strobe_path_tb includes dll_master and the byte loads, starts the master at vc with the lane's arm pulse and clock phase, and measures cycle 16 (cycle is a .param). It prints strobe_path_vctrl_v, the mean vctrl over the measured cycle.
+- trained.locked_vctrl takes dll_vctrl_lock_v from dll_master_tb. The blocks and lane scripts already run that bench once a corner, and Corner.bench now simulates a deck once for a given set of parameters and tag, so the second request waits for the first run's figures.
+- The lane prints each compared edge's signed offset from the model's instant, slicer by slicer and in order, the largest in size as strobe_path_lane_offset_ps (sign kept in info_strobe_path_lane_offset_ps), and the master phase error at the first reference edge after the settle and at the last one of the run (info_master_phase_error_ps, info_master_phase_error_end_ps).
+- The project row strobe_path_lane_offset holds strobe_path_lane_offset_ps to 10 ps at tt, ss and ff.
+
+strobe_path_tb now costs 173 CPU s a run at tt (code 60, coarse 0, dev run 3). With PULSE sources in place of the tanh-of-a-sine sources, and without the host drivers, the same bench took 223 CPU s (code 64, dev run 1).
+
+## Results
+
+The runs below are of 2026-12-21, commit 59d2aa1, through `signoff sim` with the lines extracted and every other block from its schematic. The logic could not train on this commit's tables (below), so the read runs use fixed codes: at tt the model's own codes (deskew 56, coarse 0, vref 72, trim 32), at ss and ff the codes that trained in run D (deskew 65 and 42, coarse 1, vref 74 and 70, trim 32). Each run took the master's closed-loop lock voltage from dll_master_tb, strobe_path_tb at its codes, and read_lane as the lane runs it (dev read runs, build/dread_C). The tt run took its lock voltage from the dll_master_tb of the tt lane run of the same commit, so its CPU has no master in it. The offset is the lane's sampling edge less the model's instant.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| closed-loop lock vctrl (dll_master_tb) | 0.504544 V | 0.556313 V | 0.455984 V |
+| strobe_path_tb rise / fall, cycle 16 | 2194.33 / 2200.74 ps | 2850.83 / 2864.69 ps | 2225.51 / 2244.81 ps |
+| read errors / bits | 0 / 128 | 0 / 128 | 0 / 128 |
+| offsets, slicer R, smallest to largest | +5.6 to +8.8 ps | +3.2 to +6.2 ps | +5.8 to +9.9 ps |
+| offsets, slicer F | +6.0 to +8.7 ps | +2.2 to +5.3 ps | +4.4 to +9.4 ps |
+| strobe_path_lane_offset_ps, largest in size | 8.81 ps | 6.18 ps | 9.88 ps |
+| master phase error, start / end of data | +4.33 / +8.48 ps | +3.98 / +4.43 ps | +3.40 / +8.17 ps |
+| read CPU / CPU of the run | 1640 / 1833 s | 1537 / 2528 s | 1830 / 2723 s |
+
+Before these changes the offsets were 42.4 / 44.2 / 58.4 ps and the master phase error at the start 2.42 / 0.15 / 0.80 ps (run D, trained codes, size of the offset only).
+
+## What is left
+
+- At fixed codes the largest offset is inside 10 ps at every corner, by 0.1 ps at ff. The offsets still grow through the read. At tt a 30 ns scratch read (dev run 4, deskew 60, coarse 0) showed why: the strobe starting at 2 ns lifts vctrl by 1.4 mV within two periods, through the starving gates of the deskews that start to switch, and the loop then pulls it back with a time constant of about 18 ns. The sampling edges move with it, from -8.6 ps at the second strobe cycle to +4.3 ps at the sixteenth and +6.7 ps at the twentieth, and the PFD input error from -2.8 ps towards the +10.5 ps it holds at lock in dll_master_tb. strobe_path_tb's master goes through the same transient, so the bench stands for the lane at cycle 16 (within the 4 ps below), while the lane's compared bits lie from the 19th to the 95th cycle. A later bench cycle would catch more of it and cost CPU in proportion (about 9 s of CPU a cycle at tt).
+- At cycle 16 itself the lane was 4.3 ps (clk) and 4.0 ps (clkb) later than the bench in dev run 4. Not tried: the lane's 25 ps maximum step against the bench's 5 ps (a 30 ps step moved the master's PFD input error by 3 ps against 20 ps in dll-static-phase-error.md), and the deserialisers' clock pins, which the bench takes as 5 fF each.
+- The master phase error at the start of data is now +4.3 ps at tt against its 2 ps budget, because the lane starts at the lock voltage and the loop is at its static error, less the strobe's kick. The static error itself is the pump's (dll_static_phase_error in signoff/pending).
+
+## Scratch runs
+
+All at tt through `signoff sim` on a scratch configuration with the blocks bench's cells, 2026-12-21:
+
+- dev run 1: strobe_path_tb at vc 0.50454 V, code 64, coarse 0, with PULSE sources and without the host drivers (223 CPU s).
+- dev run 2: dll_master_tb with the byte loads (715 CPU s).
+- dev run 3: strobe_path_tb as committed at vc 0.50454 V, code 60, coarse 0: 2218.54 / 2225.14 ps (173 CPU s).
+- dev run 4: the read deck of `lanedecks.read_deck` to 30 ns at the same codes (398 CPU s), sampling edges against dev run 3.
+
+## Training on the new delays
+
+With the strobe path as the lane builds it, the fine range at tt is 763 ps, more than one UI, so at coarse 0 each slicer sees two failing bands in the fine range (codes 3 to 13 and 106 to 117 for slicer R of line 0 at VREF code 64, from the model's tables of the tt lane run). On lines 3 and 7 slicer F's first band starts at code 0 and is cut, so F's first whole band is the second one, a UI from R's. eye_train takes the first whole band of each slicer and so pairs bands a UI apart. In the lane run of this commit at tt (build/lane_tt) the logic did not finish: status 0 (busy) at the bench's 20,000 cycles, and again at 400,000 cycles on a copy of the bench with a larger limit. The logic and the model are outside this change, and the lane cannot train at tt until one of them handles a fine range longer than a UI.
