@@ -23,7 +23,9 @@ PERIOD_PS = 1250.0
 VCTRL_LOW, VCTRL_HIGH, VCTRL_STEPS = 0.30, 0.95, 11
 
 # benches that bias their starved cells from a vctrl source, run at the corner's locked vctrl
-BIASED = ("dqs_rx_tb", "dll_line_tb", "strobe_path_tb", "deskew_tb", "clk_fanout_tb")
+BIASED = ("dqs_rx_tb", "dll_line_tb", "deskew_tb", "clk_fanout_tb")
+# benches with a running master, started as the lane starts it: at dll_master_tb's closed-loop lock vctrl
+MASTER_STARTED = ("strobe_path_tb",)
 # longest first, so the two slots stay busy
 FIRST = ("dll_master_tb", "vref_dac_tb", "slicer_tb", "ser8_tb", "deskew_tb")
 
@@ -95,6 +97,7 @@ def sources(config, bench):
 
 def newest(config, bench):
     files = sources(config, bench) + (sources(config, "dll_line_tb") if bench in BIASED else [])
+    files += sources(config, "dll_master_tb") if bench in MASTER_STARTED else []
     path = max(files, key=lambda item: item.stat().st_mtime)
     return path, path.stat().st_mtime
 
@@ -166,6 +169,40 @@ class Lock:
         return vctrl
 
 
+class Master:
+    """dll_master_tb's closed-loop lock vctrl, once per corner: from its recorded run while the master's deck and
+    cells are older than that run, or from a run made here."""
+
+    def __init__(self, config, corners, label):
+        self.config = config
+        self.label = label
+        self.guards = {corner: threading.Lock() for corner in corners}
+        self.records = {}
+
+    def run(self, lock, corner):
+        with self.guards[corner]:
+            if corner not in self.records:
+                self.records[corner] = self.recorded(corner) or run_bench(self.config, lock, self, corner,
+                                                                          "dll_master_tb", self.label, True)
+            return self.records[corner]
+
+    def recorded(self, corner):
+        path = OUT / corner / "dll_master_tb" / "result.json"
+        if not path.is_file() or changed(self.config, "dll_master_tb", [corner]):
+            return None
+        record = json.loads(path.read_text())
+        print(f"{corner}: dll_master_tb of {record['started']} is current", flush=True)
+        return record
+
+    def vctrl(self, lock, corner):
+        record = self.run(lock, corner)
+        value = next((row["value"] for row in record["rows"] if row["figure"] == "dll_vctrl_lock_v"), "")
+        try:
+            return float(value)
+        except ValueError:
+            raise RuntimeError(f"{corner}: dll_master_tb gave no closed-loop vctrl ({value or 'no figure'})") from None
+
+
 # ONE BENCH AT ONE CORNER
 
 def rows_of(config, bench):
@@ -212,14 +249,17 @@ def verdict(row, judged):
     return "FAIL", f"{status}: {judged['detail']}"
 
 
-def run_bench(config, lock, corner, bench, label):
+def run_bench(config, lock, master, corner, bench, label, direct=False):
+    if bench == "dll_master_tb" and not direct:
+        return master.run(lock, corner)
     folder = OUT / corner / bench
     record = {"corner": corner, "bench": bench, "run": label, "started": stamp(), "started_s": time.time(),
               "rows": [], "cpu_s": None, "vctrl": None, "error": None}
     path, mtime = newest(config, bench)
     record["newest_source"] = f"{path.relative_to(ROOT)}, {datetime.fromtimestamp(mtime, timezone.utc):%H:%M:%S} UTC"
     try:
-        vctrl = lock.vctrl(corner) if bench in BIASED else None
+        vctrl = (lock.vctrl(corner) if bench in BIASED else master.vctrl(lock, corner) if bench in MASTER_STARTED
+                 else None)
     except RuntimeError as err:
         record["error"] = str(err)
         vctrl = None
@@ -328,8 +368,9 @@ def main(argv):
     jobs = [(corner, bench) for bench in order for corner in corners]
 
     lock = Lock(config, corners)
+    master = Master(config, corners, args.label)
     with ThreadPoolExecutor(max_workers=args.slots) as pool:
-        records = list(pool.map(lambda job: run_bench(config, lock, job[0], job[1], args.label), jobs))
+        records = list(pool.map(lambda job: run_bench(config, lock, master, job[0], job[1], args.label), jobs))
     for corner, seconds in lock.cpu.items():
         print(f"{corner}: vctrl bisection {seconds:.0f} CPU s", flush=True)
     print(table(config))

@@ -17,7 +17,7 @@ The configuration is benches/crossed/crossed.toml, of kind models with the same 
 
 scripts/crossed.py runs `signoff sim benches/crossed/crossed.toml BENCH --corner NAME` for every bench and corner, two runs at once, each ngspice run on one thread, and takes signoff's own verdict on each row from its output. A row whose figure is not printed is reported as not measured by signoff and counted as FAIL in the table. A run that gives no verdict at all is FAIL too. The table goes to build/crossed/crossed.md and to the terminal, with the latest run of every bench and the run's name and start, and each run leaves its decks and logs under build/crossed/CORNER/BENCH/. `scripts/crossed.py --changed` reruns only the benches whose deck, included files or cells are newer than their last recorded run.
 
-The benches that bias starved cells from a vctrl source (dqs_rx_tb, dll_line_tb, strobe_path_tb, deskew_tb, clk_fanout_tb) run at the corner's locked vctrl, given as `--at vc=...`. The script finds it as the lane does, by bisecting the open-loop master line (dll_line_tb, eleven steps from 0.30 to 0.95 V) to one period. dll_master_tb closes the loop from the start voltage by itself and needs no vctrl. A later run reuses a corner's bisection while the line's deck and cells are older than it. Runs 1 to 3 bisected in ten steps from 0.40 V. With the lines extracted, ff_hot came within 2.4 mV of that bottom in run 3, so the range was widened afterwards. The wider range has not been run yet.
+The benches that bias starved cells from a vctrl source (dqs_rx_tb, dll_line_tb, deskew_tb, clk_fanout_tb) run at the corner's locked vctrl, given as `--at vc=...`. The script finds it by bisecting the open-loop master line (dll_line_tb, eleven steps from 0.30 to 0.95 V) to one period. dll_master_tb closes the loop from the start voltage by itself and needs no vctrl. strobe_path_tb runs a master of its own and starts it at dll_master_tb's closed-loop lock vctrl, as the lane does (run 5 on; runs 1 to 3 gave it the bisected vctrl on a held source). A later run reuses a corner's bisection while the line's deck and cells are older than it. Runs 1 to 3 bisected in ten steps from 0.40 V. With the lines extracted, ff_hot came within 2.4 mV of that bottom in run 3, so the range was widened afterwards. The wider range has not been run yet.
 
 Since the lines were drawn, crossed.toml gives dll_master_line and dll_slave_line their layout keys, and signoff simulates them from their extracted layouts (`make layout` draws them, and `make crossed` runs it first). Every other block is simulated from its schematic. The benches that contain the lines are dll_line_tb, dll_master_tb, strobe_path_tb, deskew_tb and clk_fanout_tb, and every biased bench sees the vctrl that the extracted master line needs.
 
@@ -691,6 +691,22 @@ dll_master_tb only, after the PFD's drivers were made make-before-break and the 
 
 The static phase error is about half of run 3's (+14.15 / +14.45 / +8.45 / +26.55 ps) and still over 3 ps everywhere. vctrl at ff_hot stays below the window. strobe_path_tb was not rerun, because its deck and the deskew are unchanged.
 
+## Run 5: the strobe path shared with the lane
+
+strobe_path_tb now holds a running master and the byte's other deskew inputs (spice/rx/deskew_loads.sp), starts the master at vc as the lane starts it, and reads the sixteenth strobe cycle (doc/notes/strobe-path-lane-offset.md). scripts/crossed.py therefore gives it dll_master_tb's closed-loop lock vctrl at the corner instead of the open-loop bisection, and runs dll_master_tb first when its deck or cells are newer than its last run. dll_master_tb also carries the byte loads now. `scripts/crossed.py --bench dll_master_tb --bench strobe_path_tb --slots 4 --label "run 5"`, 2026-12-21 from 16:28 UTC, extracted lines, code 64, coarse 0.
+
+| figure | ss_cold | ff_hot | ss_rc_bcs | ff_rc_wcs |
+|---|---|---|---|---|
+| dll_lock_time_ns | 507.41 | 490.32 | 507.46 | 460.02 |
+| dll_vctrl_lock_v, strobe_path_tb's vc | 0.60923 | 0.40185 | 0.55728 | 0.45691 |
+| dll_static_phase_error_ps | +8.25 | +7.15 | +5.85 | +14.2 |
+| strobe_path_rise_ps, cycle 16 | 2640.78 | 2101.71 | 2423.58 | 2117.7 |
+| strobe_path_rise_fall_ps (±20) | −6.58 | −18.73 | −11.41 | −10.68 |
+| strobe_split_skew_ps (±5) | 6.37 FAIL | 1.97 | 3.63 | 2.41 |
+| CPU s, dll_master_tb / strobe_path_tb | 695 / 179 | 671 / 173 | 662 / 165 | 707 / 186 |
+
+dll_master_tb's figures are those of run 4 to the digit at every corner: the byte loads in spice/rx/deskew_loads.sp put on vctrl and vbp what the bench's lumped loads put there before. The strobe path moved by 0.3 ps or less in its split skew and by up to 2.5 ps in rise against fall from run 3; its rising delay is 7.8 to 16.4 ps longer (2633 / 2092 / 2421 / 2101 ps in run 3), the input inverters and the settled cycle of the shared path. Only ss_cold's split skew fails, as in run 3.
+
 ## What fails and why
 
 The master line, the slave, the pump, the write path, the deserialiser (as of 11:12), the fan-out, the pads and the channel hold every row at all four corners. The DLL locked everywhere in run 1, in 200 to 270 ns, and with the lines extracted at every corner in run 3, in 397 to 434 ns. The failures below are on the blocks as they stood at the run named, with the cause where the run shows it. The corners of signoff/solidstrobe.toml are locked, so none of these can become a [[spec]] row there, and each needs a line of its own in signoff/pending.
@@ -717,7 +733,7 @@ The master line, the slave, the pump, the write path, the deserialiser (as of 11
 
 - The lane (read and write through the channel) at the crossed corners, the slicer's 30-seed mismatch run (benches/slicer.sp) and the pump's 20-seed run (benches/cp.sp with samples). cp runs on nominal devices only.
 - deskew_step_tb, slicer_trim_tb, dll_pfd_cp_tb and vref_dc_tb. vref_dac_tb covers the DAC's ends. dll_pfd_cp_tb holds its vctrl per supply (0.607 V below 1.17 V), which is the ss lock point and wrong at ff_hot.
-- strobe_path_tb at codes other than 64, so whether the path reaches a bit centre at these corners is not shown here.
+- strobe_path_tb at codes other than 64, so whether the path reaches a bit centre at these corners is not shown here. Run 5 ran it at code 64 only.
 - deskew_tb at ff_rc_wcs gave no figure in run 3, and the cause of its missing clkb edge was not found. deskew_tb was not run at ff_rc_wcs with a longer transient, nor with the old drive, so the share of each change that comes from the drawn segment ahead of the deskew is not known.
 - The vctrl bisection from 0.30 V in eleven steps, set after run 3, has not been run.
 - The slicer's floor (its lowest VREF for a 5 mV decision). The VREF bottom row assumes it lies at 0.4 V or above.
