@@ -395,10 +395,13 @@ Fourth round: the strobe path and the DLL
      - The lane sampled 42 / 44 / 58 ps later than strobe_path_tb predicts.
      - model margins optimistic
      - A strobe path shared by the bench, the master bench and the read
-       deck brought the offset inside 10 ps in read runs at fixed codes,
-       but widened the model's fine range at tt past one UI, where
-       training does not finish; it is not in the lane yet.
-     - signoff/pending (strobe_path_lane_offset).
+       deck (spice/rx/deskew_loads.sp, cycle 16 beside a running master,
+       the lane started at the closed-loop lock voltage). It widened the
+       fine range past one UI, so eye_train now pairs R's and F's bands
+       within 24 codes (doc/notes/eye_train-wide-range.md).
+     - Project row strobe_path_lane_offset (``lane``, 10 ps): 8.48 ps at
+       tt, 13.22 ps at ff in the lane runs of 2026-12-21, pending at ff;
+       logic bench case wide_range.
    * - R4.8
      - The timing margin left out the DLL's phase error over the tracked
        path.

@@ -44,11 +44,30 @@ The runs below are of 2026-12-21, commit 59d2aa1, through `signoff sim` with the
 
 Before these changes the offsets were 42.4 / 44.2 / 58.4 ps and the master phase error at the start 2.42 / 0.15 / 0.80 ps (run D, trained codes, size of the offset only).
 
+## Trained lane runs
+
+`signoff sim signoff/solidstrobe.toml lane --corner C --out build/lane_C` on the merge of this change with eye_train's band pairing (commit 8617084 at tt from 16:26, 1636776 at ff from 17:14 and at ss from 17:45, 2026-12-21; the second changed only the crossed-corner driver and documents), lines extracted, every other block from its schematic. Each lane trained on the model's tables from its own block runs and read at those codes.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| trained codes (deskew, coarse, vref, trim) | 58, 0, 72, 32 | 64, 1, 74, 32 | 39, 1, 70, 32 |
+| closed-loop lock vctrl, the lane's start | 0.505433 V | 0.557798 V | 0.457029 V |
+| strobe_path_tb rise / fall at those codes, cycle 16 | 2191.89 / 2197.73 ps | 2829.3 / 2842.4 ps | 2186.6 / 2202.0 ps |
+| read errors / bits | 0 / 128 | 0 / 128 | 0 / 128 |
+| offsets, slicer R: first 8 bits, mean / bits 33 to 64, mean and sd / range | +6.7 / +7.7, 0.27 / +5.9 to +8.2 ps | +4.7 / +6.5, 0.44 / +4.2 to +7.2 ps | +8.0 / +10.4, 1.08 / +6.4 to +13.2 ps |
+| offsets, slicer F, the same | +5.9 / +7.7, 0.41 / +5.1 to +8.5 ps | +3.9 / +5.6, 0.42 / +3.0 to +6.3 ps | +6.4 / +8.8, 1.26 / +4.7 to +10.9 ps |
+| strobe_path_lane_offset_ps, largest in size (row: 10 ps) | 8.48 ps, met | 7.17 ps, met | 13.22 ps, missed |
+| master phase error, start / end of data (budget 2 ps) | −1.01 / +1.14 ps | +0.36 / +1.89 ps | −5.51 / −1.53 ps |
+| read CPU / CPU of the lane | 1232 / 3273 s | 1285 / 3143 s | 1330 / 3711 s |
+| wall time of the lane | 42.0 min | 41.2 min | 46.4 min |
+
+At tt and ss every edge lies within 10 ps, and the master phase error within its 2 ps at both ends of the read. At ff the mean offset over the second half of the read is +10.4 ps (R) and +8.8 ps (F), 2.7 and 1.1 ps above tt's, and the edges scatter three to four times as much from bit to bit (1.1 to 1.3 ps sd against 0.3 to 0.4 ps), so the largest, bit 20 of R, lies 2.6 sd above R's mean. Both halves of the miss are open: the drift is the master's recovery from the strobe's start, larger at ff (−5.5 ps of phase error at the first reference edge), and the scatter has no established cause. The strobe's host pads and the read's DQ line share the coupled interposer model and the supplies, and neither has been switched off in a run to tell which.
+
 ## What is left
 
-- At fixed codes the largest offset is inside 10 ps at every corner, by 0.1 ps at ff. The offsets still grow through the read. At tt a 30 ns scratch read (dev run 4, deskew 60, coarse 0) showed why: the strobe starting at 2 ns lifts vctrl by 1.4 mV within two periods, through the starving gates of the deskews that start to switch, and the loop then pulls it back with a time constant of about 18 ns. The sampling edges move with it, from -8.6 ps at the second strobe cycle to +4.3 ps at the sixteenth and +6.7 ps at the twentieth, and the PFD input error from -2.8 ps towards the +10.5 ps it holds at lock in dll_master_tb. strobe_path_tb's master goes through the same transient, so the bench stands for the lane at cycle 16 (within the 4 ps below), while the lane's compared bits lie from the 19th to the 95th cycle. A later bench cycle would catch more of it and cost CPU in proportion (about 9 s of CPU a cycle at tt).
+- At fixed codes (runs above, old pump drivers) the largest offset was inside 10 ps at every corner, by 0.1 ps at ff; trained, with the make-before-break drivers, ff misses by 3.2 ps (previous section). The offsets still grow through the read. At tt a 30 ns scratch read (dev run 4, deskew 60, coarse 0) showed why: the strobe starting at 2 ns lifts vctrl by 1.4 mV within two periods, through the starving gates of the deskews that start to switch, and the loop then pulls it back with a time constant of about 18 ns. The sampling edges move with it, from -8.6 ps at the second strobe cycle to +4.3 ps at the sixteenth and +6.7 ps at the twentieth, and the PFD input error from -2.8 ps towards the +10.5 ps it holds at lock in dll_master_tb. strobe_path_tb's master goes through the same transient, so the bench stands for the lane at cycle 16 (within the 4 ps below), while the lane's compared bits lie from the 19th to the 95th cycle. A later bench cycle would catch more of it and cost CPU in proportion (about 9 s of CPU a cycle at tt).
 - At cycle 16 itself the lane was 4.3 ps (clk) and 4.0 ps (clkb) later than the bench in dev run 4. Not tried: the lane's 25 ps maximum step against the bench's 5 ps (a 30 ps step moved the master's PFD input error by 3 ps against 20 ps in dll-static-phase-error.md), and the deserialisers' clock pins, which the bench takes as 5 fF each.
-- The master phase error at the start of data is now +4.3 ps at tt against its 2 ps budget, because the lane starts at the lock voltage and the loop is at its static error, less the strobe's kick. The static error itself is the pump's (dll_static_phase_error in signoff/pending).
+- On the old pump drivers the master phase error at the start of data was +4.3 ps at tt against its 2 ps budget, because the lane starts at the lock voltage and the loop is at its static error, less the strobe's kick. With the make-before-break drivers it is −1.01 ps at tt and −5.51 ps at ff (previous section). The static error itself is the pump's (dll_static_phase_error in signoff/pending).
 
 ## Scratch runs
 
@@ -61,4 +80,6 @@ All at tt through `signoff sim` on a scratch configuration with the blocks bench
 
 ## Training on the new delays
 
-With the strobe path as the lane builds it, the fine range at tt is 763 ps, more than one UI, so at coarse 0 each slicer sees two failing bands in the fine range (codes 3 to 13 and 106 to 117 for slicer R of line 0 at VREF code 64, from the model's tables of the tt lane run). On lines 3 and 7 slicer F's first band starts at code 0 and is cut, so F's first whole band is the second one, a UI from R's. eye_train takes the first whole band of each slicer and so pairs bands a UI apart. In the lane run of this commit at tt (build/lane_tt) the logic did not finish: status 0 (busy) at the bench's 20,000 cycles, and again at 400,000 cycles on a copy of the bench with a larger limit. The logic and the model are outside this change, and the lane cannot train at tt until one of them handles a fine range longer than a UI.
+With the strobe path as the lane builds it, the fine range at tt is 763 ps, more than one UI, so at coarse 0 each slicer sees two failing bands in the fine range (codes 3 to 13 and 106 to 117 for slicer R of line 0 at VREF code 64, from the model's tables of the tt lane run of 59d2aa1). On lines 3 and 7 slicer F's first band starts at code 0 and is cut, so F's first whole band is the second one, a UI from R's. eye_train took the first whole band of each slicer and paired bands a UI apart, and in the lane run of 59d2aa1 at tt the logic did not finish (status 0 at 20,000 cycles, and at 400,000 on a copy of the bench with a larger limit).
+
+eye_train now takes a coarse setting's pair only when R's and F's middles lie within 24 codes, and an inverted edge bracket closes (doc/notes/eye_train-wide-range.md). On the tables of that same run it trains in 5,042 cycles to the model's own codes, and the lane of this merge trains at tt (below).
