@@ -20,35 +20,35 @@ The master and slave delay lines are drawn (`layout/dll_lines.py`, doc/dll_lines
 
 | row or figure | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|
-| PRBS7 read errors / bits compared, trained codes | 0 / ≥ 127 | 0 / 128 | 0 / 128 | 0 / 128 | extracted lines and schematic, `lane` in the `.ci/run` of b8f11aa |
-| model eye against transistors, height / width | ≤ 20 % | 1.2 / 0.1 % | 1.1 / 1.0 % | 1.1 / 0.7 % | model, extracted lines and schematic, `lane` in the `.ci/run` of b8f11aa |
-| write eye at the memory pad, height | ≥ 450 mV at ss | 1199 mV | 1134 mV | 1259 mV | schematic, `lane` in the `.ci/run` of b8f11aa |
-| write eye at the memory pad, width | ≥ 0.6 UI at ss | 0.969 UI | 0.938 UI | 0.969 UI | schematic, `lane` in the `.ci/run` of b8f11aa |
-| energy, write plus read of one bit | ≤ 9 pJ/bit at tt | 2.64 pJ/bit | 2.34 pJ/bit | 2.98 pJ/bit | extracted lines and schematic, `lane` in the `.ci/run` of b8f11aa |
-| bus timing margin, smaller side, 1e-12 estimate, with the DLL term | ≥ 0.2 UI at ss (stretch 0.3) | 0.358 UI | 0.330 UI | 0.349 UI | model, `blocks` in the `.ci/run` of b8f11aa |
-| bus voltage margin, 1e-12 estimate | ≥ 100 mV at ss | 325 mV | 294 mV | 357 mV | model, `blocks` in the `.ci/run` of b8f11aa |
-| reset to trained | ≤ 80 µs | 50.39 µs | 50.56 µs | 50.42 µs | model and logic, `blocks` in the `.ci/run` of b8f11aa |
-| slave edge from the quarter period, closed DLL | ≤ 25 ps | 2.8 ps | 7.2 ps | 10.0 ps | extracted lines, `blocks` (`dll_master_tb`) in the `.ci/run` of b8f11aa |
+| PRBS7 read errors / bits compared, trained codes | 0 / ≥ 127 | 0 / 128 | 0 / 128 | 0 / 128 | extracted lines and schematic, `lane` in the `.ci/run` of 76a85bf |
+| model eye against transistors, height / width | ≤ 20 % | 1.6 / 0.1 % | 1.4 / 1.0 % | 1.6 / 0.7 % | model, extracted lines and schematic, `lane` in the `.ci/run` of 76a85bf |
+| write eye at the memory pad, height | ≥ 450 mV at ss | 1199 mV | 1134 mV | 1259 mV | schematic, `lane` in the `.ci/run` of 76a85bf |
+| write eye at the memory pad, width | ≥ 0.6 UI at ss | 0.969 UI | 0.938 UI | 0.969 UI | schematic, `lane` in the `.ci/run` of 76a85bf |
+| energy, write plus read of one bit | ≤ 9 pJ/bit at tt | 2.64 pJ/bit | 2.34 pJ/bit | 2.97 pJ/bit | extracted lines and schematic, `lane` in the `.ci/run` of 76a85bf |
+| bus timing margin, smaller side, 1e-12 estimate, with the DLL term | ≥ 0.2 UI at ss (stretch 0.3) | 0.358 UI | 0.332 UI | 0.338 UI | model, `blocks` in the `.ci/run` of 76a85bf |
+| bus voltage margin, 1e-12 estimate | ≥ 100 mV at ss | 324 mV | 294 mV | 357 mV | model, `blocks` in the `.ci/run` of 76a85bf |
+| reset to trained | ≤ 80 µs | 50.41 µs | 50.60 µs | 50.58 µs | model and logic, `blocks` in the `.ci/run` of 76a85bf |
+| slave edge from the quarter period, closed DLL | ≤ 25 ps | 2.8 ps | 7.2 ps | 10.0 ps | extracted lines, `blocks` (`dll_master_tb`) in the `.ci/run` of 76a85bf |
 | slave line from a quarter of the master line, open loop | ≤ 25 ps | 0.40 ps | 0.08 ps | 0.84 ps | extracted lines, `slave` of dll_lines.toml (run F) |
 | pump mismatch after correction, nominal | ≤ 2 % | 0.0014 % | 0.0088 % | 0.0007 % | schematic, `cp` (run of 2026-12-20 before the layout; dll_cp unchanged) |
 | pump mismatch after correction, worst of 20 seeds | ≤ 2 % | 1.14 % | 0.96 % | 1.43 % | schematic, `cp` (as above) |
 | slicer offset after trim, worst of 30 seeds | ≤ 10 mV (stretch 5) | 2.03 mV | 2.03 mV | 2.66 mV | schematic, `slicer` (as above; slicer unchanged) |
 | slicer offset before trim, worst of 30 seeds | reported | 42.0 mV | 39.3 mV | 49.0 mV | schematic, `slicer` (as above) |
-| logic bench failures / cases / unknown outputs after reset | 0 / ≥ 3 / 0 | 0 / 1222 / 0 | | | Icarus, `logic` in the `.ci/run` of ec1a6c5 |
-| logic through the OpenROAD flow: routing violations, setup and hold slack at slow / fast, 5 % derate | 0 violations, slack ≥ 0, derate ≥ 5 % | 0 violations; setup +0.465 / +2.843 ns, hold +0.263 / +0.019 ns; derate 5.00 % | | | routed logic with extracted wiring, run D of `flow/flow.sh` of 2026-12-21 10:53 and `flow` in the `.ci/run` of c1ea7ce, the same to the digit (doc/flow.md) |
-| logic size: flip-flops, cells out of the flow's synthesis, instances after the clock tree | 2,500 / 12,000 / 18,000 (architecture) | 2,452 / 11,553 / 14,646 | | | the same flow run (flow/synth.tcl's netlist) |
-| DLL lock time from the start voltage, lane's bias loads | ≤ 1 µs | 454 ns | 617 ns | 374 ns | extracted lines, `blocks` (`dll_master_tb`) in the `.ci/run` of b8f11aa |
-| DLL static phase error at lock | budget 3 ps | +7.1 ps | +3.25 ps | +13.45 ps | extracted lines, `blocks` (`dll_master_tb`) in the `.ci/run` of b8f11aa |
-| vctrl at lock | 0.45 to 0.80 V | 0.505 V | 0.558 V | 0.457 V | extracted lines, `blocks` (`dll_master_tb`) in the `.ci/run` of b8f11aa |
-| PFD steering gates' crossing, up pair / dn pair | below 0.3 V / above 0.85 V | 0.223 / 0.972 V | 0.202 / 0.929 V | 0.224 / 1.004 V | schematic, `blocks` (`dll_pfd_drv_tb`) in the `.ci/run` of b8f11aa |
-| master phase error at the start of data | budget 2 ps | −1.2 ps | +1.4 ps | −6.2 ps | extracted lines, `lane` in the `.ci/run` of b8f11aa |
-| lane's sampling edges from strobe_path_tb's delays, largest | reported | +26.8 ps | +30.4 ps | +37.9 ps | extracted lines and schematic, `lane` in the `.ci/run` of b8f11aa |
-| largest fine deskew step, seven major carries | ≤ 8 ps at ss | 8.55 ps | 9.15 ps | 8.61 ps | schematic deskew, `blocks` (`deskew_step_tb`) in the `.ci/run` of b8f11aa |
-| fine deskew range, coarse 0 / 1 | ≥ 512 ps | 752 / 767 ps | 789 / 809 ps | 697 / 708 ps | schematic deskew, `blocks` (`strobe_path_tb`) in the `.ci/run` of b8f11aa |
-| coarse step, farthest from T/4 | 312.5 ± 10 ps | 323.6 ps | 338.7 ps | 303.6 ps | drawn segment in the deskew, `blocks` (`strobe_path_tb`) in the `.ci/run` of b8f11aa |
-| sampling clocks' spacing from T/2, codes 0 / 64 / 127 / trained | ≤ 20 ps | 19.1 / 20.7 / 35.4 / 6.6 ps | 11.7 / 13.5 / 47.7 / 13.5 ps | 14.2 / 18.1 / 28.6 / 16.7 ps | `blocks` (`strobe_path_tb`) in the `.ci/run` of b8f11aa |
-| VREF DAC largest step | ≤ 7 mV | 6.54 mV | 6.21 mV | 6.86 mV | schematic, `blocks` (`vref_dc_tb`) in the `.ci/run` of b8f11aa |
-| slicer floor (5 mV ready in time) / eye's top | reported | 0.469 / 1.199 V | 0.516 / 1.139 V | 0.422 / 1.259 V | schematic / model, `blocks` in the `.ci/run` of b8f11aa |
+| logic bench failures / cases / unknown outputs after reset | 0 / ≥ 3 / 0 | 0 / 1223 / 0 | | | Icarus, `logic` in the `.ci/run` of 76a85bf |
+| logic through the OpenROAD flow: routing violations, setup and hold slack at slow / fast, 5 % derate | 0 violations, slack ≥ 0, derate ≥ 5 % | 0 violations; setup +0.501 / +2.876 ns, hold +0.277 / +0.027 ns; derate 5.00 % | | | routed logic with extracted wiring, `flow` in the `.ci/run` of 76a85bf (eye_train with its band pairing; run D of doc/flow.md is the run before it) |
+| logic size: flip-flops, cells out of the flow's synthesis, instances after the clock tree | 2,500 / 12,000 / 18,000 (architecture) | 2,452 / 11,675 / 14,863 | | | the same flow run (flow/synth.tcl's netlist) |
+| DLL lock time from the start voltage, lane's bias loads | ≤ 1 µs | 454 ns | 617 ns | 374 ns | extracted lines, `blocks` (`dll_master_tb`) in the `.ci/run` of 76a85bf |
+| DLL static phase error at lock | budget 3 ps | +7.1 ps | +3.25 ps | +13.45 ps | extracted lines, `blocks` (`dll_master_tb`) in the `.ci/run` of 76a85bf |
+| vctrl at lock | 0.45 to 0.80 V | 0.505 V | 0.558 V | 0.457 V | extracted lines, `blocks` (`dll_master_tb`) in the `.ci/run` of 76a85bf |
+| PFD steering gates' crossing, up pair / dn pair | below 0.3 V / above 0.85 V | 0.223 / 0.972 V | 0.202 / 0.929 V | 0.224 / 1.004 V | schematic, `blocks` (`dll_pfd_drv_tb`) in the `.ci/run` of 76a85bf |
+| master phase error at the start / end of data | budget 2 ps | −1.0 / +1.1 ps | +0.4 / +1.9 ps | −5.5 / −1.5 ps | extracted lines, `lane` in the `.ci/run` of 76a85bf |
+| lane's sampling edges from the model's instants (strobe_path_tb at the trained codes), largest | ≤ 10 ps (project row) | 8.48 ps | 7.17 ps | 13.22 ps | extracted lines and schematic, `lane` in the `.ci/run` of 76a85bf |
+| largest fine deskew step, seven major carries | ≤ 8 ps at ss | 8.56 ps | 9.13 ps | 8.70 ps | schematic deskew, `blocks` (`deskew_step_tb`) in the `.ci/run` of 76a85bf |
+| fine deskew range, coarse 0 / 1 | ≥ 512 ps | 758 / 774 ps | 795 / 811 ps | 705 / 721 ps | schematic deskew, `blocks` (`strobe_path_tb`) in the `.ci/run` of 76a85bf |
+| coarse step, farthest from T/4 | 312.5 ± 10 ps | 326.9 ps | 338.9 ps | 328.4 ps | drawn segment in the deskew, `blocks` (`strobe_path_tb`) in the `.ci/run` of 76a85bf |
+| sampling clocks' spacing from T/2, codes 0 / 64 / 127 / trained | ≤ 20 ps | 17.6 / 19.3 / 36.5 / 5.8 ps | 10.7 / 13.0 / 44.0 / 13.0 ps | 13.7 / 18.5 / 35.7 / 15.4 ps | `blocks` (`strobe_path_tb`) in the `.ci/run` of 76a85bf |
+| VREF DAC largest step | ≤ 7 mV | 6.54 mV | 6.21 mV | 6.86 mV | schematic, `blocks` (`vref_dc_tb`) in the `.ci/run` of 76a85bf |
+| slicer floor (5 mV ready in time) / eye's top | reported | 0.469 / 1.199 V | 0.516 / 1.139 V | 0.422 / 1.259 V | schematic / model, `blocks` in the `.ci/run` of 76a85bf |
 | interposer loss at 800 MHz, line alone, 50 Ω ports | 2.0 ± 0.2 dB | 2.00 dB | | | model of the channel, `channel_tb` |
 
 The drawn lines, from `signoff run signoff/dll_lines.toml` (run F, extracted layout, capacitance only):
@@ -58,14 +58,14 @@ The drawn lines, from `signoff run signoff/dll_lines.toml` (run F, extracted lay
 | dll_master_line | 29.37 x 8.91 um | 261.7 um² | 35.2 fF | 0 | 50 devices, 10 ports |
 | dll_slave_line | 6.13 x 8.91 um | 54.6 um² | 7.18 fF | 0 | 10 devices, 6 ports |
 
-Rows that name the `.ci/run` of b8f11aa come from that run on a clean clone (2026-12-21 13:49, 8 cores, empty HOME), on the circuits as committed with this README: the PFD with make-before-break drivers, the trimmed reference path and the fine step measured at every major carry. The earlier runs, of 2026-12-20 on the circuits before those changes:
+Rows that name the `.ci/run` of 76a85bf come from that run on a clean clone (2026-12-21 18:29, 8 cores, empty HOME), on the circuits as committed with this README: one strobe path shared by strobe_path_tb, dll_master_tb and the read deck, the lane started at the master's closed-loop lock voltage, and eye_train pairing R's and F's bands. The earlier runs, of 2026-12-20 on the circuits before those changes:
 
 - Run D: `signoff sim signoff/solidstrobe.toml lane --corner C` at tt, ss and ff, run side by side from 15:52. The read CPU was 2111 / 1996 / 2348 s and each whole lane about 3900 CPU s.
 - Run E: `signoff sim signoff/solidstrobe.toml blocks --corner C` at tt, ss and ff, from 16:57, about 1500 to 1700 CPU s a corner.
 - Run F: `signoff run signoff/dll_lines.toml` at 16:21, which ended in `SIGNOFF PASS`.
-- Runs D and E trained the lane with the previous logic. The logic was rebuilt on 2026-12-21 (doc/logic.md, doc/flow.md). In the `.ci/run` of ec1a6c5 on a clean clone (2026-12-21 07:38, 49 minutes) the rebuilt logic trained the lane to the same codes (VREF 72 / 74 / 70, coarse 0 / 1 / 1, fine 60 / 65 / 42 at tt / ss / ff), and the lane and blocks rows above came out the same to the digits shown. The logic and reset-to-trained rows are from that run, the flow rows from run D of `flow/flow.sh` (2026-12-21 10:53), which started from flow/synth.tcl's netlist. The flow bench of the `.ci/run` of c1ea7ce (2026-12-21 11:23) printed the same flow figures, and that run ended in SIGNOFF PASS for both configurations (doc/notes/ci-time.md).
+- Runs D and E trained the lane with the previous logic. The logic was rebuilt on 2026-12-21 (doc/logic.md, doc/flow.md). In the `.ci/run` of ec1a6c5 on a clean clone (2026-12-21 07:38, 49 minutes) the rebuilt logic trained the lane to the same codes (VREF 72 / 74 / 70, coarse 0 / 1 / 1, fine 60 / 65 / 42 at tt / ss / ff). With the shared strobe path the lane trains to VREF 72 / 74 / 70, coarse 0 / 1 / 1 and fine 58 / 64 / 39 (lane runs of 2026-12-21, doc/notes/strobe-path-lane-offset.md). The logic, reset-to-trained and flow rows are from the `.ci/run` of 76a85bf; run D of `flow/flow.sh` (2026-12-21 10:53, doc/flow.md) was on eye_train before its band pairing.
 
-With the lines extracted, the DLL locks 42 / 73 / 36 mV lower at tt / ss / ff than with their schematics (0.547 / 0.629 / 0.492 V, doc/notes/dll-design.md), because the extracted devices carry the drawn junctions and no pre-layout estimate. The deskew's fine cells are still schematic and see the same vctrl, so its range has grown and the sampling clocks' spacing at the top fine codes is over its 20 ps budget. At the trained codes it is within budget at every corner, and the coarse step is over its ±10 ps band at tt and ss. Both are listed in `signoff/pending` (doc/notes/dll-lines-extracted.md). The master phase error at the start of data was 2.42 / 0.15 / 0.80 ps at tt / ss / ff in run D and −1.2 / +1.4 / −6.2 ps in the `.ci/run` of b8f11aa, against its 2 ps budget.
+With the lines extracted, the DLL locks 42 / 73 / 36 mV lower at tt / ss / ff than with their schematics (0.547 / 0.629 / 0.492 V, doc/notes/dll-design.md), because the extracted devices carry the drawn junctions and no pre-layout estimate. The deskew's fine cells are still schematic and see the same vctrl, so its range has grown and the sampling clocks' spacing at the top fine codes is over its 20 ps budget. At the trained codes it is within budget at every corner, and the coarse step is over its ±10 ps band at tt and ss. Both are listed in `signoff/pending` (doc/notes/dll-lines-extracted.md). The master phase error at the start of data was 2.42 / 0.15 / 0.80 ps at tt / ss / ff in run D, −1.2 / +1.4 / −6.2 ps in the `.ci/run` of b8f11aa and −1.0 / +0.4 / −5.5 ps in the `.ci/run` of 76a85bf, against its 2 ps budget.
 
 ![read eye at the slicer input, tt](doc/img/read_eye_tt.png) ![write eye at the memory pad, tt](doc/img/write_eye_tt.png) ![interposer loss](doc/img/channel_loss.png)
 

@@ -168,61 +168,63 @@ Retraining while in use, write leveling and a second strobe group are not built.
 | figure | value |
 |---|---|
 | flip-flops out of synthesis | 2,452 |
-| cells out of synthesis (typical Liberty) | 11,553 |
-| instances after the clock tree and hold repair | 14,646 |
+| cells out of synthesis (typical Liberty) | 11,675 |
+| instances after the clock tree and hold repair | 14,863 |
 | core utilisation | 42 % of the synthesised area |
 | routing violations, antenna violations | 0, 0 |
-| worst setup slack, slow / fast | +0.465 / +2.843 ns |
-| worst hold slack, slow / fast | +0.263 / +0.019 ns |
+| worst setup slack, slow / fast | +0.501 / +2.876 ns |
+| worst hold slack, slow / fast | +0.277 / +0.027 ns |
 | derate in effect | 5.00 % |
 
-The logic is synthesised by flow/synth.tcl (Yosys, modules mapped apart with ABC's default script). The figures come from the routed logic with OpenRCX-extracted wiring, in a run of `flow/flow.sh` of 2026-12-21 10:53 (run D of doc/notes/flow-run-time.md, six threads, 24 minutes and 90 CPU minutes), and the same to the digit in the flow bench of the `.ci/run` of c1ea7ce. All three size figures are inside the architecture's budgets of 2,500, 12,000 and 18,000.
+The logic is synthesised by flow/synth.tcl (Yosys, modules mapped apart with ABC's default script). The figures come from the routed logic with OpenRCX-extracted wiring, in the flow bench of the `.ci/run` of 76a85bf (42 % utilisation, 0 antenna violations after repair), on eye_train with its band pairing. Run D of doc/notes/flow-run-time.md (2026-12-21 10:53), on eye_train before it, gave 11,553 cells, 14,646 instances, setup +0.465 / +2.843 ns and hold +0.263 / +0.019 ns. All three size figures are inside the architecture's budgets of 2,500, 12,000 and 18,000.
 
 ## Results
 
-Every corner was run. Each figure names its source (model, schematic, or extracted layout of the two DLL lines with every other block as schematic) and the run that made it. The runs, all of 2026-12-20:
+Every corner was run. Each figure names its source (model, schematic, or extracted layout of the two DLL lines with every other block as schematic) and the run that made it. The runs (D, E and F of 2026-12-20, and the `.ci/run`s of 2026-12-21):
 
 - Run D: `signoff sim signoff/solidstrobe.toml lane --corner C` at tt, ss and ff, from 15:52.
 - Run E: `signoff sim signoff/solidstrobe.toml blocks --corner C` at tt, ss and ff, from 16:57.
 - Run F: `signoff run signoff/dll_lines.toml` at 16:21, ending in `SIGNOFF PASS`.
 - The `cp` and `slicer` deck benches ran earlier that day, before the lines were drawn. dll_cp and the slicer are unchanged since.
-- Runs D and E trained the lane with the previous logic. The logic was rebuilt on 2026-12-21 (doc/logic.md). In the `.ci/run` of ec1a6c5 it trained the lane to the same codes at every corner, and the lane and blocks rows came out the same to the digits shown. The logic and reset-to-trained rows are from that run.
+- Runs D and E trained the lane with the previous logic. The logic was rebuilt on 2026-12-21 (doc/logic.md). In the `.ci/run` of ec1a6c5 it trained the lane to the same codes at every corner.
+- Rows that name the `.ci/run` of 76a85bf come from that run on a clean clone (2026-12-21 18:29), with one strobe path shared by strobe_path_tb, dll_master_tb and the read deck, the lane started at the master's closed-loop lock voltage, and eye_train pairing R's and F's bands.
 
 | figure | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|
-| PRBS7 read errors / bits compared, trained codes | 0 / ≥ 127 | 0 / 128 | 0 / 128 | 0 / 128 | extracted lines and schematic, the `.ci/run` of b8f11aa |
-| read eye at the slicer input, height / width | reported | 1185 mV / 0.891 UI | 1127 mV / 0.891 UI | 1245 mV / 0.891 UI | extracted lines and schematic, the `.ci/run` of b8f11aa |
-| model against transistors, eye height / width | ≤ 20 % | 1.2 / 0.1 % | 1.1 / 1.0 % | 1.1 / 0.7 % | model, extracted lines and schematic, the `.ci/run` of b8f11aa |
-| write eye at the memory pad, height | ≥ 450 mV at ss | 1199 mV | 1134 mV | 1259 mV | schematic, the `.ci/run` of b8f11aa |
-| write eye at the memory pad, width | ≥ 0.6 UI at ss | 0.969 UI | 0.938 UI | 0.969 UI | schematic, the `.ci/run` of b8f11aa |
-| energy, write plus read of one bit | ≤ 9 pJ/bit at tt | 2.64 pJ/bit | 2.34 pJ/bit | 2.98 pJ/bit | extracted lines and schematic, the `.ci/run` of b8f11aa |
-| bus timing margin, smaller side, 1e-12 estimate, with the DLL term | ≥ 0.2 UI at ss (stretch 0.3) | 0.358 UI | 0.330 UI | 0.349 UI | model, the `.ci/run` of b8f11aa |
-| bus voltage margin, 1e-12 estimate | ≥ 100 mV at ss | 325 mV | 294 mV | 357 mV | model, the `.ci/run` of b8f11aa |
-| reset to trained | ≤ 80 µs | 50.39 µs | 50.56 µs | 50.42 µs | model and logic in Icarus, `blocks` in the `.ci/run` of b8f11aa |
-| slave edge from the quarter period, closed DLL | ≤ 25 ps | 2.8 ps | 7.2 ps | 10.0 ps | extracted lines, the `.ci/run` of b8f11aa (dll_master_tb) |
+| PRBS7 read errors / bits compared, trained codes | 0 / ≥ 127 | 0 / 128 | 0 / 128 | 0 / 128 | extracted lines and schematic, the `.ci/run` of 76a85bf |
+| read eye at the slicer input, height / width | reported | 1180 mV / 0.891 UI | 1123 mV / 0.891 UI | 1239 mV / 0.891 UI | extracted lines and schematic, the `.ci/run` of 76a85bf |
+| model against transistors, eye height / width | ≤ 20 % | 1.6 / 0.1 % | 1.4 / 1.0 % | 1.6 / 0.7 % | model, extracted lines and schematic, the `.ci/run` of 76a85bf |
+| write eye at the memory pad, height | ≥ 450 mV at ss | 1199 mV | 1134 mV | 1259 mV | schematic, the `.ci/run` of 76a85bf |
+| write eye at the memory pad, width | ≥ 0.6 UI at ss | 0.969 UI | 0.938 UI | 0.969 UI | schematic, the `.ci/run` of 76a85bf |
+| energy, write plus read of one bit | ≤ 9 pJ/bit at tt | 2.64 pJ/bit | 2.34 pJ/bit | 2.97 pJ/bit | extracted lines and schematic, the `.ci/run` of 76a85bf |
+| bus timing margin, smaller side, 1e-12 estimate, with the DLL term | ≥ 0.2 UI at ss (stretch 0.3) | 0.358 UI | 0.332 UI | 0.338 UI | model, the `.ci/run` of 76a85bf |
+| bus voltage margin, 1e-12 estimate | ≥ 100 mV at ss | 324 mV | 294 mV | 357 mV | model, the `.ci/run` of 76a85bf |
+| reset to trained | ≤ 80 µs | 50.41 µs | 50.60 µs | 50.58 µs | model and logic in Icarus, `blocks` in the `.ci/run` of 76a85bf |
+| slave edge from the quarter period, closed DLL | ≤ 25 ps | 2.8 ps | 7.2 ps | 10.0 ps | extracted lines, the `.ci/run` of 76a85bf (dll_master_tb) |
 | slave line from a quarter of the master line, open loop | ≤ 25 ps | 0.40 ps | 0.08 ps | 0.84 ps | extracted lines, run F |
 | pump mismatch after correction, nominal / worst of 20 seeds | ≤ 2 % | 0.0014 / 1.14 % | 0.0088 / 0.96 % | 0.0007 / 1.43 % | schematic, `cp` |
 | slicer offset after trim, worst of 30 seeds | ≤ 10 mV (stretch 5) | 2.03 mV | 2.03 mV | 2.66 mV | schematic, `slicer` |
 | slicer offset before trim, worst of 30 seeds | reported | 42.0 mV | 39.3 mV | 49.0 mV | schematic, `slicer` |
-| DLL lock time from the start voltage | ≤ 1 µs | 454 ns | 617 ns | 374 ns | extracted lines, the `.ci/run` of b8f11aa |
-| DLL static phase error at lock | budget 3 ps | +7.1 ps | +3.25 ps | +13.45 ps | extracted lines, the `.ci/run` of b8f11aa |
-| master phase error at the start of data | budget 2 ps | −1.2 ps | +1.4 ps | −6.2 ps | extracted lines, the `.ci/run` of b8f11aa |
-| vctrl at lock | 0.45 to 0.80 V | 0.505 V | 0.558 V | 0.457 V | extracted lines, the `.ci/run` of b8f11aa |
-| fine deskew range, coarse 0 / 1 | ≥ 512 ps | 752 / 767 ps | 789 / 809 ps | 697 / 708 ps | schematic deskew, the `.ci/run` of b8f11aa |
-| coarse step, farthest from T/4 | 312.5 ± 10 ps | 323.6 ps | 338.7 ps | 303.6 ps | drawn segment in the schematic deskew, the `.ci/run` of b8f11aa |
-| sampling clocks' spacing from T/2, at the trained codes / at code 127 | ≤ 20 ps | 6.6 / 35.4 ps | 13.5 / 47.7 ps | 16.7 / 28.6 ps | schematic deskew and strobe path on the extracted lines' vctrl, the `.ci/run` of b8f11aa |
-| VREF DAC largest step | ≤ 7 mV | 6.54 mV | 6.21 mV | 6.86 mV | schematic, the `.ci/run` of b8f11aa |
-| slicer floor (5 mV ready in time) / eye's top | reported | 0.469 / 1.199 V | 0.516 / 1.139 V | 0.422 / 1.259 V | schematic / model, the `.ci/run` of b8f11aa |
-| trained codes of line 0: VREF, coarse, fine, trim R and F | | 72, 0, 60, 32, 32 | 74, 1, 65, 32, 32 | 70, 1, 42, 32, 32 | logic in Icarus on the model's tables, the `.ci/run` of b8f11aa |
-| logic testbench failures / cases / unknown outputs after reset | 0 / ≥ 3 / 0 | 0 / 1222 / 0 | | | Icarus, `logic` in the `.ci/run` of ec1a6c5 |
+| DLL lock time from the start voltage | ≤ 1 µs | 454 ns | 617 ns | 374 ns | extracted lines, the `.ci/run` of 76a85bf |
+| DLL static phase error at lock | budget 3 ps | +7.1 ps | +3.25 ps | +13.45 ps | extracted lines, the `.ci/run` of 76a85bf |
+| master phase error at the start / end of data | budget 2 ps | −1.0 / +1.1 ps | +0.4 / +1.9 ps | −5.5 / −1.5 ps | extracted lines, the `.ci/run` of 76a85bf |
+| lane's sampling edges from the model's instants, largest | ≤ 10 ps (project row) | 8.48 ps | 7.17 ps | 13.22 ps | extracted lines and schematic, the `.ci/run` of 76a85bf |
+| vctrl at lock | 0.45 to 0.80 V | 0.505 V | 0.558 V | 0.457 V | extracted lines, the `.ci/run` of 76a85bf |
+| fine deskew range, coarse 0 / 1 | ≥ 512 ps | 758 / 774 ps | 795 / 811 ps | 705 / 721 ps | schematic deskew, the `.ci/run` of 76a85bf |
+| coarse step, farthest from T/4 | 312.5 ± 10 ps | 326.9 ps | 338.9 ps | 328.4 ps | drawn segment in the schematic deskew, the `.ci/run` of 76a85bf |
+| sampling clocks' spacing from T/2, at the trained codes / at code 127 | ≤ 20 ps | 5.8 / 36.5 ps | 13.0 / 44.0 ps | 15.4 / 35.7 ps | schematic deskew and strobe path on the extracted lines' vctrl, the `.ci/run` of 76a85bf |
+| VREF DAC largest step | ≤ 7 mV | 6.54 mV | 6.21 mV | 6.86 mV | schematic, the `.ci/run` of 76a85bf |
+| slicer floor (5 mV ready in time) / eye's top | reported | 0.469 / 1.199 V | 0.516 / 1.139 V | 0.422 / 1.259 V | schematic / model, the `.ci/run` of 76a85bf |
+| trained codes of line 0: VREF, coarse, fine, trim R and F | | 72, 0, 58, 32, 32 | 74, 1, 64, 32, 32 | 70, 1, 39, 32, 32 | logic in Icarus on the model's tables, the `.ci/run` of 76a85bf |
+| logic testbench failures / cases / unknown outputs after reset | 0 / ≥ 3 / 0 | 0 / 1223 / 0 | | | Icarus, `logic` in the `.ci/run` of 76a85bf |
 
 A 128-bit transistor run shows no low error rate. The bus margins are estimates at 1e-12 with 2 ps rms of clock jitter and 1.5 mV rms of input noise assumed (doc/model.md).
 
-Figures that miss their limit or budget are listed in signoff/pending with their reasons and best figures, among them the DLL's static phase error, the master phase error at tt, the coarse step at tt and ss, and the sampling clocks' spacing at the top fine codes.
+Figures that miss their limit or budget are listed in signoff/pending with their reasons and best figures, among them the DLL's static phase error, the master phase error and the lane's sampling edges at ff, the coarse step at every corner, and the sampling clocks' spacing at the top fine codes.
 
 ### Link budget
 
-The model's read budget is reconciled with the transistors in doc/budget.md, with the tables in doc/budget_tables.md. The eye agrees within 1 %. The lane's sampling margins are 12 to 26 % below the model's, because its sampling edges lie 42 to 58 ps later than the strobe path bench predicts, and they come within 4 % of the model's once that offset is taken out. The model's duty and offset allowances are bounds over every code and every trim test, and are larger than what the lane's own codes show.
+The model's read budget is reconciled with the transistors in doc/budget.md, with the tables in doc/budget_tables.md. The eye agrees within 1 %. In runs D and E the lane's sampling margins were 12 to 26 % below the model's, because its sampling edges lay 42 to 58 ps later than the strobe path bench predicted, and they came within 4 % of the model's once that offset was taken out. With the strobe path shared by the bench and the lane, the edges lie within 8.5 / 7.2 / 13.2 ps of the model's instants at tt / ss / ff (`.ci/run` of 76a85bf); the budget tables have not been regenerated from that run. The model's duty and offset allowances are bounds over every code and every trim test, and are larger than what the lane's own codes show.
 
 ### Energy per bit
 

@@ -17,7 +17,7 @@ The control logic (rtl/, top phy_logic) is taken through the stock OpenROAD-flow
 
 The flow's own synthesis step only copies the netlist that flow/synth.tcl wrote (SYNTH_NETLIST_FILES). synth.tcl follows the platform's synthesis script (the same read_slang arguments, generic synthesis, register names taken from their wires, the platform's latch map, dont-use cells and tie cells, flat netlist) with two differences. Every module is kept apart until it is mapped and is flattened after, and ABC maps with its default script rather than the platform's area script. That is the method the logic's budgets are counted with (doc/logic.md). flow.sh reads the Liberty, the latch map, the dont-use list and the tie cells from the platform (`make print-VAR`), so they cannot drift from what the rest of the flow uses.
 
-On the RTL of this commit (Yosys 0.69, scratch runs of 2026-12-21):
+On the RTL of commit c1ea7ce, before eye_train's band pairing (Yosys 0.69, scratch runs of 2026-12-21; synth.tcl gives 11,675 cells on the RTL with it, 2026-12-21 16:50):
 
 | mapping | cells | of them buffers | flip-flops | area, µm² |
 |---|---|---|---|---|
@@ -112,6 +112,22 @@ The procedures that make the figures are in flow/checks.tcl, with known-answer t
 - synthesis: a two-module case maps to five flip-flops of the kit, flat, with the registers named after their wires and no dont-use cell; a missing Liberty or an empty rtl/ fails with no netlist written.
 
 ## Results
+
+### eye_train with its band pairing, routed in CI
+
+The flow bench of the `.ci/run` of 76a85bf (2026-12-21 from 18:38, 42 minutes beside the three lanes) took the logic with eye_train's band pairing (doc/notes/eye_train-wide-range.md) through the same script. Every figure meets its row.
+
+| figure | value |
+|---|---|
+| drc_violations | 0 |
+| setup_slack_slow_ns | 0.501 |
+| hold_slack_slow_ns | 0.277 |
+| setup_slack_fast_ns | 2.876 |
+| hold_slack_fast_ns | 0.027 |
+| derate_pct | 5.00 |
+| synth_flip_flops | 2452 |
+| synth_cells | 11675 |
+| cts_instances | 14863 |
 
 ### The rebuilt logic from synth.tcl's netlist, routed
 

@@ -68,6 +68,21 @@ Stages of the `.ci/run` of b8f11aa (2026-12-21 from 13:49:14, times from the run
 
 The lanes took 2957 / 2967 / 2984 CPU s at tt / ss / ff, their reads 1543 / 1405 / 1663 CPU s, and the blocks benches 1230 / 1398 / 1114 CPU s, against 2129 / 2101 / 2210 and 818 / 882 / 789 CPU s in the run of ec1a6c5. The make-before-break drivers lengthen the master's lock (454 / 617 / 374 ns against 396 / 480 / 345 ns), which dll_master_tb simulates in every blocks and lane run, and the blocks runs now add dll_pfd_drv_tb and deskew_step_tb's seven carries. The deskew fault's rerun of blocks at ss took most of the faults' 17.8 minutes. The run's 374 CPU minutes would need about 190 minutes on a 2-core host, over CI's 120 (blocks_cpu_time and lane_cpu_time in signoff/pending).
 
+Stages of the `.ci/run` of 76a85bf (2026-12-21 from 18:29:08, times from the run folders' files), on a host with no other work: one strobe path shared by strobe_path_tb, dll_master_tb and the read deck, and eye_train's band pairing. Exit 0 after 83.1 minutes (4985 s), 427 CPU minutes of user time and 2.7 of system time. dll_lines.toml ended in SIGNOFF PASS, solidstrobe.toml in SIGNOFF OPEN: 31 of 32 spec items, the one open being strobe_path_lane_offset at ff (13.22 ps against 10 ps, in signoff/pending). Faults 3 of 3 caught, pytest 375 passed.
+
+| stage | from | to | wall |
+|---|---|---|---|
+| venv, pending list, `make synth`, `make layout`, dll_lines.toml | 18:29:08 | 18:31:01 | 1.9 min |
+| solidstrobe.toml spec benches | 18:31:01 | 19:23:05 | 52.1 min (3124 s) |
+| blocks at tt, ss and ff | 18:31:01 | 18:58:51 to 19:00:08 | 27.8 to 29.1 min |
+| lane at tt, ss and ff | 18:31:01 | 19:19:12 to 19:23:04 | 48.2 to 52.1 min |
+| logic bench | 18:38:32 | 18:42:01 | 3.5 min |
+| flow bench | 18:38:37 | 19:20:50 | 42.2 min |
+| faults (three) | 19:23:05 | 19:48:41 | 25.6 min (1536 s) |
+| Python tests | 19:48:41 | 19:52:14 | 3.6 min (213 s) |
+
+The blocks benches took 1952 / 1911 / 1905 CPU s at tt / ss / ff, against 1230 / 1398 / 1114 CPU s in the run of b8f11aa: strobe_path_tb now runs a master of its own (173 CPU s a run at tt against about 30 before) in each of its seven runs a corner. The lanes took 3395 / 3196 / 3511 CPU s and their reads 1309 / 1200 / 1445 CPU s, against 2957 / 2967 / 2984 and 1543 / 1405 / 1663 CPU s: the read costs less since the master starts at its closed-loop lock voltage (no run separates that cause from the others), and the strobe path costs more. The deskew fault's rerun of blocks at ss set most of the faults' 25.6 minutes (17.8 in the run of b8f11aa). The flow bench ran at nice 19 beside the three lanes and took 42.2 minutes of its 75. The run's 427 CPU minutes would need about 215 minutes on a 2-core host, over CI's 120 (blocks_cpu_time and lane_cpu_time in signoff/pending).
+
 ## Read runs
 
 | run | corner | read CPU | CPU s a compared bit |
