@@ -63,6 +63,19 @@ Before these changes the offsets were 42.4 / 44.2 / 58.4 ps and the master phase
 
 At tt and ss every edge lies within 10 ps, and the master phase error within its 2 ps at both ends of the read. At ff the mean offset over the second half of the read is +10.4 ps (R) and +8.8 ps (F), 2.7 and 1.1 ps above tt's, and the edges scatter three to four times as much from bit to bit (1.1 to 1.3 ps sd against 0.3 to 0.4 ps), so the largest, bit 20 of R, lies 2.6 sd above R's mean. Both halves of the miss are open: the drift is the master's recovery from the strobe's start, larger at ff (−5.5 ps of phase error at the first reference edge), and the scatter has no established cause. The strobe's host pads and the read's DQ line share the coupled interposer model and the supplies, and neither has been switched off in a run to tell which.
 
+### The bench's later cycles at ff
+
+strobe_path_tb at the ff lane's codes (deskew 39, coarse 1, vc 0.45703 V) with its cycle set to 16, 24, 32 and 48, through `signoff sim` on a scratch copy of benches/crossed/crossed.toml with the lane's ff corner (2026-12-21 from 19:56, after the `.ci/run` of 76a85bf, not in any committed run):
+
+| cycle | rise | fall | from cycle 16, rise / fall | mean vctrl over the cycle |
+|---|---|---|---|---|
+| 16 | 2186.59 ps | 2202.02 ps | 0 / 0 | 0.458015 V |
+| 24 | 2190.31 ps | 2205.84 ps | +3.72 / +3.82 ps | 0.457799 V |
+| 32 | 2192.12 ps | 2207.68 ps | +5.53 / +5.66 ps | 0.457707 V |
+| 48 | 2193.28 ps | 2208.87 ps | +6.69 / +6.85 ps | 0.457652 V |
+
+With no data on the DQ line the bench itself drifts 6.7 ps late between cycle 16 and cycle 48, most of it by cycle 32, as vctrl falls back 0.36 mV after the strobe's start. Against cycle 48 the ff lane's mean offset over the second half of the read would be +3.7 ps (R) and +2.0 ps (F), and its largest +6.5 ps. So the drift half of the ff miss is the bench reading the master before it has settled, and the model's instants should come from a later cycle. Cycle 32 would leave 1.2 ps of the drift at ff and cost about 1.8 times the bench's CPU in each of its seven runs a corner, in blocks and in the lane; it has not been run in a lane or CI.
+
 ## What is left
 
 - At fixed codes (runs above, old pump drivers) the largest offset was inside 10 ps at every corner, by 0.1 ps at ff; trained, with the make-before-break drivers, ff misses by 3.2 ps (previous section). The offsets still grow through the read. At tt a 30 ns scratch read (dev run 4, deskew 60, coarse 0) showed why: the strobe starting at 2 ns lifts vctrl by 1.4 mV within two periods, through the starving gates of the deskews that start to switch, and the loop then pulls it back with a time constant of about 18 ns. The sampling edges move with it, from -8.6 ps at the second strobe cycle to +4.3 ps at the sixteenth and +6.7 ps at the twentieth, and the PFD input error from -2.8 ps towards the +10.5 ps it holds at lock in dll_master_tb. strobe_path_tb's master goes through the same transient, so the bench stands for the lane at cycle 16 (within the 4 ps below), while the lane's compared bits lie from the 19th to the 95th cycle. A later bench cycle would catch more of it and cost CPU in proportion (about 9 s of CPU a cycle at tt).
