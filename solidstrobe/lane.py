@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
+from .coarse import coarse
 from .decks import UI
 from .lanedecks import READ_START, SEEDS, first_write_bit, read_deck, read_pattern, write_deck
 from .measure import (MeasureError, align_and_count, charge_energy, edge_phase, energy_per_bit, eye,
@@ -15,7 +16,7 @@ from .prbs import prbs7
 from .readback import (combine_parts, crossings, master_phase_errors, prbs7_positions, read_after_settle, read_timing,
                        slicer_lags)
 from .model.budget import assumptions, sampling_margins
-from .model.bus import Bus
+from .model.bus import Bus, ModelError
 from .model.eye import pattern_eye
 from .spice import ROOT, SimulationError, figure, need, say
 from .strobe import strobe_path
@@ -325,6 +326,7 @@ def lane(corner):
     with ThreadPoolExecutor(max_workers=1) as pool:
         write = pool.submit(write_lane, corner)
         trained = train(corner)
+        blocks_report(corner, trained)
         codes = lane_codes(trained)
         vctrl = trained["found"]["vctrl"]
         rise, fall = strobe_path(corner, vctrl, codes["deskew"], codes["coarse"])
@@ -353,15 +355,16 @@ def lane(corner):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("blocks", "lane"):
-        sys.stderr.write("usage: python3 -m solidstrobe.lane blocks|lane\n")
+    modes = {"blocks": blocks, "lane": lane, "coarse": coarse}
+    if len(argv) != 2 or argv[1] not in modes:
+        sys.stderr.write("usage: python3 -m solidstrobe.lane blocks|lane|coarse\n")
         return 2
     try:
         corner = Corner(os.environ)
         say(f"corner {corner.name}, vdd {corner.vdd} V; every figure comes from simulations of this run, "
             f"where {corner.source()}")
-        blocks(corner) if argv[1] == "blocks" else lane(corner)
-    except (SimulationError, MeasureError, OSError, ValueError) as err:
+        modes[argv[1]](corner)
+    except (SimulationError, MeasureError, ModelError, OSError, ValueError) as err:
         sys.stderr.write(f"lane: {err}\n")
         return 1
     return 0
