@@ -43,10 +43,15 @@ Xn y a vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 .ends dll_pfd_buf
 
 * INPUTS
+* refi and fbi rise on the rising edges, refn and fbn on the falling edges.
 Xir refb ref vdd vss dll_pfd_inv
 Xir2 refi refb vdd vss dll_pfd_buf
 Xif fbb fb vdd vss dll_pfd_inv
 Xif2 fbi fbb vdd vss dll_pfd_buf
+Xirc refc refb vdd vss dll_pfd_inv
+Xirn refn refc vdd vss dll_pfd_buf
+Xifc fbc fbb vdd vss dll_pfd_inv
+Xifn fbn fbc vdd vss dll_pfd_buf
 
 * START MASK
 * en rises on the first ref edge after start falls. The up flop leaves reset
@@ -86,6 +91,35 @@ Xgu armqb enb gub vdd vss dll_pfd_nor2
 Xgd armqb endb gdb vdd vss dll_pfd_nor2
 Xru bothb gub rstu vdd vss dll_pfd_nand2
 Xrd bothb gdb rstd vdd vss dll_pfd_nand2
+
+* FALLING-EDGE DETECTOR
+* A copy of the above on refn and fbn, into the same pump. Alone, the rising-edge detector held the
+* line's falling edge and left the rising edge 16 ps long at ff, because the line's input runs at 47 %
+* duty. Its start mask is its own first falling ref edge, and it leaves arm on the rising ref edge.
+Xenf vdd refn start enf vdd vss dll_pfd_dff
+Xief enf armed enfb vdd vss dll_pfd_nor2
+Xedf1 edf1 enfb vdd vss dll_pfd_inv
+Xedf2 endfb edf1 vdd vss dll_pfd_inv
+Xarf vdd refc arm armqf vdd vss dll_pfd_dff
+Xiqf armqfb armqf vdd vss dll_pfd_inv
+Xaxf vdd fbc vdd qaxf vdd vss dll_pfd_dff    ; dummy, matches the arm flop on fbc
+Xfuf vdd refn rstuf quf vdd vss dll_pfd_dff
+Xfdf vdd fbn rstdf qdf vdd vss dll_pfd_dff
+Xfxf vdd fbn vdd qxf vdd vss dll_pfd_dff    ; dummy, matches the en flop on refn
+Xpf1 bothfb quf vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+Xpf2 bothfb qdf vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+Xnf1 bothfb quf xf vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+Xnf2 xf qdf vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+Xguf armqfb enfb gufb vdd vss dll_pfd_nor2
+Xgdf armqfb endfb gdfb vdd vss dll_pfd_nor2
+Xruf bothfb gufb rstuf vdd vss dll_pfd_nand2
+Xrdf bothfb gdfb rstdf vdd vss dll_pfd_nand2
+
+* MERGE
+Xmu qu quf qub vdd vss dll_pfd_nor2
+Xmui qup qub vdd vss dll_pfd_inv
+Xmd qd qdf qdb vdd vss dll_pfd_nor2
+Xmdi qdn qdb vdd vss dll_pfd_inv
 
 .subckt dll_pfd_nand2 a b y vdd vss
 Xp1 y a vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
@@ -143,8 +177,8 @@ Xk1 ob o vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1         ; each falls once the ot
 Xk2 o ob vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 .ends dll_pfd_drv_dn
 
-Xdu qu up up_b vdd vss dll_pfd_drv_up
-Xdd qd dn dn_b vdd vss dll_pfd_drv_dn
+Xdu qup up up_b vdd vss dll_pfd_drv_up
+Xdd qdn dn dn_b vdd vss dll_pfd_drv_dn
 * each output carries both switch gates, the pump's and a dummy
 Xlu1 vss up vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 Xlu2 vss up_b vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
