@@ -21,7 +21,7 @@ rdnb dnbi dn_b 200
 
 * VCTRL HELD BY THE BENCH (LOOP FILTER IN DLL_MASTER)
 vc vc 0 0.6
-xdut up up_b dn dn_b vc vdd 0 dll_cp
+xdut up up_b dn dn_b 0 vc hold vdd 0 dll_cp
 
 .control
 set num_threads=1

@@ -25,7 +25,7 @@ rdn dni dn 100
 rdnb dnbi dn_b 100
 
 * LOOP FILTER, 4 PF CAP_CMIM; 0.6 V PRESET THROUGH 100 MOHM (TAU 400 US)
-xdut up up_b dn dn_b vpin vdd 0 dll_cp
+xdut up up_b dn dn_b 0 vpin hold vdd 0 dll_cp
 vm vpin vctrl 0
 xcf vctrl 0 cap_cmim w=51.6u l=51.6u
 vpre pre 0 0.6

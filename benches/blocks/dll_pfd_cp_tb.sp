@@ -26,7 +26,7 @@ Rs start 0 100
 
 * PFD AND PUMP
 Xpfd ref fb start arm up up_b dn dn_b vdd 0 dll_pfd
-Xcp up up_b dn dn_b vp vdd 0 dll_cp
+Xcp up up_b dn dn_b start vp hold vdd 0 dll_cp
 Vm vp vh 0
 Vh vh 0 {vch}
 

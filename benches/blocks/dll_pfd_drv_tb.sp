@@ -20,7 +20,7 @@ Rs start 0 100
 
 * PFD AND PUMP
 Xpfd ref fb start arm up up_b dn dn_b vdd 0 dll_pfd
-Xcp up up_b dn dn_b vh vdd 0 dll_cp
+Xcp up up_b dn dn_b start vh hold vdd 0 dll_cp
 Vh vh 0 {vch}
 
 .control

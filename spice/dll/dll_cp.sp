@@ -1,4 +1,4 @@
-.subckt dll_cp up up_b dn dn_b vctrl vdd vss
+.subckt dll_cp up up_b dn dn_b start vctrl hold vdd vss
 * BIAS REFERENCE
 Xrref vdd nb vss rppd w=1u l=139u b=0                        ; 20 uA at tt, tracks rppd
 Xnref nb nb vss vss sg13_lv_nmos w=18u l=16u ng=4            ; ref diode, sink unit over 0.89
@@ -20,13 +20,15 @@ Xnr rns nb vss vss sg13_lv_nmos w=16u l=16u ng=4             ; replica sink
 Xcr rns ncor vss vss sg13_lv_nmos w=1.6u l=12.5u ng=1        ; correction, replica
 Xsrp sense vss rps vdd sg13_lv_pmos w=2.5u l=0.13u ng=1      ; on switch, match drop
 Xsrn sense vdd rns vss sg13_lv_nmos w=0.8u l=0.13u ng=1      ; on switch, match drop
-Xcs sense vss cap_cmim w=10u l=10u                           ; sense cap 150 fF
+Xcs sense vctrl cap_cmim w=10u l=10u                         ; 150 fF, carries vctrl ramps to sense
 
 * ERROR AMP, FOLDED CASCODE, COMPLEMENTARY INPUT
-Xeta et nb vss vss sg13_lv_nmos w=1u l=16u ng=1              ; tail 1 uA, low gm for phase
+Xeta et nb ets vss sg13_lv_nmos w=1u l=16u ng=1              ; tail 1 uA, low gm for phase
+Xets ets holdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1        ; tails off while hold
 Xe1 f1 sense et vss sg13_lv_nmos w=12u l=4u ng=2             ; pair, 48 um2, offset vs vctrl load
 Xe2 f2 vctrl et vss sg13_lv_nmos w=12u l=4u ng=2
-Xetp etp pb vdd vdd sg13_lv_pmos w=0.9u l=3.2u ng=1          ; tail 0.8 uA
+Xetp etp pb etps vdd sg13_lv_pmos w=0.9u l=3.2u ng=1         ; tail 0.8 uA
+Xetps etps hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xe3 g1 sense etp vdd sg13_lv_pmos w=8u l=4u ng=2             ; pair, 32 um2
 Xe4 g2 vctrl etp vdd sg13_lv_pmos w=8u l=4u ng=2
 Xt1 f1 pb vdd vdd sg13_lv_pmos w=10u l=10u ng=1              ; fold 2.5 uA, cascode gm
@@ -37,12 +39,39 @@ Xbc1 o1 vcn g1 vss sg13_lv_nmos w=4u l=1u ng=1               ; cascode
 Xbc2 ncor vcn g2 vss sg13_lv_nmos w=4u l=1u ng=1
 Xeb1 g1 o1 vss vss sg13_lv_nmos w=3u l=20u ng=1              ; wide-swing mirror, offset
 Xeb2 g2 o1 vss vss sg13_lv_nmos w=3u l=20u ng=1
-Xcc f2 sense cap_cmim w=40u l=40u                            ; miller into cascode source, 2.4 pF
+Xcc ncor vss cap_cmim w=20u l=20u                            ; dominant pole at the output, 0.6 pF
 * CASCODE BIAS
 Xvni vcn pb vdd vdd sg13_lv_pmos w=2u l=3.2u ng=1            ; 1.7 uA
 Xvn vcn vcn vss vss sg13_lv_nmos w=1u l=20u ng=1             ; vcn near 0.6 V
 Xvpi vcp nb vss vss sg13_lv_nmos w=2.6u l=16u ng=1           ; 2.6 uA
 Xvp vcp vcp vdd vdd sg13_lv_pmos w=1u l=4u ng=1              ; vcp near vdd-0.8 V
+
+* SENSE RETURN
+* sense is tied to vctrl through 25 kohm, so it follows vctrl while the line slews and the loop
+* settles on ncor alone. At balance the path carries only the amplifier's offset over 25 kohm.
+Xrs sense sr vss rppd w=0.5u l=48u b=0                       ; 25 kohm
+Xrtn sr startb vctrl vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; open while start
+Xrtp sr start vctrl vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+* PRESET
+* While start is high, vctrl sits at the clamp, above the amplifier's input range. The correction
+* device of the replica is then diode-connected, so ncor holds near its working current.
+Xpsn sense start ncor vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xpsp sense startb ncor vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xstp startb start vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xstn startb start vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* HOLD AFTER START
+* hold keeps the amplifier's tails off while the line slews from the start voltage, so ncor stays near
+* its preset, and dll_master keeps its lock detector cleared. The ramp on tmr follows the pump current,
+* so hold ends later at ss, as the slew does.
+Xtmc tmr startb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       ; charges tmr while start
+Xtmd tmr nb vss vss sg13_lv_nmos w=1u l=16u ng=1             ; 1 uA
+Xtmk tmr vss cap_cmim w=22u l=22u                            ; 0.73 pF
+Xth1 holdb tmr vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xth2 holdb tmr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xth3 hold holdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xth4 hold holdb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * DUMP BUFFER, NMOS HALF
 Xbta bt nb vss vss sg13_lv_nmos w=22.5u l=16u ng=4         ; tail 25 uA

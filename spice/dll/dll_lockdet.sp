@@ -74,8 +74,8 @@ Xclr4 okb arm clrb vdd vss dll_lockdet_nor2
 Xclr5 clr clrb vdd vss dll_lockdet_inv
 
 * COUNTER
-* Counts falling ref edges, half a period after the check settles, and stops at 64.
-Xck refi lock6 cnt0 vdd vss dll_lockdet_nor2
+* Counts falling ref edges, half a period after the check settles, and stops at 128.
+Xck refi lock7 cnt0 vdd vss dll_lockdet_nor2
 Xb0 qb0 cnt0 clr q0 vdd vss dll_lockdet_dff
 Xi0 qb0 q0 vdd vss dll_lockdet_inv
 Xb1 qb1 qb0 clr q1 vdd vss dll_lockdet_dff
@@ -88,10 +88,12 @@ Xb4 qb4 qb3 clr q4 vdd vss dll_lockdet_dff
 Xi4 qb4 q4 vdd vss dll_lockdet_inv
 Xb5 qb5 qb4 clr q5 vdd vss dll_lockdet_dff
 Xi5 qb5 q5 vdd vss dll_lockdet_inv
-Xb6 qb6 qb5 clr lock6 vdd vss dll_lockdet_dff
-Xi6 qb6 lock6 vdd vss dll_lockdet_inv
+Xb6 qb6 qb5 clr q6 vdd vss dll_lockdet_dff
+Xi6 qb6 q6 vdd vss dll_lockdet_inv
+Xb7 qb7 qb6 clr lock7 vdd vss dll_lockdet_dff
+Xi7 qb7 lock7 vdd vss dll_lockdet_inv
 
 * OUTPUT
-Xo1 lockb lock6 vdd vss dll_lockdet_inv
+Xo1 lockb lock7 vdd vss dll_lockdet_inv
 Xo2 lock lockb vdd vss dll_lockdet_inv
 .ends dll_lockdet

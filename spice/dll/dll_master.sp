@@ -32,8 +32,12 @@ Xcbp vbp vdd cap_cmim w=18u l=18u                       ; 0.49 pF, cell kickback
 * START AND ARM
 Xps startb start vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xns startb start vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xpo1 ao1 start vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; armx = arm or start, clears lock
-Xpo2 armxb arm ao1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* armx = arm or start or hold, clears lock. hold keeps the lock count from starting until the pump's
+* correction is let go after the slew from the start voltage.
+Xpo0 ao0 hold vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+Xpo1 ao1 start ao0 vdd sg13_lv_pmos w=3u l=0.13u ng=1
+Xpo2 armxb arm ao1 vdd sg13_lv_pmos w=3u l=0.13u ng=1
+Xno0 armxb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xno1 armxb start vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xno2 armxb arm vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xpo3 armx armxb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -41,7 +45,7 @@ Xno3 armx armxb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * PFD, PUMP AND LOOP FILTER
 Xpfd refp fb start arm up up_b dn dn_b vdd vss dll_pfd
-Xcp up up_b dn dn_b vctrl vdd vss dll_cp
+Xcp up up_b dn dn_b start vctrl hold vdd vss dll_cp
 Xcf vctrl vss cap_cmim w=44u l=50u                      ; 3.3 pF, gain per cycle below 0.1 at ff
 
 * START CLAMP

@@ -1,4 +1,4 @@
-.subckt dll_cp up up_b dn dn_b vctrl vdd vss
+.subckt dll_cp up up_b dn dn_b start vctrl hold vdd vss
 * KNOWN ANSWER
 * up current drawn out of vctrl: no figure
 
@@ -7,4 +7,5 @@ Bup vdd vctrl I = u(v(up,up_b)) * (-20u)
 
 * DN, OUT OF VCTRL WHILE DN IS HIGH
 Bdn vctrl vss I = u(v(dn,dn_b)) * (20u)
+Rhold hold vss 1meg
 .ends dll_cp
