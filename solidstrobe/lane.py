@@ -258,7 +258,8 @@ def blocks_report(corner, trained):
         say(f"model: {line}")
 
     # DLL
-    for name in ("dll_lock_time_ns", "dll_static_phase_error_ps", "dll_vctrl_lock_v", "slave_delay_ps"):
+    for name in ("dll_lock_time_ns", "dll_settle_time_ns", "dll_static_phase_error_ps", "dll_vctrl_lock_v",
+                 "slave_delay_ps"):
         if name in found["master"]:
             figure(f"info_{name}", found["master"][name])
     figure("info_start_vctrl_v", found["vctrl"])

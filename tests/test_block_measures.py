@@ -74,6 +74,38 @@ def test_master_known_figures(tmp_path, tap_rise, tap_fall, first, second, slave
     assert fall == pytest.approx(slave_fall, abs=0.05)
     assert slave == pytest.approx((slave_rise + slave_fall) / 2, abs=0.05)
     assert slave_error == pytest.approx(error, abs=0.05)
+    assert found["dll_settle_time_ns"] == pytest.approx(38.6167, abs=0.01)
+
+
+# ncor leaves the 1 mV band for the last time on the falling side of its triangle, or on its ramp at
+# 29.6667 ns when the triangle stays inside; start is released at 3.05 ns
+@pytest.mark.parametrize("bump, at, settle", [
+    ("3m", "40n", 38.6167),
+    ("-3m", "40n", 38.6167),
+    ("1.5m", "40n", 38.2833),
+    ("0.5m", "40n", 26.6167),
+    ("3m", "55n", 53.6167),
+])
+def test_master_settle_known_time(tmp_path, bump, at, settle):
+    found, _ = run("dll_master_tb", MASTER, tmp_path, known={"ncor_bump": bump, "ncor_at": at})
+    assert found["dll_settle_time_ns"] == pytest.approx(settle, abs=0.01)
+    assert found["dll_static_phase_error_ps"] == pytest.approx(10.0, abs=0.05)
+
+
+def test_master_late_excursion_extends_the_run(tmp_path):
+    # a triangle inside the three periods read moves the read 24 periods on
+    found, log = run("dll_master_tb", MASTER, tmp_path, known={"ncor_at": "70n"})
+    assert found["dll_settle_time_ns"] == pytest.approx(68.6167, abs=0.01)
+    assert found["dll_pfd_input_error_ps"] == pytest.approx(3.0, abs=0.05)
+    assert found["dll_lock_time_ns"] == pytest.approx(40.0, abs=1e-3)
+
+
+def test_master_unsettled_correction_prints_no_phase(tmp_path):
+    found, log = run("dll_master_tb", MASTER, tmp_path, known={"ncor_wobble": "3m"})
+    assert "had not settled" in log
+    assert found["dll_lock"] == 1
+    for name in ("dll_settle_time_ns", "dll_static_phase_error_ps", "dll_vctrl_lock_v", "slave_error_ps"):
+        assert name not in found
 
 
 @pytest.mark.parametrize("early", [-30, 45])

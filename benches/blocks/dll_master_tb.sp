@@ -60,7 +60,7 @@ Xsn3 sl2 sl 0 0 sg13_lv_nmos w=1u l=0.13u
 
 .control
 set num_threads=1
-save v(vctrl) v(lock) v(xdll.lin) v(xdll.tap3) v(xdll.refp) v(xdll.fb) v(sin) v(sout)
+save v(vctrl) v(lock) v(xdll.lin) v(xdll.tap3) v(xdll.refp) v(xdll.fb) v(xdll.xcp.ncor) v(sin) v(sout)
 let trel = 3.05e-9
 let period = 1250e-12
 
@@ -84,7 +84,8 @@ else
 * CLOSED LOOP FROM THE START VOLTAGE
 * The run stops 24 periods after lock rises, or at 1 us without lock.
   stop when v(lock) > 0.6
-  tran 50p 1u 0 $&maxstep
+  stop when time > 1u
+  tran 50p 1.5u 0 $&maxstep
   let tl = time[length(time) - 1]
   if tl < 0.99e-6
     let tend = tl + 24*period
@@ -92,7 +93,47 @@ else
     stop when time > $&tend
     resume
   end
-  let tw = time[length(time) - 1] - 3*period
+
+* CORRECTION SETTLING
+* The pump's correction (ncor) has settled once it stays within 1 mV of its mean over the last three
+* periods. While it is still outside in those periods the run goes on 24 periods at a time, up to 1.5 us,
+* so the phase figures below are always read with the correction settled.
+  let band = 1e-3
+  let settled = 0
+  let tries = 0
+  while tries < 40
+    let tw = time[length(time) - 1] - 3*period
+    meas tran nfin avg v(xdll.xcp.ncor) from=$&tw
+    let outside = (abs(v(xdll.xcp.ncor) - nfin) gt band) * (time gt trel)
+    let klast = vecmax(outside * vector(length(time)))
+    if time[klast] < tw
+      let settled = 1
+      break
+    end
+    if tl > 0.99e-6
+      break
+    end
+    let tend = time[length(time) - 1] + 24*period
+    if tend > 1.5e-6
+      break
+    end
+    delete all
+    stop when time > $&tend
+    resume
+    let tries = tries + 1
+  end
+  if settled > 0
+    let tset = trel
+    if klast > 0
+      let d0 = abs(v(xdll.xcp.ncor)[klast] - nfin) - band
+      let d1 = band - abs(v(xdll.xcp.ncor)[klast + 1] - nfin)
+      let tset = time[klast] + (time[klast + 1] - time[klast])*d0/(d0 + d1)
+    end
+    let tsn = (tset - trel)*1e9
+    echo "dll_settle_time_ns = $&tsn"
+  else
+    echo "the correction had not settled by the end of the run, so no phase figure is printed"
+  end
 
 * LOCK
   meas tran lkmax max v(lock) from=5n
@@ -105,11 +146,14 @@ else
     echo "dll_lock = 0"
     echo "lock did not rise, so dll_lock_time_ns is not printed"
   end
-  meas tran vcl avg v(vctrl) from=$&tw
-  echo "dll_vctrl_lock_v = $&vcl"
+  if settled > 0
+    meas tran vcl avg v(vctrl) from=$&tw
+    echo "dll_vctrl_lock_v = $&vcl"
+  end
 
 * STATIC PHASE ERROR
 * signed, tap3 edge minus the line-input edge one period earlier, minus 1250 ps
+  if settled > 0
   meas tran la when v(xdll.lin)=0.6 rise=1 td=$&tw
   let tb = la + 0.6e-9
   meas tran lb when v(xdll.tap3)=0.6 rise=1 td=$&tb
@@ -165,6 +209,7 @@ else
   echo "slave_delay_fall_input_ps = $&sf"
   echo "slave_delay_ps = $&sdel"
   echo "slave_error_ps = $&serr"
+  end
 
 end
 .endc
