@@ -74,17 +74,17 @@ def test_master_known_figures(tmp_path, tap_rise, tap_fall, first, second, slave
     assert fall == pytest.approx(slave_fall, abs=0.05)
     assert slave == pytest.approx((slave_rise + slave_fall) / 2, abs=0.05)
     assert slave_error == pytest.approx(error, abs=0.05)
-    assert found["dll_settle_time_ns"] == pytest.approx(38.6167, abs=0.01)
+    assert found["dll_settle_time_ns"] == pytest.approx(38.7833, abs=0.01)
 
 
-# ncor leaves the 1 mV band for the last time on the falling side of its triangle, or on its ramp at
-# 29.6667 ns when the triangle stays inside; start is released at 3.05 ns
+# ncor leaves the 0.5 mV band for the last time on the falling side of its triangle, or on its ramp at
+# 29.8333 ns when the triangle stays inside; start is released at 3.05 ns
 @pytest.mark.parametrize("bump, at, settle", [
-    ("3m", "40n", 38.6167),
-    ("-3m", "40n", 38.6167),
-    ("1.5m", "40n", 38.2833),
-    ("0.5m", "40n", 26.6167),
-    ("3m", "55n", 53.6167),
+    ("3m", "40n", 38.7833),
+    ("-3m", "40n", 38.7833),
+    ("1m", "40n", 38.45),
+    ("0.4m", "40n", 26.7833),
+    ("3m", "55n", 53.7833),
 ])
 def test_master_settle_known_time(tmp_path, bump, at, settle):
     found, _ = run("dll_master_tb", MASTER, tmp_path, known={"ncor_bump": bump, "ncor_at": at})
@@ -93,9 +93,9 @@ def test_master_settle_known_time(tmp_path, bump, at, settle):
 
 
 def test_master_late_excursion_extends_the_run(tmp_path):
-    # a triangle inside the three periods read moves the read 24 periods on
+    # a triangle inside the 64 periods before the end moves the read on, 24 periods at a time
     found, log = run("dll_master_tb", MASTER, tmp_path, known={"ncor_at": "70n"})
-    assert found["dll_settle_time_ns"] == pytest.approx(68.6167, abs=0.01)
+    assert found["dll_settle_time_ns"] == pytest.approx(68.7833, abs=0.01)
     assert found["dll_pfd_input_error_ps"] == pytest.approx(3.0, abs=0.05)
     assert found["dll_lock_time_ns"] == pytest.approx(40.0, abs=1e-3)
 

@@ -95,18 +95,20 @@ else
   end
 
 * CORRECTION SETTLING
-* The pump's correction (ncor) has settled once it stays within 1 mV of its mean over the last three
-* periods. While it is still outside in those periods the run goes on 24 periods at a time, up to 1.5 us,
-* so the phase figures below are always read with the correction settled.
-  let band = 1e-3
+* The pump's correction (ncor) has settled once it stays within 0.5 mV of its mean over the last three
+* periods for 64 periods before the end. Until then the run goes on 24 periods at a time, up to 1.5 us,
+* so the phase figures below are always read with the correction settled. The 64 periods catch a slow
+* tail that moves less than the band in the periods read.
+  let band = 0.5e-3
   let settled = 0
   let tries = 0
-  while tries < 40
+  while tries < 60
     let tw = time[length(time) - 1] - 3*period
+    let tquiet = time[length(time) - 1] - 64*period
     meas tran nfin avg v(xdll.xcp.ncor) from=$&tw
     let outside = (abs(v(xdll.xcp.ncor) - nfin) gt band) * (time gt trel)
     let klast = vecmax(outside * vector(length(time)))
-    if time[klast] < tw
+    if time[klast] < tquiet
       let settled = 1
       break
     end
