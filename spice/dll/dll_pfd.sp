@@ -170,9 +170,9 @@ Xk2 o ob vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 .subckt dll_pfd_drv_dn q o ob vdd vss
 Xs q a b vdd vss dll_pfd_split
 Xpo o a vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1
-Xno o a vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+Xno o a vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xpb ob b vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1
-Xnb ob b vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+Xnb ob b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xk1 ob o vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1         ; each falls once the other is high
 Xk2 o ob vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 .ends dll_pfd_drv_dn

@@ -56,10 +56,21 @@ The figures in parentheses are the earlier ones with the old drivers and equal l
 Every corner locks within 1 µs with vctrl inside 0.45 to 0.80 V, and the slave error stays far inside 25 ps. The static phase error fell by 8 to 11 ps at every corner but meets its 3 ps budget at none (dll-static-phase-error.md, fifth look):
 
 - The pump's correction loop has not followed vctrl from the start voltage when the bench reads. At tt the PFD input error is +6.8 ps although the pump alone balances at +0.1 ps at that vctrl. Runs of 900 ns (scratch) still show sense 16 mV (tt) and 67 mV (ss) above vctrl at the end.
-- At ff the line's rising edges run 23 ps longer over a period than its falling ones, which adds about +11 ps to the rise and fall average that the static phase error takes.
+- At ff the line's rising edges run 23 ps longer over a period than its falling ones, which adds about +11 ps to the rise and fall average that the static phase error takes. Most of that difference comes from lin's 47 % duty, not from the drawn line (dll-pfd-both-edges.md).
 - At ss the new drivers cost the settling after lock. The loop locks at 617 ns against 480 ns before, and the PFD input error is still rising when lock is declared. It climbs from +1.6 to +5.3 ps over the 22 periods read, so the spread after lock is 3.7 ps against the 2 ps allowed. The likeliest reason is the lower charge slope (30 aC/ps at ss). That was not run further.
 
 ## Checks
 
 - The bench's measurement has known-answer tests in tests/test_block_measures.py: a stand-in (tests/cases/dll_pfd_drv_tb_standin.sp) with straight ramps that cross at given voltages, two sets of four distinct crossings with the worst of each pair in either order, a stuck up gate that must print no figure, and a missing stand-in that must fail.
 - dll_cp is unchanged, so benches/cp.sp, dll_cp_tb and the pump fault are as before. `signoff sim signoff/solidstrobe.toml cp` gave 0.0014 / 0.0088 / 0.0007 % nominal at tt / ss / ff and 0.059 to 1.14 % over the 20 samples at tt. dll_cp_tb gave the figures of cp-design.md again. tests/faults/pump_correction_on_replica.patch applies to a copy and makes cp_mismatch 15.2 / 12.2 / 20.1 % against 2 %.
+
+## Both-edge PFD
+
+With the falling-edge detector (dll-pfd-both-edges.md) the driver cells are fed from the OR of the two detectors' flops instead of a flop's output. The dn pair's crossing at the end of a pulse then fell to 0.849 V at ss, below 0.85 V (dll_pfd_drv_tb at vch 0.55876 V, run of 2026-12-22, 19 CPU s). It did not move with the falling-edge detector held in reset, nor with a buffer or a 0.6/0.3 µm inverter after the OR, while the old PFD gave 0.929 V on the same pump. The dn pair's output NMOS went from 1.2 to 1.0 µm, which gives:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| pfd_drv_up_worst_v | 0.225 V | 0.200 V | 0.222 V |
+| pfd_drv_dn_worst_v | 0.957 V | 0.905 V | 1.006 V |
+
+dll_pfd_drv_tb by `signoff sim` on a scratch configuration, vch 0.50653 / 0.55876 / 0.45825 V, runs of 2026-12-22, schematic, 16 to 20 CPU s each. pfd_cp_zero_offset_ps was not rerun with the new PFD.
