@@ -39,6 +39,8 @@ Runs of 2026-12-19 by `signoff sim` on the bench named, schematic of dll_cp. Mis
 | cp_current_ua, charge into the 4 pF filter over 200 ps | 19.2 | 15.5 | 23.7 | benches/blocks/dll_cp_tb.sp |
 | cp_supply_ua, idle | 131.7 | 100.9 | 170.2 | benches/blocks/dll_cp_tb.sp |
 
+With the sense return and preset (dll-correction-settling.md), `signoff sim signoff/solidstrobe.toml cp` gave 0.049 / 0.098 / 0.041 % nominal at tt / ss / ff, and 0.10 to 1.13 / 0.07 to 1.25 / 0.08 to 1.36 % over the 20 samples (runs of 2026-12-22, about 15 CPU s each). The nominal figure grew, most likely from the amplifier's systematic offset now driving 25 kΩ (not split further). tests/faults/pump_correction_on_replica.patch still applies to a copy and gives 15.2 % nominal and 14.4 to 16.1 % over the samples at tt. The other rows of the table are from the circuit before that change.
+
 Mismatch breakdown at vctrl = 0.6 V, both sources on, 20 samples at tt, σ in % of 20 µA (scratch bench reading device currents, schematic; not a project bench):
 
 | item | σ | budget |
@@ -60,7 +62,8 @@ A sample's header loads the kit's mismatch sections (mos_tt_mismatch, res_typ_mi
 - up and dn are active high, DC-coupled gate loads: about 5 fF on up and up_b (PMOS switch 2.5/0.13 µm), about 2 fF on dn and dn_b (0.8/0.13 µm), estimates from gate area. up_b and dn_b must be true complements; the block takes no timing from its own edges.
 - vctrl sees about 0.35 pF inside the block (error amp and buffer inputs, switch drains), from a 1 ns up pulse at tt (scratch run). That share of the pump charge never reaches the external filter, so cp_current_ua reads about 3 % low against the source's DC current (19.8 µA at tt). Count it as part of the loop filter.
 - Pump current follows the rppd reference: about 19.8 µA tt, 15.7 µA ss, 24.8 µA ff (DC, source device).
-- Before the compensation moved to ncor (dll-correction-settling.md), the correction loop crossed over at 0.63 to 2.5 MHz with 72 to 82° phase margin and 8.8 to 14.6 dB gain margin (ac of the error loop opened at the amplifier's sense input, scratch runs at tt, ss, ff and vctrl 0.35, 0.6, 0.85 V). It tracks vctrl slowly: a 10 mV step settles to 1 mV in 150 to 670 ns, and after vctrl jumps from 1.0 to 0.6 V the sense node is back within 3 mV after 0.88 µs (tt), 1.4 µs (ss), 0.56 µs (ff) (scratch transients). Until then the main sink is off by up to the whole correction range, so the DLL should release start only after the correction has followed the start voltage, and its lock figures should allow for this settling.
+- With the dominant pole on ncor and sense returned to vctrl, the correction loop crosses over at 0.44 to 2.5 MHz with 60 to 79° phase margin and 24 to 41 dB gain margin, and 41 to 56 dB of gain at 1 kHz (the same ac with the loop opened at the amplifier's sense input, scratch runs at tt, ss, ff and vctrl 0.35, 0.6, 0.85 V, 2026-12-22). The lowest margin is at vctrl 0.6 V, where both input pairs conduct. Its settling from the start voltage is in dll-correction-settling.md.
+- Before the compensation moved to ncor, the correction loop crossed over at 0.63 to 2.5 MHz with 72 to 82° phase margin and 8.8 to 14.6 dB gain margin (ac of the error loop opened at the amplifier's sense input, scratch runs at tt, ss, ff and vctrl 0.35, 0.6, 0.85 V). It tracks vctrl slowly: a 10 mV step settles to 1 mV in 150 to 670 ns, and after vctrl jumps from 1.0 to 0.6 V the sense node is back within 3 mV after 0.88 µs (tt), 1.4 µs (ss), 0.56 µs (ff) (scratch transients). Until then the main sink is off by up to the whole correction range, so the DLL should release start only after the correction has followed the start voltage, and its lock figures should allow for this settling.
 - The dump node droops about 30 mV in a 1 ns single-sided pulse and recovers over a few ns. At lock only both-on reset pulses occur, which leave dump's current unchanged.
 
 ## Not done
