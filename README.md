@@ -28,19 +28,19 @@ The master and slave delay lines are drawn (`layout/dll_lines.py`, doc/dll_lines
 | bus timing margin, smaller side, 1e-12 estimate, with the DLL term | ≥ 0.2 UI at ss (stretch 0.3) | 0.358 UI | 0.332 UI | 0.338 UI | model, `blocks` in the `.ci/run` of 76a85bf |
 | bus voltage margin, 1e-12 estimate | ≥ 100 mV at ss | 324 mV | 294 mV | 357 mV | model, `blocks` in the `.ci/run` of 76a85bf |
 | reset to trained | ≤ 80 µs | 50.41 µs | 50.60 µs | 50.58 µs | model and logic, `blocks` in the `.ci/run` of 76a85bf |
-| slave edge from the quarter period, closed DLL | ≤ 25 ps | 2.8 ps | 7.2 ps | 10.0 ps | extracted lines, `blocks` (`dll_master_tb`) in the `.ci/run` of 76a85bf |
+| slave edge from the quarter period, closed DLL | ≤ 25 ps | 0.7 ps | 6.5 ps | 6.6 ps | extracted lines, `dll_master_tb` by `signoff sim` (runs of 2026-12-22) |
 | slave line from a quarter of the master line, open loop | ≤ 25 ps | 0.40 ps | 0.08 ps | 0.84 ps | extracted lines, `slave` of dll_lines.toml (run F) |
-| pump mismatch after correction, nominal | ≤ 2 % | 0.0014 % | 0.0088 % | 0.0007 % | schematic, `cp` (run of 2026-12-20 before the layout; dll_cp unchanged) |
-| pump mismatch after correction, worst of 20 seeds | ≤ 2 % | 1.14 % | 0.96 % | 1.43 % | schematic, `cp` (as above) |
+| pump mismatch after correction, nominal | ≤ 2 % | 0.049 % | 0.098 % | 0.041 % | schematic, `cp` (runs of 2026-12-22) |
+| pump mismatch after correction, worst of 20 seeds | ≤ 2 % | 1.13 % | 1.25 % | 1.36 % | schematic, `cp` (as above) |
 | slicer offset after trim, worst of 30 seeds | ≤ 10 mV (stretch 5) | 2.03 mV | 2.03 mV | 2.66 mV | schematic, `slicer` (as above; slicer unchanged) |
 | slicer offset before trim, worst of 30 seeds | reported | 42.0 mV | 39.3 mV | 49.0 mV | schematic, `slicer` (as above) |
 | logic bench failures / cases / unknown outputs after reset | 0 / ≥ 3 / 0 | 0 / 1223 / 0 | | | Icarus, `logic` in the `.ci/run` of 76a85bf |
 | logic through the OpenROAD flow: routing violations, setup and hold slack at slow / fast, 5 % derate | 0 violations, slack ≥ 0, derate ≥ 5 % | 0 violations; setup +0.501 / +2.876 ns, hold +0.277 / +0.027 ns; derate 5.00 % | | | routed logic with extracted wiring, `flow` in the `.ci/run` of 76a85bf (eye_train with its band pairing; run D of doc/flow.md is the run before it) |
 | logic size: flip-flops, cells out of the flow's synthesis, instances after the clock tree | 2,500 / 12,000 / 18,000 (architecture) | 2,452 / 11,675 / 14,863 | | | the same flow run (flow/synth.tcl's netlist) |
-| DLL lock time from the start voltage, lane's bias loads | ≤ 1 µs | 454 ns | 617 ns | 374 ns | extracted lines, `blocks` (`dll_master_tb`) in the `.ci/run` of 76a85bf |
-| DLL static phase error at lock | budget 3 ps | +7.1 ps | +3.25 ps | +13.45 ps | extracted lines, `blocks` (`dll_master_tb`) in the `.ci/run` of 76a85bf |
-| vctrl at lock | 0.45 to 0.80 V | 0.505 V | 0.558 V | 0.457 V | extracted lines, `blocks` (`dll_master_tb`) in the `.ci/run` of 76a85bf |
-| PFD steering gates' crossing, up pair / dn pair | below 0.3 V / above 0.85 V | 0.223 / 0.972 V | 0.202 / 0.929 V | 0.224 / 1.004 V | schematic, `blocks` (`dll_pfd_drv_tb`) in the `.ci/run` of 76a85bf |
+| DLL lock time from the start voltage, lane's bias loads | ≤ 1 µs | 589 ns | 727 ns | 479 ns | extracted lines, `dll_master_tb` by `signoff sim` (runs of 2026-12-22) |
+| DLL static phase error, correction settled | budget 3 ps | -1.3 ps | 0.0 ps | +0.8 ps | extracted lines, `dll_master_tb` by `signoff sim` (runs of 2026-12-22) |
+| vctrl at lock, correction settled | 0.45 to 0.80 V | 0.506 V | 0.558 V | 0.458 V | extracted lines, `dll_master_tb` by `signoff sim` (runs of 2026-12-22) |
+| PFD steering gates' crossing, up pair / dn pair | below 0.3 V / above 0.85 V | 0.225 / 0.957 V | 0.200 / 0.905 V | 0.222 / 1.006 V | schematic, `dll_pfd_drv_tb` by `signoff sim` at the settled lock vctrl (runs of 2026-12-22) |
 | master phase error at the start / end of data | budget 2 ps | −1.0 / +1.1 ps | +0.4 / +1.9 ps | −5.5 / −1.5 ps | extracted lines, `lane` in the `.ci/run` of 76a85bf |
 | lane's sampling edges from the model's instants (strobe_path_tb at the trained codes), largest | ≤ 10 ps (project row) | 8.48 ps | 7.17 ps | 13.22 ps | extracted lines and schematic, `lane` in the `.ci/run` of 76a85bf |
 | largest fine deskew step, seven major carries | ≤ 8 ps at ss | 8.56 ps | 9.13 ps | 8.70 ps | schematic deskew, `blocks` (`deskew_step_tb`) in the `.ci/run` of 76a85bf |
@@ -58,7 +58,7 @@ The drawn lines, from `signoff run signoff/dll_lines.toml` (run F, extracted lay
 | dll_master_line | 29.37 x 8.91 um | 261.7 um² | 35.2 fF | 0 | 50 devices, 10 ports |
 | dll_slave_line | 6.13 x 8.91 um | 54.6 um² | 7.18 fF | 0 | 10 devices, 6 ports |
 
-Rows that name the `.ci/run` of 76a85bf come from that run on a clean clone (2026-12-21 18:29, 8 cores, empty HOME), on the circuits as committed with this README: one strobe path shared by strobe_path_tb, dll_master_tb and the read deck, the lane started at the master's closed-loop lock voltage, and eye_train pairing R's and F's bands. The earlier runs, of 2026-12-20 on the circuits before those changes:
+The DLL rows that name runs of 2026-12-22 are of the master as committed now, with both edges compared in the PFD and the pump's correction preset, held and read once settled (doc/notes/dll-correction-settling.md); the lane, model and logic rows were not rerun on it. Rows that name the `.ci/run` of 76a85bf come from that run on a clean clone (2026-12-21 18:29, 8 cores, empty HOME), on the circuits as committed with this README: one strobe path shared by strobe_path_tb, dll_master_tb and the read deck, the lane started at the master's closed-loop lock voltage, and eye_train pairing R's and F's bands. The earlier runs, of 2026-12-20 on the circuits before those changes:
 
 - Run D: `signoff sim signoff/solidstrobe.toml lane --corner C` at tt, ss and ff, run side by side from 15:52. The read CPU was 2111 / 1996 / 2348 s and each whole lane about 3900 CPU s.
 - Run E: `signoff sim signoff/solidstrobe.toml blocks --corner C` at tt, ss and ff, from 16:57, about 1500 to 1700 CPU s a corner.

@@ -61,3 +61,7 @@ dll_lock is 1 in every run. The pulse columns are the bench as it stands and agr
 
 - The bench still takes 507 to 629 CPU s a run. Its cost is set by the simulated time and the number of transistors, so 5 minutes needs a shorter lock from the start voltage or fewer devices in the master, which are design changes, not bench changes.
 - With the lines extracted, the 20 ps step is no longer within 0.5 ps of a 10 ps step. From 20 to 10 ps the static phase error moves by +0.75 ps at tt and +1.25 ps at ff, the PFD input error by +0.7 and +1.0 ps, and the lock time by one period at both. ss was not run at 10 ps.
+
+## Both-edge PFD and a settled read
+
+Since the PFD compares both edges (200 more transistors, dll-pfd-both-edges.md) and the bench runs until the pump's correction has settled (dll-correction-settling.md), dll_master_tb takes 1348 / 1672 / 1058 CPU s at tt / ss / ff (runs of 2026-12-22 by `signoff sim` on a scratch configuration, lines extracted), against 610 / 629 / 507 CPU s before. Its simulated time is now set by the correction's settling, 731 / 1025 / 506 ns after start, plus the 64 quiet periods the read waits for.

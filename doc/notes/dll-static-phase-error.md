@@ -75,7 +75,7 @@ The PFD's output stages now make before they break (dll-pump-drivers.md), and th
 | static phase error less PFD input error, rin at 2 fF | +4.65 ps | +4.24 ps | +13.96 ps |
 | the same, rin at 1.25 fF (kept) | +0.14 ps | −1.71 ps | +10.84 ps |
 
-refp and fb rise on the line's falling edges, because each segment inverts. With equal loads on rin and lin the reference segment lagged the output stage by 2.4 to 4.4 ps on that edge, and half the line's rise and fall difference adds +2.25 ps at tt and +11.5 ps at ff. One fF on rin moves the figure by about 6 ps. rin feeds only the reference segment, and its wire load was cut to 1.25 fF. That leaves +0.14 ps at tt and −1.71 ps at ss. Stronger segment inverters on rin were tried first (scratch, tt). They load the starved cell ahead of them and moved rin's edges by 17 to 36 ps, so they were dropped. The line's rise and fall difference at ff is in the drawn line and cell, which this look did not change.
+refp and fb rise on the line's falling edges, because each segment inverts. With equal loads on rin and lin the reference segment lagged the output stage by 2.4 to 4.4 ps on that edge, and half the line's rise and fall difference adds +2.25 ps at tt and +11.5 ps at ff. One fF on rin moves the figure by about 6 ps. rin feeds only the reference segment, and its wire load was cut to 1.25 fF. That leaves +0.14 ps at tt and −1.71 ps at ss. Stronger segment inverters on rin were tried first (scratch, tt). They load the starved cell ahead of them and moved rin's edges by 17 to 36 ps, so they were dropped. The line's rise and fall difference at ff was put down here to the drawn line and cell. The sixth look shows that most of it comes from lin's 47 % duty (dll-pfd-both-edges.md).
 
 dll_master_tb, `signoff sim` on a scratch configuration with the blocks bench's leaf cells and both lines extracted, runs of 2026-12-21:
 
@@ -108,4 +108,43 @@ At the crossed corners (benches/crossed/crossed.toml's dll_master_tb by `signoff
 
 vctrl at lock at ff_hot stays below the 0.45 V bottom of its window, as in run 3 (0.401 V). ss_rc_bcs and ff_rc_wcs were not run.
 
-Status: best figures +7.1 / +3.25 / +13.45 ps at tt / ss / ff (kept circuit, bench reading), against 3 ps. The remaining terms are the correction loop's lag behind the start voltage, which the start voltage and the moment of release set, and the drawn line's rise and fall difference at ff. The row stays open.
+Status at the fifth look: +7.1 / +3.25 / +13.45 ps at tt / ss / ff (bench reading), against 3 ps. The terms named then were the correction loop's lag behind the start voltage and the drawn line's rise and fall difference at ff. The second was wrong (sixth look).
+
+## Sixth look: both edges, and the error read with the correction settled
+
+Two changes went in together (runs of 2026-12-22, dll_master_tb and scratch copies of it by `signoff sim` on a scratch configuration with the blocks bench's leaf cells, both lines extracted, every other block schematic):
+
+- dll_pfd compares both edges (dll-pfd-both-edges.md). The rise and fall difference at ff comes mostly from lin's 47 % duty, not from the drawn line or ripple on vbp, and a detector on each edge pair puts the loop where the two errors cancel.
+- dll_cp's correction loop no longer slews behind vctrl, is preset while start is high and held while the line slews, and dll_master_tb reads the phase only once the correction has settled (dll-correction-settling.md).
+
+A 1 µs closed-loop run with the new PFD and the new compensation, before the hold and the 128-period lock count, shows how far the reading moves as the correction settles (scratch copy of dll_master_tb printing every 50 ns; 1753 / 1730 / 1824 CPU s at tt / ss / ff):
+
+| static phase error | tt | ss | ff |
+|---|---|---|---|
+| at 450 ns | +8.55 ps | +8.9 ps | −2.7 ps |
+| at 550 ns | −2.25 | +11.0 | −0.3 |
+| at 750 ns | −1.4 | +0.45 | +0.1 |
+| at 950 ns | −0.8 | −0.45 | +0.05 |
+| fb − refp, rising / falling edges, at 950 ns | −0.6 / +3.3 ps | +1.5 / +1.7 ps | −6.1 / +8.5 ps |
+| lock (64 periods) | 373 ns | 441 ns | 318 ns |
+
+At ff the two detectors now hold the rising and falling PFD input errors at −6.1 and +8.5 ps, and the line's average lands within 0.1 ps of a period.
+
+The bench as committed (hold, lock after 128 periods in the window, phase read once ncor has stayed within 0.5 mV of its final value for 64 periods):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| dll_lock | 1 | 1 | 1 |
+| dll_lock_time_ns | 589.48 | 726.53 | 478.92 |
+| dll_settle_time_ns | 731.37 | 1025.4 | 506.17 |
+| dll_static_phase_error_ps | -1.3 | 0.0 | +0.8 |
+| dll_pfd_input_error_ps (rising edges) | -1.1 | +2 | -5.7 |
+| dll_error_spread_after_lock_ps | 2.2 | 2.8 | 1 |
+| dll_vctrl_lock_v | 0.50641 | 0.55845 | 0.45819 |
+| slave_delay_ps | 312.8 | 314 | 313.8 |
+| slave_error_ps | 0.7 | 6.5 | 6.6 |
+| CPU s | 1348 | 1672 | 1058 |
+
+strobe_path_tb started at that vctrl, code 64, coarse 0 (`signoff sim` on the scratch configuration with the cells strobe_path_tb places, 2026-12-22): strobe_path_rise_ps 2210 / 2019.2, strobe_path_fall_ps 2216.2 / 2026.4 and strobe_clk_rises_on_dqs_rise 1 / 1 at tt / ff, vctrl over the measured cycle 0.50813 / 0.45863 V (143 / 171 CPU s). ss was not run.
+
+Status: -1.3 / 0.0 / +0.8 ps at tt / ss / ff, within 3 ps at every corner with the correction settled, so the row leaves signoff/pending. The crossed corners were not rerun (crossed_dll_static_phase stays). dll_lock still rises before the correction has settled (dll-correction-settling.md).
