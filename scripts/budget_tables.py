@@ -188,7 +188,7 @@ def model_figures(run):
     timing, voltage = bus.margins(codes, Q_1E12, dll=params.has_dll_term())
     sides = [model_sides(bus, codes, LANE_LINE, edge) for edge in (0, 1)]
     shifts = None
-    if params.has_dll_term():
+    if params.has_dll_term() and params.adds_dll_term():
         shifts = [1e12 * float(params.dll_shift(edge, codes["coarse"][LANE_LINE], codes["fine"][LANE_LINE]))
                   for edge in (0, 1)]
     return {"write": write_eye(params), "timing_ps": [1e12 * timing[LANE_LINE, edge] for edge in (0, 1)],

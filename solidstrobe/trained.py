@@ -146,6 +146,8 @@ def corner_params(corner, found):
                         "offsets of slicers 2 to 17 are model assumptions"}
     fields |= found["read"] | found["write"] | decision_fields(found["slicer"])
     fields |= clock_fields(clock_delays(found["strobe"]))
+    # strobe_path_tb runs its own master, so its delays hold the master's static phase error already
+    fields["clock_delay_closed_loop"] = True
     fields |= {"line_skew_s": list(LINE_SKEW_S), "fine_step_s": 1e-12 * fine_step_ps,
                "fine_carry_codes": list(CARRIES),
                "fine_carry_step_s": [[1e-12 * step for step in carries["steps"][low]] for low in CARRIES],

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from solidstrobe.model.budget import budget, sampling_margins
+from solidstrobe.model.budget import budget, dll_line, sampling_margins
 from solidstrobe.model.bus import Bus, DecisionTable
 from solidstrobe.model.csvfile import CsvError, read_pulse_csv
 from solidstrobe.model.decide import lock_cycles, read_decide, reset_to_trained_us, write_tables
@@ -350,6 +350,32 @@ def test_budget_dll_term_moves_the_instant_by_its_sign(error, margin):
     assert result["timing_margin_ui"] == pytest.approx(margin / UI, abs=2e-6)
     assert result["dll_shift_worst_ps"] == pytest.approx(1e12 * error * 0.8, abs=1e-9)
     assert sampling_margins(params, codes) == pytest.approx(sampling_margins(Params(**hand_params()), codes))
+
+
+@pytest.mark.parametrize("error", [12.5e-12, -12.5e-12])
+def test_budget_closed_loop_delays_take_no_dll_term(error):
+    # The same point as above with the clock delays measured behind a running master: the margin is the
+    # bare 275.9955 ps side less the 19.06 ps allowance whatever the error's sign, and the shifts are zero.
+    codes = {"vref": 107, "coarse": [1] * 9, "fine": [40] * 9, "trim": [32] * 18}
+    params = Params(**hand_params(dll_phase_error_s=error, dll_fine_cells_s=[287.5e-12, 287.5e-12],
+                                  clock_delay_closed_loop=True))
+    result = budget(params, codes)
+    assert result["timing_margin_ui"] == pytest.approx(256.9355e-12 / UI, abs=2e-6)
+    assert result["dll_shift_ps"] == [0.0] * 18
+    assert "no DLL term" in dll_line(params)
+
+
+def test_budget_closed_loop_without_dll_fields():
+    bare = {key: value for key, value in hand_params().items() if not key.startswith("dll_") or key == "dll_lock_ns"}
+    params = Params(**bare, clock_delay_closed_loop=True)
+    codes = {"vref": 107, "coarse": [1] * 9, "fine": [40] * 9, "trim": [32] * 18}
+    assert budget(params, codes)["timing_margin_ui"] == pytest.approx(256.9355e-12 / UI, abs=2e-6)
+
+
+@pytest.mark.parametrize("value", [1, "true", None])
+def test_params_closed_loop_flag_must_be_true_or_false(value):
+    with pytest.raises(ParamsError, match="clock_delay_closed_loop"):
+        Params(**hand_params(clock_delay_closed_loop=value))
 
 
 def test_budget_command_without_dll_term_fails():

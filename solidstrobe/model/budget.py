@@ -13,7 +13,7 @@ def budget(params, codes=None, q=Q_1E12):
     The worst slicer sets each figure. Timing: the smaller side of the trained point to the edge of
     the worst-case DBI eye, taken at VREF widened by q times the input noise, the residual offset and
     half a VREF step, less q times the clock's random jitter, half a fine step and the duty error, with
-    each sampling instant moved by the DLL's static phase error.
+    each sampling instant moved by the DLL's static phase error where the clock delays do not hold it.
     Voltage: the smaller opening at VREF over the trained point moved by that timing allowance,
     less the same voltage allowance."""
     bus = Bus(params)
@@ -22,7 +22,7 @@ def budget(params, codes=None, q=Q_1E12):
     worst_t = np.unravel_index(np.argmin(timing), timing.shape)
     worst_v = np.unravel_index(np.argmin(voltage), voltage.shape)
     shifts = [1e12 * float(params.dll_shift(edge, codes["coarse"][line], codes["fine"][line]))
-              for line in range(LINES) for edge in range(2)]
+              if params.adds_dll_term() else 0.0 for line in range(LINES) for edge in range(2)]
     return {
         "timing_margin_ui": float(timing[worst_t] / params.ui_s),
         "voltage_margin_mv": float(1e3 * voltage[worst_v]),
@@ -44,8 +44,8 @@ def write_eye(params):
 
 def sampling_margins(params, codes):
     """Each slicer's smaller side to the worst-case DBI eye at VREF, with no noise, allowance or DLL term:
-    seconds, [line, edge]. The lane prints these beside the transistor sampling margins; its read starts
-    the master at the run's vctrl, so it has no static phase error to carry."""
+    seconds, [line, edge]. The lane prints these beside the transistor sampling margins; its read runs its
+    own master, as strobe_path_tb does, so both already hold the master's static phase error."""
     timing, _ = Bus(params).margins(codes, 0.0, allowances=False, dll=False)
     return timing
 
@@ -64,6 +64,9 @@ def assumptions(params, q=Q_1E12):
 
 
 def dll_line(params):
+    if not params.adds_dll_term():
+        return ("no DLL term: the sampling-clock delays come from strobe_path_tb behind its own running master, so "
+                "they already hold the master's static phase error")
     if not params.has_dll_term():
         return "no DLL term: this parameter file holds no static phase error"
     return (f"DLL static phase error {params.dll_phase_error_s * 1e12:+g} ps of the {2 * params.ui_s * 1e12:g} ps "

@@ -38,6 +38,7 @@ goes with it (edge-aligned read) is launched at the same instant.
 | decision_time_s | s | clock edge to q at [vref][overdrive]; null where it misses the deadline | slicer_decision_tb |
 | deser_deadline_s | s | latest decision after the slicer's clock edge that deser8 still takes: UI less its setup | slicer_decision_tb, mode 1 |
 | dll_lock_ns | ns | master DLL lock time from the start voltage | dll_master_tb |
+| clock_delay_closed_loop | | true where clock_delay_s was measured behind a running master, so it already holds the master's static phase error and the DLL term is not added (optional, false) | strobe_path_tb |
 | dll_phase_error_s | s | master's static phase error, signed, positive when the line is longer than the period (optional) | dll_master_tb |
 | dll_tracked_s | s | starved cells ahead of the sampling clock at every code: the slave segment and the deskew's reference segment (optional) | dll_master_tb, deskew_step_tb |
 | dll_fine_codes | | fine codes at which the deskew's fine cells were measured, rising, two or more (optional) | deskew_step_tb |
@@ -98,6 +99,7 @@ class Params:
     noise_input_v: float = 1.5e-3
     fine_carry_codes: list = None
     fine_carry_step_s: list = None
+    clock_delay_closed_loop: bool = False
     dll_phase_error_s: float = None
     dll_tracked_s: float = None
     dll_fine_codes: list = None
@@ -118,6 +120,10 @@ class Params:
 
     def has_dll_term(self):
         return self.dll_phase_error_s is not None
+
+    def adds_dll_term(self):
+        """Whether the sampling instants still need the master's static phase error added."""
+        return not self.clock_delay_closed_loop
 
     def dll_shift(self, edge, coarse, fine):
         """Move of the sampling instant by the master's static phase error: the error as a fraction of the
@@ -271,6 +277,8 @@ def validate(params):
     if codes[0] != 0 or codes[-1] != CODES - 1 or np.any(codes != np.round(codes)):
         raise ParamsError("clock_fine_codes: whole codes from 0 to 127")
     _array(params, "clock_delay_s", (2, 2, codes.size))
+    if not isinstance(params.clock_delay_closed_loop, bool):
+        raise ParamsError(f"clock_delay_closed_loop: expected true or false, got {params.clock_delay_closed_loop!r}")
     _number(params, "duty_error_s", 0, ui)
     _number(params, "fine_step_s", 0, ui)
     _array(params, "line_skew_s", (LINES,))
