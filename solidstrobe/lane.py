@@ -10,10 +10,10 @@ from . import spice
 from .decks import UI
 from .lanedecks import READ_START, SEEDS, first_write_bit, read_deck, read_pattern, write_deck
 from .measure import (MeasureError, align_and_count, charge_energy, edge_phase, energy_per_bit, eye,
-                      read_wrdata, to_bits)
+                      read_wrdata, threshold_crossings, to_bits)
 from .prbs import prbs7
-from .readback import (combine_parts, crossings, master_phase_errors, prbs7_positions, read_after_settle, read_timing,
-                       slicer_lags)
+from .readback import (combine_parts, crossings, largest, master_phase_by_cycle, master_phase_errors,
+                       phase_line, prbs7_positions, read_after_settle, read_timing, settling_figures, slicer_lags)
 from .model.budget import assumptions, sampling_margins
 from .model.bus import Bus
 from .model.eye import pattern_eye
@@ -102,17 +102,20 @@ def set_param(text, name, value, deck):
 READ_WORDS = 8
 TRANSIENT_START = "Transient op started"
 READ_PARTS = (0,)
-SETTLE = 20e-9
+# The strobe's start kicks vctrl and vbp, and the master recovers with a time constant of 15 to 18 ns, so
+# the first compared bit leaves the memory 90 ns after the strobe's first edge, as strobe_path_tb measures.
+SETTLE = 90e-9
 
 
 def read_part(corner, vctrl, codes, path, offset):
     """One read run: DQ starts at offset in the PRBS7 sequence, words after the settle are compared at the
     alignment the strobe path's delays (path rise and fall, ps, at the codes in use) imply."""
+    settled = READ_START + SETTLE
     # a word sampled this early may still hold bits sent inside the settle; those words are passed over,
     # so the run holds one word more than is compared
-    first_sample = SETTLE + 5e-9
+    first_sample = settled + 5e-9
     stop = first_sample + (READ_WORDS + 1.6) * 8 * PERIOD_PS * 1e-12
-    window = (SETTLE, stop)
+    window = (settled, stop)
     lags = slicer_lags(path["rise"], path["fall"], UI * 1e12)
     clock_delay = 1e-12 * (path["rise"] % PERIOD_PS)
     # A transient start drops the .ic on vctrl, so it counts as no operating point. With 1 Gohm shunts the
@@ -143,16 +146,19 @@ def read_part(corner, vctrl, codes, path, offset):
     sent = read_pattern(int((stop - READ_START) / UI) + 1, offset)
     try:
         errors, bits, first, order = read_after_settle(wave, sent, samples, threshold, READ_WORDS, READ_START, UI,
-                                                       SETTLE, lags)
+                                                       settled, lags)
         timing = read_timing(wave, sent, first, bits, lags, (1e-12 * path["rise"], 1e-12 * path["fall"]),
                              READ_START, UI, threshold)
     except MeasureError as err:
         raise MeasureError(f"{name}: {err}") from None
     try:
         phase_error, phase_error_end = master_phase_errors(time, wave["v(xdll.refp)"], wave["v(xdll.fb)"], threshold,
-                                                           SETTLE)
-    except MeasureError as err:
-        raise MeasureError(f"{name}: {err}") from None
+                                                           settled)
+        strobe_start = threshold_crossings(time, wave["v(dqst)"], wave["v(dqsc)"])[0]
+        cycles = master_phase_by_cycle(time, wave["v(xdll.refp)"], wave["v(xdll.fb)"], threshold, strobe_start)
+        kick, drift = settling_figures(*cycles, settled - strobe_start)
+    except (MeasureError, IndexError) as err:
+        raise MeasureError(f"{name}: {err or 'no strobe edge'}") from None
     shares = {"rx": 1.0, "vref": 1.0, "io": 1.0, "dll": 1 / 8, "strx": 1 / 8}
     energy = energy_per_bit([(charge_energy(q, corner.vdd), shares[supply]) for supply, q in zip(names, charges)],
                             (window[1] - window[0]) / UI)
@@ -164,8 +170,10 @@ def read_part(corner, vctrl, codes, path, offset):
             + " ".join(f"{1e12 * value:+.1f}" for value in timing[f"edge_offsets_{side}"]))
     say(f"{name}: master phase error {1e12 * phase_error:+.2f} ps at the start of data, "
         f"{1e12 * phase_error_end:+.2f} ps at the end")
+    say(f"{name}: master phase error at each reference edge after the strobe's first edge (ns after it: ps): "
+        + phase_line(*cycles))
     return {"errors": errors, "bits": bits, "phase_error": phase_error, "phase_error_end": phase_error_end,
-            "energy": energy, "offset": offset,
+            "phase_kick": kick, "phase_drift": drift, "energy": energy, "offset": offset,
             "shift": first, "pattern": (sent_rows(sent[:first + bits]), first)} | timing
 
 
@@ -194,6 +202,8 @@ def read_lane(corner, vctrl, codes, path):
     figure("info_read_eye_width_ui", worst["eye_width"])
     figure("strobe_path_lane_offset_ps", 1e12 * abs(total["edge_offset"]))
     figure("info_strobe_path_lane_offset_ps", 1e12 * total["edge_offset"])
+    figure("info_master_phase_error_kick_ps", 1e12 * largest([part["phase_kick"] for part in parts]))
+    figure("info_master_phase_error_read_drift_ps", 1e12 * max(part["phase_drift"] for part in parts))
     figure("info_read_cpu_s", cpu)
     figure("info_cpu_s_per_bit", cpu / total["read_bits"])
     return {"read_errors": total["read_errors"], "read_bits": total["read_bits"],

@@ -11,6 +11,9 @@ READ_START = 2e-9
 # sampling-clock edges and released a quarter period after a clk edge, half
 # way to the clkb edge, to meet setup and hold on both.
 RESET_CYCLES = 5
+# strobe_path_tb and the read deck run at one maximum step, because the model's instants come from the
+# bench and the lane's edges are compared with them
+MAX_STEP = "5p"
 
 
 def codes_block(name, value, width, supply="vdd"):
@@ -64,7 +67,7 @@ def memory_line(name, node, bits, start, vdd):
 
 # READ
 
-def read_deck(vdd, vctrl, codes, clock_delay, stop, window, offset=0, shunts=True):
+def read_deck(vdd, vctrl, codes, clock_delay, stop, window, offset=0, shunts=True, klu=False):
     """PRBS7 from the memory over pads and channel into the transistor read path.
 
     codes: deskew, coarse, trim and vref codes; clock_delay: strobe edge to sampling
@@ -145,7 +148,9 @@ def read_deck(vdd, vctrl, codes, clock_delay, stop, window, offset=0, shunts=Tru
     # others' (ss, 2026-12-20); read_part runs a deck again without it when it finds none
     if shunts:
         lines += [".option rshunt=1e9", ""]
-    lines += [".control", "set num_threads=1", f"tran 5p {stop:.4e} 0 25p"]
+    if klu:
+        lines += [".options klu", ""]
+    lines += [".control", "set num_threads=1", f"tran 5p {stop:.4e} 0 {MAX_STEP}"]
     # the io pads return line overshoot to vdd_io through their ESD diodes while the drivers are off,
     # so its net charge can come out positive; only the charge it delivers is counted, none returned
     lines.append("let i_io_out = (i(vio) - abs(i(vio))) / 2")

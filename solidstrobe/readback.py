@@ -184,6 +184,48 @@ def master_phase_errors(time, ref, fb, threshold, start):
     return errors[0], errors[1]
 
 
+def master_phase_by_cycle(time, ref, fb, threshold, first_edge):
+    """fb less ref at the master's PFD inputs, rising edges, at every ref edge after the strobe's first edge
+    whose whole period the wave holds, each paired with the nearest fb edge.
+    Returns (ref edge times less first_edge, errors), both in seconds."""
+    time, ref, fb = (np.asarray(values, dtype=float) for values in (time, ref, fb))
+    if time.size < 2 or ref.shape != time.shape or fb.shape != time.shape:
+        raise MeasureError("master: time, ref and fb missing or of unequal length")
+    if not (np.all(np.isfinite(ref)) and np.all(np.isfinite(fb)) and np.isfinite(first_edge)):
+        raise MeasureError("master: ref, fb or the first strobe edge not finite")
+    refs = crossings(time, ref, threshold)
+    fbs = crossings(time, fb, threshold)
+    if refs.size < 3 or fbs.size == 0:
+        raise MeasureError(f"master: {refs.size} ref and {fbs.size} fb edges")
+    period = float(np.median(np.diff(refs)))
+    refs = refs[(refs > first_edge) & (refs <= time[-1] - period)]
+    if refs.size == 0:
+        raise MeasureError(f"master: no ref edge a whole period inside the wave after {first_edge:.4e} s")
+    nearest = fbs[np.argmin(np.abs(fbs[None, :] - refs[:, None]), axis=1)]
+    errors = nearest - refs
+    if np.any(np.abs(errors) > period / 2):
+        far = refs[np.abs(errors) > period / 2][0]
+        raise MeasureError(f"master: no fb edge within half a period of the ref edge at {far:.4e} s")
+    return refs - first_edge, errors
+
+
+def settling_figures(offsets, errors, settle):
+    """From master_phase_by_cycle: the kick, the error largest in size before settle (seconds after the
+    strobe's first edge), sign kept, and the drift, largest less smallest error from settle on."""
+    offsets, errors = np.asarray(offsets, dtype=float), np.asarray(errors, dtype=float)
+    if offsets.shape != errors.shape or not np.all(np.isfinite(errors)):
+        raise MeasureError("master: cycle times and errors missing, unequal or not finite")
+    before, after = errors[offsets < settle], errors[offsets >= settle]
+    if before.size == 0 or after.size == 0:
+        raise MeasureError(f"master: {before.size} cycles before the settle and {after.size} after it")
+    return largest(before), float(np.max(after) - np.min(after))
+
+
+def phase_line(offsets, errors):
+    """Each cycle's error after the strobe's first edge as 'ns:ps' pairs, for a say() line."""
+    return " ".join(f"{1e9 * offset:.2f}:{1e12 * error:+.2f}" for offset, error in zip(offsets, errors))
+
+
 def combine_parts(parts):
     """Read runs taken together: errors and bits add up, energy per bit is their mean, and the master
     phase errors at the start and the end of the data and the sampling edges' offsets are each the one of

@@ -1,6 +1,8 @@
 from concurrent.futures import ThreadPoolExecutor
 
-from .spice import SimulationError, need
+from .measure import MeasureError, read_wrdata, threshold_crossings
+from .readback import master_phase_by_cycle, phase_line
+from .spice import SimulationError, need, say
 
 PERIOD_PS = 1250.0
 QUARTER_PS = PERIOD_PS / 4
@@ -16,7 +18,21 @@ def strobe_path(corner, vctrl, code, coarse):
                              "strobe_path_tb")
     if rises != 1:
         raise SimulationError("strobe_path_tb: clk does not rise on a rising strobe edge")
+    name = f"path_c{coarse}_{code}"
+    offsets, errors = master_phase(corner.folder / name / "strobe_master.txt", corner.vdd / 2)
+    say(f"{name}: master phase error at each reference edge after the strobe's first edge (ns after it: ps): "
+        + phase_line(offsets, errors))
     return rise, fall
+
+
+def master_phase(path, threshold):
+    """strobe_path_tb's master phase error at each reference edge after the strobe's first edge at the host
+    pads, from the waveforms it writes."""
+    wave = read_wrdata(path, ["v(xdll.refp)", "v(xdll.fb)", "v(dqst)", "v(dqsc)"])
+    strobe = threshold_crossings(wave["time"], wave["v(dqst)"], wave["v(dqsc)"])
+    if strobe.size == 0:
+        raise MeasureError(f"{path}: the strobe never crosses at the host pads")
+    return master_phase_by_cycle(wave["time"], wave["v(xdll.refp)"], wave["v(xdll.fb)"], threshold, strobe[0])
 
 
 def strobe_table(corner, vctrl, codes=(0, 32, 64, 96, 127)):

@@ -5,7 +5,9 @@ import pytest
 
 from solidstrobe import spice
 from solidstrobe.lane import set_param
+from solidstrobe.measure import MeasureError
 from solidstrobe.model import pulses
+from solidstrobe.strobe import master_phase
 from solidstrobe.receiver import floor_mv, parse_decisions, parse_transfer, transfer_figures
 from test_bench_decks import CASES, ROOT
 
@@ -135,7 +137,8 @@ def test_vref_dc_missing_standin_fails(tmp_path):
 
 
 # STROBE_PATH_TB
-# ideal edges on the pad strobe and the sampling clocks; the sixteenth cycle is the measured one
+# ideal edges on the pad strobe and the sampling clocks; the measured cycle, 90 ns after the first edge,
+# is one of the late ones
 
 STROBE = CASES / "strobe_path_tb_standin.sp"
 STROBE_FIGURES = ["strobe_path_rise_ps", "strobe_path_fall_ps", "strobe_path_first_rise_ps", "strobe_split_skew_ps",
@@ -175,6 +178,28 @@ def test_strobe_path_stuck_clock_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         run("strobe_path_tb", STROBE, tmp_path, known={"swing": "0"})
     assert "strobe_path_rise_ps" not in spice.figures((tmp_path / "strobe_path_tb.log").read_text())
+
+
+@pytest.mark.parametrize("lag0, lag1", [(-6.0, -2.0), (9.0, 3.0)])
+def test_strobe_path_master_phase_known_answer(tmp_path, lag0, lag1):
+    # fb less ref at each reference edge t after the strobe's first crossing (tedge), to 0.1 ps; twice the
+    # lag or ref and fb swapped miss by 2 ps or more at every edge, since the lag keeps its sign
+    run("strobe_path_tb", STROBE, tmp_path, known={"lag0": f"{lag0}p", "lag1": f"{lag1}p"})
+    offsets, errors = master_phase(tmp_path / "strobe_master.txt", 0.6)
+    edges = 0.5e-9 + 1.25e-9 * np.arange(1, 80)
+    edges = edges[(edges > 2e-9) & (edges < 2e-9 + 92.5e-9)]
+    lags = 1e-12 * (lag1 + (lag0 - lag1) * np.exp(-edges / 18e-9))
+    assert offsets[:edges.size] == pytest.approx(edges - 2e-9, abs=1e-13)
+    assert errors[:edges.size] == pytest.approx(lags, abs=0.1e-12)
+    assert offsets.size >= 73
+
+
+def test_strobe_path_master_phase_missing_wave_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        master_phase(tmp_path / "strobe_master.txt", 0.6)
+    (tmp_path / "strobe_master.txt").write_text("time v(xdll.refp) v(xdll.fb) v(dqst) v(dqsc)\n1e-9 0 0 0 nan\n")
+    with pytest.raises(MeasureError):
+        master_phase(tmp_path / "strobe_master.txt", 0.6)
 
 
 def test_strobe_path_missing_standin_fails(tmp_path):

@@ -1,13 +1,16 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from solidstrobe.measure import MeasureError
 from solidstrobe.prbs import prbs7
-from solidstrobe.readback import (combine_parts, crossings, deserialiser_bits, largest, master_phase_errors,
-                                  prbs7_positions, read_after_settle, read_errors, read_timing, sampling_instants,
-                                  slicer_lags)
+from solidstrobe.readback import (combine_parts, crossings, deserialiser_bits, largest, master_phase_by_cycle,
+                                  master_phase_errors, phase_line, prbs7_positions, read_after_settle, read_errors,
+                                  read_timing, sampling_instants, settling_figures, slicer_lags)
 
 UI = 625e-12
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def lane_words(sent, rise, fall, words, boundary=3, lead=0, unit=625):
@@ -296,6 +299,49 @@ def test_master_phase_errors_missing_edges_fail():
         master_phase_errors(time, ref, cut, 0.6, 1e-9)
 
 
+def test_master_phase_by_cycle_known_answer():
+    # a kick of -9 ps recovering towards +3 ps; the strobe's first edge at 2.0 ns leaves ref edges 2 to 23
+    errors = [3e-12, 3e-12] + [3e-12 - 12e-12 * np.exp(-k / 4) for k in range(22)]
+    time, ref, fb = pfd_inputs(errors)
+    offsets, found = master_phase_by_cycle(time, ref, fb, 0.6, 2.0e-9)
+    assert offsets == pytest.approx(0.3e-9 + 1.25e-9 * np.arange(2, 24) - 2.0e-9, abs=0.1e-12)
+    assert found == pytest.approx(errors[2:], abs=0.5e-12)
+    swapped = master_phase_by_cycle(time, fb, ref, 0.6, 2.0e-9)[1]
+    assert swapped == pytest.approx(-np.array(errors[2:]), abs=0.5e-12)
+    assert phase_line(offsets[:2], found[:2]) == "0.80:-9.00 2.05:-6.35"
+
+
+def test_master_phase_by_cycle_missing_or_garbled_input_fails():
+    time, ref, fb = pfd_inputs([5e-12] * 10)
+    for bad in (np.zeros_like(time), fb[:-1], np.where(time > 4e-9, np.nan, fb)):
+        with pytest.raises(MeasureError):
+            master_phase_by_cycle(time, ref, bad, 0.6, 1e-9)
+    with pytest.raises(MeasureError):
+        master_phase_by_cycle(time, ref, fb, 0.6, 20e-9)
+    # fb a whole period late from edge 6 on, so those ref edges have no fb edge within half a period
+    late = pfd_inputs([5e-12] * 6 + [700e-12] * 4)[2]
+    with pytest.raises(MeasureError):
+        master_phase_by_cycle(time, ref, late, 0.6, 1e-9)
+
+
+@pytest.mark.parametrize("kick, other", [(-9e-12, 4e-12), (9e-12, -4e-12)])
+def test_settling_figures(kick, other):
+    offsets = 1e-9 * np.arange(10)
+    errors = np.array([other, kick, other / 2, 0.0, 1e-12, 2e-12, 1.5e-12, 3e-12, 2.5e-12, 2e-12])
+    assert settling_figures(offsets, errors, 4.5e-9) == (kick, pytest.approx(2e-12))
+    assert settling_figures(offsets, errors, 3.5e-9)[1] == pytest.approx(3e-12)
+
+
+def test_settling_figures_need_cycles_on_both_sides():
+    offsets = 1e-9 * np.arange(5)
+    with pytest.raises(MeasureError):
+        settling_figures(offsets, np.zeros(5), 10e-9)
+    with pytest.raises(MeasureError):
+        settling_figures(offsets, np.zeros(5), -1e-9)
+    with pytest.raises(MeasureError):
+        settling_figures(offsets, np.zeros(4), 2e-9)
+
+
 def test_prbs7_positions():
     a = {"offset": 0, "shift": 42, "bits": 64}
     b = {"offset": 64, "shift": 42, "bits": 64}
@@ -347,3 +393,14 @@ def test_read_deck_loads_the_fanout_with_the_byte_subcircuit():
     assert ".include spice/rx/deskew_loads.sp" in lines
     assert [line for line in lines if line.split()[:1] == ["Xbyte"]] == ["Xbyte fan_o vctrl vbp vdd_dum 0 deskew_loads"]
     assert ".ic v(vctrl)=0.55000" in lines
+
+
+def test_read_deck_and_strobe_bench_share_one_maximum_step():
+    from solidstrobe.lanedecks import MAX_STEP, read_deck
+    deck = read_deck(1.2, 0.55, {"deskew": 64, "coarse": 0, "trim": 32, "vref": 64}, 300e-12, 30e-9, (20e-9, 30e-9))
+    bench = (ROOT / "benches" / "blocks" / "strobe_path_tb.sp").read_text()
+    steps = [line.split()[-1] for text in (deck, bench) for line in text.splitlines() if line.startswith("tran ")]
+    assert steps == [MAX_STEP, MAX_STEP]
+    assert ".options klu" not in deck.splitlines()
+    assert ".options klu" in read_deck(1.2, 0.55, {"deskew": 64, "coarse": 0, "trim": 32, "vref": 64}, 300e-12,
+                                       30e-9, (20e-9, 30e-9), klu=True).splitlines()

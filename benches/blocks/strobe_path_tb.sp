@@ -5,7 +5,7 @@ strobe path from the host pads to the sampling clocks
 .param code=64
 .param coarse=0
 .param tedge=2n
-.param cycle=16
+.param cycle=73                     ; 90 ns after the first strobe edge
 .param tau=18.2048p                  ; tanh edges of 40 ps from 10 to 90 %, as the lane's bench sources
 .param wrap={1250p/(6.283185307*tau)}
 .csparam half={vdd/2}
@@ -82,10 +82,11 @@ XsF clkb hin half vdd 0 0 0 0 0 qf qfb vdd 0 slicer
 Cdr clkb 0 5f
 Cdf clk 0 5f
 
-* 5 ps max step: within 0.3 ps of a 1 ps step, four times faster
-* The first edge after rest runs slow through the deskew's off units (doc/notes/strobe-path-duty.md), and
-* the master's loop moves vctrl over the first cycles, so a settled cycle is measured, as the read lane
-* samples long after its preamble.
+* MEASUREMENT
+* The strobe's start kicks vctrl and vbp, and the master recovers with a time constant of 15 to 18 ns, so
+* the measured cycle lies 90 ns after the first strobe edge, where the read lane compares its first bit.
+* The master's PFD inputs are written out so that the recovery is measured cycle by cycle.
+* The maximum step is the read lane's (lanedecks.MAX_STEP).
 .control
 set num_threads=1
 let tstop = tedge + (cycle + 3)*1250e-12
@@ -117,5 +118,8 @@ echo "strobe_path_first_rise_ps = $&first_ps"
 echo "strobe_split_skew_ps = $&skew_ps"
 echo "strobe_clk_rises_on_dqs_rise = $&clk_first_rises"
 echo "strobe_path_vctrl_v = $&vcm"
+set wr_singlescale
+set wr_vecnames
+wrdata strobe_master.txt v(xdll.refp) v(xdll.fb) v(dqst) v(dqsc)
 .endc
 .end

@@ -23,3 +23,15 @@ Vbe cbe 0 PULSE(0 1.2 {tedge+615p+clkb_rise-30p} 20p 20p 605p 1250p 15)
 Vbl cbl 0 PULSE(0 1.2 {tedge+18750p+615p+clkb_rise} 20p 20p 605p 1250p)
 Bclkb clkb 0 V = v(cbe) + v(cbl)
 Vvc vctrl 0 {vctrl}
+
+* The master's PFD inputs: ref rises at 0.5 ns + k 1250 ps; fb follows it by a lag that moves from lag0 at
+* time zero to lag1 with the time constant lagtau, as the master recovering from the strobe's kick.
+.param lag0=-6p
+.param lag1=-2p
+.param lagtau=18n
+.param wrapm=5
+.subckt pfd_standin
+Bref refp 0 V = 0.6*(1 + tanh({wrapm}*sin(6.283185307/1.25e-9*(time - 0.5e-9))))
+Bfb fb 0 V = 0.6*(1 + tanh({wrapm}*sin(6.283185307/1.25e-9*(time - 0.5e-9 - {lag1} - ({lag0} - {lag1})*exp(-time/{lagtau})))))
+.ends
+Xdll pfd_standin
