@@ -1,6 +1,6 @@
 # Link budget against the transistors
 
-The model's read budget (doc/model.md) takes the worst-case eye over every byte DBI allows and subtracts, at 1e-12, 2 ps rms of clock jitter and 1.5 mV rms of input noise, plus the residual offset, half a VREF step, half a fine step and the measured duty error. It moves each sampling instant by the share of the DLL's static phase error that the starved cells ahead of the slicer carry. The transistor lane reads 128 PRBS7 bits through the same circuits at the codes the logic trained on the model's tables, and prints its eye, each slicer's sampling margin and the master DLL's phase error beside the model's figures on the same pattern.
+The model's read budget (doc/model.md) takes the worst-case eye over every byte DBI allows and subtracts, at 1e-12, 2 ps rms of clock jitter and 1.5 mV rms of input noise, plus the residual offset, half a VREF step, half a fine step and the measured duty error. Each sampling instant is placed at the strobe path's delay as strobe_path_tb measures it behind its own running master, so the instant already holds the DLL's static phase error and the budget adds no DLL term for it. The transistor lane reads 128 PRBS7 bits through the same circuits at the codes the logic trained on the model's tables, and prints its eye, each slicer's sampling margin and the master DLL's phase error beside the model's figures on the same pattern.
 
 [budget_tables.md](budget_tables.md) sets the two side by side at tt, ss and ff. It is written by `python3 scripts/budget_tables.py` from the lane runs of run D (build/lane_C) and the blocks runs of run E (build/blocks_C), both of 2026-12-20. The lane's read path has dll_master_line and dll_slave_line as extracted layouts and every other block as its schematic, and the write path is all schematic. A difference is the model less the transistor figure, in percent of the transistor figure. Where the model has no term the difference is −100 %.
 
@@ -58,10 +58,14 @@ The model's duty allowance is half the largest spacing error of the two sampling
 
 ## DLL phase error
 
-The model's sampling instants come from strobe_path_tb, which runs the strobe path at the vctrl where the open master line is one period. The loaded closed-loop bench (dll_master_tb) settles with a static phase error of +15.35 / +11.95 / +24.0 ps, the master line longer than the period (run G, and +15.4 / +12.0 / +24.0 ps in run E). A locked DLL sits there, so every starved cell is slower by that fraction of the period. Since run G the model's budget carries this as the DLL term of the table above.
+strobe_path_tb runs its own master, started at dll_master_tb's closed-loop lock voltage and armed as the lane arms it, and measures the strobe path 90 ns after the strobe's first edge. Every starved cell it passes is then slower by the master's static phase error as a fraction of the period, so the model's instants already hold that error. The blocks and lane scripts mark their parameter files with clock_delay_closed_loop, and the budget adds no DLL term for them.
+
+Run G was made before strobe_path_tb ran a master, when the strobe path was held at the vctrl where the open master line is one period, so the DLL term of the table above was right for it. From the shared strobe path (commit 8617084) until this change the term was added on top of instants that already held the error, which counted it twice. The `.ci/run` of 76a85bf gave 0.358 / 0.332 / 0.338 UI that way.
+
+At ff the lane run of 2026-12-22 (`signoff sim signoff/solidstrobe.toml lane --corner ff`, strobe_path_tb at cycle 73 and a 5 ps step, lines extracted, every other block from its schematic) gives a timing margin of 0.338 UI without the term (model at the run's parameters and the logic's codes, Python). With the term added on top, as before, the same parameters give 0.331 UI, so counting it once gains 4.3 ps at ff (+13.45 ps of static phase error moved every instant 16.2 to 16.8 ps later). The voltage margin goes from 354 to 350 mV, because the worst slicer's instant moves within the eye. tt and ss were not rerun with the blocks.
 
 - The slave segment, one of the master's four, would carry a quarter of the error if it matched the master, 3.8 / 3.0 / 6.0 ps. Its edge lay 4.6 / 9.3 / 12.9 ps from the quarter period in the same bench (run G).
-- The lane's read starts the master at the strobe path's vctrl and runs it closed. Its phase error at the start of data was 2.42 / 0.15 / 0.80 ps (run D), so the lane's read did not carry the static error. The model's sampling margins in the table above it leave the term out for that reason.
+- The lane's read also runs its own master from the closed-loop lock voltage and compares its first bit 90 ns after the strobe's first edge. Both decks print the master phase error at every reference edge after that edge (doc/notes/strobe-path-lane-offset.md).
 
 The static phase error and the master phase error at the start of data are over their 3 ps and 2 ps budgets and are listed in signoff/pending (dll_static_phase_error, master_phase_error).
 

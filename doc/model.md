@@ -46,7 +46,7 @@ At the trained codes the worst slicer sets each figure, estimated at 1e-12 (Q = 
 
     dV = Q sigma_v + offset_residual + VREF step / 2
     dT = Q sigma_t + fine step / 2 + duty error
-    tau' = tau + (e_DLL / T) D(e, c, f)
+    tau' = tau + (e_DLL / T) D(e, c, f)     only where the clock delays were measured without a running master
     timing margin  = min(tau' - left edge, right edge - tau') - dT,  edges of the eye at VREF ± dV
     voltage margin = min over tau' ± dT of min(V1 - VREF, VREF - V0) - dV
 
@@ -57,18 +57,20 @@ The terms enter as follows.
 | clock jitter | Q sigma_t off both sides | assumed, 2 ps rms |
 | fine step | half the largest carry step off both sides | deskew_step_tb, carry walk |
 | duty error | in full off both sides | strobe_path_tb, codes 0, 64 and 127 |
-| DLL static phase error | moves the sampling instant by e_DLL / T times the tracked delay D, later when e_DLL is positive | dll_master_tb, deskew_step_tb, strobe_path_tb |
+| DLL static phase error | already in the clock delays of strobe_path_tb, which runs its own master; otherwise it moves the sampling instant by e_DLL / T times the tracked delay D, later when e_DLL is positive | dll_master_tb, deskew_step_tb, strobe_path_tb |
 | input noise | Q sigma_v on both sides of VREF | assumed, 1.5 mV rms |
 | residual offset | on both sides of VREF | slicer_trim_tb |
 | half a VREF step | on both sides of VREF | vref_dac_tb |
 
 The fine step is the largest step in size, rising or falling edge, over the seven major carries of the fine code (15 to 16, 31 to 32 and so on to 111 to 112), where the binary-weighted cells hand over and the step is largest. deskew_step_tb measures both codes of each carry at the run's vctrl, with the deskew driven through the drawn slave segment as in the lane. Each code starts from its own operating point and is read on the fifth cycle (doc/notes/deskew-carry-settling.md).
 
-The DLL term carries the master's static phase error e_DLL, signed, positive when the master line settles longer than the period T (1250 ps). Every starved cell on the master's bias is then slower by e_DLL / T, so the delay of the cells that the strobe passes on the way to the slicer grows by that fraction. D counts the slave segment (slave_delay_ps of dll_master_tb), the deskew's reference segment ahead of the mux and its fine cells at the trained code (deskew_step_tb), and the coarse segment when the coarse bit is set (coarse 1 less coarse 0 in the strobe path's delays). The instant moves, so the term takes from one side of the eye and gives to the other. The term is not in the decision tables that training uses, because the strobe path's delays are measured at the vctrl where the open master line is one period, which is where a DLL without static error would sit. The lane's own read starts the master at that vctrl and runs it closed, so the model's sampling margins printed beside the lane's leave the term out.
+The DLL term carries the master's static phase error e_DLL, signed, positive when the master line settles longer than the period T (1250 ps). Every starved cell on the master's bias is then slower by e_DLL / T, so the delay of the cells that the strobe passes on the way to the slicer grows by that fraction. D counts the slave segment (slave_delay_ps of dll_master_tb), the deskew's reference segment ahead of the mux and its fine cells at the trained code (deskew_step_tb), and the coarse segment when the coarse bit is set (coarse 1 less coarse 0 in the strobe path's delays). The instant moves, so the term takes from one side of the eye and gives to the other.
+
+strobe_path_tb runs its own master, started at dll_master_tb's closed-loop lock voltage, and measures a cycle 90 ns after the strobe's first edge, when the master's phase error has recovered from the strobe's start and moves by less than 0.1 ps over 10 ns (doc/notes/strobe-path-lane-offset.md). Its delays therefore already hold the master's static phase error, and the blocks and lane scripts mark their parameter files with clock_delay_closed_loop. The budget then adds no DLL term, since adding it would count the error twice. The term is kept for a parameter file whose clock delays were measured at a held vctrl, with no master running. The lane's read runs its own master in the same way, so the model's sampling margins printed beside the lane's never carry the term.
 
 The duty error is subtracted in full, although the R and F delays already place each slicer, so the timing figure is conservative by up to that amount. Reset to trained is the logic bench's cycle count at 100 MHz; that count already holds the wait for dll_lock, which the bench raises timing.hex cycles after dll_start falls, and a count shorter than the lock time is an error.
 
-A parameter file without the DLL fields (dll_phase_error_s and the tracked delays) gives no budget. The budget command stops with "no DLL term" rather than print a margin without it.
+A parameter file without the DLL fields (dll_phase_error_s and the tracked delays) and without clock_delay_closed_loop gives no budget. The budget command stops with "no DLL term" rather than print a margin without it.
 
 ## Assumptions
 

@@ -1,6 +1,6 @@
 # Lane: run time
 
-The lane's CPU time is nearly all ngspice evaluating the PSP models of the read deck. The read deck is one run of 121 ns at each corner: a 20 ns settle from the open-loop lock voltage, then eight words (128 bits) compared, which cover every place of the PRBS7 period. The bench sources of the read and write decks have tanh edges, and the operating point is computed once, in that run.
+The lane's CPU time is nearly all ngspice evaluating the PSP models of the read deck and of strobe_path_tb. The read deck is one run of 183 ns at each corner: the master starts at dll_master_tb's closed-loop lock voltage, the strobe starts at 2 ns, the first compared bit leaves the memory 90 ns after the strobe's first edge, and eight words (128 bits) are compared, which cover every place of the PRBS7 period. Before the settle was lengthened the run was 121 ns, with a 20 ns settle. The bench sources of the read and write decks have tanh edges, and the operating point is computed once, in that run.
 
 ## Profile of the tt read deck
 
@@ -26,7 +26,7 @@ Half of base15's time points lay within 30 ps after a corner of a PWL bench sour
 - A larger maximum step did little (tmax50), so the deck keeps 25 ps.
 - The read deck's operating point can fail over to a transient start, which took about 4 minutes of wall time in one tt run and lost the start voltage (lane-operating-point.md, still open). Where it converges it took 900 to 2400 iterations (about 35 to 85 CPU s).
 - A supplied operating point (.nodeset from a first run) pays only where a deck is run more than once, and the read deck now runs once a corner.
-- A short settle waits for the PFD that the arm pulse clears without a mask. Until then the settle stays at 20 ns, because the master phase error at the start of data is already 3 to 8 ps after it (master_phase_error in signoff/pending).
+- The settle is 90 ns, because the strobe's start kicks the master's vctrl and vbp and the loop recovers with a time constant of 15 to 20 ns. A replica-bias buffer between the loop filter and the byte's deskews would make the kick, and so the settle, shorter.
 
 ## Results
 
@@ -38,6 +38,32 @@ Plain runs of `read_lane` at tt on the netlist `signoff sim` wrote for the lane 
 | verify2 | as committed | 1883 s | 14.7 | 31.8 min |
 
 Both read 0 errors in 128 bits covering all 127 places of the PRBS7 period, and verify2 gave a master phase error of 3.9 ps at the start of data and 1.09 pJ/bit of read energy. Before these changes the tt read cost about 68 CPU minutes in two runs (about 32 CPU s a read bit). The budget of about 10 CPU minutes a corner for the read and the write together is still missed by about three times. The lane prints `info_read_cpu_s` and `info_cpu_s_per_bit`, the CPU of its read run over the compared read bits, from the CPU time of each ngspice run.
+
+## One maximum step
+
+strobe_path_tb and the read deck run at one maximum step of 5 ps, because the lane's sampling edges are compared with the bench's delays. The read deck ran at 25 ps before. Runs of 2026-12-22 at ff through `signoff sim` on a scratch configuration, lines extracted, every other block from its schematic, at the ff lane's codes of 2026-12-21 (deskew 39, coarse 1, vctrl 0.45703 V), on a host that other work shared:
+
+| run | maximum step | strobe path rise / fall | CPU |
+|---|---|---|---|
+| strobe_path_tb, cycle 73 | 5 ps | 2193.64 / 2209.25 ps | 519 s |
+| the same | 10 ps | +0.87 / +0.59 ps against 5 ps | 330 s |
+| the same | 25 ps | +2.61 / +0.16 ps | 304 s |
+| read deck, first 20 ns | 5 ps | sampling clock edges as the reference | 335 and 383 s, two like runs |
+| the same | 25 ps | clk edges +2.4 to +4.8 ps later | 215 s |
+
+A 1 ps step moved strobe_path_tb by at most 0.3 ps against 5 ps at tt (2026-12-20), so 5 ps is the step at which both decks are accurate. At 10 ps the bench costs about 40 % less and moves by under 1 ps, but at 25 ps the step alone puts the lane's edges several ps late, and the read deck at 10 ps was not run. The 25 ps step also leaves too few time points on the master's PFD inputs for the phase error to be read cycle by cycle (±5 ps of scatter at ff against ±0.1 ps at 5 ps).
+
+## KLU
+
+KLU is not used yet. Short runs of the read deck with and without `.options klu`, the same decks otherwise, 2026-12-22, through `signoff sim` on a scratch configuration at the lane codes of 2026-12-21:
+
+| corner | run | operating point | sampling clock edges and master phase error | CPU, default / KLU |
+|---|---|---|---|---|
+| tt | 8 ns | dynamic gmin stepping, both | clk edges equal to 0.01 ps, phase error within 0.01 ps | 157.8 / 141.7 s |
+| ss | 8 ns | dynamic gmin stepping, both | equal to 0.01 ps | 140.9 / 132.0 s |
+| ff | 20 ns | dynamic gmin stepping, both | equal to 0.01 ps | 335 and 383 / 299 s |
+
+The operating point converged with KLU at every corner on these decks, which the lane's earlier deck at tt did not (lane-operating-point.md), and the figures held. A whole read with KLU is in the next section.
 
 ## Earlier: over its time-out on a slower host
 

@@ -76,6 +76,28 @@ strobe_path_tb at the ff lane's codes (deskew 39, coarse 1, vc 0.45703 V) with i
 
 With no data on the DQ line the bench itself drifts 6.7 ps late between cycle 16 and cycle 48, most of it by cycle 32, as vctrl falls back 0.36 mV after the strobe's start. Against cycle 48 the ff lane's mean offset over the second half of the read would be +3.7 ps (R) and +2.0 ps (F), and its largest +6.5 ps. So the drift half of the ff miss is the bench reading the master before it has settled, and the model's instants should come from a later cycle. Cycle 32 would leave 1.2 ps of the drift at ff and cost about 1.8 times the bench's CPU in each of its seven runs a corner, in blocks and in the lane; it has not been run in a lane or CI.
 
+## Second attempt at ff: one step, a settled cycle
+
+The design review (fifth round, cases 3 and 4) traced the rest of the ff miss to three differences between the decks: the read deck's 25 ps maximum step against the bench's 5 ps, the lane's first compared bit 20 ns after the strobe's start, about one time constant of the master's recovery from the strobe's kick, and the bench's cycle 16 at about the same time. Both decks now run at a 5 ps maximum step, strobe_path_tb measures cycle 73 (90 ns after the strobe's first edge), the lane compares its first bit 90 ns after that edge, and both print the master phase error (fb less ref at the PFD inputs) at every reference edge after the strobe's first edge. The lane prints the largest error before the settle (info_master_phase_error_kick_ps) and how far the error moves over the compared bits (info_master_phase_error_read_drift_ps).
+
+### The master's recovery in strobe_path_tb
+
+strobe_path_tb at ff in the ff lane run below (cycle 73, 5 ps step), master phase error at the reference edge about 2.8, 22.8, 50 and 90 ns after the strobe's first edge:
+
+| point (coarse, code) | 2.8 ns | 22.8 ns | 50 ns | 90 ns |
+|---|---|---|---|---|
+| 0, 0 | −16.83 ps | −4.47 ps | −1.82 ps | −1.41 ps |
+| 0, 64 | −18.54 ps | −6.04 ps | −2.07 ps | −1.46 ps |
+| 0, 127 | −19.78 ps | −7.05 ps | −2.14 ps | −1.33 ps |
+| 1, 0 | −14.54 ps | −5.11 ps | −2.10 ps | −1.65 ps |
+| 1, 64 | −14.47 ps | −6.13 ps | −2.16 ps | −1.55 ps |
+| 1, 127 | −13.51 ps | −7.48 ps | −2.31 ps | −1.48 ps |
+| 1, 39 (trained) | −15.02 ps | −5.64 ps | −2.03 ps | −1.49 ps |
+
+The kick is 13.5 to 19.8 ps, the error falls with a time constant of about 20 ns and then more slowly, and between 80 and 90 ns it moves by about 0.05 ps at ff. At the trained codes of the other corners (scratch runs below) the error at 90 ns is −0.21 ps at tt and +1.30 ps at ss, still moving by 0.05 ps (tt) and 0.07 ps (ss) over the last 10 ns. At ss it rises through zero at about 24 ns and goes on rising slowly, which is the pump's correction loop rather than the kick (dll_static_phase_error in signoff/pending).
+
+The measured cycle moved the bench's delays at the lane's codes by +7.05 / +7.23 ps at ff (2193.64 / 2209.25 ps against 2186.59 / 2202.02 ps at cycle 16), +2.40 / +2.58 ps at tt (2194.29 / 2200.31 ps) and +2.14 / +2.19 ps at ss (2831.44 / 2844.59 ps).
+
 ## What is left
 
 - At fixed codes (runs above, old pump drivers) the largest offset was inside 10 ps at every corner, by 0.1 ps at ff; trained, with the make-before-break drivers, ff misses by 3.2 ps (previous section). The offsets still grow through the read. At tt a 30 ns scratch read (dev run 4, deskew 60, coarse 0) showed why: the strobe starting at 2 ns lifts vctrl by 1.4 mV within two periods, through the starving gates of the deskews that start to switch, and the loop then pulls it back with a time constant of about 18 ns. The sampling edges move with it, from -8.6 ps at the second strobe cycle to +4.3 ps at the sixteenth and +6.7 ps at the twentieth, and the PFD input error from -2.8 ps towards the +10.5 ps it holds at lock in dll_master_tb. strobe_path_tb's master goes through the same transient, so the bench stands for the lane at cycle 16 (within the 4 ps below), while the lane's compared bits lie from the 19th to the 95th cycle. A later bench cycle would catch more of it and cost CPU in proportion (about 9 s of CPU a cycle at tt).
