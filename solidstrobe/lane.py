@@ -107,16 +107,20 @@ READ_PARTS = (0,)
 SETTLE = 90e-9
 
 
-def read_part(corner, vctrl, codes, path, offset):
-    """One read run: DQ starts at offset in the PRBS7 sequence, words after the settle are compared at the
-    alignment the strobe path's delays (path rise and fall, ps, at the codes in use) imply."""
+def read_times():
+    """When the settle ends, the first word clock edge that may be compared, and the end of the run (s)."""
     settled = READ_START + SETTLE
     # a word sampled this early may still hold bits sent inside the settle; those words are passed over,
     # so the run holds one word more than is compared
     first_sample = settled + 5e-9
-    stop = first_sample + (READ_WORDS + 1.6) * 8 * PERIOD_PS * 1e-12
+    return settled, first_sample, first_sample + (READ_WORDS + 1.6) * 8 * PERIOD_PS * 1e-12
+
+
+def read_part(corner, vctrl, codes, path, offset):
+    """One read run: DQ starts at offset in the PRBS7 sequence, words after the settle are compared at the
+    alignment the strobe path's delays (path rise and fall, ps, at the codes in use) imply."""
+    settled, _, stop = read_times()
     window = (settled, stop)
-    lags = slicer_lags(path["rise"], path["fall"], UI * 1e12)
     clock_delay = 1e-12 * (path["rise"] % PERIOD_PS)
     # A transient start drops the .ic on vctrl, so it counts as no operating point. With 1 Gohm shunts the
     # tt and ff decks converged and the ss deck did not, without them the other way round (2026-12-20),
@@ -132,6 +136,14 @@ def read_part(corner, vctrl, codes, path, offset):
             if not shunts or not any(sign in str(err) for sign in (TRANSIENT_START, "operating point")):
                 raise
             say(f"{name}: no operating point with shunts, run again without them")
+    return read_figures(corner, name, found, vctrl, path, offset)
+
+
+def read_figures(corner, name, found, vctrl, path, offset):
+    """Bits, timing, master phase error and energy of the read run in corner.folder / name."""
+    settled, first_sample, stop = read_times()
+    window = (settled, stop)
+    lags = slicer_lags(path["rise"], path["fall"], UI * 1e12)
     names = ["rx", "vref", "dll", "strx", "io"]
     charges = need(found, [f"read_charge_{supply}" for supply in names], name)
     wave = read_wrdata(corner.folder / name / "read_wave.txt",
@@ -156,7 +168,9 @@ def read_part(corner, vctrl, codes, path, offset):
                                                            settled)
         strobe_start = threshold_crossings(time, wave["v(dqst)"], wave["v(dqsc)"])[0]
         cycles = master_phase_by_cycle(time, wave["v(xdll.refp)"], wave["v(xdll.fb)"], threshold, strobe_start)
-        kick, drift = settling_figures(*cycles, settled - strobe_start)
+        # the reference edge just after the strobe's first edge comes before the strobe reaches the deskews
+        # and still shows the master's own start after arm, so the kick is taken from one period on
+        kick, drift = settling_figures(*cycles, settled - strobe_start, PERIOD_PS * 1e-12)
     except (MeasureError, IndexError) as err:
         raise MeasureError(f"{name}: {err or 'no strobe edge'}") from None
     shares = {"rx": 1.0, "vref": 1.0, "io": 1.0, "dll": 1 / 8, "strx": 1 / 8}

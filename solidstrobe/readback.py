@@ -48,13 +48,14 @@ def deserialiser_bits(wave, sample_times, threshold):
     return streams
 
 
-def read_errors(wave, sent, sample_times, threshold, max_shift, lags):
+def read_errors(wave, sent, sample_times, threshold, max_shift, lags, earliest=0):
     """Compare the deserialisers' words with the sent bits at the alignment the strobe path implies.
 
     lags: slicer_lags of the codes in use. Slicer R's bits are sent[s], sent[s + 2], ... with s of the
     parity lags give, and slicer F's follow each of them by 1 + lags f - lags r bits, or come one clock
     period before that. Only s and that one period, the deserialisers' word boundaries, are searched, so a
-    sampling clock on the wrong bit or swapped slicers count as errors.
+    sampling clock on the wrong bit or swapped slicers count as errors. s runs from earliest over max_shift
+    + 1 places.
     Returns (errors, bits, first, order): first is the earliest sent bit compared, order the slicer that
     holds the earlier bit of each pair.
     """
@@ -70,7 +71,9 @@ def read_errors(wave, sent, sample_times, threshold, max_shift, lags):
     span = 2 * (count - 1)
     step = 1 + lags["f"] - lags["r"]
     best = None
-    for start in range(lags["r"] % 2, max_shift + 1, 2):
+    if earliest < 0:
+        raise MeasureError(f"alignment search from sent bit {earliest}")
+    for start in range(earliest + (lags["r"] - earliest) % 2, earliest + max_shift + 1, 2):
         for lead in (0, 2):
             other = start + step - lead
             if min(start, other) < 0 or max(start, other) + span >= sent.size:
@@ -86,14 +89,22 @@ def read_errors(wave, sent, sample_times, threshold, max_shift, lags):
     return errors, 2 * count, first, order
 
 
+# A word sampled at time t holds bits sent at most this many UI before t (strobe path, deserialiser
+# latency and the word itself take about 20 to 40 UI), which places the alignment search.
+LOOKBACK_UI = 100
+
+
 def read_after_settle(wave, sent, samples, threshold, words, first_sent, unit_interval, settle, lags):
     """Compare the first `words` words whose bits all left the memory at or after the settle; a word
-    holding an earlier bit is passed over. first_sent: when bit 0 of sent left the memory.
+    holding an earlier bit is passed over. first_sent: when bit 0 of sent left the memory. The search for
+    each word boundary starts LOOKBACK_UI before the first word's sampling time, because a search from
+    bit 0 holds only one PRBS7 period and the settle may lie beyond it.
     Returns (errors, bits, first, order) as read_errors."""
     samples = np.asarray(samples)
     for skip in range(len(samples) - words + 1):
+        earliest = max(0, int((samples[skip] - first_sent) / unit_interval) - LOOKBACK_UI)
         errors, bits, first, order = read_errors(wave, sent, samples[skip:skip + words], threshold,
-                                                 min(len(sent) - 16 * words, PRBS7_PERIOD - 2), lags)
+                                                 min(len(sent) - 16 * words, PRBS7_PERIOD - 2), lags, earliest)
         if first_sent + first * unit_interval >= settle:
             return errors, bits, first, order
     raise MeasureError(f"{len(samples)} word clock edges hold fewer than {words} words sent after the settle")
@@ -209,13 +220,13 @@ def master_phase_by_cycle(time, ref, fb, threshold, first_edge):
     return refs - first_edge, errors
 
 
-def settling_figures(offsets, errors, settle):
-    """From master_phase_by_cycle: the kick, the error largest in size before settle (seconds after the
-    strobe's first edge), sign kept, and the drift, largest less smallest error from settle on."""
+def settling_figures(offsets, errors, settle, start=0.0):
+    """From master_phase_by_cycle: the kick, the error largest in size from start to settle (seconds after
+    the strobe's first edge), sign kept, and the drift, largest less smallest error from settle on."""
     offsets, errors = np.asarray(offsets, dtype=float), np.asarray(errors, dtype=float)
     if offsets.shape != errors.shape or not np.all(np.isfinite(errors)):
         raise MeasureError("master: cycle times and errors missing, unequal or not finite")
-    before, after = errors[offsets < settle], errors[offsets >= settle]
+    before, after = errors[(offsets >= start) & (offsets < settle)], errors[offsets >= settle]
     if before.size == 0 or after.size == 0:
         raise MeasureError(f"master: {before.size} cycles before the settle and {after.size} after it")
     return largest(before), float(np.max(after) - np.min(after))

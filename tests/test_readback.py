@@ -122,6 +122,22 @@ def test_read_after_settle_passes_over_early_words():
         read_after_settle(wave, sent, samples[:3], 0.6, 4, 0.0, 1e-9, 0.0, lags)
 
 
+def test_read_after_settle_beyond_one_prbs7_period():
+    # The words of lane_words sampled 200 ns later, so the first one (bit 162, left at 162 ns) is read at
+    # 200.5 ns: its boundary lies past one PRBS7 period from bit 0, where a search from bit 0 finds
+    # only the alignment one period early, of the other parity.
+    sent = prbs7(400)
+    wave, samples = lane_words(sent, 1600, 1590, 12, boundary=80)
+    wave["time"] = wave["time"] + 200e-9
+    samples = samples + 200e-9
+    lags = slicer_lags(1600, 1590, 625)
+    assert read_after_settle(wave, sent, samples, 0.6, 4, 0.0, 1e-9, 150e-9, lags) == (0, 64, 162, "r")
+    assert read_after_settle(wave, sent, samples, 0.6, 4, 0.0, 1e-9, 170e-9, lags) == (0, 64, 178, "r")
+    assert read_errors(wave, sent, samples[:4], 0.6, 125, lags)[0] >= 20
+    with pytest.raises(MeasureError):
+        read_errors(wave, sent, samples[:4], 0.6, 125, lags, earliest=-2)
+
+
 # SAMPLING INSTANTS AND TIMING
 
 def test_sampling_instants_picks_edges_by_parity():
@@ -330,6 +346,8 @@ def test_settling_figures(kick, other):
     errors = np.array([other, kick, other / 2, 0.0, 1e-12, 2e-12, 1.5e-12, 3e-12, 2.5e-12, 2e-12])
     assert settling_figures(offsets, errors, 4.5e-9) == (kick, pytest.approx(2e-12))
     assert settling_figures(offsets, errors, 3.5e-9)[1] == pytest.approx(3e-12)
+    # from 1.5 ns on the kick is the larger of the cycles at 2 and 3 ns
+    assert settling_figures(offsets, errors, 4.5e-9, 1.5e-9)[0] == pytest.approx(other / 2)
 
 
 def test_settling_figures_need_cycles_on_both_sides():
