@@ -25,7 +25,7 @@ The master and slave delay lines are drawn (`layout/dll_lines.py`, doc/dll_lines
 | write eye at the memory pad, height | ≥ 450 mV at ss | 1199 mV | 1134 mV | 1259 mV | schematic, `lane` in the `.ci/run` of 76a85bf |
 | write eye at the memory pad, width | ≥ 0.6 UI at ss | 0.969 UI | 0.938 UI | 0.969 UI | schematic, `lane` in the `.ci/run` of 76a85bf |
 | energy, write plus read of one bit | ≤ 9 pJ/bit at tt | 2.64 pJ/bit | 2.34 pJ/bit | 2.97 pJ/bit | extracted lines and schematic, `lane` in the `.ci/run` of 76a85bf |
-| bus timing margin, smaller side, 1e-12 estimate, with the DLL term | ≥ 0.2 UI at ss (stretch 0.3) | 0.358 UI | 0.332 UI | 0.338 UI | model, `blocks` in the `.ci/run` of 76a85bf |
+| bus timing margin, smaller side, 1e-12 estimate | ≥ 0.2 UI at ss (stretch 0.3) | 0.358 UI | 0.332 UI | 0.338 UI | model, `blocks` in the `.ci/run` of 76a85bf, which added the DLL term to instants that already held it; 0.338 UI at ff with the term once (lane run of 2026-12-22, doc/budget.md) |
 | bus voltage margin, 1e-12 estimate | ≥ 100 mV at ss | 324 mV | 294 mV | 357 mV | model, `blocks` in the `.ci/run` of 76a85bf |
 | reset to trained | ≤ 80 µs | 50.41 µs | 50.60 µs | 50.58 µs | model and logic, `blocks` in the `.ci/run` of 76a85bf |
 | slave edge from the quarter period, closed DLL | ≤ 25 ps | 2.8 ps | 7.2 ps | 10.0 ps | extracted lines, `blocks` (`dll_master_tb`) in the `.ci/run` of 76a85bf |
