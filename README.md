@@ -41,8 +41,8 @@ The master and slave delay lines are drawn (`layout/dll_lines.py`, doc/dll_lines
 | DLL static phase error at lock | budget 3 ps | +7.1 ps | +3.25 ps | +13.45 ps | extracted lines, `blocks` (`dll_master_tb`) in the `.ci/run` of 76a85bf |
 | vctrl at lock | 0.45 to 0.80 V | 0.505 V | 0.558 V | 0.457 V | extracted lines, `blocks` (`dll_master_tb`) in the `.ci/run` of 76a85bf |
 | PFD steering gates' crossing, up pair / dn pair | below 0.3 V / above 0.85 V | 0.223 / 0.972 V | 0.202 / 0.929 V | 0.224 / 1.004 V | schematic, `blocks` (`dll_pfd_drv_tb`) in the `.ci/run` of 76a85bf |
-| master phase error at the start / end of data | budget 2 ps | −1.0 / +1.1 ps | +0.4 / +1.9 ps | −5.5 / −1.5 ps | extracted lines, `lane` in the `.ci/run` of 76a85bf |
-| lane's sampling edges from the model's instants (strobe_path_tb at the trained codes), largest | ≤ 10 ps (project row) | 8.48 ps | 7.17 ps | 13.22 ps | extracted lines and schematic, `lane` in the `.ci/run` of 76a85bf |
+| master phase error at the start / end of data, 90 ns after the strobe's first edge | budget 2 ps | +0.83 / +0.94 ps | +2.31 / +2.82 ps | −0.86 / −0.90 ps | extracted lines; ff the `lane` run of 2026-12-22 (read measured on its waveforms), tt and ss scratch reads at the codes of 2026-12-21 (doc/notes/strobe-path-lane-offset.md) |
+| lane's sampling edges from the model's instants (strobe_path_tb at the trained codes), largest | ≤ 10 ps (project row) | 3.75 ps | 3.12 ps | 1.78 ps | extracted lines and schematic, one 5 ps step and both read 90 ns after the strobe's first edge; ff the `lane` run of 2026-12-22, tt and ss scratch reads (doc/notes/strobe-path-lane-offset.md) |
 | largest fine deskew step, seven major carries | ≤ 8 ps at ss | 8.56 ps | 9.13 ps | 8.70 ps | schematic deskew, `blocks` (`deskew_step_tb`) in the `.ci/run` of 76a85bf |
 | fine deskew range, coarse 0 / 1 | ≥ 512 ps | 758 / 774 ps | 795 / 811 ps | 705 / 721 ps | schematic deskew, `blocks` (`strobe_path_tb`) in the `.ci/run` of 76a85bf |
 | coarse step, farthest from T/4 | 312.5 ± 10 ps | 326.9 ps | 338.9 ps | 328.4 ps | drawn segment in the deskew, `blocks` (`strobe_path_tb`) in the `.ci/run` of 76a85bf |

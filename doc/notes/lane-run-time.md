@@ -63,7 +63,11 @@ KLU is not used yet. Short runs of the read deck with and without `.options klu`
 | ss | 8 ns | dynamic gmin stepping, both | equal to 0.01 ps | 140.9 / 132.0 s |
 | ff | 20 ns | dynamic gmin stepping, both | equal to 0.01 ps | 335 and 383 / 299 s |
 
-The operating point converged with KLU at every corner on these decks, which the lane's earlier deck at tt did not (lane-operating-point.md), and the figures held. A whole read with KLU is in the next section.
+The operating point converged with KLU at every corner on these decks, which the lane's earlier deck at tt did not (lane-operating-point.md), and the figures held.
+
+Whole reads, the same deck with and without KLU at each corner, 2026-12-22: at ff the lane run's read (build/lane_ff) against a scratch read at the same codes, lock voltage and strobe path delays (build/devklu_ff); at tt and ss the scratch reads of doc/notes/strobe-path-lane-offset.md (build/dev_C) against the same with KLU (build/devklu_C). Each check was measured on the waveforms with the word-boundary search of commit 52c5d5f. CPU is ngspice's, from the process table at 20 s intervals where the run did not print it, on a host shared with other work; a 10 % difference between like runs is within its scatter.
+
+KLU_TABLE
 
 ## Earlier: over its time-out on a slower host
 

@@ -98,7 +98,29 @@ The kick is 13.5 to 19.8 ps, the error falls with a time constant of about 20 ns
 
 The measured cycle moved the bench's delays at the lane's codes by +7.05 / +7.23 ps at ff (2193.64 / 2209.25 ps against 2186.59 / 2202.02 ps at cycle 16), +2.40 / +2.58 ps at tt (2194.29 / 2200.31 ps) and +2.14 / +2.19 ps at ss (2831.44 / 2844.59 ps).
 
+### The lane against the bench
+
+At ff the lane ran whole (`signoff sim signoff/solidstrobe.toml lane --corner ff --out build/lane_ff`, 2026-12-22 from 02:24, commit b363162, lines extracted, every other block from its schematic). Its logic trained to the codes of 2026-12-21 (deskew 39, coarse 1, vref 70, trim 32), and it started at the same lock voltage, 0.457029 V. The read deck's simulation ran to its end, but the lane's bit check then stopped, because the first compared bit now lies past one PRBS7 period from bit 0 and the word boundary was searched from bit 0 only. The search now starts 100 UI before the first compared word (commit 52c5d5f), and the figures below come from the read's waveforms with that code (build/remeasure.py, scratch). At tt and ss no lane was run. Scratch runs (`signoff sim` on a scratch configuration, build/dev_C) ran strobe_path_tb and the read as the lane runs them, at the trained codes and lock voltages of 2026-12-21 (tt: deskew 58, coarse 0, vref 72, 0.505433 V; ss: deskew 64, coarse 1, vref 74, 0.557798 V); their checks stopped the same way and were measured the same way.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| strobe_path_tb rise / fall, cycle 73 | 2194.29 / 2200.31 ps | 2831.44 / 2844.59 ps | 2193.64 / 2209.25 ps |
+| read errors / bits, PRBS7 places | 0 / 128, 127 | 0 / 128, 127 | 0 / 128, 127 |
+| first compared bit sent at | 98.88 ns | 98.25 ns | 98.88 ns |
+| offsets, slicer R: mean, sd / range | +3.25, 0.10 / +3.1 to +3.5 ps | +2.63, 0.21 / +2.2 to +3.1 ps | +1.52, 0.09 / +1.4 to +1.8 ps |
+| offsets, slicer F | +3.53, 0.09 / +3.4 to +3.8 ps | +2.63, 0.20 / +2.2 to +3.1 ps | +1.45, 0.07 / +1.4 to +1.7 ps |
+| strobe_path_lane_offset_ps (row: 10 ps) | 3.75 ps | 3.12 ps | 1.78 ps |
+| master phase error, start / end of data (budget 2 ps) | +0.83 / +0.94 ps | +2.31 / +2.82 ps | −0.86 / −0.90 ps |
+| master phase error, largest from one period after the strobe's first edge to the settle / move over the compared bits | −6.34 / 0.15 ps | +3.41 / 0.51 ps | −15.20 / 0.07 ps |
+| read energy | 1.021 pJ/bit | 0.901 pJ/bit | 1.168 pJ/bit |
+
+The lane's edges lie 1.4 to 3.8 ps late of the bench's at every corner. Against the first attempt (8.48 / 7.17 / 13.22 ps) every offset is smaller, and the bit-to-bit scatter has fallen from 0.3 to 1.3 ps sd to 0.07 to 0.21 ps. At ss the master phase error still rises through the read, from +2.31 to +2.82 ps, as it does in strobe_path_tb, which is the pump's correction loop (dll_static_phase_error); it is over its 2 ps budget at ss.
+
+On these figures the row is met at tt, ss and ff with more than 6 ps to spare, so strobe_path_lane_offset has left signoff/pending. No whole lane has yet run with the mended bit check, at any corner.
+
 ## What is left
+
+The points below were written after the first attempt. The second attempt (above) ran both decks at one step and read both after the master had settled.
 
 - At fixed codes (runs above, old pump drivers) the largest offset was inside 10 ps at every corner, by 0.1 ps at ff; trained, with the make-before-break drivers, ff misses by 3.2 ps (previous section). The offsets still grow through the read. At tt a 30 ns scratch read (dev run 4, deskew 60, coarse 0) showed why: the strobe starting at 2 ns lifts vctrl by 1.4 mV within two periods, through the starving gates of the deskews that start to switch, and the loop then pulls it back with a time constant of about 18 ns. The sampling edges move with it, from -8.6 ps at the second strobe cycle to +4.3 ps at the sixteenth and +6.7 ps at the twentieth, and the PFD input error from -2.8 ps towards the +10.5 ps it holds at lock in dll_master_tb. strobe_path_tb's master goes through the same transient, so the bench stands for the lane at cycle 16 (within the 4 ps below), while the lane's compared bits lie from the 19th to the 95th cycle. A later bench cycle would catch more of it and cost CPU in proportion (about 9 s of CPU a cycle at tt).
 - At cycle 16 itself the lane was 4.3 ps (clk) and 4.0 ps (clkb) later than the bench in dev run 4. Not tried: the lane's 25 ps maximum step against the bench's 5 ps (a 30 ps step moved the master's PFD input error by 3 ps against 20 ps in dll-static-phase-error.md), and the deserialisers' clock pins, which the bench takes as 5 fF each.
