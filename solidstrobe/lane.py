@@ -122,12 +122,14 @@ def read_part(corner, vctrl, codes, path, offset):
     settled, _, stop = read_times()
     window = (settled, stop)
     clock_delay = 1e-12 * (path["rise"] % PERIOD_PS)
+    # KLU gave the same bits, edges, master phase error and energy as the default solver at tt, ss and ff
+    # and took 12 to 21 % off the read (doc/notes/lane-run-time.md); it breaks .noise, which the deck has not.
     # A transient start drops the .ic on vctrl, so it counts as no operating point. With 1 Gohm shunts the
     # tt and ff decks converged and the ss deck did not, without them the other way round (2026-12-20),
     # so a deck that finds none with them is run again without.
     for shunts in (True, False):
         name = f"read_{offset}" if shunts else f"read_{offset}_plain"
-        deck = read_deck(corner.vdd, vctrl, codes, clock_delay, stop, window, offset, shunts)
+        deck = read_deck(corner.vdd, vctrl, codes, clock_delay, stop, window, offset, shunts, klu=True)
         try:
             found, _ = spice.run(spice.compose(deck, corner.header, corner.netlist), corner.folder / name, name,
                                  stop_on=TRANSIENT_START)

@@ -55,7 +55,7 @@ A 1 ps step moved strobe_path_tb by at most 0.3 ps against 5 ps at tt (2026-12-2
 
 ## KLU
 
-KLU is not used yet. Short runs of the read deck with and without `.options klu`, the same decks otherwise, 2026-12-22, through `signoff sim` on a scratch configuration at the lane codes of 2026-12-21:
+The read deck runs with KLU (`.options klu`). Short runs of the read deck with and without `.options klu`, the same decks otherwise, 2026-12-22, through `signoff sim` on a scratch configuration at the lane codes of 2026-12-21:
 
 | corner | run | operating point | sampling clock edges and master phase error | CPU, default / KLU |
 |---|---|---|---|---|
@@ -67,7 +67,17 @@ The operating point converged with KLU at every corner on these decks, which the
 
 Whole reads, the same deck with and without KLU at each corner, 2026-12-22: at ff the lane run's read (build/lane_ff) against a scratch read at the same codes, lock voltage and strobe path delays (build/devklu_ff); at tt and ss the scratch reads of doc/notes/strobe-path-lane-offset.md (build/dev_C) against the same with KLU (build/devklu_C). Each check was measured on the waveforms with the word-boundary search of commit 52c5d5f. CPU is ngspice's, from the process table at 20 s intervals where the run did not print it, on a host shared with other work; a 10 % difference between like runs is within its scatter.
 
-KLU_TABLE
+| corner | read, default / KLU | errors / bits | sampling edges from the bench's | master phase error, start / end | read energy | CPU, default / KLU |
+|---|---|---|---|---|---|---|
+| tt | build/dev_tt / build/devklu_tt | 0 / 128, both | the same 128 offsets to 0.1 ps, largest 3.75 ps | +0.83 / +0.94 ps, both | 1.0214 pJ/bit, both | about 2,880 / 2,278 s |
+| ss | build/dev_ss / build/devklu_ss | 0 / 128, both | the same, largest 3.12 ps | +2.31 / +2.82 ps, both | 0.9010 pJ/bit, both | about 2,660 / 2,196 s |
+| ff | build/lane_ff / build/devklu_ff | 0 / 128, both | the same, largest 1.78 ps | −0.86 / −0.90 ps, both | 1.1681 pJ/bit, both | about 2,920 / 2,554 s |
+
+The master phase errors agree to 0.001 ps, and the largest kick to 0.04 ps at ff. The default-solver CPU at tt and ss is estimated from the wall time and the last reading of the process table (2,290 and 2,245 s at 41 and 40 minutes of 52 and 47), because those runs stopped before printing it. KLU took 12 to 21 % off the read, and the read deck now sets `.options klu`. A whole read at 5 ps and 183 ns still costs about 2,200 to 2,550 CPU s with KLU, against 1,200 to 1,450 s for the 121 ns read at 25 ps that it replaces.
+
+## Whole lane
+
+At ff the lane of 2026-12-22 ran strobe_path_tb seven times at about 519 CPU s each (cycle 73, 5 ps), dll_master_tb, the other block benches and the write, and a read of about 2,920 CPU s without KLU, about 7,500 CPU s in all (an estimate from the parts; the run stopped at the bit check before printing its CPU). With KLU the read saves about 370 CPU s. The 3,300 CPU s a corner aimed at is not met: the 90 ns settle in seven strobe_path_tb runs and in the read costs more than the step and KLU save. Not tried: sharing one master start between the strobe table's points, which needs the byte's lines in one deck (a byte bias buffer would also shorten the settle), and a coarser step during the settle alone.
 
 ## Earlier: over its time-out on a slower host
 
