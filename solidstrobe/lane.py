@@ -11,10 +11,10 @@ from .coarse import coarse
 from .decks import UI
 from .lanedecks import READ_START, SEEDS, first_write_bit, read_deck, read_pattern, write_deck
 from .measure import (MeasureError, align_and_count, charge_energy, edge_phase, energy_per_bit, eye,
-                      read_wrdata, to_bits)
+                      read_wrdata, threshold_crossings, to_bits)
 from .prbs import prbs7
-from .readback import (combine_parts, crossings, master_phase_errors, prbs7_positions, read_after_settle, read_timing,
-                       slicer_lags)
+from .readback import (combine_parts, crossings, largest, master_phase_by_cycle, master_phase_errors,
+                       phase_line, prbs7_positions, read_after_settle, read_timing, settling_figures, slicer_lags)
 from .model.budget import assumptions, sampling_margins
 from .model.bus import Bus, ModelError
 from .model.eye import pattern_eye
@@ -103,25 +103,34 @@ def set_param(text, name, value, deck):
 READ_WORDS = 8
 TRANSIENT_START = "Transient op started"
 READ_PARTS = (0,)
-SETTLE = 20e-9
+# The strobe's start kicks vctrl and vbp, and the master recovers with a time constant of 15 to 18 ns, so
+# the first compared bit leaves the memory 90 ns after the strobe's first edge, as strobe_path_tb measures.
+SETTLE = 90e-9
+
+
+def read_times():
+    """When the settle ends, the first word clock edge that may be compared, and the end of the run (s)."""
+    settled = READ_START + SETTLE
+    # a word sampled this early may still hold bits sent inside the settle; those words are passed over,
+    # so the run holds one word more than is compared
+    first_sample = settled + 5e-9
+    return settled, first_sample, first_sample + (READ_WORDS + 1.6) * 8 * PERIOD_PS * 1e-12
 
 
 def read_part(corner, vctrl, codes, path, offset):
     """One read run: DQ starts at offset in the PRBS7 sequence, words after the settle are compared at the
     alignment the strobe path's delays (path rise and fall, ps, at the codes in use) imply."""
-    # a word sampled this early may still hold bits sent inside the settle; those words are passed over,
-    # so the run holds one word more than is compared
-    first_sample = SETTLE + 5e-9
-    stop = first_sample + (READ_WORDS + 1.6) * 8 * PERIOD_PS * 1e-12
-    window = (SETTLE, stop)
-    lags = slicer_lags(path["rise"], path["fall"], UI * 1e12)
+    settled, _, stop = read_times()
+    window = (settled, stop)
     clock_delay = 1e-12 * (path["rise"] % PERIOD_PS)
+    # KLU gave the same bits, edges, master phase error and energy as the default solver at tt, ss and ff
+    # and took 12 to 21 % off the read (doc/notes/lane-run-time.md); it breaks .noise, which the deck has not.
     # A transient start drops the .ic on vctrl, so it counts as no operating point. With 1 Gohm shunts the
     # tt and ff decks converged and the ss deck did not, without them the other way round (2026-12-20),
     # so a deck that finds none with them is run again without.
     for shunts in (True, False):
         name = f"read_{offset}" if shunts else f"read_{offset}_plain"
-        deck = read_deck(corner.vdd, vctrl, codes, clock_delay, stop, window, offset, shunts)
+        deck = read_deck(corner.vdd, vctrl, codes, clock_delay, stop, window, offset, shunts, klu=True)
         try:
             found, _ = spice.run(spice.compose(deck, corner.header, corner.netlist), corner.folder / name, name,
                                  stop_on=TRANSIENT_START)
@@ -130,6 +139,14 @@ def read_part(corner, vctrl, codes, path, offset):
             if not shunts or not any(sign in str(err) for sign in (TRANSIENT_START, "operating point")):
                 raise
             say(f"{name}: no operating point with shunts, run again without them")
+    return read_figures(corner, name, found, vctrl, path, offset)
+
+
+def read_figures(corner, name, found, vctrl, path, offset):
+    """Bits, timing, master phase error and energy of the read run in corner.folder / name."""
+    settled, first_sample, stop = read_times()
+    window = (settled, stop)
+    lags = slicer_lags(path["rise"], path["fall"], UI * 1e12)
     names = ["rx", "vref", "dll", "strx", "io"]
     charges = need(found, [f"read_charge_{supply}" for supply in names], name)
     wave = read_wrdata(corner.folder / name / "read_wave.txt",
@@ -144,16 +161,21 @@ def read_part(corner, vctrl, codes, path, offset):
     sent = read_pattern(int((stop - READ_START) / UI) + 1, offset)
     try:
         errors, bits, first, order = read_after_settle(wave, sent, samples, threshold, READ_WORDS, READ_START, UI,
-                                                       SETTLE, lags)
+                                                       settled, lags)
         timing = read_timing(wave, sent, first, bits, lags, (1e-12 * path["rise"], 1e-12 * path["fall"]),
                              READ_START, UI, threshold)
     except MeasureError as err:
         raise MeasureError(f"{name}: {err}") from None
     try:
         phase_error, phase_error_end = master_phase_errors(time, wave["v(xdll.refp)"], wave["v(xdll.fb)"], threshold,
-                                                           SETTLE)
-    except MeasureError as err:
-        raise MeasureError(f"{name}: {err}") from None
+                                                           settled)
+        strobe_start = threshold_crossings(time, wave["v(dqst)"], wave["v(dqsc)"])[0]
+        cycles = master_phase_by_cycle(time, wave["v(xdll.refp)"], wave["v(xdll.fb)"], threshold, strobe_start)
+        # the reference edge just after the strobe's first edge comes before the strobe reaches the deskews
+        # and still shows the master's own start after arm, so the kick is taken from one period on
+        kick, drift = settling_figures(*cycles, settled - strobe_start, PERIOD_PS * 1e-12)
+    except (MeasureError, IndexError) as err:
+        raise MeasureError(f"{name}: {err or 'no strobe edge'}") from None
     shares = {"rx": 1.0, "vref": 1.0, "io": 1.0, "dll": 1 / 8, "strx": 1 / 8}
     energy = energy_per_bit([(charge_energy(q, corner.vdd), shares[supply]) for supply, q in zip(names, charges)],
                             (window[1] - window[0]) / UI)
@@ -165,8 +187,10 @@ def read_part(corner, vctrl, codes, path, offset):
             + " ".join(f"{1e12 * value:+.1f}" for value in timing[f"edge_offsets_{side}"]))
     say(f"{name}: master phase error {1e12 * phase_error:+.2f} ps at the start of data, "
         f"{1e12 * phase_error_end:+.2f} ps at the end")
+    say(f"{name}: master phase error at each reference edge after the strobe's first edge (ns after it: ps): "
+        + phase_line(*cycles))
     return {"errors": errors, "bits": bits, "phase_error": phase_error, "phase_error_end": phase_error_end,
-            "energy": energy, "offset": offset,
+            "phase_kick": kick, "phase_drift": drift, "energy": energy, "offset": offset,
             "shift": first, "pattern": (sent_rows(sent[:first + bits]), first)} | timing
 
 
@@ -195,6 +219,8 @@ def read_lane(corner, vctrl, codes, path):
     figure("info_read_eye_width_ui", worst["eye_width"])
     figure("strobe_path_lane_offset_ps", 1e12 * abs(total["edge_offset"]))
     figure("info_strobe_path_lane_offset_ps", 1e12 * total["edge_offset"])
+    figure("info_master_phase_error_kick_ps", 1e12 * largest([part["phase_kick"] for part in parts]))
+    figure("info_master_phase_error_read_drift_ps", 1e12 * max(part["phase_drift"] for part in parts))
     figure("info_read_cpu_s", cpu)
     figure("info_cpu_s_per_bit", cpu / total["read_bits"])
     return {"read_errors": total["read_errors"], "read_bits": total["read_bits"],

@@ -48,13 +48,14 @@ def deserialiser_bits(wave, sample_times, threshold):
     return streams
 
 
-def read_errors(wave, sent, sample_times, threshold, max_shift, lags):
+def read_errors(wave, sent, sample_times, threshold, max_shift, lags, earliest=0):
     """Compare the deserialisers' words with the sent bits at the alignment the strobe path implies.
 
     lags: slicer_lags of the codes in use. Slicer R's bits are sent[s], sent[s + 2], ... with s of the
     parity lags give, and slicer F's follow each of them by 1 + lags f - lags r bits, or come one clock
     period before that. Only s and that one period, the deserialisers' word boundaries, are searched, so a
-    sampling clock on the wrong bit or swapped slicers count as errors.
+    sampling clock on the wrong bit or swapped slicers count as errors. s runs from earliest over max_shift
+    + 1 places.
     Returns (errors, bits, first, order): first is the earliest sent bit compared, order the slicer that
     holds the earlier bit of each pair.
     """
@@ -70,7 +71,9 @@ def read_errors(wave, sent, sample_times, threshold, max_shift, lags):
     span = 2 * (count - 1)
     step = 1 + lags["f"] - lags["r"]
     best = None
-    for start in range(lags["r"] % 2, max_shift + 1, 2):
+    if earliest < 0:
+        raise MeasureError(f"alignment search from sent bit {earliest}")
+    for start in range(earliest + (lags["r"] - earliest) % 2, earliest + max_shift + 1, 2):
         for lead in (0, 2):
             other = start + step - lead
             if min(start, other) < 0 or max(start, other) + span >= sent.size:
@@ -86,14 +89,22 @@ def read_errors(wave, sent, sample_times, threshold, max_shift, lags):
     return errors, 2 * count, first, order
 
 
+# A word sampled at time t holds bits sent at most this many UI before t (strobe path, deserialiser
+# latency and the word itself take about 20 to 40 UI), which places the alignment search.
+LOOKBACK_UI = 100
+
+
 def read_after_settle(wave, sent, samples, threshold, words, first_sent, unit_interval, settle, lags):
     """Compare the first `words` words whose bits all left the memory at or after the settle; a word
-    holding an earlier bit is passed over. first_sent: when bit 0 of sent left the memory.
+    holding an earlier bit is passed over. first_sent: when bit 0 of sent left the memory. The search for
+    each word boundary starts LOOKBACK_UI before the first word's sampling time, because a search from
+    bit 0 holds only one PRBS7 period and the settle may lie beyond it.
     Returns (errors, bits, first, order) as read_errors."""
     samples = np.asarray(samples)
     for skip in range(len(samples) - words + 1):
+        earliest = max(0, int((samples[skip] - first_sent) / unit_interval) - LOOKBACK_UI)
         errors, bits, first, order = read_errors(wave, sent, samples[skip:skip + words], threshold,
-                                                 min(len(sent) - 16 * words, PRBS7_PERIOD - 2), lags)
+                                                 min(len(sent) - 16 * words, PRBS7_PERIOD - 2), lags, earliest)
         if first_sent + first * unit_interval >= settle:
             return errors, bits, first, order
     raise MeasureError(f"{len(samples)} word clock edges hold fewer than {words} words sent after the settle")
@@ -182,6 +193,48 @@ def master_phase_errors(time, ref, fb, threshold, start):
             raise MeasureError(f"master: no fb edge within half a period of the ref edge at {edge:.4e} s")
         errors.append(float(nearest - edge))
     return errors[0], errors[1]
+
+
+def master_phase_by_cycle(time, ref, fb, threshold, first_edge):
+    """fb less ref at the master's PFD inputs, rising edges, at every ref edge after the strobe's first edge
+    whose whole period the wave holds, each paired with the nearest fb edge.
+    Returns (ref edge times less first_edge, errors), both in seconds."""
+    time, ref, fb = (np.asarray(values, dtype=float) for values in (time, ref, fb))
+    if time.size < 2 or ref.shape != time.shape or fb.shape != time.shape:
+        raise MeasureError("master: time, ref and fb missing or of unequal length")
+    if not (np.all(np.isfinite(ref)) and np.all(np.isfinite(fb)) and np.isfinite(first_edge)):
+        raise MeasureError("master: ref, fb or the first strobe edge not finite")
+    refs = crossings(time, ref, threshold)
+    fbs = crossings(time, fb, threshold)
+    if refs.size < 3 or fbs.size == 0:
+        raise MeasureError(f"master: {refs.size} ref and {fbs.size} fb edges")
+    period = float(np.median(np.diff(refs)))
+    refs = refs[(refs > first_edge) & (refs <= time[-1] - period)]
+    if refs.size == 0:
+        raise MeasureError(f"master: no ref edge a whole period inside the wave after {first_edge:.4e} s")
+    nearest = fbs[np.argmin(np.abs(fbs[None, :] - refs[:, None]), axis=1)]
+    errors = nearest - refs
+    if np.any(np.abs(errors) > period / 2):
+        far = refs[np.abs(errors) > period / 2][0]
+        raise MeasureError(f"master: no fb edge within half a period of the ref edge at {far:.4e} s")
+    return refs - first_edge, errors
+
+
+def settling_figures(offsets, errors, settle, start=0.0):
+    """From master_phase_by_cycle: the kick, the error largest in size from start to settle (seconds after
+    the strobe's first edge), sign kept, and the drift, largest less smallest error from settle on."""
+    offsets, errors = np.asarray(offsets, dtype=float), np.asarray(errors, dtype=float)
+    if offsets.shape != errors.shape or not np.all(np.isfinite(errors)):
+        raise MeasureError("master: cycle times and errors missing, unequal or not finite")
+    before, after = errors[(offsets >= start) & (offsets < settle)], errors[offsets >= settle]
+    if before.size == 0 or after.size == 0:
+        raise MeasureError(f"master: {before.size} cycles before the settle and {after.size} after it")
+    return largest(before), float(np.max(after) - np.min(after))
+
+
+def phase_line(offsets, errors):
+    """Each cycle's error after the strobe's first edge as 'ns:ps' pairs, for a say() line."""
+    return " ".join(f"{1e9 * offset:.2f}:{1e12 * error:+.2f}" for offset, error in zip(offsets, errors))
 
 
 def combine_parts(parts):

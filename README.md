@@ -25,7 +25,7 @@ The master and slave delay lines are drawn (`layout/dll_lines.py`, doc/dll_lines
 | write eye at the memory pad, height | ≥ 450 mV at ss | 1199 mV | 1134 mV | 1259 mV | schematic, `lane` in the `.ci/run` of 76a85bf |
 | write eye at the memory pad, width | ≥ 0.6 UI at ss | 0.969 UI | 0.938 UI | 0.969 UI | schematic, `lane` in the `.ci/run` of 76a85bf |
 | energy, write plus read of one bit | ≤ 9 pJ/bit at tt | 2.64 pJ/bit | 2.34 pJ/bit | 2.97 pJ/bit | extracted lines and schematic, `lane` in the `.ci/run` of 76a85bf |
-| bus timing margin, smaller side, 1e-12 estimate, with the DLL term | ≥ 0.2 UI at ss (stretch 0.3) | 0.358 UI | 0.332 UI | 0.338 UI | model, `blocks` in the `.ci/run` of 76a85bf |
+| bus timing margin, smaller side, 1e-12 estimate | ≥ 0.2 UI at ss (stretch 0.3) | 0.358 UI | 0.332 UI | 0.338 UI | model, `blocks` in the `.ci/run` of 76a85bf, which added the DLL term to instants that already held it; 0.338 UI at ff with the term once (lane run of 2026-12-22, doc/budget.md) |
 | bus voltage margin, 1e-12 estimate | ≥ 100 mV at ss | 324 mV | 294 mV | 357 mV | model, `blocks` in the `.ci/run` of 76a85bf |
 | reset to trained | ≤ 80 µs | 50.41 µs | 50.60 µs | 50.58 µs | model and logic, `blocks` in the `.ci/run` of 76a85bf |
 | slave edge from the quarter period, closed DLL | ≤ 25 ps | 0.7 ps | 6.5 ps | 6.6 ps | extracted lines, `dll_master_tb` by `signoff sim` (runs of 2026-12-22) |
@@ -41,8 +41,8 @@ The master and slave delay lines are drawn (`layout/dll_lines.py`, doc/dll_lines
 | DLL static phase error, correction settled | budget 3 ps | -1.3 ps | 0.0 ps | +0.8 ps | extracted lines, `dll_master_tb` by `signoff sim` (runs of 2026-12-22) |
 | vctrl at lock, correction settled | 0.45 to 0.80 V | 0.506 V | 0.558 V | 0.458 V | extracted lines, `dll_master_tb` by `signoff sim` (runs of 2026-12-22) |
 | PFD steering gates' crossing, up pair / dn pair | below 0.3 V / above 0.85 V | 0.225 / 0.957 V | 0.200 / 0.905 V | 0.222 / 1.006 V | schematic, `dll_pfd_drv_tb` by `signoff sim` at the settled lock vctrl (runs of 2026-12-22) |
-| master phase error at the start / end of data | budget 2 ps | −1.0 / +1.1 ps | +0.4 / +1.9 ps | −5.5 / −1.5 ps | extracted lines, `lane` in the `.ci/run` of 76a85bf |
-| lane's sampling edges from the model's instants (strobe_path_tb at the trained codes), largest | ≤ 10 ps (project row) | 8.48 ps | 7.17 ps | 13.22 ps | extracted lines and schematic, `lane` in the `.ci/run` of 76a85bf |
+| master phase error at the start / end of data, 90 ns after the strobe's first edge | budget 2 ps | +0.83 / +0.94 ps | +2.31 / +2.82 ps | −0.86 / −0.90 ps | extracted lines; ff the `lane` run of 2026-12-22 (read measured on its waveforms), tt and ss scratch reads at the codes of 2026-12-21 (doc/notes/strobe-path-lane-offset.md) |
+| lane's sampling edges from the model's instants (strobe_path_tb at the trained codes), largest | ≤ 10 ps (project row) | 3.75 ps | 3.12 ps | 1.78 ps | extracted lines and schematic, one 5 ps step and both read 90 ns after the strobe's first edge; ff the `lane` run of 2026-12-22, tt and ss scratch reads (doc/notes/strobe-path-lane-offset.md) |
 | largest fine deskew step, seven major carries | ≤ 8 ps at ss | 8.56 ps | 9.13 ps | 8.70 ps | schematic deskew, `blocks` (`deskew_step_tb`) in the `.ci/run` of 76a85bf |
 | fine deskew range, coarse 0 / 1 | ≥ 512 ps | 758 / 774 ps | 795 / 811 ps | 705 / 721 ps | schematic deskew, `blocks` (`strobe_path_tb`) in the `.ci/run` of 76a85bf |
 | coarse step, farthest from T/4 | 312.5 ± 10 ps | 326.9 ps | 338.9 ps | 328.4 ps | drawn segment in the deskew, `blocks` (`strobe_path_tb`) in the `.ci/run` of 76a85bf |
