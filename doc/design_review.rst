@@ -419,3 +419,77 @@ Fourth round: the strobe path and the DLL
        and the model takes them (doc/notes/deskew-carry-settling.md).
      - ``blocks`` prints each carry and the largest; deskew_fine_step in
        signoff/pending (9.15 ps at ss).
+
+Fifth round: the strobe path as the byte and the die use it
+-----------------------------------------------------------
+
+The cases of this round that concern how the benches read the DLL and what
+the proof costs. The byte bias buffer, the voltage side, drift and the added
+corners are covered with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5.1
+     - The static phase error was read while the pump's correction loop
+       still slewed from the start clamp, above the error amplifier's input
+       range: +7.1 ps at tt as read against about +1 ps once settled.
+     - the DLL row read a transient
+     - dll_cp presets the correction device while start is high and holds
+       the amplifier off while the line slews; dll_master_tb reads only
+       once the correction has settled within 0.5 mV for 64 periods and
+       prints dll_settle_time_ns (doc/notes/dll-correction-settling.md).
+     - dll_master_tb in the lane at every corner: −1.3 / 0.0 / +0.8 ps at
+       tt / ss / ff in the runs of 2026-12-22. dll_lock still rises 27 to
+       299 ns before the correction has settled (dll_lock_after_settling
+       in signoff/pending).
+   * - R5.2
+     - At ff the PFD held the line's falling edge at −2.2 ps and let the
+       rising edge run +15.9 ps long.
+     - dll_static_phase_error at ff
+     - A run with vbp held and one with lin from an ideal 50 % source put
+       the cause on lin's 47 % duty, not on the drawn line. A second phase
+       detector compares the falling edges of ref and fb into the same pump
+       drivers (doc/notes/dll-pfd-both-edges.md).
+     - dll_master_tb at ff (+0.8 ps); dll_pfd_drv_tb's crossings in the
+       lane; the notes and pending lines corrected.
+   * - R5.4
+     - The read deck ran at a 25 ps step against strobe_path_tb's 5 ps,
+       and both read the strobe 20 ns after its start, about one time
+       constant of the master's recovery from the start kick.
+     - up to 5 ps of the lane against the model
+     - One maximum step in both decks (lanedecks.MAX_STEP); strobe_path_tb
+       measures cycle 73 and the lane compares its first bit 90 ns after
+       the strobe's first edge; both print the master phase error at every
+       reference edge after it.
+     - strobe_path_lane_offset (``lane``, 10 ps) at tt, ss and ff: 3.75 /
+       3.12 / 1.78 ps in the runs of 2026-12-22 at a 5 ps step
+       (doc/notes/strobe-path-lane-offset.md); known-answer tests of the
+       phase error per edge in tests/test_readback.py.
+   * - R5.5
+     - The model added the DLL shift to instants from strobe_path_tb, whose
+       own master already held it.
+     - timing_margin misstated
+     - Parameter files mark delays measured with a running master
+       (clock_delay_closed_loop), and the term is added only where they
+       are not; doc/budget.md and doc/model.md rewritten.
+     - timing_margin in ``lane``; tests with and without the term in
+       tests/test_model.py.
+   * - R5.11
+     - A corner cost about 5,350 CPU s, the blocks bench repeating what
+       the lane runs, and the deskew fault reran a whole blocks bench at
+       ss.
+     - CI has no room for five corners
+     - The locked rows read the block figures from the lane, which prints
+       them as it goes; no row reads ``blocks``. The read deck uses KLU.
+       The deskew fault aims at ``coarse`` (coarse_pair_tb and the model's
+       centring, row coarse_flip_margin; doc/notes/deskew-fault-coarse-bench.md).
+     - CI wall and CPU in doc/notes/ci-time.md; lane_cpu_time stays in
+       signoff/pending, as the settled reads cost more than the blocks
+       bench saved.

@@ -354,6 +354,7 @@ def lane(corner):
         write = pool.submit(write_lane, corner)
         trained = train(corner)
         blocks_report(corner, trained)
+        figure("info_lane_cpu_before_read_s", sum(spice.CPU_SECONDS.values()))
         codes = lane_codes(trained)
         vctrl = trained["found"]["vctrl"]
         rise, fall = strobe_path(corner, vctrl, codes["deskew"], codes["coarse"])

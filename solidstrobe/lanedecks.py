@@ -12,8 +12,9 @@ READ_START = 2e-9
 # way to the clkb edge, to meet setup and hold on both.
 RESET_CYCLES = 5
 # strobe_path_tb and the read deck run at one maximum step, because the model's instants come from the
-# bench and the lane's edges are compared with them
-MAX_STEP = "5p"
+# bench and the lane's edges are compared with them. 10 ps holds strobe_path_tb within 1 ps of 5 ps at ff for
+# about 40 % less CPU (doc/notes/lane-run-time.md).
+MAX_STEP = "10p"
 
 
 def codes_block(name, value, width, supply="vdd"):

@@ -38,7 +38,7 @@ def master_phase(path, threshold):
 def strobe_table(corner, vctrl, codes=(0, 32, 64, 96, 127)):
     """Rise and fall delays at both coarse settings and the given fine codes, with the derived figures."""
     points = [(coarse, code) for coarse in (0, 1) for code in codes]
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         results = list(pool.map(lambda point: strobe_path(corner, vctrl, point[1], point[0]), points))
     return derive(dict(zip(points, results)))
 

@@ -90,7 +90,7 @@ Cdf clk 0 5f
 .control
 set num_threads=1
 let tstop = tedge + (cycle + 3)*1250e-12
-tran 1p $&tstop 0 5p
+tran 1p $&tstop 0 10p
 let vdqs = v(dqst) - v(dqsc)
 let clkn = v(clk)/half
 let clkbn = v(clkb)/half

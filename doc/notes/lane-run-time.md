@@ -41,7 +41,7 @@ Both read 0 errors in 128 bits covering all 127 places of the PRBS7 period, and 
 
 ## One maximum step
 
-strobe_path_tb and the read deck run at one maximum step of 5 ps, because the lane's sampling edges are compared with the bench's delays. The read deck ran at 25 ps before. Runs of 2026-12-22 at ff through `signoff sim` on a scratch configuration, lines extracted, every other block from its schematic, at the ff lane's codes of 2026-12-21 (deskew 39, coarse 1, vctrl 0.45703 V), on a host that other work shared:
+strobe_path_tb and the read deck run at one maximum step, because the lane's sampling edges are compared with the bench's delays. It is 10 ps. The read deck ran at 25 ps before. Runs of 2026-12-22 at ff through `signoff sim` on a scratch configuration, lines extracted, every other block from its schematic, at the ff lane's codes of 2026-12-21 (deskew 39, coarse 1, vctrl 0.45703 V), on a host that other work shared:
 
 | run | maximum step | strobe path rise / fall | CPU |
 |---|---|---|---|
@@ -51,7 +51,7 @@ strobe_path_tb and the read deck run at one maximum step of 5 ps, because the la
 | read deck, first 20 ns | 5 ps | sampling clock edges as the reference | 335 and 383 s, two like runs |
 | the same | 25 ps | clk edges +2.4 to +4.8 ps later | 215 s |
 
-A 1 ps step moved strobe_path_tb by at most 0.3 ps against 5 ps at tt (2026-12-20), so 5 ps is the step at which both decks are accurate. At 10 ps the bench costs about 40 % less and moves by under 1 ps, but at 25 ps the step alone puts the lane's edges several ps late, and the read deck at 10 ps was not run. The 25 ps step also leaves too few time points on the master's PFD inputs for the phase error to be read cycle by cycle (±5 ps of scatter at ff against ±0.1 ps at 5 ps).
+A 1 ps step moved strobe_path_tb by at most 0.3 ps against 5 ps at tt (2026-12-20). At 10 ps the bench costs about 40 % less and moves by under 1 ps, and at 25 ps the step alone puts the lane's edges several ps late. The runs in this note were made at 5 ps. With seven strobe_path_tb runs and a 183 ns read a corner, 5 ps put a lane's serial path near 100 minutes, too close to CI's 120, so both decks were moved to 10 ps together. The read deck at 10 ps was first run in the `.ci/run` recorded in ci-time.md, and the strobe table's six runs share three workers in place of two. The 25 ps step also leaves too few time points on the master's PFD inputs for the phase error to be read cycle by cycle (±5 ps of scatter at ff against ±0.1 ps at 5 ps).
 
 ## KLU
 
