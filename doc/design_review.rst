@@ -446,7 +446,7 @@ corners are covered with those parts.
        once the correction has settled within 0.5 mV for 64 periods and
        prints dll_settle_time_ns (doc/notes/dll-correction-settling.md).
      - dll_master_tb in the lane at every corner: −1.3 / 0.0 / +0.8 ps at
-       tt / ss / ff in the runs of 2026-12-22. dll_lock still rises 27 to
+       tt / ss / ff in the ``.ci/run`` of 97ba1a2. dll_lock still rises 27 to
        299 ns before the correction has settled (dll_lock_after_settling
        in signoff/pending).
    * - R5.2
@@ -468,9 +468,10 @@ corners are covered with those parts.
        measures cycle 73 and the lane compares its first bit 90 ns after
        the strobe's first edge; both print the master phase error at every
        reference edge after it.
-     - strobe_path_lane_offset (``lane``, 10 ps) at tt, ss and ff: 3.75 /
-       3.12 / 1.78 ps in the runs of 2026-12-22 at a 5 ps step
-       (doc/notes/strobe-path-lane-offset.md); known-answer tests of the
+     - strobe_path_lane_offset (``lane``, 10 ps) at tt, ss and ff: 3.62 /
+       3.31 / 2.11 ps in the ``.ci/run`` of 97ba1a2 at a 10 ps step (3.75 /
+       3.12 / 1.78 ps in the runs of 2026-12-22 at 5 ps,
+       doc/notes/strobe-path-lane-offset.md); known-answer tests of the
        phase error per edge in tests/test_readback.py.
    * - R5.5
      - The model added the DLL shift to instants from strobe_path_tb, whose

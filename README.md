@@ -16,39 +16,40 @@ The datasheet is doc/datasheet.md: ports and their timing, the register map, the
 
 ## Results
 
-The master and slave delay lines are drawn (`layout/dll_lines.py`, doc/dll_lines.md) and simulated from their extracted layouts wherever they appear: in the lane, in the blocks bench, as dll_master's reference path and as the deskew's coarse segment. Every other block is simulated from its schematic. Each figure below names its source and the run that made it. `lane` and `blocks` are the two modes of `python3 -m solidstrobe.lane`, run by signoff; the block benches are under `benches/blocks/`.
+The master and slave delay lines are drawn (`layout/dll_lines.py`, doc/dll_lines.md) and simulated from their extracted layouts wherever they appear: in the lane, in the coarse pair bench, as dll_master's reference path and as the deskew's coarse segment. Every other block is simulated from its schematic. Each figure below names its source and the run that made it. `lane`, `blocks` and `coarse` are the modes of `python3 -m solidstrobe.lane`, run by signoff (`blocks` only by hand); the block benches are under `benches/blocks/`.
 
 | row or figure | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|
-| PRBS7 read errors / bits compared, trained codes | 0 / ≥ 127 | 0 / 128 | 0 / 128 | 0 / 128 | extracted lines and schematic, `lane` in the `.ci/run` of 76a85bf |
-| model eye against transistors, height / width | ≤ 20 % | 1.6 / 0.1 % | 1.4 / 1.0 % | 1.6 / 0.7 % | model, extracted lines and schematic, `lane` in the `.ci/run` of 76a85bf |
-| write eye at the memory pad, height | ≥ 450 mV at ss | 1199 mV | 1134 mV | 1259 mV | schematic, `lane` in the `.ci/run` of 76a85bf |
-| write eye at the memory pad, width | ≥ 0.6 UI at ss | 0.969 UI | 0.938 UI | 0.969 UI | schematic, `lane` in the `.ci/run` of 76a85bf |
-| energy, write plus read of one bit | ≤ 9 pJ/bit at tt | 2.64 pJ/bit | 2.34 pJ/bit | 2.97 pJ/bit | extracted lines and schematic, `lane` in the `.ci/run` of 76a85bf |
-| bus timing margin, smaller side, 1e-12 estimate | ≥ 0.2 UI at ss (stretch 0.3) | 0.358 UI | 0.332 UI | 0.338 UI | model, `blocks` in the `.ci/run` of 76a85bf, which added the DLL term to instants that already held it; 0.338 UI at ff with the term once (lane run of 2026-12-22, doc/budget.md) |
-| bus voltage margin, 1e-12 estimate | ≥ 100 mV at ss | 324 mV | 294 mV | 357 mV | model, `blocks` in the `.ci/run` of 76a85bf |
-| reset to trained | ≤ 80 µs | 50.41 µs | 50.60 µs | 50.58 µs | model and logic, `blocks` in the `.ci/run` of 76a85bf |
-| slave edge from the quarter period, closed DLL | ≤ 25 ps | 0.7 ps | 6.5 ps | 6.6 ps | extracted lines, `dll_master_tb` by `signoff sim` (runs of 2026-12-22) |
+| PRBS7 read errors / bits compared, trained codes | 0 / ≥ 127 | 0 / 128 | 0 / 128 | 0 / 128 | extracted lines and schematic, `lane` in the `.ci/run` of 97ba1a2 |
+| model eye against transistors, height / width | ≤ 20 % | 1.6 / 0.1 % | 1.5 / 1.0 % | 1.7 / 0.7 % | model, extracted lines and schematic, `lane` in the `.ci/run` of 97ba1a2 |
+| write eye at the memory pad, height | ≥ 450 mV at ss | 1199 mV | 1134 mV | 1259 mV | schematic, `lane` in the `.ci/run` of 97ba1a2 |
+| write eye at the memory pad, width | ≥ 0.6 UI at ss | 0.969 UI | 0.938 UI | 0.969 UI | schematic, `lane` in the `.ci/run` of 97ba1a2 |
+| energy, write plus read of one bit | ≤ 9 pJ/bit at tt | 2.71 pJ/bit | 2.40 pJ/bit | 3.07 pJ/bit | extracted lines and schematic, `lane` in the `.ci/run` of 97ba1a2 |
+| bus timing margin, smaller side, 1e-12 estimate, DLL term once | ≥ 0.2 UI at ss (stretch 0.3) | 0.351 UI | 0.339 UI | 0.352 UI | model, `lane` in the `.ci/run` of 97ba1a2 |
+| bus voltage margin, 1e-12 estimate | ≥ 100 mV at ss | 322 mV | 294 mV | 352 mV | model, `lane` in the `.ci/run` of 97ba1a2 |
+| reset to trained | ≤ 80 µs | 50.54 µs | 50.69 µs | 50.65 µs | model and logic, `lane` in the `.ci/run` of 97ba1a2 |
+| slave edge from the quarter period, closed DLL | ≤ 25 ps | 0.7 ps | 6.5 ps | 6.6 ps | extracted lines, `lane` (`dll_master_tb`) in the `.ci/run` of 97ba1a2 |
 | slave line from a quarter of the master line, open loop | ≤ 25 ps | 0.40 ps | 0.08 ps | 0.84 ps | extracted lines, `slave` of dll_lines.toml (run F) |
-| pump mismatch after correction, nominal | ≤ 2 % | 0.049 % | 0.098 % | 0.041 % | schematic, `cp` (runs of 2026-12-22) |
-| pump mismatch after correction, worst of 20 seeds | ≤ 2 % | 1.13 % | 1.25 % | 1.36 % | schematic, `cp` (as above) |
-| slicer offset after trim, worst of 30 seeds | ≤ 10 mV (stretch 5) | 2.03 mV | 2.03 mV | 2.66 mV | schematic, `slicer` (as above; slicer unchanged) |
-| slicer offset before trim, worst of 30 seeds | reported | 42.0 mV | 39.3 mV | 49.0 mV | schematic, `slicer` (as above) |
-| logic bench failures / cases / unknown outputs after reset | 0 / ≥ 3 / 0 | 0 / 1223 / 0 | | | Icarus, `logic` in the `.ci/run` of 76a85bf |
-| logic through the OpenROAD flow: routing violations, setup and hold slack at slow / fast, 5 % derate | 0 violations, slack ≥ 0, derate ≥ 5 % | 0 violations; setup +0.501 / +2.876 ns, hold +0.277 / +0.027 ns; derate 5.00 % | | | routed logic with extracted wiring, `flow` in the `.ci/run` of 76a85bf (eye_train with its band pairing; run D of doc/flow.md is the run before it) |
+| pump mismatch after correction, nominal | ≤ 2 % | 0.049 % | 0.098 % | 0.041 % | schematic, `cp` in the `.ci/run` of 97ba1a2 |
+| pump mismatch after correction, worst of 20 seeds | ≤ 2 % | 1.13 % | 1.25 % | 1.36 % | schematic, `cp`: tt in the `.ci/run` of 97ba1a2, ss and ff `signoff sim` runs of 2026-12-22 on the same dll_cp |
+| slicer offset after trim, worst of 30 seeds | ≤ 10 mV (stretch 5) | 2.03 mV | 2.03 mV | 2.66 mV | schematic, `slicer` in the `.ci/run` of 97ba1a2 |
+| slicer offset before trim, worst of 30 seeds | reported | 42.0 mV | 39.3 mV | 49.0 mV | schematic, `slicer` in the `.ci/run` of 97ba1a2 |
+| logic bench failures / cases / unknown outputs after reset | 0 / ≥ 3 / 0 | 0 / 1223 / 0 | | | Icarus, `logic` in the `.ci/run` of 97ba1a2 |
+| logic through the OpenROAD flow: routing violations, setup and hold slack at slow / fast, 5 % derate | 0 violations, slack ≥ 0, derate ≥ 5 % | 0 violations; setup +0.501 / +2.876 ns, hold +0.277 / +0.027 ns; derate 5.00 % | | | routed logic with extracted wiring, `flow` in the `.ci/run` of 97ba1a2 |
 | logic size: flip-flops, cells out of the flow's synthesis, instances after the clock tree | 2,500 / 12,000 / 18,000 (architecture) | 2,452 / 11,675 / 14,863 | | | the same flow run (flow/synth.tcl's netlist) |
-| DLL lock time from the start voltage, lane's bias loads | ≤ 1 µs | 589 ns | 727 ns | 479 ns | extracted lines, `dll_master_tb` by `signoff sim` (runs of 2026-12-22) |
-| DLL static phase error, correction settled | budget 3 ps | -1.3 ps | 0.0 ps | +0.8 ps | extracted lines, `dll_master_tb` by `signoff sim` (runs of 2026-12-22) |
-| vctrl at lock, correction settled | 0.45 to 0.80 V | 0.506 V | 0.558 V | 0.458 V | extracted lines, `dll_master_tb` by `signoff sim` (runs of 2026-12-22) |
-| PFD steering gates' crossing, up pair / dn pair | below 0.3 V / above 0.85 V | 0.225 / 0.957 V | 0.200 / 0.905 V | 0.222 / 1.006 V | schematic, `dll_pfd_drv_tb` by `signoff sim` at the settled lock vctrl (runs of 2026-12-22) |
-| master phase error at the start / end of data, 90 ns after the strobe's first edge | budget 2 ps | +0.83 / +0.94 ps | +2.31 / +2.82 ps | −0.86 / −0.90 ps | extracted lines; ff the `lane` run of 2026-12-22 (read measured on its waveforms), tt and ss scratch reads at the codes of 2026-12-21 (doc/notes/strobe-path-lane-offset.md) |
-| lane's sampling edges from the model's instants (strobe_path_tb at the trained codes), largest | ≤ 10 ps (project row) | 3.75 ps | 3.12 ps | 1.78 ps | extracted lines and schematic, one 5 ps step and both read 90 ns after the strobe's first edge; ff the `lane` run of 2026-12-22, tt and ss scratch reads (doc/notes/strobe-path-lane-offset.md) |
-| largest fine deskew step, seven major carries | ≤ 8 ps at ss | 8.56 ps | 9.13 ps | 8.70 ps | schematic deskew, `blocks` (`deskew_step_tb`) in the `.ci/run` of 76a85bf |
-| fine deskew range, coarse 0 / 1 | ≥ 512 ps | 758 / 774 ps | 795 / 811 ps | 705 / 721 ps | schematic deskew, `blocks` (`strobe_path_tb`) in the `.ci/run` of 76a85bf |
-| coarse step, farthest from T/4 | 312.5 ± 10 ps | 326.9 ps | 338.9 ps | 328.4 ps | drawn segment in the deskew, `blocks` (`strobe_path_tb`) in the `.ci/run` of 76a85bf |
-| sampling clocks' spacing from T/2, codes 0 / 64 / 127 / trained | ≤ 20 ps | 17.6 / 19.3 / 36.5 / 5.8 ps | 10.7 / 13.0 / 44.0 / 13.0 ps | 13.7 / 18.5 / 35.7 / 15.4 ps | `blocks` (`strobe_path_tb`) in the `.ci/run` of 76a85bf |
-| VREF DAC largest step | ≤ 7 mV | 6.54 mV | 6.21 mV | 6.86 mV | schematic, `blocks` (`vref_dc_tb`) in the `.ci/run` of 76a85bf |
-| slicer floor (5 mV ready in time) / eye's top | reported | 0.469 / 1.199 V | 0.516 / 1.139 V | 0.422 / 1.259 V | schematic / model, `blocks` in the `.ci/run` of 76a85bf |
+| DLL lock time from the start voltage, lane's bias loads | ≤ 1 µs | 589 ns | 727 ns | 479 ns | extracted lines, `lane` (`dll_master_tb`) in the `.ci/run` of 97ba1a2 |
+| DLL pump's correction settled after start / DLL static phase error once settled | budget 1 µs / 3 ps | 731 ns / −1.3 ps | 1025 ns / 0.0 ps | 506 ns / +0.8 ps | extracted lines, `lane` (`dll_master_tb`) in the `.ci/run` of 97ba1a2 |
+| vctrl at lock, correction settled | 0.45 to 0.80 V | 0.506 V | 0.559 V | 0.458 V | extracted lines, `lane` (`dll_master_tb`) in the `.ci/run` of 97ba1a2 |
+| PFD steering gates' crossing, up pair / dn pair | below 0.3 V / above 0.85 V | 0.225 / 0.957 V | 0.200 / 0.905 V | 0.222 / 1.006 V | schematic, `lane` (`dll_pfd_drv_tb`) in the `.ci/run` of 97ba1a2 |
+| master phase error at the start / end of data, 90 ns after the strobe's first edge, rising edges of the PFD inputs | budget 2 ps | −1.65 / −1.12 ps | +1.03 / +1.92 ps | −8.59 / −8.64 ps | extracted lines, `lane` in the `.ci/run` of 97ba1a2; with the PFD on both edges the loop balances the two edges' errors, which this rising-edge figure does not show (master_phase_error in `signoff/pending`) |
+| lane's sampling edges from the model's instants (strobe_path_tb at the trained codes), largest | ≤ 10 ps (project row) | 3.62 ps | 3.31 ps | 2.11 ps | extracted lines and schematic, one 10 ps step in both decks, both read 90 ns after the strobe's first edge, `lane` in the `.ci/run` of 97ba1a2 |
+| largest fine deskew step, seven major carries | ≤ 8 ps at ss | 8.48 ps | 9.09 ps | 8.59 ps | schematic deskew, `lane` (`deskew_step_tb`) in the `.ci/run` of 97ba1a2 |
+| fine deskew range, coarse 0 / 1 | ≥ 512 ps | 761 / 778 ps | 797 / 814 ps | 706 / 723 ps | schematic deskew, `lane` (`strobe_path_tb`) in the `.ci/run` of 97ba1a2 |
+| coarse step, farthest from T/4, strobe table / coarse pair at code 64 | 312.5 ± 10 ps | 327.6 / 320.6 ps | 339.3 / 320.2 ps | 328.5 / 322.1 ps | drawn segment in the deskew, `lane` (`strobe_path_tb`) and `coarse` (`coarse_pair_tb`) in the `.ci/run` of 97ba1a2 |
+| coarse flip margin: the point training's flip reaches on the worst-case eye at its mid level, less clock jitter | ≥ 0.4 UI (project row) | 0.446 UI | 0.447 UI | 0.444 UI | model on the transistor coarse pair, `coarse` in the `.ci/run` of 97ba1a2 |
+| sampling clocks' spacing from T/2, codes 0 / 64 / 127 / trained | ≤ 20 ps | 17.5 / 19.0 / 36.7 / 5.9 ps | 10.5 / 13.1 / 44.0 / 13.1 ps | 12.9 / 17.5 / 35.2 / 16.0 ps | `lane` (`strobe_path_tb`) in the `.ci/run` of 97ba1a2 |
+| VREF DAC largest step | ≤ 7 mV | 6.54 mV | 6.21 mV | 6.86 mV | schematic, `lane` (`vref_dc_tb`) in the `.ci/run` of 97ba1a2 |
+| slicer floor (5 mV ready in time) / eye's top | reported | 0.469 / 1.199 V | 0.516 / 1.139 V | 0.422 / 1.259 V | schematic / model, `lane` in the `.ci/run` of 97ba1a2 |
 | interposer loss at 800 MHz, line alone, 50 Ω ports | 2.0 ± 0.2 dB | 2.00 dB | | | model of the channel, `channel_tb` |
 
 The drawn lines, from `signoff run signoff/dll_lines.toml` (run F, extracted layout, capacitance only):
@@ -58,14 +59,14 @@ The drawn lines, from `signoff run signoff/dll_lines.toml` (run F, extracted lay
 | dll_master_line | 29.37 x 8.91 um | 261.7 um² | 35.2 fF | 0 | 50 devices, 10 ports |
 | dll_slave_line | 6.13 x 8.91 um | 54.6 um² | 7.18 fF | 0 | 10 devices, 6 ports |
 
-The DLL rows that name runs of 2026-12-22 are of the master as committed now, with both edges compared in the PFD and the pump's correction preset, held and read once settled (doc/notes/dll-correction-settling.md); the lane, model and logic rows were not rerun on it. Rows that name the `.ci/run` of 76a85bf come from that run on a clean clone (2026-12-21 18:29, 8 cores, empty HOME), on the circuits as committed with this README: one strobe path shared by strobe_path_tb, dll_master_tb and the read deck, the lane started at the master's closed-loop lock voltage, and eye_train pairing R's and F's bands. The earlier runs, of 2026-12-20 on the circuits before those changes:
+Rows that name the `.ci/run` of 97ba1a2 come from that run on a clean clone (2026-12-22 04:22, 8 cores, empty HOME, beside a hand run of `blocks` at tt), on the circuits as committed with this README: the PFD comparing both edges, the pump's correction preset at start and read once settled, strobe_path_tb and the read deck at one 10 ps step and both read 90 ns after the strobe's first edge, and the DLL term counted once in the model. The lane prints the block figures as it goes, and every block figure of that hand run at tt agreed with the lane's to the printed digit (doc/notes/ci-time.md). The earlier runs, of 2026-12-20 on the circuits before those changes:
 
 - Run D: `signoff sim signoff/solidstrobe.toml lane --corner C` at tt, ss and ff, run side by side from 15:52. The read CPU was 2111 / 1996 / 2348 s and each whole lane about 3900 CPU s.
 - Run E: `signoff sim signoff/solidstrobe.toml blocks --corner C` at tt, ss and ff, from 16:57, about 1500 to 1700 CPU s a corner.
 - Run F: `signoff run signoff/dll_lines.toml` at 16:21, which ended in `SIGNOFF PASS`.
-- Runs D and E trained the lane with the previous logic. The logic was rebuilt on 2026-12-21 (doc/logic.md, doc/flow.md). In the `.ci/run` of ec1a6c5 on a clean clone (2026-12-21 07:38, 49 minutes) the rebuilt logic trained the lane to the same codes (VREF 72 / 74 / 70, coarse 0 / 1 / 1, fine 60 / 65 / 42 at tt / ss / ff). With the shared strobe path the lane trains to VREF 72 / 74 / 70, coarse 0 / 1 / 1 and fine 58 / 64 / 39 (lane runs of 2026-12-21, doc/notes/strobe-path-lane-offset.md). The logic, reset-to-trained and flow rows are from the `.ci/run` of 76a85bf; run D of `flow/flow.sh` (2026-12-21 10:53, doc/flow.md) was on eye_train before its band pairing.
+- Runs D and E trained the lane with the previous logic. The logic was rebuilt on 2026-12-21 (doc/logic.md, doc/flow.md). In the `.ci/run` of ec1a6c5 on a clean clone (2026-12-21 07:38, 49 minutes) the rebuilt logic trained the lane to the same codes (VREF 72 / 74 / 70, coarse 0 / 1 / 1, fine 60 / 65 / 42 at tt / ss / ff). With the shared strobe path the lane trains to VREF 72 / 74 / 70, coarse 0 / 1 / 1 and fine 58 / 64 / 39 (lane runs of 2026-12-21, doc/notes/strobe-path-lane-offset.md). Run D of `flow/flow.sh` (2026-12-21 10:53, doc/flow.md) was on eye_train before its band pairing.
 
-With the lines extracted, the DLL locks 42 / 73 / 36 mV lower at tt / ss / ff than with their schematics (0.547 / 0.629 / 0.492 V, doc/notes/dll-design.md), because the extracted devices carry the drawn junctions and no pre-layout estimate. The deskew's fine cells are still schematic and see the same vctrl, so its range has grown and the sampling clocks' spacing at the top fine codes is over its 20 ps budget. At the trained codes it is within budget at every corner, and the coarse step is over its ±10 ps band at tt and ss. Both are listed in `signoff/pending` (doc/notes/dll-lines-extracted.md). The master phase error at the start of data was 2.42 / 0.15 / 0.80 ps at tt / ss / ff in run D, −1.2 / +1.4 / −6.2 ps in the `.ci/run` of b8f11aa and −1.0 / +0.4 / −5.5 ps in the `.ci/run` of 76a85bf, against its 2 ps budget.
+With the lines extracted, the DLL locks 42 / 73 / 36 mV lower at tt / ss / ff than with their schematics (0.547 / 0.629 / 0.492 V, doc/notes/dll-design.md), because the extracted devices carry the drawn junctions and no pre-layout estimate. The deskew's fine cells are still schematic and see the same vctrl, so its range has grown and the sampling clocks' spacing at the top fine codes is over its 20 ps budget. At the trained codes it is within budget at every corner, and the coarse step is over its ±10 ps band at tt and ss. Both are listed in `signoff/pending` (doc/notes/dll-lines-extracted.md). The master phase error at the start of data was 2.42 / 0.15 / 0.80 ps at tt / ss / ff in run D, −1.2 / +1.4 / −6.2 ps in the `.ci/run` of b8f11aa and −1.0 / +0.4 / −5.5 ps in the `.ci/run` of 76a85bf, against its 2 ps budget, all read 20 ns after the strobe started.
 
 ![read eye at the slicer input, tt](doc/img/read_eye_tt.png) ![write eye at the memory pad, tt](doc/img/write_eye_tt.png) ![interposer loss](doc/img/channel_loss.png)
 
@@ -73,7 +74,7 @@ With the lines extracted, the DLL locks 42 / 73 / 36 mV lower at tt / ss / ff th
 
 The eye plots are generated by `python3 scripts/plot_eyes.py build/lane_tt/spec/lane/tt` from the waveforms of run D at tt (trained codes, DLL lines extracted in the read path). The loss plot is made by `scripts/fit_interposer.py`, and the layout pictures by `make layout-png` from the GDS.
 
-The lane's codes are trained. At each corner `blocks` runs the block benches (the loaded master DLL, whose closed-loop lock voltage starts the strobe path's master and the lane's, the strobe path at both coarse settings, the read and write pulse responses, the slicer's decision-time table and trim, the VREF DAC's transfer), builds the bus model's parameters from them, and has the model write its decision tables. The logic (`rtl/`) then brings the byte up on those tables in Icarus, from reset through DLL lock, offset calibration, training and word alignment, and its codes go into the transistor decks. The lane compares the bits at the one alignment that the strobe path's measured delay at those codes implies, with only the deserialisers' word boundary free, and prints each slicer's transistor sampling margin beside the model's and the model's eye on the same pattern. A short run shows no low error rate; the model's margins are estimates at 1e-12 with 2 ps rms of clock jitter and 1.5 mV rms of input noise assumed (doc/model.md).
+The lane's codes are trained. At each corner the lane first runs the block benches (the loaded master DLL, whose closed-loop lock voltage starts the strobe path's master and the lane's, the strobe path at both coarse settings, the read and write pulse responses, the slicer's decision-time table and trim, the VREF DAC's transfer), builds the bus model's parameters from them, prints the block figures that the locked rows read, and has the model write its decision tables. `blocks` stops there, for hand runs, and no row reads it. The logic (`rtl/`) then brings the byte up on those tables in Icarus, from reset through DLL lock, offset calibration, training and word alignment, and its codes go into the transistor decks. The lane compares the bits at the one alignment that the strobe path's measured delay at those codes implies, with only the deserialisers' word boundary free, and prints each slicer's transistor sampling margin beside the model's and the model's eye on the same pattern. A short run shows no low error rate; the model's margins are estimates at 1e-12 with 2 ps rms of clock jitter and 1.5 mV rms of input noise assumed (doc/model.md).
 
 The logic, its registers and its bench are described in doc/logic.md, the model in doc/model.md. Open items, with their reasons and best figures, are listed in `signoff/pending`, which CI prints. Design notes, one for each failure met, are in `doc/notes/`, and the design review's findings are tabulated in `doc/design_review.rst`.
 

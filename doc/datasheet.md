@@ -185,38 +185,37 @@ Every corner was run. Each figure names its source (model, schematic, or extract
 - Run D: `signoff sim signoff/solidstrobe.toml lane --corner C` at tt, ss and ff, from 15:52.
 - Run E: `signoff sim signoff/solidstrobe.toml blocks --corner C` at tt, ss and ff, from 16:57.
 - Run F: `signoff run signoff/dll_lines.toml` at 16:21, ending in `SIGNOFF PASS`.
-- The `cp` and `slicer` deck benches ran earlier that day, before the lines were drawn. dll_cp and the slicer are unchanged since.
 - Runs D and E trained the lane with the previous logic. The logic was rebuilt on 2026-12-21 (doc/logic.md). In the `.ci/run` of ec1a6c5 it trained the lane to the same codes at every corner.
-- Rows that name the `.ci/run` of 76a85bf come from that run on a clean clone (2026-12-21 18:29), with one strobe path shared by strobe_path_tb, dll_master_tb and the read deck, the lane started at the master's closed-loop lock voltage, and eye_train pairing R's and F's bands.
+- Rows that name the `.ci/run` of 97ba1a2 come from that run on a clean clone (2026-12-22 04:22), with the PFD comparing both edges, the pump's correction preset at start and read once settled, strobe_path_tb and the read deck at one 10 ps step and both read 90 ns after the strobe's first edge, and the DLL term counted once in the model. The flow figures below name the `.ci/run` of 76a85bf, and the flow bench of 97ba1a2 printed the same figures to the digit.
 
 | figure | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|
-| PRBS7 read errors / bits compared, trained codes | 0 / ≥ 127 | 0 / 128 | 0 / 128 | 0 / 128 | extracted lines and schematic, the `.ci/run` of 76a85bf |
-| read eye at the slicer input, height / width | reported | 1180 mV / 0.891 UI | 1123 mV / 0.891 UI | 1239 mV / 0.891 UI | extracted lines and schematic, the `.ci/run` of 76a85bf |
-| model against transistors, eye height / width | ≤ 20 % | 1.6 / 0.1 % | 1.4 / 1.0 % | 1.6 / 0.7 % | model, extracted lines and schematic, the `.ci/run` of 76a85bf |
-| write eye at the memory pad, height | ≥ 450 mV at ss | 1199 mV | 1134 mV | 1259 mV | schematic, the `.ci/run` of 76a85bf |
-| write eye at the memory pad, width | ≥ 0.6 UI at ss | 0.969 UI | 0.938 UI | 0.969 UI | schematic, the `.ci/run` of 76a85bf |
-| energy, write plus read of one bit | ≤ 9 pJ/bit at tt | 2.64 pJ/bit | 2.34 pJ/bit | 2.97 pJ/bit | extracted lines and schematic, the `.ci/run` of 76a85bf |
-| bus timing margin, smaller side, 1e-12 estimate | ≥ 0.2 UI at ss (stretch 0.3) | 0.358 UI | 0.332 UI | 0.338 UI | model, the `.ci/run` of 76a85bf, which added the DLL term to instants that already held it; 0.338 UI at ff with the term once (lane run of 2026-12-22, doc/budget.md) |
-| bus voltage margin, 1e-12 estimate | ≥ 100 mV at ss | 324 mV | 294 mV | 357 mV | model, the `.ci/run` of 76a85bf |
-| reset to trained | ≤ 80 µs | 50.41 µs | 50.60 µs | 50.58 µs | model and logic in Icarus, `blocks` in the `.ci/run` of 76a85bf |
-| slave edge from the quarter period, closed DLL | ≤ 25 ps | 2.8 ps | 7.2 ps | 10.0 ps | extracted lines, the `.ci/run` of 76a85bf (dll_master_tb) |
+| PRBS7 read errors / bits compared, trained codes | 0 / ≥ 127 | 0 / 128 | 0 / 128 | 0 / 128 | extracted lines and schematic, the `.ci/run` of 97ba1a2 |
+| read eye at the slicer input, height / width | reported | 1179 mV / 0.891 UI | 1122 mV / 0.891 UI | 1237 mV / 0.891 UI | extracted lines and schematic, the `.ci/run` of 97ba1a2 |
+| model against transistors, eye height / width | ≤ 20 % | 1.6 / 0.1 % | 1.5 / 1.0 % | 1.7 / 0.7 % | model, extracted lines and schematic, the `.ci/run` of 97ba1a2 |
+| write eye at the memory pad, height | ≥ 450 mV at ss | 1199 mV | 1134 mV | 1259 mV | schematic, the `.ci/run` of 97ba1a2 |
+| write eye at the memory pad, width | ≥ 0.6 UI at ss | 0.969 UI | 0.938 UI | 0.969 UI | schematic, the `.ci/run` of 97ba1a2 |
+| energy, write plus read of one bit | ≤ 9 pJ/bit at tt | 2.71 pJ/bit | 2.40 pJ/bit | 3.07 pJ/bit | extracted lines and schematic, the `.ci/run` of 97ba1a2 |
+| bus timing margin, smaller side, 1e-12 estimate, DLL term once | ≥ 0.2 UI at ss (stretch 0.3) | 0.351 UI | 0.339 UI | 0.352 UI | model, the `.ci/run` of 97ba1a2 |
+| bus voltage margin, 1e-12 estimate | ≥ 100 mV at ss | 322 mV | 294 mV | 352 mV | model, the `.ci/run` of 97ba1a2 |
+| reset to trained | ≤ 80 µs | 50.54 µs | 50.69 µs | 50.65 µs | model and logic in Icarus, `lane` in the `.ci/run` of 97ba1a2 |
+| slave edge from the quarter period, closed DLL | ≤ 25 ps | 0.7 ps | 6.5 ps | 6.6 ps | extracted lines, the `.ci/run` of 97ba1a2 (dll_master_tb) |
 | slave line from a quarter of the master line, open loop | ≤ 25 ps | 0.40 ps | 0.08 ps | 0.84 ps | extracted lines, run F |
-| pump mismatch after correction, nominal / worst of 20 seeds | ≤ 2 % | 0.0014 / 1.14 % | 0.0088 / 0.96 % | 0.0007 / 1.43 % | schematic, `cp` |
-| slicer offset after trim, worst of 30 seeds | ≤ 10 mV (stretch 5) | 2.03 mV | 2.03 mV | 2.66 mV | schematic, `slicer` |
-| slicer offset before trim, worst of 30 seeds | reported | 42.0 mV | 39.3 mV | 49.0 mV | schematic, `slicer` |
-| DLL lock time from the start voltage | ≤ 1 µs | 454 ns | 617 ns | 374 ns | extracted lines, the `.ci/run` of 76a85bf |
-| DLL static phase error at lock | budget 3 ps | +7.1 ps | +3.25 ps | +13.45 ps | extracted lines, the `.ci/run` of 76a85bf |
-| master phase error at the start / end of data | budget 2 ps | −1.0 / +1.1 ps | +0.4 / +1.9 ps | −5.5 / −1.5 ps | extracted lines, the `.ci/run` of 76a85bf |
-| lane's sampling edges from the model's instants, largest | ≤ 10 ps (project row) | 8.48 ps | 7.17 ps | 13.22 ps | extracted lines and schematic, the `.ci/run` of 76a85bf |
-| vctrl at lock | 0.45 to 0.80 V | 0.505 V | 0.558 V | 0.457 V | extracted lines, the `.ci/run` of 76a85bf |
-| fine deskew range, coarse 0 / 1 | ≥ 512 ps | 758 / 774 ps | 795 / 811 ps | 705 / 721 ps | schematic deskew, the `.ci/run` of 76a85bf |
-| coarse step, farthest from T/4 | 312.5 ± 10 ps | 326.9 ps | 338.9 ps | 328.4 ps | drawn segment in the schematic deskew, the `.ci/run` of 76a85bf |
-| sampling clocks' spacing from T/2, at the trained codes / at code 127 | ≤ 20 ps | 5.8 / 36.5 ps | 13.0 / 44.0 ps | 15.4 / 35.7 ps | schematic deskew and strobe path on the extracted lines' vctrl, the `.ci/run` of 76a85bf |
-| VREF DAC largest step | ≤ 7 mV | 6.54 mV | 6.21 mV | 6.86 mV | schematic, the `.ci/run` of 76a85bf |
-| slicer floor (5 mV ready in time) / eye's top | reported | 0.469 / 1.199 V | 0.516 / 1.139 V | 0.422 / 1.259 V | schematic / model, the `.ci/run` of 76a85bf |
-| trained codes of line 0: VREF, coarse, fine, trim R and F | | 72, 0, 58, 32, 32 | 74, 1, 64, 32, 32 | 70, 1, 39, 32, 32 | logic in Icarus on the model's tables, the `.ci/run` of 76a85bf |
-| logic testbench failures / cases / unknown outputs after reset | 0 / ≥ 3 / 0 | 0 / 1223 / 0 | | | Icarus, `logic` in the `.ci/run` of 76a85bf |
+| pump mismatch after correction, nominal / worst of 20 seeds | ≤ 2 % | 0.049 / 1.13 % | 0.098 / 1.25 % | 0.041 / 1.36 % | schematic, `cp`: nominal and tt seeds in the `.ci/run` of 97ba1a2, ss and ff seeds `signoff sim` runs of 2026-12-22 on the same dll_cp |
+| slicer offset after trim, worst of 30 seeds | ≤ 10 mV (stretch 5) | 2.03 mV | 2.03 mV | 2.66 mV | schematic, `slicer` in the `.ci/run` of 97ba1a2 |
+| slicer offset before trim, worst of 30 seeds | reported | 42.0 mV | 39.3 mV | 49.0 mV | schematic, `slicer` in the `.ci/run` of 97ba1a2 |
+| DLL lock time from the start voltage / the pump's correction settled | ≤ 1 µs | 589 / 731 ns | 727 / 1025 ns | 479 / 506 ns | extracted lines, the `.ci/run` of 97ba1a2 |
+| DLL static phase error, correction settled | budget 3 ps | −1.3 ps | 0.0 ps | +0.8 ps | extracted lines, the `.ci/run` of 97ba1a2 |
+| master phase error at the start / end of data, rising edges of the PFD inputs | budget 2 ps | −1.65 / −1.12 ps | +1.03 / +1.92 ps | −8.59 / −8.64 ps | extracted lines, the `.ci/run` of 97ba1a2 (both edges balanced by the PFD; signoff/pending) |
+| lane's sampling edges from the model's instants, largest | ≤ 10 ps (project row) | 3.62 ps | 3.31 ps | 2.11 ps | extracted lines and schematic, the `.ci/run` of 97ba1a2 |
+| vctrl at lock | 0.45 to 0.80 V | 0.506 V | 0.559 V | 0.458 V | extracted lines, the `.ci/run` of 97ba1a2 |
+| fine deskew range, coarse 0 / 1 | ≥ 512 ps | 761 / 778 ps | 797 / 814 ps | 706 / 723 ps | schematic deskew, the `.ci/run` of 97ba1a2 |
+| coarse step, farthest from T/4 | 312.5 ± 10 ps | 327.6 ps | 339.3 ps | 328.5 ps | drawn segment in the schematic deskew, the `.ci/run` of 97ba1a2 |
+| sampling clocks' spacing from T/2, at the trained codes / at code 127 | ≤ 20 ps | 5.9 / 36.7 ps | 13.1 / 44.0 ps | 16.0 / 35.2 ps | schematic deskew and strobe path on the extracted lines' vctrl, the `.ci/run` of 97ba1a2 |
+| VREF DAC largest step | ≤ 7 mV | 6.54 mV | 6.21 mV | 6.86 mV | schematic, the `.ci/run` of 97ba1a2 |
+| slicer floor (5 mV ready in time) / eye's top | reported | 0.469 / 1.199 V | 0.516 / 1.139 V | 0.422 / 1.259 V | schematic / model, the `.ci/run` of 97ba1a2 |
+| trained codes of line 0: VREF, coarse, fine, trim R and F | | 72, 0, 58, 32, 32 | 74, 1, 64, 32, 32 | 70, 1, 40, 32, 32 | logic in Icarus on the model's tables, the `.ci/run` of 97ba1a2 |
+| logic testbench failures / cases / unknown outputs after reset | 0 / ≥ 3 / 0 | 0 / 1223 / 0 | | | Icarus, `logic` in the `.ci/run` of 97ba1a2 |
 
 A 128-bit transistor run shows no low error rate. The bus margins are estimates at 1e-12 with 2 ps rms of clock jitter and 1.5 mV rms of input noise assumed (doc/model.md).
 

@@ -107,3 +107,32 @@ CPU seconds of each ngspice run, from `spice.CPU_SECONDS`, in the lane run at tt
 | slicer_trim_tb, slicer.sp trip point, vref_dc_tb | 31 |
 
 A blocks run is the same less the read and write decks, about 20 to 26 CPU minutes a corner (26 at ss in a plain blocks run of 11:29, dll_master_tb 1074 CPU s of it) (deskew_tb, 645 CPU s, was dropped from it: the largest fine step is taken at the major carry from strobe_path_tb). The Icarus bring-up on the model's tables takes about 20 CPU s, `make -s logic-bench` about 70 s of wall time on four workers, and `make synth` 45 CPU s.
+
+## The run of 97ba1a2
+
+Stages of the `.ci/run` of 97ba1a2 (2026-12-22 from 04:22:28, times from the run folders' files): the locked rows read from the lane, no blocks bench in CI, the deskew fault on the `coarse` bench, the PFD on both edges with the pump's correction read once settled, strobe_path_tb and the read deck at one 10 ps step and both read 90 ns after the strobe's first edge, KLU in the read deck. A hand run of `make blocks` at tt (nice 5) shared the host for the first 73 minutes, so the wall times are longer than an idle host gives. Exit 0 after 89.9 minutes (5392 s), 453 CPU minutes of user time and 2.2 of system time (`/usr/bin/time`). dll_lines.toml ended in SIGNOFF PASS and solidstrobe.toml in SIGNOFF PASS, 33 of 33 spec items; faults 3 of 3 caught; pytest 411 passed.
+
+| stage | from | to | wall |
+|---|---|---|---|
+| venv, pending list, `make synth`, `make layout`, dll_lines.toml | 04:22:28 | 04:23:50 | 1.4 min |
+| solidstrobe.toml spec benches | 04:23:50 | 05:45:48 | 82.0 min (4919 s) |
+| lane at tt, ss and ff, up to the read | 04:23:50 | 05:07:53 to 05:14:01 | 44.1 to 50.2 min |
+| lane at tt, ss and ff, whole | 04:23:50 | 05:40:10 to 05:45:48 | 76.3 to 82.0 min |
+| coarse at tt, ss and ff | 04:28:21 | 04:30:15 to 04:30:37 | 2 min |
+| logic bench | 04:26:32 | 04:30:04 | 3.5 min |
+| flow bench | 04:26:33 | 05:21:47 | 55.2 min |
+| faults (three) | 05:45:48 | 05:49:17 | 3.5 min (209 s) |
+| Python tests | 05:49:17 | 05:52:19 | 3.0 min (177 s in pytest) |
+
+| lane | tt | ss | ff |
+|---|---|---|---|
+| CPU before the read | 4917 s | 4723 s | 4539 s |
+| read, 183 ns, 10 ps step, KLU | 1906 s | 1783 s | 1935 s |
+| whole lane | 6822 s | 6507 s | 6474 s |
+| coarse bench | 136 s | 133 s | 142 s |
+
+Against the run of c572644 (75 minutes and 378 CPU minutes in the landing CI; 83.1 minutes and 427 CPU minutes in the `.ci/run` of 76a85bf, whose blocks benches took 1952 / 1911 / 1905 CPU s and lanes 3395 / 3196 / 3511 CPU s), a corner now costs about 6,500 to 6,800 CPU s in the lane alone, against the 5,350 that blocks and lane took together and the 3,300 aimed at. Removing the blocks bench saved its 1,900 CPU s a corner, and the deskew fault now costs 3.5 minutes in place of 25.6. The settled reads took more than that back: dll_master_tb runs until the pump's correction has settled (1058 to 1672 CPU s against about 600), each of the seven strobe_path_tb runs reads cycle 73 (about 330 CPU s against 173), and the read runs 183 ns in place of 121. lane_cpu_time stays in signoff/pending.
+
+Every block figure that the lane printed at tt (38 of them, the locked rows' slave_error_ps, timing_margin_ui, voltage_margin_mv and reset_to_trained_us among them) agreed to the printed digit with the hand run of `blocks` at tt on the same commit; only the CPU figure of deskew_step_tb's carries differed (60.6 against 71.1 s). That blocks run took 4808 CPU s.
+
+The lanes' serial path sets the wall time: the master bench, the strobe table, training, strobe_path_tb at the trained codes and the read follow one another. Two levers are not yet taken, and neither was run: strobe_path_tb at the trained codes could run beside the read, whose deck needs only the model's estimate of the path to place its reset and the other lines' slicer clocks (about 5 minutes of each lane, estimated from the run above), and the strobe table can run as the byte's nine live deskews in one deck with one master start.

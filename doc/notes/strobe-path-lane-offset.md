@@ -116,7 +116,9 @@ At ff the lane ran whole (`signoff sim signoff/solidstrobe.toml lane --corner ff
 
 The lane's edges lie 1.4 to 3.8 ps late of the bench's at every corner. Against the first attempt (8.48 / 7.17 / 13.22 ps) every offset is smaller, and the bit-to-bit scatter has fallen from 0.3 to 1.3 ps sd to 0.07 to 0.21 ps. At ss the master phase error still rises through the read, from +2.31 to +2.82 ps, as it does in strobe_path_tb, which is the pump's correction loop (dll_static_phase_error); it is over its 2 ps budget at ss.
 
-On these figures the row is met at tt, ss and ff with more than 6 ps to spare, so strobe_path_lane_offset has left signoff/pending. No whole lane has yet run with the mended bit check, at any corner.
+On these figures the row is met at tt, ss and ff with more than 6 ps to spare, so strobe_path_lane_offset has left signoff/pending.
+
+The first whole lanes with the mended bit check ran in the `.ci/run` of 97ba1a2, with both decks moved to a 10 ps step and the master on its new both-edge PFD with the pump's correction read once settled: 3.62 / 3.31 / 2.11 ps at tt / ss / ff, 0 errors in 128 bits at each, trained codes (deskew, coarse, VREF) 58, 0, 72 / 64, 1, 74 / 40, 1, 70. The master phase error on the rising edges of the PFD inputs was −1.65 / +1.03 / −8.59 ps at the start of data; at ff the PFD now balances both edges, and the rising edge alone sits off by about the same amount as dll_master_tb's rising-edge figure (master_phase_error in signoff/pending).
 
 ## What is left
 
