@@ -21,8 +21,8 @@ def budget(params, codes=None, q=Q_1E12):
     timing, voltage = bus.margins(codes, q)
     worst_t = np.unravel_index(np.argmin(timing), timing.shape)
     worst_v = np.unravel_index(np.argmin(voltage), voltage.shape)
-    shifts = [1e12 * float(params.dll_shift(edge, codes["coarse"][line], codes["fine"][line]))
-              if params.adds_dll_term() else 0.0 for line in range(LINES) for edge in range(2)]
+    shifts = [1e12 * float(params.added_shift(edge, codes["coarse"][line], codes["fine"][line]))
+              for line in range(LINES) for edge in range(2)]
     return {
         "timing_margin_ui": float(timing[worst_t] / params.ui_s),
         "voltage_margin_mv": float(1e3 * voltage[worst_v]),

@@ -110,8 +110,8 @@ class Bus:
         """Timing (s) and voltage (V) margin of every slicer at the given codes: [line, edge].
 
         Without allowances the figures are the bare distances to the worst-case eye at VREF. With dll,
-        each instant is moved by the master's static phase error (Params.dll_shift), unless the clock delays
-        were measured behind a running master and so hold it already."""
+        each instant is moved by the master's static phase error where the clock delays do not hold it
+        already (Params.added_shift)."""
         p = self.params
         vref = float(self.vrefs[codes["vref"]])
         spread = q * p.rj_clock_s + (p.fine_step_s / 2 + p.duty_error_s if allowances else 0.0)
@@ -121,7 +121,7 @@ class Bus:
         for line in range(LINES):
             for edge in range(2):
                 coarse, fine = codes["coarse"][line], codes["fine"][line]
-                shift = float(p.dll_shift(edge, coarse, fine)) if dll and p.adds_dll_term() else 0.0
+                shift = float(p.added_shift(edge, coarse, fine)) if dll else 0.0
                 tau = float(self.eye.fold(self.instant(line, edge, coarse, fine) + shift))
                 margin = np.minimum(self.eye.one - (vref + band), (vref - band) - self.eye.nought)
                 start = int(np.argmin(np.abs(self.eye.tau - tau)))

@@ -135,6 +135,11 @@ class Params:
         tracked = self.dll_tracked_s + coarse * coarse_segment + self.fine_cells(fine)
         return self.dll_phase_error_s / (2 * self.ui_s) * tracked
 
+    def added_shift(self, edge, coarse, fine):
+        """The part of dll_shift that the sampling instants still need: none where the clock delays were
+        measured behind a running master."""
+        return self.dll_shift(edge, coarse, fine) if self.adds_dll_term() else 0.0
+
     def fine_cells(self, fine):
         """Delay of the deskew's fine cells, linear between the measured codes. Beyond them it goes on along
         the line to the first code at least 8 codes in, because the two codes of a carry lie one apart."""
