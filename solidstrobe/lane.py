@@ -9,7 +9,9 @@ import numpy as np
 from . import spice
 from .coarse import coarse
 from .decks import UI
+from .dllstart import dll_start
 from .lanedecks import READ_START, SEEDS, first_write_bit, read_deck, read_pattern, write_deck
+from .logic import LogicError
 from .measure import (MeasureError, align_and_count, charge_energy, edge_phase, energy_per_bit, eye,
                       read_wrdata, threshold_crossings, to_bits)
 from .prbs import prbs7
@@ -383,16 +385,16 @@ def lane(corner):
 
 
 def main(argv):
-    modes = {"blocks": blocks, "lane": lane, "coarse": coarse}
+    modes = {"blocks": blocks, "lane": lane, "coarse": coarse, "start": dll_start}
     if len(argv) != 2 or argv[1] not in modes:
-        sys.stderr.write("usage: python3 -m solidstrobe.lane blocks|lane|coarse\n")
+        sys.stderr.write("usage: python3 -m solidstrobe.lane blocks|lane|coarse|start\n")
         return 2
     try:
         corner = Corner(os.environ)
         say(f"corner {corner.name}, vdd {corner.vdd} V; every figure comes from simulations of this run, "
             f"where {corner.source()}")
         modes[argv[1]](corner)
-    except (SimulationError, MeasureError, ModelError, OSError, ValueError) as err:
+    except (SimulationError, MeasureError, ModelError, LogicError, OSError, ValueError) as err:
         sys.stderr.write(f"lane: {err}\n")
         return 1
     return 0

@@ -4,6 +4,9 @@ dll master, closed loop from the start voltage, with a slave line and the lane's
 * vstart = 0 locks from the start voltage. vstart > 0 starts at that vctrl
 * with start low and pulses arm, as the lane does.
 .param vstart=0
+* settle = 0 reads the slave 24 periods after lock (at 1 us without lock)
+* in place of waiting for the pump's correction to settle.
+.param settle=1
 .param starving=66                   ; starving devices a side in one deskew
 * At 20 ps the phase figures are within 1.3 ps, and the lock time within one
 * period, of a 10 ps step at tt and ff. A 50 ps step moves the static phase
@@ -11,8 +14,14 @@ dll master, closed loop from the start voltage, with a slave line and the lane's
 .param maxstep=20p
 .param stlevel={vstart > 0 ? 0 : vdd}
 .param armlevel={vstart > 0 ? vdd : 0}
+.param armrise=0.2n
+.param armfall=1.2n
+.param trel=3n                       ; start begins to fall
 .csparam vstart={vstart}
+.csparam settle={settle}
 .csparam maxstep={maxstep}
+.csparam trelease={trel+50p}
+.csparam tmid={trel+25p}
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -24,9 +33,9 @@ Rck ckr ck800 50
 * START AND ARM
 * The operating point holds vctrl at the clamp, so start is released after
 * 3 ns. In the open-loop start the lane's arm pulse is used.
-Vst str 0 pwl(0 {stlevel} 3n {stlevel} 3.05n 0)
+Vst str 0 pwl(0 {stlevel} {trel} {stlevel} {trel+50p} 0)
 Rst str start 1k
-Var arr 0 pwl(0 0 0.2n 0 0.25n {armlevel} 1.2n {armlevel} 1.25n 0)
+Var arr 0 pwl(0 0 {armrise} 0 {armrise+50p} {armlevel} {armfall} {armlevel} {armfall+50p} 0)
 Rar arr arm 1k
 
 * MASTER
@@ -61,7 +70,7 @@ Xsn3 sl2 sl 0 0 sg13_lv_nmos w=1u l=0.13u
 .control
 set num_threads=1
 save v(vctrl) v(lock) v(xdll.lin) v(xdll.tap3) v(xdll.refp) v(xdll.fb) v(xdll.xcp.ncor) v(sin) v(sout)
-let trel = 3.05e-9
+let trel = trelease
 let period = 1250e-12
 
 if vstart > 0
@@ -94,6 +103,13 @@ else
     resume
   end
 
+* RELEASE PHASE
+* 1 if the first reference edge at the PFD after start crosses mid-supply rises
+  meas tran nextr when v(xdll.refp)=0.6 rise=1 td=$&tmid
+  meas tran nextf when v(xdll.refp)=0.6 fall=1 td=$&tmid
+  let nextrise = nextr lt nextf
+  echo "dll_next_ref_edge_rising = $&nextrise"
+
 * CORRECTION SETTLING
 * The pump's correction (ncor) has settled once it stays within 0.5 mV of its mean over the last three
 * periods for 64 periods before the end. Until then the run goes on 24 periods at a time, up to 1.5 us,
@@ -102,39 +118,45 @@ else
   let band = 0.5e-3
   let settled = 0
   let tries = 0
-  while tries < 60
-    let tw = time[length(time) - 1] - 3*period
-    let tquiet = time[length(time) - 1] - 64*period
-    meas tran nfin avg v(xdll.xcp.ncor) from=$&tw
-    let outside = (abs(v(xdll.xcp.ncor) - nfin) gt band) * (time gt trel)
-    let klast = vecmax(outside * vector(length(time)))
-    if time[klast] < tquiet
-      let settled = 1
-      break
+  if settle > 0
+    while tries < 60
+      let tw = time[length(time) - 1] - 3*period
+      let tquiet = time[length(time) - 1] - 64*period
+      meas tran nfin avg v(xdll.xcp.ncor) from=$&tw
+      let outside = (abs(v(xdll.xcp.ncor) - nfin) gt band) * (time gt trel)
+      let klast = vecmax(outside * vector(length(time)))
+      if time[klast] < tquiet
+        let settled = 1
+        break
+      end
+      if tl > 0.99e-6
+        break
+      end
+      let tend = time[length(time) - 1] + 24*period
+      if tend > 1.5e-6
+        break
+      end
+      delete all
+      stop when time > $&tend
+      resume
+      let tries = tries + 1
     end
-    if tl > 0.99e-6
-      break
+    if settled > 0
+      let tset = trel
+      if klast > 0
+        let d0 = abs(v(xdll.xcp.ncor)[klast] - nfin) - band
+        let d1 = band - abs(v(xdll.xcp.ncor)[klast + 1] - nfin)
+        let tset = time[klast] + (time[klast + 1] - time[klast])*d0/(d0 + d1)
+      end
+      let tsn = (tset - trel)*1e9
+      echo "dll_settle_time_ns = $&tsn"
+    else
+      echo "the correction had not settled by the end of the run, so no phase figure is printed"
     end
-    let tend = time[length(time) - 1] + 24*period
-    if tend > 1.5e-6
-      break
-    end
-    delete all
-    stop when time > $&tend
-    resume
-    let tries = tries + 1
-  end
-  if settled > 0
-    let tset = trel
-    if klast > 0
-      let d0 = abs(v(xdll.xcp.ncor)[klast] - nfin) - band
-      let d1 = band - abs(v(xdll.xcp.ncor)[klast + 1] - nfin)
-      let tset = time[klast] + (time[klast + 1] - time[klast])*d0/(d0 + d1)
-    end
-    let tsn = (tset - trel)*1e9
-    echo "dll_settle_time_ns = $&tsn"
+    let slaveread = settled
   else
-    echo "the correction had not settled by the end of the run, so no phase figure is printed"
+    let tw = time[length(time) - 1] - 3*period
+    let slaveread = 1
   end
 
 * LOCK
@@ -156,61 +178,63 @@ else
 * STATIC PHASE ERROR
 * signed, tap3 edge minus the line-input edge one period earlier, minus 1250 ps
   if settled > 0
-  meas tran la when v(xdll.lin)=0.6 rise=1 td=$&tw
-  let tb = la + 0.6e-9
-  meas tran lb when v(xdll.tap3)=0.6 rise=1 td=$&tb
-  meas tran lc when v(xdll.lin)=0.6 fall=1 td=$&tw
-  let td2 = lc + 0.6e-9
-  meas tran ld when v(xdll.tap3)=0.6 fall=1 td=$&td2
-  let spe = ((lb - la) + (ld - lc))*0.5e12 - 1250
-  echo "dll_static_phase_error_ps = $&spe"
-  meas tran ra when v(xdll.refp)=0.6 rise=1 td=$&tw
-  let tr2 = ra + 0.6e-9
-  meas tran rb when v(xdll.fb)=0.6 rise=1 td=$&tr2
-  let pfe = (rb - ra)*1e12 - 1250
-  echo "dll_pfd_input_error_ps = $&pfe"
+    meas tran la when v(xdll.lin)=0.6 rise=1 td=$&tw
+    let tb = la + 0.6e-9
+    meas tran lb when v(xdll.tap3)=0.6 rise=1 td=$&tb
+    meas tran lc when v(xdll.lin)=0.6 fall=1 td=$&tw
+    let td2 = lc + 0.6e-9
+    meas tran ld when v(xdll.tap3)=0.6 fall=1 td=$&td2
+    let spe = ((lb - la) + (ld - lc))*0.5e12 - 1250
+    echo "dll_static_phase_error_ps = $&spe"
+    meas tran ra when v(xdll.refp)=0.6 rise=1 td=$&tw
+    let tr2 = ra + 0.6e-9
+    meas tran rb when v(xdll.fb)=0.6 rise=1 td=$&tr2
+    let pfe = (rb - ra)*1e12 - 1250
+    echo "dll_pfd_input_error_ps = $&pfe"
 
 * SETTLING AFTER LOCK
 * spread of the PFD input error over the periods from lock to the end
-  if lkmax > 0.6
-    let emax = pfe
-    let emin = pfe
-    let tk = tlock
-    while tk < tw
-      meas tran rk when v(xdll.refp)=0.6 rise=1 td=$&tk
-      let tf = rk + 0.6e-9
-      meas tran fk when v(xdll.fb)=0.6 rise=1 td=$&tf
-      let ek = (fk - rk)*1e12 - 1250
-      if ek > emax
-        let emax = ek
+    if lkmax > 0.6
+      let emax = pfe
+      let emin = pfe
+      let tk = tlock
+      while tk < tw
+        meas tran rk when v(xdll.refp)=0.6 rise=1 td=$&tk
+        let tf = rk + 0.6e-9
+        meas tran fk when v(xdll.fb)=0.6 rise=1 td=$&tf
+        let ek = (fk - rk)*1e12 - 1250
+        if ek > emax
+          let emax = ek
+        end
+        if ek < emin
+          let emin = ek
+        end
+        let tk = rk + 0.1e-9
       end
-      if ek < emin
-        let emin = ek
-      end
-      let tk = rk + 0.1e-9
+      let ring = emax - emin
+      echo "dll_error_spread_after_lock_ps = $&ring"
     end
-    let ring = emax - emin
-    echo "dll_error_spread_after_lock_ps = $&ring"
   end
 
 * SLAVE
-  meas tran sa when v(sin)=0.6 rise=1 td=$&tw
-  meas tran sb when v(sout)=0.6 fall=1 td=$&sa
-  meas tran sc when v(sin)=0.6 fall=1 td=$&tw
-  meas tran sd when v(sout)=0.6 rise=1 td=$&sc
-  let sr = (sb - sa)*1e12
-  let sf = (sd - sc)*1e12
-  let sdel = (sr + sf)/2
-  let er = abs(sr - 312.5)
-  let ef = abs(sf - 312.5)
-  let serr = er
-  if ef > er
-    let serr = ef
-  end
-  echo "slave_delay_rise_input_ps = $&sr"
-  echo "slave_delay_fall_input_ps = $&sf"
-  echo "slave_delay_ps = $&sdel"
-  echo "slave_error_ps = $&serr"
+  if slaveread > 0
+    meas tran sa when v(sin)=0.6 rise=1 td=$&tw
+    meas tran sb when v(sout)=0.6 fall=1 td=$&sa
+    meas tran sc when v(sin)=0.6 fall=1 td=$&tw
+    meas tran sd when v(sout)=0.6 rise=1 td=$&sc
+    let sr = (sb - sa)*1e12
+    let sf = (sd - sc)*1e12
+    let sdel = (sr + sf)/2
+    let er = abs(sr - 312.5)
+    let ef = abs(sf - 312.5)
+    let serr = er
+    if ef > er
+      let serr = ef
+    end
+    echo "slave_delay_rise_input_ps = $&sr"
+    echo "slave_delay_fall_input_ps = $&sf"
+    echo "slave_delay_ps = $&sdel"
+    echo "slave_error_ps = $&serr"
   end
 
 end
