@@ -102,6 +102,13 @@ First review
        phase error at the start of data.
      - ``lane`` prints the master phase error at the start of data at every
        corner (info_master_phase_error_ps).
+   * - 9a
+     - phy_seq dropped arm with start, lifting the start mask; no lock at
+       tt or ff.
+     - status 2 at bring-up
+     - dll_arm held low; start alone releases the PFD.
+     - Rows dll_logic_start_lock and _slave_error (``start``, traced
+       logic); afe_model.
    * - 10
      - Reset to trained takes about 91 µs with a sequential linear offset
        search.

@@ -112,6 +112,11 @@ module phy_logic (
         .underflow (fifo_underflow)
     );
 
+    // DLL ARM
+    // Held low: the bring-up restarts the DLL from the clamp with dll_start alone, and arm, which lifts the
+    // PFD's start mask, is only right for a restart near lock.
+    assign dll_arm = 1'b0;
+
     // SEQUENCER
     logic        cal_start, cal_done;
     logic        step_abort;
@@ -133,7 +138,6 @@ module phy_logic (
         .words           (train_words),
         .dll_lock        (dll_lock),
         .dll_start       (dll_start),
-        .dll_arm         (dll_arm),
         .cal_en          (cal_en),
         .host_strobe_en  (host_strobe_en),
         .mem_read_en     (mem_read_en),

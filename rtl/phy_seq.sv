@@ -12,7 +12,6 @@ module phy_seq (
     input  logic [7:0]  words,
     input  logic        dll_lock,          // asynchronous
     output logic        dll_start,
-    output logic        dll_arm,
     output logic        cal_en,
     output logic        host_strobe_en,
     output logic        mem_read_en,
@@ -36,7 +35,6 @@ module phy_seq (
 );
 
     localparam int START_CYCLES = 16;
-    localparam int ARM_CYCLES   = 2;
     localparam int ALIGN_WORDS  = 4;
 
     // Step time-outs, far beyond the longest step at the largest register settings; they end a step whose
@@ -84,7 +82,6 @@ module phy_seq (
             count          <= '0;
             step_cycles    <= '0;
             dll_start      <= 1'b1;
-            dll_arm        <= 1'b0;
             cal_en         <= 1'b0;
             host_strobe_en <= 1'b0;
             mem_read_en    <= 1'b0;
@@ -106,11 +103,10 @@ module phy_seq (
             fifo_run    <= deser_run && !train_deser_rst && (host_strobe_en || mem_read_en);
 
             if (start) begin
-                // DLL START: vctrl clamped, PFD armed just before release
+                // DLL START: vctrl clamped
                 state          <= S_START;
                 count          <= '0;
                 dll_start      <= 1'b1;
-                dll_arm        <= 1'b0;
                 cal_en         <= 1'b0;
                 host_strobe_en <= 1'b0;
                 mem_read_en    <= 1'b0;
@@ -128,12 +124,12 @@ module phy_seq (
                 end else case (state)
                     S_IDLE: ;
 
+                    // start alone releases the PFD. arm lifts its start mask, which is only right near lock,
+                    // and arm still high as start falls makes the loop run the wrong way from the clamp.
                     S_START: begin
-                        count   <= count + 8'd1;
-                        dll_arm <= count >= 8'(START_CYCLES - ARM_CYCLES - 1);
+                        count <= count + 8'd1;
                         if (count == 8'(START_CYCLES - 1)) begin
                             dll_start   <= 1'b0;
-                            dll_arm     <= 1'b0;
                             count       <= '0;
                             step_cycles <= '0;
                             state       <= S_LOCK;

@@ -3,6 +3,7 @@ module afe_model (
     input  logic         clk,
     input  logic         rdclk,
     input  logic         dll_start,
+    input  logic         dll_arm,
     input  logic [6:0]   vref_code,
     input  logic [8:0]   coarse,
     input  logic [62:0]  fine,
@@ -32,6 +33,7 @@ module afe_model (
     logic [LINES-1:0] slip_seen;
     logic         framing_due;
     logic [31:0]  lock_count;
+    logic         arm_spoiled;
     logic [159:0] word;
     integer       noise_seed;
     integer       frame_seed;
@@ -87,14 +89,20 @@ module afe_model (
     endfunction
 
     // DLL LOCK, COUNTED IN CORE CYCLES FROM THE RELEASE OF START
+    // arm lifts the PFD's start mask. Still high as start falls, or raised before lock, it lets one edge
+    // detector pair the wrong edges from the clamp, and the loop then never locks (dll_master_tb).
     always @(posedge clk) begin
         if (dll_start) begin
-            lock_count <= 0;
-            dll_lock   <= 1'b0;
+            lock_count  <= 0;
+            dll_lock    <= 1'b0;
+            arm_spoiled <= dll_arm;
         end else begin
             if (lock_count != 32'hFFFF_FFFF)
                 lock_count <= lock_count + 1;
-            dll_lock <= timing_table[0] != 32'hFFFF_FFFF && lock_count + 1 >= timing_table[0];
+            if (dll_arm && !dll_lock)
+                arm_spoiled <= 1'b1;
+            dll_lock <= !arm_spoiled && !(dll_arm && !dll_lock) && timing_table[0] != 32'hFFFF_FFFF
+                        && lock_count + 1 >= timing_table[0];
         end
     end
 

@@ -83,6 +83,7 @@ module logic_tb;
         .clk            (clk),
         .rdclk          (rdclk),
         .dll_start      (dll_start),
+        .dll_arm        (dll_arm),
         .vref_code      (vref_code),
         .coarse         (coarse),
         .fine           (fine),

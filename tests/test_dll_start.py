@@ -139,8 +139,9 @@ def test_master_release_moves_the_lock_time(tmp_path):
 
 
 # THE LOGIC'S OWN TRACE
-def test_logic_trace_releases_start_once(tmp_path):
+def test_logic_trace_releases_start_alone(tmp_path):
     trace = dllstart.logic_trace(tmp_path)
     release = dllstart.release_cycle(trace)
     assert release >= 16
     assert all(start for start, _ in trace[:release])
+    assert not any(arm for _, arm in trace)

@@ -16,7 +16,7 @@ The datasheet is doc/datasheet.md: ports and their timing, the register map, the
 
 ## Results
 
-The master and slave delay lines are drawn (`layout/dll_lines.py`, doc/dll_lines.md) and simulated from their extracted layouts wherever they appear: in the lane, in the coarse pair bench, as dll_master's reference path and as the deskew's coarse segment. Every other block is simulated from its schematic. Each figure below names its source and the run that made it. `lane`, `blocks` and `coarse` are the modes of `python3 -m solidstrobe.lane`, run by signoff (`blocks` only by hand); the block benches are under `benches/blocks/`.
+The master and slave delay lines are drawn (`layout/dll_lines.py`, doc/dll_lines.md) and simulated from their extracted layouts wherever they appear: in the lane, in the coarse pair bench, as dll_master's reference path and as the deskew's coarse segment. Every other block is simulated from its schematic. Each figure below names its source and the run that made it. `lane`, `blocks`, `coarse` and `start` are the modes of `python3 -m solidstrobe.lane`, run by signoff (`blocks` only by hand); the block benches are under `benches/blocks/`.
 
 | row or figure | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|
@@ -38,6 +38,7 @@ The master and slave delay lines are drawn (`layout/dll_lines.py`, doc/dll_lines
 | logic through the OpenROAD flow: routing violations, setup and hold slack at slow / fast, 5 % derate | 0 violations, slack ≥ 0, derate ≥ 5 % | 0 violations; setup +0.501 / +2.876 ns, hold +0.277 / +0.027 ns; derate 5.00 % | | | routed logic with extracted wiring, `flow` in the `.ci/run` of 97ba1a2 |
 | logic size: flip-flops, cells out of the flow's synthesis, instances after the clock tree | 2,500 / 12,000 / 18,000 (architecture) | 2,452 / 11,675 / 14,863 | | | the same flow run (flow/synth.tcl's netlist) |
 | DLL lock time from the start voltage, lane's bias loads | ≤ 1 µs | 589 ns | 727 ns | 479 ns | extracted lines, `lane` (`dll_master_tb`) in the `.ci/run` of 97ba1a2 |
+| DLL from the logic's start (dll_start and dll_arm traced from phy_logic), released at 3.0 / 3.625 ns: lock time, slave edge from the quarter period | lock, ≤ 25 ps (project rows) | 589.5 / 588.9 ns, 0.6 / 0.6 ps | 726.5 / 725.9 ns, 5.8 / 5.8 ps | 478.9 / 479.5 ns, 6.6 / 6.6 ps | extracted lines, `start` by `signoff sim` of 2026-12-23 (doc/notes/dll-logic-start.md) |
 | DLL pump's correction settled after start / DLL static phase error once settled | budget 1 µs / 3 ps | 731 ns / −1.3 ps | 1025 ns / 0.0 ps | 506 ns / +0.8 ps | extracted lines, `lane` (`dll_master_tb`) in the `.ci/run` of 97ba1a2 |
 | vctrl at lock, correction settled | 0.45 to 0.80 V | 0.506 V | 0.559 V | 0.458 V | extracted lines, `lane` (`dll_master_tb`) in the `.ci/run` of 97ba1a2 |
 | PFD steering gates' crossing, up pair / dn pair | below 0.3 V / above 0.85 V | 0.225 / 0.957 V | 0.200 / 0.905 V | 0.222 / 1.006 V | schematic, `lane` (`dll_pfd_drv_tb`) in the `.ci/run` of 97ba1a2 |
@@ -81,6 +82,7 @@ The logic, its registers and its bench are described in doc/logic.md, the model 
 ## Use
 
 - `make lane` runs the lane at tt and prints its results; `make blocks` the blocks bench at tt.
+- `signoff sim signoff/solidstrobe.toml start --corner tt` runs dll_master from the clamp with the start and arm that phy_logic drives, traced in Icarus, at two release phases against ck800.
 - `make logic-bench` runs the logic's self-checking Icarus bench and prints `failures`, `cases` and `reset_x_outputs`.
 - `make synth` synthesises the whole logic with Yosys and fails on a latch, an undriven net or a loop.
 - `make flow` synthesises the logic with flow/synth.tcl and takes it through OpenROAD-flow-scripts' ihp-sg13g2 flow into build/flow and prints its routing violations, setup and hold slack at the slow and fast corners, the derate, and the logic's flip-flops and cells out of synthesis and instances after the clock tree (doc/flow.md).

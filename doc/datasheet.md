@@ -64,8 +64,8 @@ Every block is one subcircuit under spice/, in transistors and kit devices. dll_
 | ck800, ck800_b | in | 800 MHz, reference of the DLL and of ser8 |
 | ser8 d[7:0] | in | one 8-bit word per ck200 cycle, d0 sent first |
 | deser8 q[7:0] (R and F), rdclk | out | one 8-bit word per slicer every 10 ns, taken by the logic on rdclk rising with 5.18 / 5.24 / 5.13 ns of setup at tt / ss / ff (doc/notes/deser8-design.md) |
-| start | in | while high, vctrl is clamped to 6/7 vdd, and lock from there takes 454 / 617 / 374 ns at tt / ss / ff |
-| arm | in | clears the PFD and lock without touching vctrl |
+| start | in | while high, vctrl is clamped to 6/7 vdd. Released with arm low, the loop locks from there in 589 / 726 / 479 ns at tt / ss / ff, within 1 ns at both release phases against ck800 (`start`, doc/notes/dll-logic-start.md) |
+| arm | in | clears the PFD and lock without touching vctrl and lifts the start mask, so it is only right near lock; it must be low when start falls |
 | lock | out | rises after 64 cycles with the phase error inside the detector's window, asynchronous to clk |
 | VREF code[6:0] | in | static while decisions are compared, training waits 16 core cycles after each change |
 | coarse, code[6:0] per line | in | fine steps of at most 8 LSB, at least 4 core cycles apart, coarse changes only while the deserialisers are held in reset |
@@ -87,7 +87,7 @@ The logic (rtl/, top phy_logic) runs on the 100 MHz core clock. Read words cross
 | reg_addr, reg_wdata, reg_we | in | 8, 32, 1 | clk | register bus, a write takes effect on the clk edge with reg_we at 1 |
 | reg_rdata | out | 32 | clk | registered: after a rising edge it shows the register addressed at that edge (one cycle of read latency) |
 | dll_start | out | 1 | clk | clamps vctrl to the start voltage while 1 |
-| dll_arm | out | 1 | clk | pulse, re-arms the PFD |
+| dll_arm | out | 1 | | held at 0; the bring-up releases the DLL from the clamp with dll_start alone |
 | dll_lock | in | 1 | async | from dll_lockdet, through two flip-flops |
 | vref_code | out | 7 | clk | VREF DAC code |
 | coarse | out | 9 | clk | coarse bit, line l at bit l |
@@ -133,7 +133,7 @@ phy_seq runs the bring-up after every reset and on a written start. A failed ste
 
 | step | what happens | ends when | time-out, status on failure |
 |---|---|---|---|
-| start | dll_start = 1 for 16 cycles, dll_arm = 1 in the last two | 16 cycles | |
+| start | dll_start = 1 for 16 cycles, dll_arm held at 0 | 16 cycles | |
 | lock | deserialisers in reset, wait for dll_lock | lock seen through two flip-flops | dll_timeout cycles (500, 5 µs), status 2 |
 | calibration | host strobe on, memory drivers off, then cal_en = 1; all 18 slicers checked at codes 0 and 63, then trimmed at once by a six-step bisection in place, each step a vote of a small up/down count | every slicer trimmed | 8191 cycles, status 3, or a slicer that fails an end check, status 3 |
 | training | VREF and each line's coarse and fine codes placed modulo one UI, VREF at most 8 codes a step (doc/logic.md, eye training) | every line centred | 4095 cycles without a measured point or VREF step, status 4, or a line with no whole band or failing at its point, status 4 |
@@ -205,6 +205,7 @@ Every corner was run. Each figure names its source (model, schematic, or extract
 | slicer offset after trim, worst of 30 seeds | ≤ 10 mV (stretch 5) | 2.03 mV | 2.03 mV | 2.66 mV | schematic, `slicer` in the `.ci/run` of 97ba1a2 |
 | slicer offset before trim, worst of 30 seeds | reported | 42.0 mV | 39.3 mV | 49.0 mV | schematic, `slicer` in the `.ci/run` of 97ba1a2 |
 | DLL lock time from the start voltage / the pump's correction settled | ≤ 1 µs | 589 / 731 ns | 727 / 1025 ns | 479 / 506 ns | extracted lines, the `.ci/run` of 97ba1a2 |
+| DLL from the logic's start, released at 3.0 / 3.625 ns: lock time, slave edge from the quarter period | lock, ≤ 25 ps (project rows) | 589.5 / 588.9 ns, 0.6 / 0.6 ps | 726.5 / 725.9 ns, 5.8 / 5.8 ps | 478.9 / 479.5 ns, 6.6 / 6.6 ps | extracted lines, `start` by `signoff sim` of 2026-12-23 |
 | DLL static phase error, correction settled | budget 3 ps | −1.3 ps | 0.0 ps | +0.8 ps | extracted lines, the `.ci/run` of 97ba1a2 |
 | master phase error at the start / end of data, rising edges of the PFD inputs | budget 2 ps | −1.65 / −1.12 ps | +1.03 / +1.92 ps | −8.59 / −8.64 ps | extracted lines, the `.ci/run` of 97ba1a2 (both edges balanced by the PFD; signoff/pending) |
 | lane's sampling edges from the model's instants, largest | ≤ 10 ps (project row) | 3.62 ps | 3.31 ps | 2.11 ps | extracted lines and schematic, the `.ci/run` of 97ba1a2 |

@@ -138,7 +138,7 @@ phy_seq runs the bring-up after every reset and again on a written start. It wal
 
 | state | outputs | leaves when | time-out and status |
 |---|---|---|---|
-| START | dll_start = 1 for 16 cycles, dll_arm = 1 in the last two | 16 cycles | |
+| START | dll_start = 1 for 16 cycles, dll_arm held at 0 (phy_logic) | 16 cycles | |
 | LOCK | dll_start = 0, deserialisers in reset | dll_lock seen through two flops (or skip_dll) | dll_timeout cycles (500 at reset), status 2 |
 | CAL_SETUP, CAL | host_strobe_en = 1, mem_read_en = 0, then cal_en = 1 | offset_cal done (skip_cal skips) | 8191 cycles, status 3; a slicer that never flips, status 3 |
 | CAL_END | cal_en = 0, then host_strobe_en = 0 and mem_read_en = 1 in one edge | next cycle | |
@@ -205,16 +205,16 @@ The budgets are counted per module with `yosys -p "read_slang rtl/*.sv --top phy
 | eye_train | 417 | 3,138 | 2,651 |
 | offset_cal | 194 | 1,487 | 1,292 |
 | phy_regs | 110 | 1,253 | 737 |
-| phy_seq | 53 | 483 | 374 |
+| phy_seq | 52 | 485 | 363 |
 | prbs7_chk, each of nine | 36 | 271 | 290 |
 | prbs7_gen, each of eight | 8 | 39 | 43 |
 | rd_fifo | 598 | 1,648 | 1,503 |
 | ser16to8 with its eight dbi_enc | 660 | 1,441 | 1,938 |
 | reset_sync, each of two | 2 | 3 | 3 |
-| phy_logic's own (the shared word counter) | 28 | 171 | 158 |
-| phy_logic, whole | 2,452 | 12,391 | 11,659 |
+| phy_logic's own (the shared word counter) | 28 | 171 | 162 |
+| phy_logic, whole | 2,451 | 12,396 | 11,680 |
 
-The budgets are 2,500 flip-flops and 12,000 mapped cells for the whole logic. The figures come from Yosys 0.69 runs of 2026-12-21: eye_train and the whole from 16:50 on the rtl/ of this commit, the other modules from 07:18 on rtl/ that differed from it only in eye_train: generic cells from `synth` and `stat`, mapped cells from the command above. Generic cells are Yosys's own gates and count every flip-flop as one cell. ABC's result moves by a few tens of cells with the context, so a module's count can move by that much when another module changes. `make synth` reported phy_logic clean (no latch, undriven net or loop) on the same rtl/.
+The budgets are 2,500 flip-flops and 12,000 mapped cells for the whole logic. The figures come from Yosys 0.69 runs: phy_seq, phy_logic's own and the whole from one of 2026-12-23 on the rtl/ of this commit, eye_train from 16:50 of 2026-12-21 and the other modules from 07:18 of 2026-12-21, on rtl/ that differed from this commit's in eye_train and in phy_seq's arm: generic cells from `synth` and `stat`, mapped cells from the command above. Generic cells are Yosys's own gates and count every flip-flop as one cell. ABC's result moves by a few tens of cells with the context, so a module's count can move by that much when another module changes. `make synth` reported phy_logic clean (no latch, undriven net or loop) on the same rtl/.
 
 The flow synthesises with the same method (flow/synth.tcl: modules mapped apart with ABC's default script, then flattened), and its bench prints the flip-flops and cells of that netlist as synth_flip_flops and synth_cells (doc/flow.md). OpenROAD-flow-scripts' own synthesis, with its ABC area script, mapped this RTL to 17,006 cells, 1,695 of them buffers, because its script builds each enabled flip-flop's multiplexer from two cells.
 
@@ -240,7 +240,7 @@ unit_phy_regs checks the reset values, that rdata holds the old register until t
 
 ## Logic testbench
 
-tb/logic_tb.sv closes the loop around phy_logic. tb/afe_model.sv answers for the analog front end from the decision tables in the folder given by +tables. For each line the memory sends PRBS7 (x^7 + x^6 + 1) from a fixed seed. A bit taken by a slicer is the sent bit when decide.hex holds a 1 at the line's coarse and fine codes and the current VREF code, and a bit of a fixed-seed noise source otherwise. With cal_en, host_strobe_en and not mem_read_en every bit of slicer s is trim.hex[s] at its trim code. With neither strobe running the words hold. After each deserialiser reset the model draws a new word boundary and a new order of each pair. dll_lock rises timing.hex core cycles after dll_start falls.
+tb/logic_tb.sv closes the loop around phy_logic. tb/afe_model.sv answers for the analog front end from the decision tables in the folder given by +tables. For each line the memory sends PRBS7 (x^7 + x^6 + 1) from a fixed seed. A bit taken by a slicer is the sent bit when decide.hex holds a 1 at the line's coarse and fine codes and the current VREF code, and a bit of a fixed-seed noise source otherwise. With cal_en, host_strobe_en and not mem_read_en every bit of slicer s is trim.hex[s] at its trim code. With neither strobe running the words hold. After each deserialiser reset the model draws a new word boundary and a new order of each pair. dll_lock rises timing.hex core cycles after dll_start falls. It never rises after a start whose last cycle has dll_arm high, or when dll_arm rises before lock, because arm lifts the PFD's start mask and the loop then runs away from lock (doc/notes/dll-logic-start.md).
 
 rst_n is low from time 0. clk200 and clk rise together. rdclk has its own phase (3.3 ns) and toggles only while host_strobe_en or mem_read_en is 1 and deser_rst_n is 1. Otherwise it stops low. Every case runs on this rdclk.
 

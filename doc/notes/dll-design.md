@@ -12,7 +12,7 @@ The master locks four delay segments to one 1250 ps period of ck800. A segment i
 | dll_slave_line | in out vctrl vbp vdd vss | one segment, inverting; its load should be one dll_cell input |
 | dll_pfd | ref fb start arm up up_b dn dn_b vdd vss | both edges, one detector each into the same outputs (dll-pfd-both-edges.md); ref first gives up, fb first gives dn; start high clears it and each detector masks its own first ref edge after start falls; arm high clears it, and each detector restarts half a period from its own edges with no mask (dll-pfd-arm.md) |
 | dll_lockdet | ref fb arm lock vdd vss | lock after 128 consecutive ref cycles with the fb edge inside a window of about ±35 ps (ff) to ±55 ps (ss) around ref (dll-lockdet-window.md); any cycle outside, or arm, clears it |
-| dll_master | ck800 start arm vctrl vbp lock vdd vss | start high clamps vctrl to 6/7 vdd and clears the PFD, which then masks one ref edge; the pump's hold keeps lock cleared until its correction is let go (dll-correction-settling.md); arm clears the PFD and lock without touching vctrl and without a mask |
+| dll_master | ck800 start arm vctrl vbp lock vdd vss | start high clamps vctrl to 6/7 vdd and clears the PFD, which then masks one ref edge; the pump's hold keeps lock cleared until its correction is let go (dll-correction-settling.md); arm clears the PFD and lock without touching vctrl and without a mask, so it is only right near lock and must be low when start falls (dll-logic-start.md) |
 
 ## Loop
 
