@@ -35,10 +35,10 @@ The master and slave delay lines are drawn (`layout/dll_lines.py`, doc/dll_lines
 | slicer offset after trim, worst of 30 seeds | ≤ 10 mV (stretch 5) | 2.03 mV | 2.03 mV | 2.66 mV | schematic, `slicer` in the `.ci/run` of 97ba1a2 |
 | slicer offset before trim, worst of 30 seeds | reported | 42.0 mV | 39.3 mV | 49.0 mV | schematic, `slicer` in the `.ci/run` of 97ba1a2 |
 | logic bench failures / cases / unknown outputs after reset | 0 / ≥ 3 / 0 | 0 / 1223 / 0 | | | Icarus, `logic` in the `.ci/run` of 97ba1a2 |
-| logic through the OpenROAD flow: routing violations, setup and hold slack at slow / fast, 5 % derate | 0 violations, slack ≥ 0, derate ≥ 5 % | 0 violations; setup +0.501 / +2.876 ns, hold +0.277 / +0.027 ns; derate 5.00 % | | | routed logic with extracted wiring, `flow` in the `.ci/run` of 97ba1a2 |
-| logic size: flip-flops, cells out of the flow's synthesis, instances after the clock tree | 2,500 / 12,000 / 18,000 (architecture) | 2,452 / 11,675 / 14,863 | | | the same flow run (flow/synth.tcl's netlist) |
+| logic through the OpenROAD flow: routing violations, setup and hold slack at slow / fast, 5 % derate | 0 violations, slack ≥ 0, derate ≥ 5 % | 0 violations; setup +0.562 / +2.862 ns, hold +0.264 / +0.022 ns; derate 5.00 % | | | routed logic with extracted wiring, `flow` in the `.ci/run` of 73f35c4 |
+| logic size: flip-flops, cells out of the flow's synthesis, instances after the clock tree | 2,500 / 12,000 / 18,000 (architecture) | 2,451 / 11,762 / 14,919 | | | the same flow run (flow/synth.tcl's netlist) |
 | DLL lock time from the start voltage, lane's bias loads | ≤ 1 µs | 589 ns | 727 ns | 479 ns | extracted lines, `lane` (`dll_master_tb`) in the `.ci/run` of 97ba1a2 |
-| DLL from the logic's start (dll_start and dll_arm traced from phy_logic), released at 3.0 / 3.625 ns: lock time, slave edge from the quarter period | lock, ≤ 25 ps (project rows) | 589.5 / 588.9 ns, 0.6 / 0.6 ps | 726.5 / 725.9 ns, 5.8 / 5.8 ps | 478.9 / 479.5 ns, 6.6 / 6.6 ps | extracted lines, `start` by `signoff sim` of 2026-12-23 (doc/notes/dll-logic-start.md) |
+| DLL from the logic's start (dll_start and dll_arm traced from phy_logic), released at 3.0 / 3.625 ns: lock time, slave edge from the quarter period | lock, ≤ 25 ps (project rows) | 589.5 / 588.9 ns, 0.6 / 0.6 ps | 726.5 / 725.9 ns, 5.8 / 5.8 ps | 478.9 / 479.5 ns, 6.6 / 6.6 ps | extracted lines, `start` in the `.ci/run` of 73f35c4 (doc/notes/dll-logic-start.md) |
 | DLL pump's correction settled after start / DLL static phase error once settled | budget 1 µs / 3 ps | 731 ns / −1.3 ps | 1025 ns / 0.0 ps | 506 ns / +0.8 ps | extracted lines, `lane` (`dll_master_tb`) in the `.ci/run` of 97ba1a2 |
 | vctrl at lock, correction settled | 0.45 to 0.80 V | 0.506 V | 0.559 V | 0.458 V | extracted lines, `lane` (`dll_master_tb`) in the `.ci/run` of 97ba1a2 |
 | PFD steering gates' crossing, up pair / dn pair | below 0.3 V / above 0.85 V | 0.225 / 0.957 V | 0.200 / 0.905 V | 0.222 / 1.006 V | schematic, `lane` (`dll_pfd_drv_tb`) in the `.ci/run` of 97ba1a2 |
@@ -60,7 +60,7 @@ The drawn lines, from `signoff run signoff/dll_lines.toml` (run F, extracted lay
 | dll_master_line | 29.37 x 8.91 um | 261.7 um² | 35.2 fF | 0 | 50 devices, 10 ports |
 | dll_slave_line | 6.13 x 8.91 um | 54.6 um² | 7.18 fF | 0 | 10 devices, 6 ports |
 
-Rows that name the `.ci/run` of 97ba1a2 come from that run on a clean clone (2026-12-22 04:22, 8 cores, empty HOME, beside a hand run of `blocks` at tt), on the circuits as committed with this README: the PFD comparing both edges, the pump's correction preset at start and read once settled, strobe_path_tb and the read deck at one 10 ps step and both read 90 ns after the strobe's first edge, and the DLL term counted once in the model. The lane prints the block figures as it goes, and every block figure of that hand run at tt agreed with the lane's to the printed digit (doc/notes/ci-time.md). The earlier runs, of 2026-12-20 on the circuits before those changes:
+Rows that name the `.ci/run` of 97ba1a2 come from that run on a clean clone (2026-12-22 04:22, 8 cores, empty HOME, beside a hand run of `blocks` at tt), on the circuits as committed with this README: the PFD comparing both edges, the pump's correction preset at start and read once settled, strobe_path_tb and the read deck at one 10 ps step and both read 90 ns after the strobe's first edge, and the DLL term counted once in the model. The lane prints the block figures as it goes, and every block figure of that hand run at tt agreed with the lane's to the printed digit (doc/notes/ci-time.md). The `.ci/run` of 73f35c4 (2026-12-23 03:06, clean clone, 8 cores, empty HOME), on the same circuits with phy_logic holding dll_arm low, printed every lane and coarse figure of the rows that name 97ba1a2 as the table gives it, at the digits shown. The rows that name 73f35c4 are those of the start bench and the flow, whose logic changed. The earlier runs, of 2026-12-20 on the circuits before those changes:
 
 - Run D: `signoff sim signoff/solidstrobe.toml lane --corner C` at tt, ss and ff, run side by side from 15:52. The read CPU was 2111 / 1996 / 2348 s and each whole lane about 3900 CPU s.
 - Run E: `signoff sim signoff/solidstrobe.toml blocks --corner C` at tt, ss and ff, from 16:57, about 1500 to 1700 CPU s a corner.

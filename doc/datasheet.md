@@ -149,7 +149,7 @@ phy_seq runs the bring-up after every reset and on a written start. A failed ste
 | 4 | eye not found |
 | 5 | alignment failed |
 
-The step time-outs only end a step whose words never arrive. Training's time-out counts from its last measured point, so every register setting finishes: at fine_step 1 with train_settle and train_words at 255 training takes about 170,000 cycles and ends trained (train_slowest in the logic bench). From reset to ready takes 5065 / 5038 / 5039 core cycles at tt / ss / ff on the model's tables (50.7 / 50.4 / 50.4 µs; `python3 -m solidstrobe.logic train` on the tables of tests/cases/model_params_tt.json and of blocks runs at ss and ff of 2026-12-21), of which 35 to 48 are the DLL lock and about 4,770 training.
+The step time-outs only end a step whose words never arrive. Training's time-out counts from its last measured point, so every register setting finishes: at fine_step 1 with train_settle and train_words at 255 training takes about 170,000 cycles and ends trained (train_slowest in the logic bench). From reset to ready takes 5054 / 5069 / 5065 core cycles at tt / ss / ff on the model's tables (50.54 / 50.69 / 50.65 µs, the lanes of the `.ci/run` of 73f35c4), of which 59 / 73 / 48 are the wait for the DLL, its lock time in those lanes' dll_master_tb rounded up to core cycles. Training takes about 4,770 cycles on the nominal tables (logic bench, training_time in signoff/pending).
 
 ### Modes
 
@@ -167,26 +167,27 @@ Retraining while in use, write leveling and a second strobe group are not built.
 
 | figure | value |
 |---|---|
-| flip-flops out of synthesis | 2,452 |
-| cells out of synthesis (typical Liberty) | 11,675 |
-| instances after the clock tree and hold repair | 14,863 |
+| flip-flops out of synthesis | 2,451 |
+| cells out of synthesis (typical Liberty) | 11,762 |
+| instances after the clock tree and hold repair | 14,919 |
 | core utilisation | 42 % of the synthesised area |
 | routing violations, antenna violations | 0, 0 |
-| worst setup slack, slow / fast | +0.501 / +2.876 ns |
-| worst hold slack, slow / fast | +0.277 / +0.027 ns |
+| worst setup slack, slow / fast | +0.562 / +2.862 ns |
+| worst hold slack, slow / fast | +0.264 / +0.022 ns |
 | derate in effect | 5.00 % |
 
-The logic is synthesised by flow/synth.tcl (Yosys, modules mapped apart with ABC's default script). The figures come from the routed logic with OpenRCX-extracted wiring, in the flow bench of the `.ci/run` of 76a85bf (42 % utilisation, 0 antenna violations after repair), on eye_train with its band pairing. Run D of doc/notes/flow-run-time.md (2026-12-21 10:53), on eye_train before it, gave 11,553 cells, 14,646 instances, setup +0.465 / +2.843 ns and hold +0.263 / +0.019 ns. All three size figures are inside the architecture's budgets of 2,500, 12,000 and 18,000.
+The logic is synthesised by flow/synth.tcl (Yosys, modules mapped apart with ABC's default script). The figures come from the routed logic with OpenRCX-extracted wiring, in the flow bench of the `.ci/run` of 73f35c4 (42 % utilisation, 0 antenna violations after repair), with dll_arm tied low. Run D of doc/notes/flow-run-time.md (2026-12-21 10:53), on eye_train before its band pairing, gave 11,553 cells, 14,646 instances, setup +0.465 / +2.843 ns and hold +0.263 / +0.019 ns. All three size figures are inside the architecture's budgets of 2,500, 12,000 and 18,000.
 
 ## Results
 
-Every corner was run. Each figure names its source (model, schematic, or extracted layout of the two DLL lines with every other block as schematic) and the run that made it. The runs (D, E and F of 2026-12-20, and the `.ci/run`s of 2026-12-21):
+Every corner was run. Each figure names its source (model, schematic, or extracted layout of the two DLL lines with every other block as schematic) and the run that made it. The runs (D, E and F of 2026-12-20, and the `.ci/run`s below):
 
 - Run D: `signoff sim signoff/solidstrobe.toml lane --corner C` at tt, ss and ff, from 15:52.
 - Run E: `signoff sim signoff/solidstrobe.toml blocks --corner C` at tt, ss and ff, from 16:57.
 - Run F: `signoff run signoff/dll_lines.toml` at 16:21, ending in `SIGNOFF PASS`.
 - Runs D and E trained the lane with the previous logic. The logic was rebuilt on 2026-12-21 (doc/logic.md). In the `.ci/run` of ec1a6c5 it trained the lane to the same codes at every corner.
-- Rows that name the `.ci/run` of 97ba1a2 come from that run on a clean clone (2026-12-22 04:22), with the PFD comparing both edges, the pump's correction preset at start and read once settled, strobe_path_tb and the read deck at one 10 ps step and both read 90 ns after the strobe's first edge, and the DLL term counted once in the model. The flow figures below name the `.ci/run` of 76a85bf, and the flow bench of 97ba1a2 printed the same figures to the digit.
+- Rows that name the `.ci/run` of 97ba1a2 come from that run on a clean clone (2026-12-22 04:22), with the PFD comparing both edges, the pump's correction preset at start and read once settled, strobe_path_tb and the read deck at one 10 ps step and both read 90 ns after the strobe's first edge, and the DLL term counted once in the model.
+- Rows that name the `.ci/run` of 73f35c4 (2026-12-23 03:06, clean clone) are those of the start bench and the flow, on the same circuits with phy_logic holding dll_arm low. Every lane and coarse figure of that run agrees with the table's figure of 97ba1a2 at the digits shown.
 
 | figure | limit | tt | ss | ff | source, run |
 |---|---|---|---|---|---|
@@ -205,7 +206,7 @@ Every corner was run. Each figure names its source (model, schematic, or extract
 | slicer offset after trim, worst of 30 seeds | ≤ 10 mV (stretch 5) | 2.03 mV | 2.03 mV | 2.66 mV | schematic, `slicer` in the `.ci/run` of 97ba1a2 |
 | slicer offset before trim, worst of 30 seeds | reported | 42.0 mV | 39.3 mV | 49.0 mV | schematic, `slicer` in the `.ci/run` of 97ba1a2 |
 | DLL lock time from the start voltage / the pump's correction settled | ≤ 1 µs | 589 / 731 ns | 727 / 1025 ns | 479 / 506 ns | extracted lines, the `.ci/run` of 97ba1a2 |
-| DLL from the logic's start, released at 3.0 / 3.625 ns: lock time, slave edge from the quarter period | lock, ≤ 25 ps (project rows) | 589.5 / 588.9 ns, 0.6 / 0.6 ps | 726.5 / 725.9 ns, 5.8 / 5.8 ps | 478.9 / 479.5 ns, 6.6 / 6.6 ps | extracted lines, `start` by `signoff sim` of 2026-12-23 |
+| DLL from the logic's start, released at 3.0 / 3.625 ns: lock time, slave edge from the quarter period | lock, ≤ 25 ps (project rows) | 589.5 / 588.9 ns, 0.6 / 0.6 ps | 726.5 / 725.9 ns, 5.8 / 5.8 ps | 478.9 / 479.5 ns, 6.6 / 6.6 ps | extracted lines, `start` in the `.ci/run` of 73f35c4 |
 | DLL static phase error, correction settled | budget 3 ps | −1.3 ps | 0.0 ps | +0.8 ps | extracted lines, the `.ci/run` of 97ba1a2 |
 | master phase error at the start / end of data, rising edges of the PFD inputs | budget 2 ps | −1.65 / −1.12 ps | +1.03 / +1.92 ps | −8.59 / −8.64 ps | extracted lines, the `.ci/run` of 97ba1a2 (both edges balanced by the PFD; signoff/pending) |
 | lane's sampling edges from the model's instants, largest | ≤ 10 ps (project row) | 3.62 ps | 3.31 ps | 2.11 ps | extracted lines and schematic, the `.ci/run` of 97ba1a2 |

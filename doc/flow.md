@@ -113,6 +113,22 @@ The procedures that make the figures are in flow/checks.tcl, with known-answer t
 
 ## Results
 
+### dll_arm tied low, routed in CI
+
+The flow bench of the `.ci/run` of 73f35c4 (2026-12-23 from 03:10, 65.7 minutes beside the three lanes and the start bench) took the logic with phy_seq's arm register removed and dll_arm tied low in phy_logic. Every figure meets its row. Effective utilisation was 42 %, and the last global route found 0 antenna violations.
+
+| figure | value |
+|---|---|
+| drc_violations | 0 |
+| setup_slack_slow_ns | 0.562 |
+| hold_slack_slow_ns | 0.264 |
+| setup_slack_fast_ns | 2.862 |
+| hold_slack_fast_ns | 0.022 |
+| derate_pct | 5.00 |
+| synth_flip_flops | 2451 |
+| synth_cells | 11762 |
+| cts_instances | 14919 |
+
 ### eye_train with its band pairing, routed in CI
 
 The flow bench of the `.ci/run` of 76a85bf (2026-12-21 from 18:38, 42 minutes beside the three lanes) took the logic with eye_train's band pairing (doc/notes/eye_train-wide-range.md) through the same script. Every figure meets its row.

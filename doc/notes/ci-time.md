@@ -136,3 +136,29 @@ Against the run of c572644 (75 minutes and 378 CPU minutes in the landing CI; 83
 Every block figure that the lane printed at tt (38 of them, the locked rows' slave_error_ps, timing_margin_ui, voltage_margin_mv and reset_to_trained_us among them) agreed to the printed digit with the hand run of `blocks` at tt on the same commit; only the CPU figure of deskew_step_tb's carries differed (60.6 against 71.1 s). That blocks run took 4808 CPU s.
 
 The lanes' serial path sets the wall time: the master bench, the strobe table, training, strobe_path_tb at the trained codes and the read follow one another. Two levers are not yet taken, and neither was run: strobe_path_tb at the trained codes could run beside the read, whose deck needs only the model's estimate of the path to place its reset and the other lines' slicer clocks (about 5 minutes of each lane, estimated from the run above), and the strobe table can run as the byte's nine live deskews in one deck with one master start.
+
+## The run of 73f35c4
+
+Stages of the `.ci/run` of 73f35c4 (2026-12-23 from 03:06:16, clean clone, empty HOME, 8 cores, no other work on the host; times from the run folders' files). It adds the start bench, two dll_master_tb runs a corner from the clamp, and the logic with dll_arm tied low. Exit 0 after 95.4 minutes (5725 s), 597 CPU minutes of user time and 1.8 of system time (`/usr/bin/time`). dll_lines.toml ended in SIGNOFF PASS and solidstrobe.toml in SIGNOFF PASS, 35 of 35 spec items; faults 3 of 3 caught; pytest 442 passed.
+
+| stage | from | to | wall |
+|---|---|---|---|
+| venv, pending list, `make synth`, `make layout`, dll_lines.toml | 03:06:16 | 03:07:31 | 1.3 min |
+| solidstrobe.toml spec benches | 03:07:31 | 04:34:26 | 86.9 min (5215 s) |
+| lane at tt, ss and ff, whole | 03:07:32 | 04:30:24 to 04:34:26 | 82.9 to 86.9 min |
+| start at tt, ss and ff | 03:12:12 | 03:30:58 to 03:37:41 | 18.8 to 25.5 min |
+| coarse at tt, ss and ff | 03:14:50 | 03:21:38 | 6.8 min |
+| logic bench | 03:10:19 | 03:14:50 | 4.5 min |
+| flow bench | 03:10:20 | 04:16:01 | 65.7 min |
+| faults (three) | 04:34:26 | 04:38:46 | 4.3 min (260 s) |
+| Python tests | 04:38:46 | 04:41:41 | 2.9 min (176 s in pytest) |
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| lane, CPU before the read | 4995 s | 4756 s | 4713 s |
+| lane, read | 1963 s | 1899 s | 2089 s |
+| lane, whole | 6958 s | 6655 s | 6802 s |
+| start, both release phases | 2229 s | 2543 s | 1823 s |
+| coarse | 126 s | 131 s | 135 s |
+
+The start bench's two runs a corner cost 1743 / 1967 / 1491 CPU s at tt / ss / ff alone (`signoff sim`, doc/notes/dll-logic-start.md) and 22 to 29 % more in this run, where the load average stood near 17 on the 8 cores through the first hour. Beside it the lanes took 2 to 5 % more CPU than in the run of 97ba1a2 and ended 5 to 7 minutes later, and the flow bench, at nice 19, took 65.7 minutes against 55.2, 9.3 minutes inside its limit of 75. The run's 597 CPU minutes (453 in the run of 97ba1a2) would need about 300 minutes on a 2-core host, and three corners already take 95 of CI's 120 minutes on 8 cores, so five corners do not fit yet (lane_cpu_time in signoff/pending).

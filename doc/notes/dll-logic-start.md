@@ -24,4 +24,14 @@ The logic no longer drives arm. phy_logic holds dll_arm low, and start alone rel
 | ss | 726.5 / 725.9 ns | 5.8 / 5.8 ps | 726.5 / 725.9 ns | 5.8 / 5.8 ps | 2071 / 1967 |
 | ff | none by 1 µs / none | 177.2 / 142.5 ps | 478.9 / 479.5 ns | 6.6 / 6.6 ps | 3099 / 1491 |
 
-The new start is dll_master_tb's own closed-loop start, so the lane's lock times (589 / 727 / 479 ns) and every row of the lane stay as they were.
+The new start is dll_master_tb's own closed-loop start, so the lane's lock times (589 / 727 / 479 ns) did not move. The `.ci/run` of 73f35c4 printed every lane and coarse figure of the README's results as the `.ci/run` of 97ba1a2 gave them, at the digits shown there, and its start bench gave the figures of the table above.
+
+The crossed corners were run with the new start only, by `signoff sim benches/crossed/crossed.toml dll_master_tb --corner C --at settle=0 --at trel=T` (2026-12-23, lines extracted). That is the start bench's deck with arm low, as the trace now gives it, but without the trace itself. Every run locked.
+
+| corner | lock time, release 3.0 / 3.625 ns | slave error |
+|---|---|---|
+| ss_cold (ss, 1.14 V, −20 °C) | 744.0 / 743.4 ns | 5.1 / 5.1 ps |
+| ff_hot (ff, 1.14 V, 105 °C) | 500.5 / 501.1 ns | 11.3 / 11.3 ps |
+| ss_rc_bcs | 560.3 / 559.7 ns | 5.2 / 5.2 ps |
+| ff_rc_wcs | 618.9 / 618.3 ns | 6.0 / 6.2 ps |
+
