@@ -97,12 +97,12 @@ module afe_model (
             dll_lock    <= 1'b0;
             arm_spoiled <= dll_arm;
         end else begin
+            logic spoiled;
+            spoiled = arm_spoiled || (dll_arm && !dll_lock);
             if (lock_count != 32'hFFFF_FFFF)
                 lock_count <= lock_count + 1;
-            if (dll_arm && !dll_lock)
-                arm_spoiled <= 1'b1;
-            dll_lock <= !arm_spoiled && !(dll_arm && !dll_lock) && timing_table[0] != 32'hFFFF_FFFF
-                        && lock_count + 1 >= timing_table[0];
+            arm_spoiled <= spoiled;
+            dll_lock    <= !spoiled && timing_table[0] != 32'hFFFF_FFFF && lock_count + 1 >= timing_table[0];
         end
     end
 
