@@ -162,3 +162,17 @@ Stages of the `.ci/run` of 73f35c4 (2026-12-23 from 03:06:16, clean clone, empty
 | coarse | 126 s | 131 s | 135 s |
 
 The start bench's two runs a corner cost 1743 / 1967 / 1491 CPU s at tt / ss / ff alone (`signoff sim`, doc/notes/dll-logic-start.md) and 22 to 29 % more in this run, where the load average stood near 17 on the 8 cores through the first hour. Beside it the lanes took 2 to 5 % more CPU than in the run of 97ba1a2 and ended 5 to 7 minutes later, and the flow bench, at nice 19, took 65.7 minutes against 55.2, 9.3 minutes inside its limit of 75. The run's 597 CPU minutes (453 in the run of 97ba1a2) would need about 300 minutes on a 2-core host, and three corners already take 95 of CI's 120 minutes on 8 cores, so five corners do not fit yet (lane_cpu_time in signoff/pending).
+
+## The run of ebfcf64
+
+The `.ci/run` of ebfcf64 (2026-12-23 from 05:05:43, clean clone, empty HOME, 8 cores), after afe_model's arm rule was written as one expression, with no other change. Exit 0 after 100.7 minutes (6042 s), 641 CPU minutes of user time and 2.0 of system time (`/usr/bin/time`). dll_lines.toml and solidstrobe.toml ended in SIGNOFF PASS, 35 of 35 spec items; faults 3 of 3 caught; pytest 442 passed. Every figure named above for the run of 73f35c4 came out the same, lane, start and flow alike, but each bench took 7 to 23 % more CPU on the same host:
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| lane, CPU before the read | 5510 s | 5274 s | 5138 s |
+| lane, read | 1994 s | 1947 s | 2157 s |
+| lane, whole | 7504 s | 7221 s | 7295 s |
+| start, both release phases | 2390 s | 2752 s | 2032 s |
+| coarse | 155 s | 151 s | 157 s |
+
+The lanes ended at 06:36 to 06:39 (91 to 94 minutes in), the start bench ran from 05:13 to 05:34 to 05:41, and the flow bench from 05:10:40 to 06:20:37, 69.9 minutes against its limit of 75. Faults took 258 s and pytest 169 s. At this cost the flow bench is the first to meet its time-out, and three corners fill 101 of CI's 120 minutes.
